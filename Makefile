@@ -11,7 +11,7 @@ BLOCK := miller_ota
 SOURCE_RECORD := design/$(BLOCK)/sizes.toml
 RECORD := build/design/$(BLOCK)/sizes.toml
 
-.PHONY: all venv record schematic netlist gds built views first-cut signoff test clean
+.PHONY: all venv record schematic netlist gds built views examples first-cut signoff test clean
 
 all: built signoff
 
@@ -67,6 +67,12 @@ built: schematic netlist gds
 views: built
 	cp build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym design/$(BLOCK)/
 	cp build/xschem/$(BLOCK).spice design/$(BLOCK)/$(BLOCK).spice
+
+# REFERENCE EXAMPLES
+# The engine's square-law mode against the textbook examples, which a planted fault runs too.
+examples: | $(PYTHON)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_engine.py::test_two_stage_example \
+	  tests/test_engine.py::test_folded_cascode_example
 
 # STUDIES
 first-cut: netlist

@@ -1,0 +1,1 @@
+"""Hand equations of op-amp analysis, in square-law and table mode."""
