@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from suwen.engine import two_stage
 from suwen.record import load
 from suwen.sim import corners, simulate
-from suwen.studies.first_cut import DEVICES, QUANTITIES, hand, probe_deck
+from suwen.studies.first_cut import DEVICES, QUANTITIES, amplifier, hand, probe_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/xschem/miller_ota.spice"
@@ -16,8 +17,8 @@ def synthetic():
     for key in DEVICES:
         values.update({f"{key}_ids": 40e-6, f"{key}_gm": 0.6e-3, f"{key}_gds": 10e-6, f"{key}_cgg": 1e-13,
                        f"{key}_cdd": 1e-14, f"{key}_vds": 0.4, f"{key}_vdss": 0.1})
-    values.update({"m6_gm": 2e-3, "m6_gds": 40e-6, "m7_gds": 10e-6, "m1_sid": 4e-24, "m3_sid": 2e-24,
-                   "m1_sfl": 1e-18, "m3_sfl": 5e-19, "m5_vds": 0.3, "m5_vdss": 0.2, "m2_vds": 0.35,
+    values.update({"m6_gm": 2e-3, "m6_gds": 40e-6, "m7_gds": 10e-6, "m2_sid": 4e-24, "m4_sid": 2e-24,
+                   "m2_sfl": 1e-18, "m4_sfl": 5e-19, "m5_vds": 0.3, "m5_vdss": 0.2, "m2_vds": 0.35,
                    "cc_f": 4e-12, "rz_ohm": 1500.0, "idd": 250e-6})
     return values
 
@@ -27,11 +28,20 @@ def test_hand_figures_of_a_made_up_point():
 
     # gm2/(gds2 + gds4) = 30 and gm6/(gds6 + gds7) = 40
     assert figures["gain_db"] == pytest.approx(20 * math.log10(30 * 40))
-    assert figures["ugbw_mhz"] == pytest.approx(0.6e-3 / 4e-12 / (2 * math.pi) / 1e6)
-    assert figures["thermal_nv"] == pytest.approx(math.sqrt(2 * 6e-24) / 0.6e-3 * 1e9)
-    assert figures["flicker_nv"] == pytest.approx(math.sqrt(2 * 1.5e-18 / 1e5) / 0.6e-3 * 1e9)
+    solved = two_stage.solved_unity_gain_frequency(amplifier(synthetic(), 2e-12))
+    assert figures["ugbw_mhz"] == pytest.approx(solved / (2 * math.pi) / 1e6, rel=0.03)
+    assert figures["flicker_nv"] == pytest.approx(math.sqrt(2 * 1.5e-18 / 1e5) / 0.6e-3 * 1e9, rel=0.01)
+    assert figures["thermal_nv"] == pytest.approx(math.sqrt(2 * 6e-24) / 0.6e-3 * 1e9, rel=0.01)
     assert figures["pair_margin_mv"] == pytest.approx(250)
     assert figures["tail_margin_mv"] == pytest.approx(100)
+
+
+def test_amplifier_takes_each_role_from_its_device():
+    values = synthetic()
+    values.update({"m2_gm": 0.61e-3, "m4_gds": 11e-6, "m5_gds": 2e-6, "m6_cgg": 3e-13, "m7_cdd": 5e-14})
+    amp = amplifier(values, 2e-12)
+    assert (amp.pair.gm, amp.mirror.gds, amp.tail.gds) == (0.61e-3, 11e-6, 2e-6)
+    assert (amp.driver.cgg, amp.source.cdd, amp.cc, amp.rz) == (3e-13, 5e-14, 4e-12, 1500.0)
 
 
 @pytest.mark.parametrize("first, second", [("m1", "m2"), ("m2", "m1")])
@@ -88,3 +98,14 @@ def test_hand_noise_against_the_noise_bench(probe):
     predicted = hand(values, 27, 2e-12)["noise_nv"]
     bench = simulate(ROOT / "benches/miller_ota/noise.sp", NETLIST, corner=corners()["tt"], name="first_cut_noise")
     assert predicted == pytest.approx(bench["vn_100k_nv"], rel=0.1)
+
+
+def test_prediction_against_the_benches_at_tt(probe):
+    # the engine in table mode against ngspice on the schematic netlist
+    values, _ = probe
+    predicted = hand(values, 27, 2e-12)
+    ac = simulate(ROOT / "benches/miller_ota/ac.sp", NETLIST, corner=corners()["tt"], name="first_cut_ac")
+    gain_ratio = 10 ** ((predicted["gain_db"] - ac["gain_db"]) / 20)
+    assert 1 / 1.5 < gain_ratio < 1.5
+    assert 1 / 1.5 < predicted["ugbw_mhz"] / ac["ugbw_mhz"] < 1.5
+    assert predicted["pm_deg"] == pytest.approx(ac["pm_deg"], abs=2.0)

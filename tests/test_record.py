@@ -1,4 +1,5 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -106,7 +107,7 @@ def test_pair_devices_must_be_equal_in_both_orders(tmp_path, first, second):
 def test_command_fails_and_writes_nothing(tmp_path):
     bad = variant(tmp_path, "w_um = 128.0\n", "w_um = -1.0\n")
     target = tmp_path / "built.toml"
-    result = subprocess.run(["python", "-m", "suwen.record", str(bad), str(target)],
+    result = subprocess.run([sys.executable, "-m", "suwen.record", str(bad), str(target)],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert "w_um" in result.stderr

@@ -4,13 +4,16 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from suwen.engine import noise, two_stage
+from suwen.engine.device import Device
+from suwen.engine.two_stage import TwoStage
 from suwen.record import load
 from suwen.sim import corners, simulate
 
-BOLTZMANN = 1.380649e-23
 TEMPS = (-40, 27, 125)
+BENCHES = Path("benches/miller_ota")
 DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8")
-QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "cgg", "cdd", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vds", "vdss", "cgg", "cgd", "cgs", "cdd", "cdg", "csb", "cgsol", "cgdol", "cjd", "cjs", "sid", "sfl")
 
 
 def probe_deck(record):
@@ -42,8 +45,7 @@ def probe_deck(record):
     lines += [
         "let idd = -i(vdd)",
         "let rz_ohm = v(rt)/1u",
-        "print " + " ".join(names[:36]),
-        "print " + " ".join(names[36:]),
+        *("print " + " ".join(names[start:start + 20]) for start in range(0, len(names), 20)),
         "print idd rz_ohm",
         "ac lin 1 1k 1k",
         "let cc_f = abs(i(vctest))/(2*pi*1e3)",
@@ -54,41 +56,43 @@ def probe_deck(record):
     return "\n".join(lines) + "\n"
 
 
+def amplifier(values, cload):
+    """The engine's view of the probed circuit, each device in table mode from its operating point.
+
+    PSP reports its intrinsic capacitances apart from the overlaps and the drain junction,
+    so the totals at the gate and the drain add them back.
+    """
+    def device(key):
+        get = lambda quantity: abs(values[f"{key}_{quantity}"])
+        return Device(gm=get("gm"), gds=get("gds"), current=get("ids"), gmb=get("gmb"),
+                      cgg=get("cgg") + get("cgsol") + get("cgdol"), cgd=get("cgd") + get("cgdol"),
+                      cgs=get("cgs") + get("cgsol"), csb=get("csb") + get("cjs"),
+                      cdd=get("cdd") + get("cgdol") + get("cjd"), cdg=get("cdg"), sid=get("sid"),
+                      sfl=get("sfl"))
+
+    return TwoStage(pair=device("m2"), mirror=device("m4"), tail=device("m5"), driver=device("m6"),
+                    source=device("m7"), cc=values["cc_f"], cl=cload, rz=values["rz_ohm"])
+
+
 def hand(values, temp, cload):
     get = lambda key, quantity: abs(values[f"{key}_{quantity}"])
-    kt4 = 4 * BOLTZMANN * (temp + 273.15)
-    gm1, gm3, gm6 = get("m1", "gm"), get("m3", "gm"), get("m6", "gm")
-    a1 = get("m2", "gm") / (get("m2", "gds") + get("m4", "gds"))
-    a2 = gm6 / (get("m6", "gds") + get("m7", "gds"))
-    cc, rz = values["cc_f"], values["rz_ohm"]
-    c1 = get("m6", "cgg") + get("m2", "cdd") + get("m4", "cdd")
-    c2 = cload + get("m6", "cdd") + get("m7", "cdd")
-    cm = get("m3", "cgg") + get("m4", "cgg") + get("m1", "cdd") + get("m3", "cdd")
-
-    # POLES AND ZERO
-    wu = gm1 / cc
-    p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2))
-    pm_mirror = gm3 / cm
-    zero = 1 / (cc * (rz - 1 / gm6))
-    phase = 90 - math.degrees(math.atan(wu / p2) + math.atan(wu / pm_mirror) - math.atan(wu / (2 * pm_mirror)))
-    phase += math.degrees(math.atan(wu / zero))
-
-    # NOISE AT 100 KHZ
-    thermal = 2 * (get("m1", "sid") + get("m3", "sid")) / gm1 ** 2
-    flicker = 2 * (get("m1", "sfl") + get("m3", "sfl")) / 1e5 / gm1 ** 2
+    amp = amplifier(values, cload)
+    white, flicker = noise.input_noise_parts(amp)
     return {
-        "gm1_id": gm1 / get("m1", "ids"),
-        "gm3_id": gm3 / get("m3", "ids"),
-        "gm6_id": gm6 / get("m6", "ids"),
-        "gain_db": 20 * math.log10(a1 * a2),
-        "ugbw_mhz": wu / (2 * math.pi) / 1e6,
-        "pm_deg": phase,
-        "thermal_nv": math.sqrt(thermal) * 1e9,
-        "flicker_nv": math.sqrt(flicker) * 1e9,
-        "noise_nv": math.sqrt(thermal + flicker) * 1e9,
+        "gm1_id": get("m1", "gm") / get("m1", "ids"),
+        "gm3_id": get("m3", "gm") / get("m3", "ids"),
+        "gm6_id": get("m6", "gm") / get("m6", "ids"),
+        "gain_db": two_stage.decibels(two_stage.dc_gain(amp)),
+        "ugbw_mhz": two_stage.unity_gain_frequency(amp) / (2 * math.pi) / 1e6,
+        "pm_deg": two_stage.phase_margin(amp),
+        "thermal_nv": math.sqrt(white) * 1e9,
+        "flicker_nv": math.sqrt(flicker / 1e5) * 1e9,
+        "noise_nv": math.sqrt(noise.density(white, flicker, 1e5)) * 1e9,
+        "cmrr_db": two_stage.decibels(two_stage.cmrr(amp)),
+        "slew_vus": two_stage.slew_rate(amp) / 1e6,
         "pair_margin_mv": min(get(key, "vds") - get(key, "vdss") for key in ("m1", "m2")) * 1e3,
         "tail_margin_mv": (get("m5", "vds") - get("m5", "vdss")) * 1e3,
-        "inv_gm6_ohm": 1 / gm6,
+        "inv_gm6_ohm": 1 / amp.driver.gm,
         "idd_ua": values["idd"] * 1e6,
     }
 
@@ -100,14 +104,24 @@ def point(job):
                    name=f"first_cut.{corner.name}.{temp}.bcs")
     figures = hand(values, temp, corner.params.get("cload", 2e-12))
     figures["rz_bcs_ohm"] = low["rz_ohm"]
+
+    # BENCHES
+    ac = simulate(BENCHES / "ac.sp", netlist, corner=corner, temp=temp, name=f"first_cut.{corner.name}.{temp}.ac")
+    density = simulate(BENCHES / "noise.sp", netlist, corner=corner, temp=temp,
+                       name=f"first_cut.{corner.name}.{temp}.noise")
+    figures.update(bench_gain_db=ac["gain_db"], bench_ugbw_mhz=ac["ugbw_mhz"], bench_pm_deg=ac["pm_deg"],
+                   bench_noise_nv=density["vn_100k_nv"])
     return corner.name, temp, figures
 
 
 COLUMNS = [
     ("gm1_id", "gm/ID M1", "{:.1f}"), ("gm3_id", "gm/ID M3", "{:.1f}"), ("gm6_id", "gm/ID M6", "{:.1f}"),
-    ("idd_ua", "IDD (uA)", "{:.0f}"), ("gain_db", "gain (dB)", "{:.1f}"), ("ugbw_mhz", "UGBW (MHz)", "{:.1f}"),
-    ("pm_deg", "PM (deg)", "{:.0f}"), ("thermal_nv", "thermal (nV/rtHz)", "{:.1f}"),
-    ("flicker_nv", "flicker (nV/rtHz)", "{:.1f}"), ("noise_nv", "noise (nV/rtHz)", "{:.1f}"),
+    ("idd_ua", "IDD (uA)", "{:.0f}"), ("gain_db", "gain (dB)", "{:.1f}"), ("bench_gain_db", "gain, ac bench (dB)", "{:.1f}"),
+    ("ugbw_mhz", "UGBW (MHz)", "{:.1f}"), ("bench_ugbw_mhz", "UGBW, ac bench (MHz)", "{:.1f}"),
+    ("pm_deg", "PM (deg)", "{:.1f}"), ("bench_pm_deg", "PM, ac bench (deg)", "{:.1f}"),
+    ("thermal_nv", "thermal (nV/rtHz)", "{:.1f}"), ("flicker_nv", "flicker (nV/rtHz)", "{:.1f}"),
+    ("noise_nv", "noise (nV/rtHz)", "{:.1f}"), ("bench_noise_nv", "noise, noise bench (nV/rtHz)", "{:.1f}"),
+    ("cmrr_db", "CMRR (dB)", "{:.1f}"), ("slew_vus", "slew (V/us)", "{:.1f}"),
     ("pair_margin_mv", "M1, M2 VSD-VDsat (mV)", "{:.0f}"), ("tail_margin_mv", "M5 VSD-VDsat (mV)", "{:.0f}"),
     ("inv_gm6_ohm", "1/gm6 (ohm)", "{:.0f}"), ("rz_bcs_ohm", "Rz at bcs (ohm)", "{:.0f}"),
 ]
@@ -132,6 +146,9 @@ def main(argv=None):
 
     lines = [
         "<!-- Generated by python -m suwen.studies.first_cut (make first-cut) from the schematic netlist. Do not edit. -->",
+        "",
+        "Hand figures are the engine's, in table mode, from each device's operating point. "
+        "Bench figures are ngspice's on the same netlist.",
         "",
         "| Figure | " + " | ".join(f"{name} {temp} C" for name, temp, _ in results) + " |",
         "|---|" + "---|" * len(results),
