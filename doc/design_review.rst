@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
+The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, and a review of the signed-off first cut added four, which came without severities, so those are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Serious
      - The locked table has a binding start-up row and five stretch rows with no field in the specification object.
      - The specification holds every locked row, and a test maps rows and fields both ways.
-     - Waits for ``suwen:engine``.
+     - ``compare_with_limits`` in ``src/suwen/spec.py``, run by ``tests/test_spec.py`` on the committed specification and limits, and on variants with a row or a target removed, a bound off by a hair either way, and the statistic, samples, corners, temperatures and stretch flag changed.
    * - R6
      - Serious
      - With the areas that offset alone needs, flicker noise gives 31 to 38 nV/rtHz at ss and 125 degC.
      - Pair and mirror areas are set by whichever of offset and flicker noise needs more.
-     - First cut: 128 um2 per pair device and 96 um2 per mirror device. Row ``noise_100k`` in ``signoff run``. The engine's noise model waits for ``suwen:engine``.
+     - First cut: 128 um2 per pair device and 96 um2 per mirror device. Row ``noise_100k`` in ``signoff run``. The engine's noise model (thermal and flicker of pair, mirror, second stage and tail) is held to current injections in the full small-signal solution in ``tests/test_engine.py``, and to the noise bench within 10 % at tt in ``tests/test_first_cut.py``. The sizing of the areas waits for ``suwen:sizing``.
    * - R7
      - Serious
      - The pair's VSD at 125 degC was never checked, and the VDS grid was too coarse to show the loss of gain.
@@ -84,12 +84,12 @@ First review
      - Minor
      - With ``rppd`` at its low corner, one crossing of transistor and passive corners reached 60.1 deg.
      - Rz stays above 1/gm6 at every corner, and the margin over the passive spread decides its value.
-     - ``doc/miller_ota/first_cut_probe.md`` (Rz at bcs against 1/gm6 at every point). The crossed corners wait for ``suwen:crossings``.
+     - ``doc/miller_ota/first_cut_probe.md`` (Rz at bcs against 1/gm6 at every point). The engine's phase margin takes the first-stage and mirror poles, Rz with Cc and C1, and its least value over the Rz and Cc spreads as separate factors (``phase_margin_over_spread``, tested in both orders). It reads within 2 deg of the ac bench at tt in ``tests/test_first_cut.py``. The crossed corners wait for ``suwen:crossings``.
    * - R15
      - Minor
      - A sigma of 1.34 mV read from 40 samples can reach 1.18 times that at its 95th percentile, giving 5.2 mV.
      - Size for mean plus 3.5 sigma within 5 mV at the hottest point.
-     - Row ``offset_3sigma`` in ``signoff run``. The mismatch-card check waits for ``suwen:tables``.
+     - Row ``offset_3sigma`` in ``signoff run``. The engine's bound is the mean plus 3.5 sigma (``offset_bound`` in ``src/suwen/engine/mismatch.py``). The mismatch-card check waits for ``suwen:tables``, and sizing to the bound for ``suwen:sizing``.
    * - R16
      - Minor
      - A PMOS on the NMOS gate and drain sources is off at every point of the table sweep.
@@ -118,3 +118,36 @@ Second review
      - CMRR and PSRR are measured only on matched devices. A 3 % gds mismatch in the pair at gm/gds of 60 gives about 66 dB, while the matched circuit reads 82 dB.
      - The cmrr and psrr benches also run under mismatch at the worst corner in ``make mc``, and their low tails are printed beside the rows.
      - Rule written into the ``suwen:stretch_benches`` and ``suwen:mc`` rows.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Serious
+     - A series common-mode source in unity gain gave 69.6 to 79.5 dB of CMRR at 1 kHz over the nine points after extraction, against the 80 dB stretch row.
+     - The engine predicts CMRR from the tail's output conductance, and the sizing meets stretch targets where the binding rows allow and names any that it cannot.
+     - ``cmrr`` in ``src/suwen/engine/two_stage.py``, held to the full small-signal solution within 0.5 dB in ``tests/test_engine.py``. It predicts 67.7 to 76.1 dB on the schematic in ``doc/miller_ota/first_cut_probe.md``. The bench waits for ``suwen:stretch_benches`` and the sizing for ``suwen:sizing``.
+   * - C2
+     - Serious
+     - The op bench prints VSD of the pair and the tail after extraction, not the margin to saturation, because the extracted netlist renames the devices.
+     - An input common-mode range figure, the margin above and below the common mode before the loop gain falls by 1 dB, read on the extracted netlist.
+     - Waits for ``suwen:op_headroom`` and ``suwen:stretch_benches``.
+   * - C3
+     - Serious
+     - Sign-off does not run the antenna rules.
+     - ``make test`` runs the kit's antenna deck on the block.
+     - Waits for ``suwen:antenna``.
+   * - C4
+     - Minor
+     - The generated schematic is a grid of devices with net labels.
+     - The generator draws the topology with wires and sizes.
+     - Waits for ``suwen:schematic_view``.

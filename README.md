@@ -1,6 +1,8 @@
 # suwen
 
-Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its present sizes are a hand-sized first cut (`design/miller_ota/sizes.toml`, described in `doc/miller_ota/first_cut.md`); the sizing engine and its gm/ID tables come next.
+Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its present sizes are a hand-sized first cut (`design/miller_ota/sizes.toml`, described in `doc/miller_ota/first_cut.md`).
+
+The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). The gm/ID tables and the sizing from the specification come next.
 
 ## Setting up a machine
 
@@ -10,6 +12,8 @@ Two commands set up a fresh machine and run the work:
 |---|---|
 | `make` | builds every view of the Miller OTA from source and runs sign-off |
 | `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/miller_ota.toml` |
+
+Other targets: `make examples` runs the engine on the textbook reference examples, and `make first-cut` runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md`.
 
 `.ci/run` is what CI runs on a clean clone. It installs the Debian packages and the Python environment, builds every view under `build/`, runs `make test` and prints the open list. It never runs `make views`, so a committed view that is out of date fails sign-off.
 
@@ -31,12 +35,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | Path | Contents |
 |---|---|
+| `specs/` | specifications, one a block |
 | `design/miller_ota/` | sizing record and the committed schematic, symbol and netlist |
 | `benches/miller_ota/` | ngspice testbenches read by sign-off |
 | `layout/` | KLayout scripts, run as `klayout -zz -r` |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `src/suwen/` | the Python package |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` patches |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the engine note and the review table |
 
 Every generator writes under `build/`. `make views` copies the built schematic, symbol and netlist to `design/miller_ota/`, and sign-off holds each committed copy equal to the one just built.

@@ -30,17 +30,17 @@ We started from the noise budget, because at 100 kHz flicker noise is as large a
 - **Offset.** M6 is 48 squares against 10.7 for M4 at four times the current. M6 is shorter than M4, so its ratio is not the plain 4, and it was chosen to hold the systematic offset near 0.1 mV at tt (0.114 mV on the schematic in `tests/test_benches.py`).
 - **Headroom.** With the pair's well on vdd, the tightest point is the tail at ss with 1.08 V. The probe gives at least 101 mV above VDsat for M5 and 245 mV for the pair, against the 50 mV that the plan asks.
 
-The probe figures at every corner and temperature are in `first_cut_probe.md`, written by `make first-cut` (the schematic netlist, `python -m suwen.studies.first_cut`). Its hand figures use the operating point of each device (gm, gds, capacitances and the noise densities `sid` and `sfl`) in the textbook equations. The probe does not predict the offset, because the mismatch card is read only by the tables work.
+The probe figures at every corner and temperature are in `first_cut_probe.md`, written by `make first-cut` (the schematic netlist, `python -m suwen.studies.first_cut`). Its hand figures are the equation engine's in table mode, from the operating point of each device (gm, gds, the capacitances and the noise densities `sid` and `sfl`), and the ac and noise benches run beside them on the same netlist. The probe does not predict the offset, because the mismatch card is read only by the tables work.
 
 ## First simulated figures
 
-The table compares the worst hand figure of the probe with the worst figure after extraction. The extracted figures are from `signoff run signoff/miller_ota.toml` (signoff 1.6c) at commit 7f415ef, with Magic's RC extraction, at 3 corners and 3 temperatures. That run ended SIGNOFF PASS in 63 s of wall time.
+The table compares the worst hand figure of the probe (`make first-cut`) with the worst figure after extraction. The extracted figures are from `signoff run signoff/miller_ota.toml` (signoff 1.6c) at commit 7f415ef, with Magic's RC extraction, at 3 corners and 3 temperatures. That run ended SIGNOFF PASS in 63 s of wall time.
 
 | Row | Limit | Hand, worst | Extracted, worst | Where |
 |---|---|---|---|---|
 | DC gain (dB) | at least 55 | 57.3 | 57.04 | ff, 125 degC |
-| UGBW (MHz) | at least 10 | 17.4 | 15.80 | ss, 125 degC |
-| Phase margin (deg) | at least 60 | 76 | 67.59 | ff, 125 degC |
+| UGBW (MHz) | at least 10 | 16.1 | 15.80 | ss, 125 degC |
+| Phase margin (deg) | at least 60 | 67.4 | 67.59 | ff, 125 degC |
 | Noise at 100 kHz (nV/rtHz) | at most 25 | 17.5 | 17.54 | ss, 125 degC |
 | Supply current (uA) | at most 400 | 257 | 257.4 | ff, -40 degC |
 | Offset, mean +- 3 sigma of 40 (mV) | within 5 | not predicted | 1.91 | ss, -40 degC |
@@ -48,7 +48,7 @@ The table compares the worst hand figure of the probe with the worst figure afte
 | Integrated noise, 1 Hz to 1 MHz (uV) | at most 20 (stretch) | not predicted | 19.24 | ss, 125 degC |
 | Area (um2) | at most 10,000 (stretch) | | 6,602.6 | |
 
-The hand model of the phase margin reads about 9 deg high. It leaves out the wiring capacitance on x and out, and it places the mirror doublet and the zero as single terms. The buffered output enters the 1 % band before vdd reaches 90 % on the 1 us ramp, so the start-up figure is 0 at every point.
+The first hand model of the phase margin read 76 deg there, about 9 deg high. It left out the overlap and junction capacitances that PSP reports apart from its intrinsic ones, the drain-gate transcapacitance, and the inverting gate on the output. The engine takes all three (`doc/engine.md`) and reads within 0.5 deg of the ac bench on the schematic netlist at every point of the probe. The buffered output enters the 1 % band before vdd reaches 90 % on the 1 us ramp, so the start-up figure is 0 at every point.
 
 ## Planted faults
 
