@@ -35,7 +35,7 @@ The engine (`src/suwen/engine`) takes each transistor as a `Device`, its small-s
 
 ### Phase margin
 
-The split-pole estimates (p1 from the open-circuit time constants, p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)), the zero at 1/(Cc (1/gm6 - Rz))) are kept for sizing by hand. The phase margin itself uses the exact transimpedance of the second stage with Rz, Cc, C1, C2 and the driver's gate-drain capacitance. It is written as (gm6 - Yb) / ((G1 + s C1)(G2 + s C2) + Yb (G1 + G2 + gm6 + s (C1 + C2))), where Yb is the admittance of the bridge between the first-stage output and the output. The first stage adds the mirror half with its current gain and pole, and the pair's and mirror's drain-gate transcapacitance. In a buffer the inverting gate loads the output as well.
+The split-pole estimates (p1 from the open-circuit time constants, p2 = gm6 Cc / (C1 C2 + Cc (C1 + C2)), the zero at 1/(Cc (1/gm6 - Rz))) are kept as first estimates. The phase margin itself uses the exact transimpedance of the second stage with Rz, Cc, C1, C2 and the driver's gate-drain capacitance. It is written as (gm6 - Yb) / ((G1 + s C1)(G2 + s C2) + Yb (G1 + G2 + gm6 + s (C1 + C2))), where Yb is the admittance of the bridge between the first-stage output and the output. The first stage adds the mirror half with its current gain and pole, and the pair's and mirror's drain-gate transcapacitance. In a buffer the inverting gate loads the output as well.
 
 The first-cut hand model read about 8 deg above the ac bench at ff and 125 degC. Three effects were missing from it, two of them from the way PSP reports its capacitances, and the engine now takes all three:
 
