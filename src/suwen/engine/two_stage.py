@@ -116,13 +116,9 @@ def mirror_pole(amp):
     return _mirror_conductance(amp) / mirror_capacitance(amp)
 
 
-def zero_time_constant(amp):
-    """Cc (1/gm6 - Rz): the zero is at 1/tau, in the right half plane when tau > 0."""
-    return amp.cc * (1 / amp.driver.gm - amp.rz)
-
-
 def zero(amp):
-    tau = zero_time_constant(amp)
+    """1/(Cc (1/gm6 - Rz)), in the right half plane where positive."""
+    tau = amp.cc * (1 / amp.driver.gm - amp.rz)
     return math.inf if tau == 0 else 1 / tau
 
 
