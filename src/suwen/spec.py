@@ -313,16 +313,20 @@ def _target(path, entry, body, conditions):
     )
 
 
-def load(path=DEFAULT):
-    path = Path(path)
+def _read_toml(path, what):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SpecError(f"{path}: no such specification") from None
+        raise SpecError(f"{path}: no such {what}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
     except OSError as error:
         raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    data = _read_toml(path, "specification")
 
     _unknown(path, data, TOP_KEYS, "")
     block = _required(path, data, "block", "block")
@@ -359,14 +363,7 @@ def _close(a, b):
 
 def _read_limits(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such limits file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
-    except OSError as error:
-        raise SpecError(f"{path}: cannot be read ({error.strerror})") from None
+    data = _read_toml(path, "limits file")
 
     def tables(key):
         found = data.get(key, [])
