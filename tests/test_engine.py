@@ -221,6 +221,11 @@ def test_noise_band_that_is_no_band_fails(low, high):
         noise.integrated(1e-16, 1e-11, low, high)
 
 
+def test_current_into_an_unknown_node_fails():
+    with pytest.raises(ValueError, match="no node 'outt'"):
+        two_stage.node_voltages(POINT, 0.0, 0.0, 0.0, {"outt": 1e-6})
+
+
 # MISMATCH
 def test_pelgrom_area():
     # 5 mV um over 10 um x 1 um

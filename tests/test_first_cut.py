@@ -24,7 +24,7 @@ def synthetic():
 
 
 def test_hand_figures_of_a_made_up_point():
-    figures = hand(synthetic(), 27, 2e-12)
+    figures = hand(synthetic(), 2e-12)
 
     # gm2/(gds2 + gds4) = 30 and gm6/(gds6 + gds7) = 40
     assert figures["gain_db"] == pytest.approx(20 * math.log10(30 * 40))
@@ -48,22 +48,22 @@ def test_amplifier_takes_each_role_from_its_device():
 def test_pair_margin_takes_the_smaller_side_in_both_orders(first, second):
     values = synthetic()
     values[f"{first}_vds"], values[f"{second}_vds"] = 0.2, 0.45
-    assert hand(values, 27, 2e-12)["pair_margin_mv"] == pytest.approx(100)
+    assert hand(values, 2e-12)["pair_margin_mv"] == pytest.approx(100)
 
 
 def test_zero_moves_with_rz_against_one_over_gm6():
     values = synthetic()
     values["rz_ohm"] = 1 / 2e-3 * 1.001
-    barely = hand(values, 27, 2e-12)["pm_deg"]
+    barely = hand(values, 2e-12)["pm_deg"]
     values["rz_ohm"] = 3000.0
-    assert hand(values, 27, 2e-12)["pm_deg"] > barely
+    assert hand(values, 2e-12)["pm_deg"] > barely
 
 
 def test_missing_quantity_fails():
     values = synthetic()
     del values["m6_gds"]
     with pytest.raises(KeyError):
-        hand(values, 27, 2e-12)
+        hand(values, 2e-12)
 
 
 @pytest.fixture(scope="module")
@@ -95,7 +95,7 @@ def test_saturation_voltage_against_two_over_gm_id(probe):
 
 def test_hand_noise_against_the_noise_bench(probe):
     values, _ = probe
-    predicted = hand(values, 27, 2e-12)["noise_nv"]
+    predicted = hand(values, 2e-12)["noise_nv"]
     bench = simulate(ROOT / "benches/miller_ota/noise.sp", NETLIST, corner=corners()["tt"], name="first_cut_noise")
     assert predicted == pytest.approx(bench["vn_100k_nv"], rel=0.1)
 
@@ -103,7 +103,7 @@ def test_hand_noise_against_the_noise_bench(probe):
 def test_prediction_against_the_benches_at_tt(probe):
     # the engine in table mode against ngspice on the schematic netlist
     values, _ = probe
-    predicted = hand(values, 27, 2e-12)
+    predicted = hand(values, 2e-12)
     ac = simulate(ROOT / "benches/miller_ota/ac.sp", NETLIST, corner=corners()["tt"], name="first_cut_ac")
     gain_ratio = 10 ** ((predicted["gain_db"] - ac["gain_db"]) / 20)
     assert 1 / 1.5 < gain_ratio < 1.5

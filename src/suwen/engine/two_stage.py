@@ -308,8 +308,9 @@ def node_voltages(amp, omega, inp, inn, injected=None):
     admittance("inn", "tail", s * amp.pair.cgs)
     admittance("tail", "ground", s * tail_capacitance(amp))
     for node, current in (injected or {}).items():
-        if node in NODES:
-            rhs[NODES.index(node)] += current
+        if node not in NODES:
+            raise ValueError(f"no node '{node}' to drive a current into; the nodes are {', '.join(NODES)}")
+        rhs[NODES.index(node)] += current
 
     return dict(zip(NODES, np.linalg.solve(matrix, rhs)))
 

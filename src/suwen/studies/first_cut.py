@@ -74,7 +74,7 @@ def amplifier(values, cload):
                     source=device("m7"), cc=values["cc_f"], cl=cload, rz=values["rz_ohm"])
 
 
-def hand(values, temp, cload):
+def hand(values, cload):
     get = lambda key, quantity: abs(values[f"{key}_{quantity}"])
     amp = amplifier(values, cload)
     white, flicker = noise.input_noise_parts(amp)
@@ -102,7 +102,7 @@ def point(job):
     values = simulate(deck, netlist, corner=corner, temp=temp, name=f"first_cut.{corner.name}.{temp}")
     low = simulate(deck, netlist, corner=dataclasses.replace(corner, res="bcs"), temp=temp,
                    name=f"first_cut.{corner.name}.{temp}.bcs")
-    figures = hand(values, temp, corner.params.get("cload", 2e-12))
+    figures = hand(values, corner.params.get("cload", 2e-12))
     figures["rz_bcs_ohm"] = low["rz_ohm"]
 
     # BENCHES
