@@ -11,7 +11,7 @@ BLOCK := miller_ota
 SOURCE_RECORD := design/$(BLOCK)/sizes.toml
 RECORD := build/design/$(BLOCK)/sizes.toml
 
-.PHONY: all venv record schematic netlist gds built views examples first-cut signoff test clean
+.PHONY: all venv record schematic netlist gds built views examples tables table-point bench-tables mismatch first-cut signoff test clean
 
 all: built signoff
 
@@ -74,6 +74,24 @@ examples: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_engine.py::test_two_stage_example \
 	  tests/test_engine.py::test_folded_cascode_example
 
+# DEVICE TABLES
+# A table is rebuilt when the kit's model files, ngspice or the sweep deck change.
+tables: | $(PYTHON)
+	$(PYTHON) -m suwen.tables
+
+# One table point against a direct operating point, which the PMOS source fault runs too.
+table-point: | $(PYTHON)
+	$(PYTHON) -m pytest -q -p no:cacheprovider \
+	  'tests/test_tables_kit.py::test_point_against_operating_point'
+
+# A benchmark, not a test: it writes doc/tables_bench.md.
+bench-tables: | $(PYTHON)
+	$(PYTHON) -m suwen.tables.bench
+
+# The kit's mismatch card against a Monte Carlo of transistor pairs.
+mismatch: | $(PYTHON)
+	$(PYTHON) -m suwen.tables.mismatch --out doc/tables_mismatch.md
+
 # STUDIES
 first-cut: netlist
 	$(PYTHON) -m suwen.studies.first_cut
@@ -82,7 +100,7 @@ first-cut: netlist
 signoff: built
 	signoff run signoff/$(BLOCK).toml
 
-test: built
+test: built tables
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/$(BLOCK).toml
 

@@ -49,7 +49,7 @@ First review
      - Serious
      - The pair's VSD at 125 degC was never checked, and the VDS grid was too coarse to show the loss of gain.
      - Pair and tail keep VSD at least 50 mV above VDsat at every corner and temperature, and the op bench prints both VSDs.
-     - ``doc/miller_ota/first_cut_probe.md`` (VSD minus VDsat of M1, M2 and M5 at every corner and temperature on the schematic). The fine VDS grid waits for ``suwen:tables``.
+     - ``doc/miller_ota/first_cut_probe.md`` (VSD minus VDsat of M1, M2 and M5 at every corner and temperature on the schematic). The table grid has 25 mV VDS steps up to 0.3 V (``test_plan_grid`` in ``tests/test_tables.py``).
    * - R8
      - Serious
      - With the second stage at 150 to 200 uA, cutting Cc to a quarter may still leave 61 to 73 deg of phase margin.
@@ -89,12 +89,12 @@ First review
      - Minor
      - A sigma of 1.34 mV read from 40 samples can reach 1.18 times that at its 95th percentile, giving 5.2 mV.
      - Size for mean plus 3.5 sigma within 5 mV at the hottest point.
-     - Row ``offset_3sigma`` in ``signoff run``. The engine's bound is the mean plus 3.5 sigma (``offset_bound`` in ``src/suwen/engine/mismatch.py``). The mismatch-card check waits for ``suwen:tables``, and sizing to the bound for ``suwen:sizing``.
+     - Row ``offset_3sigma`` in ``signoff run``. The engine's bound is the mean plus 3.5 sigma (``offset_bound`` in ``src/suwen/engine/mismatch.py``). The mismatch card agrees with a Monte Carlo of 400 pairs within 12.8 % at three areas and two lengths of both devices (``make mismatch``, ``doc/tables_mismatch.md``, tests in ``tests/test_mismatch.py``). Sizing to the bound waits for ``suwen:sizing``.
    * - R16
      - Minor
      - A PMOS on the NMOS gate and drain sources is off at every point of the table sweep.
      - Each polarity has its own sources.
-     - Waits for ``suwen:tables``.
+     - ``test_point_against_operating_point`` in ``tests/test_tables_kit.py`` holds both devices at one grid point to a direct operating point, and the planted fault ``pmos_on_nmos_sources`` (``make table-point``) is run by ``signoff run``.
 
 Second review
 -------------

@@ -1,7 +1,11 @@
 import argparse
 import sys
 
+import pint
+
 from suwen import spec as specs
+from suwen.tables import store, sweep
+from suwen.tables.lookup import Tables
 
 PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
 
@@ -83,6 +87,45 @@ def _spec(args):
             sys.exit(1)
 
 
+def _tables(args):
+    try:
+        for path in store.ensure(args.corners, args.folder, workers=args.workers):
+            print(path)
+    except (store.TableError, sweep.SweepError) as error:
+        sys.exit(f"error: {error}")
+
+
+def format_point(point, current=None):
+    rows = [
+        ("vgs", f"{point.vgs:.4f} V"), ("vth", f"{point.vth:.4f} V"), ("vdsat", f"{point.vdsat:.4f} V"),
+        ("gm/ID", f"{point.gm_id:.3g} 1/V"), ("ID/W", f"{point.id_w * 1e6:.4g} uA/um"),
+        ("gm/gds", f"{point.gm_gds:.4g}"), ("fT", f"{point.ft / 1e9:.4g} GHz"),
+        ("cgg/W", f"{point.cgg * 1e15:.4g} fF/um"), ("cgd/W", f"{point.cgd * 1e15:.4g} fF/um"),
+        ("cdd/W", f"{point.cdd * 1e15:.4g} fF/um"),
+        ("thermal noise", f"{point.sid:.4g} A^2/Hz/um"), ("flicker at 1 Hz", f"{point.sfl:.4g} A^2/Hz/um"),
+    ]
+    if current is not None:
+        device = point.device_at(current)
+        rows += [("width", f"{point.width_um(current):.4g} um"), ("gm", f"{device.gm * 1e3:.4g} mS"),
+                 ("ro", f"{device.ro / 1e3:.4g} kohm")]
+    head = (f"{point.device} at {point.corner}, {point.temperature:g} degC, L {point.length_um:g} um, "
+            f"VDS {point.vds:g} V, VSB {point.vsb:g} V")
+    return "\n".join([head, *(f"  {name:16}{value}" for name, value in rows)])
+
+
+def _lookup(args):
+    try:
+        current = None if args.current is None else specs.ureg.Quantity(args.current).to("A").magnitude
+    except (pint.PintError, ValueError) as error:
+        sys.exit(f"error: --current {args.current!r}: {error}")
+    try:
+        point = Tables(args.folder).lookup(args.device, args.corner, args.temp, args.gm_id, args.length,
+                                           args.vds, args.vsb)
+    except store.TableError as error:
+        sys.exit(f"error: {error}")
+    print(format_point(point, current))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suwen", description="sizing tool for low-noise CMOS op amps on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -92,6 +135,24 @@ def main(argv=None):
                          help="specification file (default: specs/miller_ota.toml)")
     command.add_argument("--limits", metavar="FILE", help="also compare it with a sign-off limits file")
     command.set_defaults(run=_spec)
+
+    command = commands.add_parser("tables", help="build the missing or stale gm/ID tables")
+    command.add_argument("corners", nargs="*", default=list(sweep.CORNERS), help="corners (default: all)")
+    command.add_argument("--folder", default=str(store.FOLDER), help="table folder (default: build/tables)")
+    command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
+    command.set_defaults(run=_tables)
+
+    command = commands.add_parser("lookup", help="a device's bias and figures at a gm/ID from the tables")
+    command.add_argument("device", choices=("nmos", "pmos"))
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--temp", type=float, default=27.0, help="degC, a grid temperature")
+    command.add_argument("--gm-id", type=float, required=True, help="1/V")
+    command.add_argument("--length", type=float, required=True, help="um")
+    command.add_argument("--vds", type=float, required=True, help="V, magnitude")
+    command.add_argument("--vsb", type=float, default=0.0, help="V, magnitude")
+    command.add_argument("--current", help="drain current, such as '35 uA', to scale the device")
+    command.add_argument("--folder", default=str(store.FOLDER), help="table folder (default: build/tables)")
+    command.set_defaults(run=_lookup)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -1,0 +1,217 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+
+from suwen.engine.device import Device
+from suwen.tables import store
+from suwen.tables.grid import BIAS_ONLY, EXTENSIVE, MODELS, PSP_SUMS
+from suwen.tables.store import TableError
+
+LINE = tuple(PSP_SUMS)  # quantities along one VGS line
+
+
+@dataclass(frozen=True)
+class Point:
+    """A device at one bias, per um of width where the quantity scales with it."""
+
+    device: str
+    corner: str
+    temperature: float
+    length_um: float
+    vds: float
+    vsb: float
+    vgs: float
+    vth: float
+    values: dict  # the stored quantities, per um where extensive
+
+    def __getattr__(self, name):
+        try:
+            return self.__dict__["values"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+    @property
+    def gm_id(self):
+        return self.values["gm"] / self.values["id"]
+
+    @property
+    def id_w(self):
+        """Drain current per um of width (A/um)."""
+        return self.values["id"]
+
+    @property
+    def gm_gds(self):
+        return self.values["gm"] / self.values["gds"]
+
+    @property
+    def ft(self):
+        """Transit frequency gm / (2 pi cgg), with the overlaps in cgg (Hz)."""
+        return self.values["gm"] / (2 * math.pi * self.values["cgg"])
+
+    def width_um(self, current):
+        return current / self.values["id"]
+
+    def device_at(self, current):
+        """The engine's Device for a transistor of this bias that carries the current."""
+        width = self.width_um(current)
+        scaled = {name: value * width for name, value in self.values.items() if name in EXTENSIVE}
+        return Device(gm=scaled["gm"], gds=scaled["gds"], current=scaled["id"], gmb=scaled["gmb"],
+                      cgg=scaled["cgg"], cgd=scaled["cgd"], cgs=scaled["cgs"], cdd=scaled["cdd"],
+                      cdg=scaled["cdg"], csb=scaled["csb"], sid=scaled["sid"], sfl=scaled["sfl"])
+
+
+def nearest(axis, value, name="value"):
+    """The grid value closest to value; halfway between two, the greater."""
+    axis = np.asarray(axis, float)
+    if not axis.size:
+        raise TableError(f"no {name} grid to choose from")
+    distance = np.abs(axis - value)
+    best = np.flatnonzero(distance <= distance.min() * (1 + 1e-9) + 1e-15)
+    return float(axis[best].max())
+
+
+def greatest_index(values):
+    """Index of the greatest value; of equal greatest values, the last."""
+    values = np.asarray(values)
+    return int(len(values) - 1 - np.argmax(values[::-1]))
+
+
+class DeviceTable:
+    """One device at one corner and temperature."""
+
+    def __init__(self, path, device, corner, temperature, grid, arrays):
+        self.path, self.device, self.corner, self.temperature = Path(path), device, corner, temperature
+        self.grid = grid
+        t = grid.temperatures.index(temperature)
+        self.lengths = np.asarray(grid.lengths_um)
+        self.vgs = grid.vgs_values
+        self.vds = grid.vds_values
+        self.vsb = np.asarray(grid.vsb)
+        self.line = np.stack([arrays[f"{device}_{name}"][t].astype(np.float64) for name in LINE], axis=-1)
+        self.vth = arrays[f"{device}_vth"][t].astype(np.float64)
+
+    def _inside(self, axis, values, value):
+        low, high = float(np.min(values)), float(np.max(values))
+        if not (low - 1e-12 <= value <= high + 1e-12):
+            raise TableError(f"{self.path}: {self.device} {axis} {value:g} lies outside the grid, "
+                             f"{low:g} to {high:g}")
+
+    def at(self, vgs, length_um, vds, vsb):
+        """Stored values at a grid point of length and any VGS, VDS and VSB inside the grid."""
+        index = self._length_index(length_um)
+        self._inside("vgs", self.vgs, vgs)
+        self._inside("vds", self.vds, vds)
+        self._inside("vsb", self.vsb, vsb)
+        line, vth = self._line(index, vds, vsb)
+        values = PchipInterpolator(self.vgs, line, axis=0)(vgs)
+        return self._point(length_um, vds, vsb, vgs, vth, values)
+
+    def lookup(self, gm_id, length_um, vds, vsb=0.0):
+        """The bias of gm/ID on the strong-inversion side of the gm/ID peak, interpolated in
+        VDS and VSB and, between two grid lengths, as a power law of length."""
+        self._inside("length", self.lengths, length_um)
+        self._inside("vds", self.vds, vds)
+        self._inside("vsb", self.vsb, vsb)
+        below = int(np.searchsorted(self.lengths, length_um * (1 - 1e-9)))
+        on_grid = abs(self.lengths[below] - length_um) <= 1e-9 * length_um
+        indices = [below] if on_grid else [below - 1, below]
+        points = [self._at_gm_id(index, gm_id, vds, vsb) for index in indices]
+        if on_grid:
+            return points[0]
+
+        low, high = points
+        weight = (math.log(length_um) - math.log(low.length_um)) / (math.log(high.length_um) - math.log(low.length_um))
+
+        def blend(a, b):
+            if a > 0 and b > 0:
+                return math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+            return (1 - weight) * a + weight * b
+
+        values = {name: blend(low.values[name], high.values[name]) for name in low.values}
+        # gm tracks id so that the blended point keeps the requested gm/ID exactly
+        values["gm"] = gm_id * values["id"]
+        return Point(self.device, self.corner, self.temperature, length_um, vds, vsb,
+                     blend(low.vgs, high.vgs), blend(low.vth, high.vth), values)
+
+    def _length_index(self, length_um):
+        self._inside("length", self.lengths, length_um)
+        matches = np.flatnonzero(np.abs(self.lengths - length_um) <= 1e-9 * length_um)
+        if not matches.size:
+            raise TableError(f"{self.path}: length {length_um:g} um is not a grid length; "
+                             f"the nearest is {nearest(self.lengths, length_um, 'length'):g} um")
+        return int(matches[0])
+
+    def _line(self, index, vds, vsb):
+        line = RegularGridInterpolator((self.vsb, self.vds), self.line[index])([(vsb, vds)])[0]
+        vth = RegularGridInterpolator((self.vsb, self.vds), self.vth[index])([(vsb, vds)])[0]
+        return line, float(vth)
+
+    def _at_gm_id(self, index, gm_id, vds, vsb):
+        line, vth = self._line(index, vds, vsb)
+        ratio = line[:, LINE.index("gm")] / line[:, LINE.index("id")]
+        peak = greatest_index(ratio)
+        branch = slice(peak, None)
+        vgs, falling = self.vgs[branch], ratio[branch]
+        if np.any(np.diff(falling) >= 0):
+            raise TableError(f"{self.path}: {self.device} gm/ID does not fall steadily above its peak "
+                             f"at length {self.lengths[index]:g} um, vds {vds:g}, vsb {vsb:g}")
+        if not (falling[-1] <= gm_id <= falling[0]):
+            raise TableError(f"{self.path}: {self.device} gm/ID {gm_id:g} lies outside the grid, "
+                             f"{falling[-1]:.3g} to {falling[0]:.3g} /V at length {self.lengths[index]:g} um, "
+                             f"vds {vds:g}, vsb {vsb:g}")
+        bias = float(PchipInterpolator(-falling, vgs)(-gm_id))
+        values = PchipInterpolator(self.vgs, line, axis=0)(bias)
+        point = self._point(self.lengths[index], vds, vsb, bias, vth, values)
+        point.values["gm"] = gm_id * point.values["id"]
+        return point
+
+    def _point(self, length_um, vds, vsb, vgs, vth, values):
+        return Point(self.device, self.corner, self.temperature, float(length_um), float(vds), float(vsb),
+                     float(vgs), float(vth), {name: float(value) for name, value in zip(LINE, values)})
+
+
+class Tables:
+    """The table set of a folder, read on first use of each corner."""
+
+    def __init__(self, folder=store.FOLDER):
+        self.folder = Path(folder)
+        self._read = {}
+
+    def corner(self, corner):
+        if corner not in self._read:
+            path = store.path_of(corner, self.folder)
+            meta, grid, arrays = store.read(path)
+            if meta.get("corner") != corner:
+                raise TableError(f"{path}: holds corner {meta.get('corner')!r}, not {corner!r}")
+            self._read[corner] = (path, grid, arrays)
+        return self._read[corner]
+
+    def device(self, device, corner, temperature):
+        if device not in MODELS:
+            raise TableError(f"unknown device {device!r}; the tables hold {', '.join(MODELS)}")
+        path, grid, arrays = self.corner(corner)
+        if float(temperature) not in grid.temperatures:
+            raise TableError(f"{path}: temperature {temperature:g} degC is not on the grid "
+                             f"({', '.join(f'{value:g}' for value in grid.temperatures)})")
+        return DeviceTable(path, device, corner, float(temperature), grid, arrays)
+
+    def lookup(self, device, corner, temperature, gm_id, length_um, vds, vsb=0.0):
+        return self.device(device, corner, temperature).lookup(gm_id, length_um, vds, vsb)
+
+    def worst(self, quantity, device, gm_id, length_um, vds, vsb=0.0, corners=None, temperatures=None,
+              pick=min):
+        """The point whose quantity pick() chooses over corners and temperatures."""
+        corners = corners or [path.stem for path in sorted(self.folder.glob("*.npz"))]
+        found = []
+        for corner in corners:
+            _, grid, _ = self.corner(corner)
+            for temperature in temperatures or grid.temperatures:
+                point = self.lookup(device, corner, temperature, gm_id, length_um, vds, vsb)
+                found.append((getattr(point, quantity), point))
+        if not found:
+            raise TableError(f"{self.folder}: no tables to choose a worst {quantity} from")
+        value = pick(value for value, _ in found)
+        return next(point for candidate, point in found if candidate == value)

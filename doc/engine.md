@@ -43,7 +43,7 @@ The first-cut hand model read about 8 deg above the ac bench at ff and 125 degC.
 - The intrinsic drain-gate transcapacitance `cdg` is about a third of `cgg` in saturation and is not reciprocal with `cgd`. It turns each gm into gm - s Cdg, a right-half-plane zero a few times above the device's fT. For the input pair at tt and 27 degC (128 um by 1 um) this is about 3 deg of phase at the unity-gain frequency.
 - In unity feedback the output drives the inverting gate. The tail follows the mean of the two gates, so the load is that gate's cgg less half its cgs.
 
-The gm/ID tables must therefore store `cdg` and the overlap and junction capacitances, not only the four intrinsic ones.
+The gm/ID tables therefore store `cdg`, and their gate and drain totals hold the overlap and junction capacitances (`doc/tables.md`).
 
 ### Accuracy
 
@@ -51,7 +51,7 @@ Each equation is held to a second method at one point in `tests/test_engine.py`.
 
 Against ngspice, `make first-cut` runs the engine from each device's operating point beside the ac and noise benches on the schematic netlist, at three corners and three temperatures. The table in `first_cut_probe.md` is that run's. There the gain is within 0.2 dB, the unity-gain frequency within 2 % (the engine high), the phase margin within 0.5 deg (the engine low) and the noise at 100 kHz within 0.1 nV/rtHz. `tests/test_first_cut.py` holds the gain and unity-gain frequency at tt within a factor of 1.5 and the phase margin within 2 deg.
 
-The CMRR and slew rate of the engine are not yet compared with a bench, because the cmrr and slew benches are not written (`suwen:stretch_benches`). The offset equations are compared with the nodal solution only. Their check against the kit's mismatch card and the offset bench waits for the tables and the sizing.
+The CMRR and slew rate of the engine are not yet compared with a bench, because the cmrr and slew benches are not written (`suwen:stretch_benches`). The offset equations are compared with the nodal solution only. The kit's mismatch card is checked against a Monte Carlo of transistor pairs (`make mismatch`, `doc/tables.md`), and the check of the offset equations against the offset bench waits for the sizing.
 
 ### Reference examples
 
