@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from suwen.sim import ROOT
 from suwen.tables import store, sweep
 from suwen.tables.grid import GRID
@@ -40,15 +42,34 @@ def batch(folder, kit, workers):
 
 
 def per_length(folder, kit, workers):
-    runs = [sweep.setup(corner, folder / corner / f"{length:g}", kit, GRID, lengths=[length])
+    """The same tables from one run a corner and length, joined and written as the batch writes them."""
+    runs = [sweep.setup(corner, folder / "runs" / corner / f"{length:g}", kit, GRID, lengths=[length])
             for corner in sweep.CORNERS for length in GRID.lengths_um]
+    parts = {corner: {} for corner in sweep.CORNERS}
 
     def finish(run):
-        sweep.collect(run, GRID)
+        parts[run.corner][run.lengths[0]] = sweep.collect(run, GRID)
         for used in run.folder.glob("*.raw"):
             used.unlink()
+        if len(parts[run.corner]) == len(GRID.lengths_um):
+            pieces = [parts[run.corner][length] for length in GRID.lengths_um]
+            arrays = {key: np.concatenate([piece[key] for piece in pieces], axis=1) for key in pieces[0]}
+            store.write(store.path_of(run.corner, folder), arrays, store.provenance(run.corner, kit, GRID))
+            parts[run.corner].clear()
 
     sweep.execute(runs, kit, workers, GRID, finish=finish)
+
+
+def largest_difference(first, second):
+    """The largest difference between two table sets, relative to each array's range."""
+    worst = 0.0
+    for corner in sweep.CORNERS:
+        _, _, one = store.read(store.path_of(corner, first))
+        _, _, other = store.read(store.path_of(corner, second))
+        for key, values in one.items():
+            scale = float(np.max(np.abs(values))) or 1.0
+            worst = max(worst, float(np.max(np.abs(values - other[key]))) / scale)
+    return worst
 
 
 def revision():
@@ -72,7 +93,7 @@ def processor():
     return platform.processor() or "unknown"
 
 
-def report(batch_figures, length_figures, disk_bytes, workers):
+def report(batch_figures, length_figures, disk_bytes, workers, difference):
     full_cpu = batch_figures["ngspice"] + batch_figures["python"]
     ratio = (length_figures["ngspice"] + length_figures["python"]) / full_cpu
     sweep_ratio = length_figures["ngspice"] / batch_figures["ngspice"]
@@ -101,6 +122,8 @@ def report(batch_figures, length_figures, disk_bytes, workers):
         f"{batch_figures['python']:.1f} | {batch_figures['wall']:.1f} |",
         f"| one length a run | {len(sweep.CORNERS) * len(GRID.lengths_um)} | {length_figures['ngspice']:.1f} | "
         f"{length_figures['python']:.1f} | {length_figures['wall']:.1f} |",
+        "",
+        f"Both sweeps write the same tables. Their largest difference is {difference:.1e} of an array's range.",
     ]
     return "\n".join(lines) + "\n", all(met for *_, met in rows)
 
@@ -119,7 +142,11 @@ def main(argv=None):
     except (store.TableError, sweep.SweepError) as error:
         sys.exit(f"error: {error}")
     disk = sum(path.stat().st_size for path in (FOLDER / "batch").glob("*.npz"))
-    text, met = report(batch_figures, length_figures, disk, args.workers)
+    try:
+        difference = largest_difference(FOLDER / "batch", FOLDER / "per-length")
+    except store.TableError as error:
+        sys.exit(f"error: {error}")
+    text, met = report(batch_figures, length_figures, disk, args.workers, difference)
     Path(args.out).write_text(text)
     print(text)
     print("every budget met" if met else "a budget is not met (benchmark figures, not a test)")
