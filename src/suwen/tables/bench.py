@@ -76,7 +76,8 @@ def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
+        # the report that this run rewrites does not count as a change
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{REPORT.relative_to(ROOT)}"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "not a git checkout"
@@ -93,15 +94,23 @@ def processor():
     return platform.processor() or "unknown"
 
 
-def report(batch_figures, length_figures, disk_bytes, workers, difference):
-    full_cpu = batch_figures["ngspice"] + batch_figures["python"]
-    ratio = (length_figures["ngspice"] + length_figures["python"]) / full_cpu
-    sweep_ratio = length_figures["ngspice"] / batch_figures["ngspice"]
+def median(values):
+    return float(np.median(values))
+
+
+def report(batches, lengths, disk_bytes, workers, difference):
+    """Budgets judged on the median of the repeated runs, whose spread is shown beside it."""
+    full = [figures["ngspice"] + figures["python"] for figures in batches]
+    ratios = [(length["ngspice"] + length["python"]) / (batch["ngspice"] + batch["python"])
+              for batch, length in zip(batches, lengths)]
+    sweep_ratios = [length["ngspice"] / batch["ngspice"] for batch, length in zip(batches, lengths)]
+    full_cpu, ratio = median(full), median(ratios)
     rows = [
-        ("full set, CPU time", f"{full_cpu / 60:.2f} min ({batch_figures['ngspice']:.1f} s ngspice, "
-         f"{batch_figures['python']:.1f} s Python)", f"at most {CPU_MINUTES:g} min", full_cpu / 60 <= CPU_MINUTES),
+        ("full set, CPU time", f"{full_cpu / 60:.2f} min ({min(full) / 60:.2f} to {max(full) / 60:.2f})",
+         f"at most {CPU_MINUTES:g} min", full_cpu / 60 <= CPU_MINUTES),
         ("full set, disk", f"{disk_bytes / 1e6:.1f} MB", f"at most {DISK_MB:g} MB", disk_bytes / 1e6 <= DISK_MB),
-        ("one length a run over batch, CPU time", f"{ratio:.2f} (ngspice alone {sweep_ratio:.2f})",
+        ("one length a run over batch, CPU time",
+         f"{ratio:.2f} ({min(ratios):.2f} to {max(ratios):.2f}; ngspice alone {median(sweep_ratios):.2f})",
          f"at least {SPEEDUP:g}", ratio >= SPEEDUP),
     ]
     lines = [
@@ -110,7 +119,8 @@ def report(batch_figures, length_figures, disk_bytes, workers, difference):
         "# Table benchmark",
         "",
         f"Run at revision {revision()} on {os.cpu_count()} cores ({processor()}), ngspice {store.ngspice_version()}, "
-        f"{workers} ngspice runs at once, one thread each.",
+        f"{workers} ngspice runs at once, one thread each. Each sweep ran {len(batches)} time{'s' if len(batches) > 1 else ''}, the two kinds "
+        "in turn, and each figure is the median with the range in parentheses.",
         "",
         "| Figure | Measured | Budget | Met |",
         "|---|---|---|---|",
@@ -118,13 +128,12 @@ def report(batch_figures, length_figures, disk_bytes, workers, difference):
         "",
         "| Sweep | Runs | ngspice CPU (s) | Python CPU (s) | Wall (s) |",
         "|---|---|---|---|---|",
-        f"| batch, one run a corner | {len(sweep.CORNERS)} | {batch_figures['ngspice']:.1f} | "
-        f"{batch_figures['python']:.1f} | {batch_figures['wall']:.1f} |",
-        f"| one length a run | {len(sweep.CORNERS) * len(GRID.lengths_um)} | {length_figures['ngspice']:.1f} | "
-        f"{length_figures['python']:.1f} | {length_figures['wall']:.1f} |",
-        "",
-        f"Both sweeps write the same tables. Their largest difference is {difference:.1e} of an array's range.",
     ]
+    for name, runs, figures in (("batch, one run a corner", len(sweep.CORNERS), batches),
+                                ("one length a run", len(sweep.CORNERS) * len(GRID.lengths_um), lengths)):
+        cells = [f"{median([run[key] for run in figures]):.1f}" for key in ("ngspice", "python", "wall")]
+        lines.append(f"| {name} | {runs} | {' | '.join(cells)} |")
+    lines += ["", f"Both sweeps write the same tables. Their largest difference is {difference:.1e} of an array's range."]
     return "\n".join(lines) + "\n", all(met for *_, met in rows)
 
 
@@ -132,21 +141,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m suwen.tables.bench")
     parser.add_argument("--kit", default=store.KIT)
     parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--repeat", type=int, default=3, help="runs of each sweep (default: 3)")
     parser.add_argument("--out", default=str(REPORT))
     args = parser.parse_args(argv)
+    if args.repeat < 1:
+        parser.error("--repeat must be at least 1")
 
-    shutil.rmtree(FOLDER, ignore_errors=True)
+    batches, lengths = [], []
     try:
-        batch_figures = measured(lambda: batch(FOLDER / "batch", args.kit, args.workers))
-        length_figures = measured(lambda: per_length(FOLDER / "per-length", args.kit, args.workers))
+        for _ in range(args.repeat):
+            shutil.rmtree(FOLDER, ignore_errors=True)
+            batches.append(measured(lambda: batch(FOLDER / "batch", args.kit, args.workers)))
+            lengths.append(measured(lambda: per_length(FOLDER / "per-length", args.kit, args.workers)))
+        disk = sum(path.stat().st_size for path in (FOLDER / "batch").glob("*.npz"))
+        difference = largest_difference(FOLDER / "batch", FOLDER / "per-length")
     except (store.TableError, sweep.SweepError) as error:
         sys.exit(f"error: {error}")
-    disk = sum(path.stat().st_size for path in (FOLDER / "batch").glob("*.npz"))
-    try:
-        difference = largest_difference(FOLDER / "batch", FOLDER / "per-length")
-    except store.TableError as error:
-        sys.exit(f"error: {error}")
-    text, met = report(batch_figures, length_figures, disk, args.workers, difference)
+    text, met = report(batches, lengths, disk, args.workers, difference)
     Path(args.out).write_text(text)
     print(text)
     print("every budget met" if met else "a budget is not met (benchmark figures, not a test)")
