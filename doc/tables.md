@@ -72,7 +72,18 @@ The checks run in `tests/test_tables_kit.py` on the tables of the tt and ss corn
 
 The ac check holds the overlap capacitances in cgg. With PSP's intrinsic cgg alone, fT at that point reads 32 % high for the NMOS and 27 % high for the PMOS. The planted fault `pmos_on_nmos_sources` puts the PMOS devices on the NMOS sweep sources, and sign-off runs `make table-point` on it, which must fail the PMOS point.
 
-OFFGRID
+`pytest -s -k off_grid tests/test_tables_kit.py` prints the error of each off-grid case. At revision a9d63a2 it gave:
+
+| Device | gm/ID (1/V) | L (um) | VDS (V) | VSB (V) | gm/ID | ID/W | fT | gm/gds |
+|---|---|---|---|---|---|---|---|---|
+| pmos | 13 | 0.6 | 0.3 | 0 | -0.10 % | -0.43 % | -0.42 % | +0.09 % |
+| nmos | 10 | 0.6 | 0.3 | 0 | -0.19 % | -0.71 % | -0.65 % | -0.01 % |
+| pmos | 13 | 0.42 | 0.35 | 0.1 | +1.48 % | +1.71 % | +0.21 % | -4.34 % |
+| nmos | 8 | 1.2 | 0.15 | 0.3 | +0.31 % | +0.08 % | -0.22 % | -0.84 % |
+| pmos | 18 | 4 | 0.25 | 0 | -0.05 % | -0.17 % | -0.17 % | -0.01 % |
+| nmos | 15 | 0.15 | 0.7 | 0 | -0.03 % | -0.98 % | -1.50 % | +0.32 % |
+
+The worst case lies between the 0.3 and 0.4 V steps of VDS, where gds changes fast and is interpolated linearly. A pair that runs with more than 0.3 V across it should be sized at a grid VDS or with a margin on gm/gds.
 
 ## Mismatch
 
@@ -89,11 +100,17 @@ The first-order prediction agreed with the Monte Carlo within 12.8 % at all twel
 
 ## Benchmark
 
-`make bench-tables` builds the full set from scratch into `build/bench-tables/` and then sweeps the same grid one length a run (55 runs), and writes `doc/tables_bench.md`. The figures below are from that file.
+`make bench-tables` builds the full set from scratch into `build/bench-tables/`, then sweeps the same grid one length a run (55 runs) and joins the lengths into tables of the same form. It repeats both three times and writes `doc/tables_bench.md`. The run at revision a9d63a2 gave these medians:
 
-BENCHMARK
+| Figure | Measured | Budget |
+|---|---|---|
+| full set, CPU time | 0.82 min (0.77 to 0.85) | at most 10 min |
+| full set, disk | 66.6 MB | at most 80 MB |
+| one length a run over batch, CPU time | 1.45 (1.33 to 1.54) | at least 2 |
 
-The batch sweep misses its budget of twice the speed of one length a run. The batch saves only what each run costs beyond its sweeps, the start of ngspice and the load of the kit's models (0.1 s of CPU time for a deck with no analysis). A length of one corner takes about 0.65 s of sweeping, so the ratio stays near 1.35 however the batch is arranged. Three attempts were made on the tt corner, timed as ngspice CPU time:
+The two sweeps wrote the same tables, within 9.2e-8 of each array's range, so a device's values do not depend on the other devices of the batch. The CPU time of a whole set varied from 0.56 min (one run at revision c2d0b72) to 0.85 min on this machine, so the budgets are judged on the median of three.
+
+The batch sweep misses its budget of twice the speed of one length a run. The sweeping itself is the same work in both. A single-length run costs more only by its own start, the load of the kit's models (0.1 s of CPU time for a deck with no analysis) and the set-up of its sweeps. In the benchmark that came to 0.38 s a run beside 0.82 s of sweeping a length, so the ratio stayed near 1.45. Three attempts were made on the tt corner. Each was timed once with `time ngspice -b` on a scratch copy of the tt deck, which is not kept:
 
 1. The default sparse solver. The corner took 8.6 s against 9.0 s for a single-length run at L 0.5 um taken eleven times, a ratio of about 1.05.
 2. The KLU solver, which is kept. The corner took 5.9 s against 7.9 s for the same eleven single-length runs, a ratio of 1.34.
@@ -103,6 +120,6 @@ With the default solver and no operating-point outputs saved, the corner took 3.
 
 ## Limits of the tables
 
-- The tables are per um of width at one finger of 2 um. PSP's narrow-width terms make a finger of 8 um carry about 7 % less current per um at the same bias (PMOS, L 1 um, tt, 27 degC, one operating point each), with gm and gds lower by similar amounts and the flicker density 14 % lower. Sizing must draw fingers of about 2 um or correct for it (`suwen:finger_width`).
+- The tables are per um of width at one finger of 2 um. In the kit's model a finger of 8 um carries about 7 % less current per um at the same bias (PMOS, L 1 um, tt, 27 degC, one operating point each), with gm and gds lower by similar amounts and the flicker density 14 % lower. Sizing must draw fingers of about 2 um or correct for it (`suwen:finger_width`).
 - The junction capacitances are those of one finger with both diffusions outside. A device of many fingers shares its drains, so its `cjd` per um is about half (0.53 of the table's at 16 fingers in the same probe).
-- The flicker density of a PMOS in deep weak inversion falls below the smallest normal float32 (1.2e-38 A^2/Hz) and loses precision there. Lookups never reach that region.
+- The flicker density of a PMOS near VGS = 0 falls below the smallest normal float32 (1.2e-38) and loses precision there. Above the gm/ID peak, where lookups work, the least noise density in the set is 1.1e-29 A^2/Hz/um.
