@@ -50,32 +50,19 @@ def test_card_values():
     assert pmos.length == pytest.approx(2e-9, rel=1e-12)
 
 
-def test_garbled_card(tmp_path):
+@pytest.mark.parametrize("file, old, new, parameter", [
+    (mismatch.CARD, "sg13g2_lv_nmos_factuo_mm  = 0.005", "sg13g2_lv_nmos_factuo_mm  = 0.0.05",
+     "sg13g2_lv_nmos_factuo_mm"),
+    (mismatch.CARD, ".param sg13g2_lv_pmos_dl_mm      = 2e-9", "", "sg13g2_lv_pmos_dl_mm"),
+    (mismatch.USE, "sg13g2_lv_pmos_delvto_mm/sqrt(m*l*w*1e12)", "sg13g2_lv_pmos_delvto_mm/(m*l*w*1e12)",
+     "sg13g2_lv_pmos_delvto_mm"),
+], ids=["garbled", "missing", "another_form"])
+def test_bad_card_names_file_and_parameter(tmp_path, file, old, new, parameter):
     root = fake_kit(tmp_path)
-    path = root / MODELS / mismatch.CARD
-    edit(path, "sg13g2_lv_nmos_factuo_mm  = 0.005", "sg13g2_lv_nmos_factuo_mm  = 0.0.05")
+    path = root / MODELS / file
+    edit(path, old, new)
 
-    with pytest.raises(CardError, match="sg13g2_lv_nmos_factuo_mm") as caught:
-        mismatch.cards(root)
-    assert str(path) in str(caught.value)
-
-
-def test_card_missing_parameter(tmp_path):
-    root = fake_kit(tmp_path)
-    path = root / MODELS / mismatch.CARD
-    edit(path, ".param sg13g2_lv_pmos_dl_mm      = 2e-9", "")
-
-    with pytest.raises(CardError, match="sg13g2_lv_pmos_dl_mm") as caught:
-        mismatch.cards(root)
-    assert str(path) in str(caught.value)
-
-
-def test_card_used_in_another_form(tmp_path):
-    root = fake_kit(tmp_path)
-    path = root / MODELS / mismatch.USE
-    edit(path, "sg13g2_lv_pmos_delvto_mm/sqrt(m*l*w*1e12)", "sg13g2_lv_pmos_delvto_mm/(m*l*w*1e12)")
-
-    with pytest.raises(CardError, match="sg13g2_lv_pmos_delvto_mm") as caught:
+    with pytest.raises(CardError, match=parameter) as caught:
         mismatch.cards(root)
     assert str(path) in str(caught.value)
 
