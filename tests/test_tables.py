@@ -305,3 +305,9 @@ def test_lookup_command_refuses_a_current_without_its_unit(folder):
 def test_lookup_command_outside_the_grid(folder):
     with pytest.raises(SystemExit, match=r"tt\.npz: nmos length 3 lies outside the grid"):
         main(["lookup", "nmos", "--gm-id", "10", "--length", "3", "--vds", "0.2", "--folder", str(folder)])
+
+
+def test_tables_command_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(SystemExit, match="unknown corner 'nocorner'"):
+        main(["tables", "nocorner", "--folder", str(tmp_path)])
+    assert not list(tmp_path.iterdir())

@@ -24,7 +24,7 @@ The project needs these tools on the PATH, with the PDK under `$PDK_ROOT` (defau
 | Tool | Used for |
 |---|---|
 | `signoff` | sign-off: DRC, LVS, extraction, the specification over corners and mismatch, planted faults and rebuilt views |
-| ngspice 45 | benches and the kit's PSP models through OSDI |
+| ngspice 45 | benches, table sweeps and the kit's PSP models through OSDI |
 | xschem | netlisting the schematic in batch mode |
 | KLayout | drawing the layout with the kit's PCells |
 | Python 3.11 | the `suwen` package, in `.venv` |
