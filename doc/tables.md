@@ -4,7 +4,7 @@ Suwen sizes from its own gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos`, swep
 
     suwen lookup pmos --corner tt --temp 27 --gm-id 13 --length 0.5 --vds 0.3 --current "35 uA"
 
-That request gives a PMOS of 26 um, VSG 0.475 V and gm/gds 49, the same width that the kit note found for 35 uA at gm/ID 13 with an operating-point probe.
+That request gives a PMOS of 26 um, VSG 0.475 V and gm/gds 49. An operating-point probe recorded in Kit notes for IHP SG13G2, section Simulation, found gm/ID 13 for the same device at the same current.
 
 ## Sweep
 
