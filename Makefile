@@ -77,7 +77,7 @@ examples: | $(PYTHON)
 # DEVICE TABLES
 # A table is rebuilt when the kit's model files, ngspice or the sweep deck change.
 tables: | $(PYTHON)
-	$(PYTHON) -m suwen.tables
+	$(PYTHON) -m suwen.cli tables
 
 # One table point against a direct operating point, which the PMOS source fault runs too.
 table-point: | $(PYTHON)

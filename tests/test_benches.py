@@ -1,4 +1,5 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -307,11 +308,13 @@ def test_missing_netlist_fails(runs):
 
 
 def test_netlist_syntax_error_fails(runs):
-    failure(runs, "syntax_error")
+    message = failure(runs, "syntax_error")
+    log = re.search(r"log (\S+run\.log)\)", message)
+    assert log and Path(log.group(1)).is_file()
 
 
 def test_control_syntax_error_fails(runs):
-    failure(runs, "control_error")
+    assert "run.log" in failure(runs, "control_error")
 
 
 def test_loop_gain_that_never_reaches_unity_fails(runs):

@@ -151,8 +151,8 @@ def test_failed_run_names_deck_and_log():
     deck = CASES / "mismatch_broken.sp"
     with pytest.raises(SimulationError, match=re.escape(str(deck))) as caught:
         mismatch.offsets(deck, 1, seed=1)
-    folder = Path(re.search(r"run folder (\S+)\)", str(caught.value)).group(1))
-    assert (folder / "run.log").is_file()
+    log = Path(re.search(r"log (\S+run\.log)\)", str(caught.value)).group(1))
+    assert log.is_file()
 
 
 def test_short_run_names_deck_and_log():

@@ -71,6 +71,25 @@ def kit_root(kit=KIT):
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
 
 
+def kit_init(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def prepare(folder, kit=KIT):
+    """Copies the kit's .spiceinit into a run folder with the configuration's init lines.
+
+    The kit's .spiceinit is read from the working folder and finds the corner libraries
+    through PDK_ROOT and PDK. The configuration's init lines hold ngspice to one thread,
+    because it ignores OMP_NUM_THREADS.
+    """
+    init = kit_init(kit)
+    Path(folder, ".spiceinit").write_text(init.read_text() + "\n" + "\n".join(spice_settings()[1]) + "\n")
+
+
+def environment(kit=KIT):
+    return dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent))
+
+
 def number(value):
     return value if isinstance(value, str) else f"{value:.12g}"
 
@@ -116,33 +135,28 @@ def simulate(deck, netlists, corner=None, temp=None, params=None, options=(), na
     Path(runs).mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{name}.", dir=runs))
 
-    def fail(reason, log=""):
-        tail = "\n".join(log.strip().splitlines()[-20:])
-        raise SimulationError(f"{deck} (run folder {folder}): {reason}" + (f"\n{tail}" if tail else ""))
+    def fail(reason, log=None):
+        where = f"run folder {folder}" if log is None else f"run folder {folder}, log {folder / 'run.log'}"
+        tail = "\n".join((log or "").strip().splitlines()[-20:])
+        raise SimulationError(f"{deck} ({where}): {reason}" + (f"\n{tail}" if tail else ""))
 
     if not deck.is_file():
         fail("no such deck")
     for path in netlists:
         if not path.is_file():
             fail(f"no such netlist {path}")
-    init = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        fail(f"no ngspice setup for kit {kit} at {init}")
+    if not kit_init(kit).is_file():
+        fail(f"no ngspice setup for kit {kit} at {kit_init(kit)}")
 
     # DECK
-    # The kit's .spiceinit is read from the working folder and finds the corner
-    # libraries through PDK_ROOT and PDK. The configuration's init lines hold ngspice
-    # to one thread, because it ignores OMP_NUM_THREADS.
-    init_lines = spice_settings()[1]
-    (folder / ".spiceinit").write_text(init.read_text() + "\n" + "\n".join(init_lines) + "\n")
+    prepare(folder, kit)
     text = header(corner, temp, params, options, netlists, title=name) + body(deck)
     run_deck = folder / "run.sp"
     run_deck.write_text(text)
 
     # RUN
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent))
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment(kit),
                               capture_output=True, text=True, timeout=wall_seconds)
     except subprocess.TimeoutExpired as hung:
         # The output caught before the kill arrives as bytes even in text mode.

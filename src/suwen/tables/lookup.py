@@ -106,7 +106,7 @@ class DeviceTable:
         self._inside("vds", self.vds, vds)
         self._inside("vsb", self.vsb, vsb)
         line, vth = self._line(index, vds, vsb)
-        values = PchipInterpolator(self.vgs, line, axis=0)(vgs)
+        values = dict(zip(LINE, PchipInterpolator(self.vgs, line, axis=0)(vgs)))
         return self._point(length_um, vds, vsb, vgs, vth, values)
 
     def lookup(self, gm_id, length_um, vds, vsb=0.0):
@@ -163,14 +163,13 @@ class DeviceTable:
                              f"{falling[-1]:.3g} to {falling[0]:.3g} /V at length {self.lengths[index]:g} um, "
                              f"vds {vds:g}, vsb {vsb:g}")
         bias = float(PchipInterpolator(-falling, vgs)(-gm_id))
-        values = PchipInterpolator(self.vgs, line, axis=0)(bias)
-        point = self._point(self.lengths[index], vds, vsb, bias, vth, values)
-        point.values["gm"] = gm_id * point.values["id"]
-        return point
+        values = dict(zip(LINE, PchipInterpolator(self.vgs, line, axis=0)(bias)))
+        values["gm"] = gm_id * values["id"]
+        return self._point(self.lengths[index], vds, vsb, bias, vth, values)
 
     def _point(self, length_um, vds, vsb, vgs, vth, values):
         return Point(self.device, self.corner, self.temperature, float(length_um), float(vds), float(vsb),
-                     float(vgs), float(vth), {name: float(value) for name, value in zip(LINE, values)})
+                     float(vgs), float(vth), {name: float(value) for name, value in values.items()})
 
 
 class Tables:

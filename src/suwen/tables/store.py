@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suwen.sim import ROOT, kit_root
+from suwen.sim import ROOT, kit_init, kit_root
 from suwen.tables import sweep
 from suwen.tables.grid import BIAS_ONLY, GRID, MODELS, PSP_SUMS, UNITS, Grid
 
@@ -28,8 +28,7 @@ class TableError(RuntimeError):
 # PROVENANCE
 def model_files(kit=KIT):
     """The kit's files that a table deck reads: its .spiceinit, the OSDI modules and every model file."""
-    ngspice = kit_root(kit) / "libs.tech" / "ngspice"
-    init = ngspice / ".spiceinit"
+    init = kit_init(kit)
     if not init.is_file():
         raise TableError(f"no ngspice setup for kit {kit} at {init}")
     files = [init]
@@ -41,7 +40,7 @@ def model_files(kit=KIT):
                 raise TableError(f"{init}: OSDI module {path} does not exist")
             files.append(path)
 
-    pending, seen = [ngspice / "models" / "cornerMOSlv.lib"], set()
+    pending, seen = [init.parent / "models" / "cornerMOSlv.lib"], set()
     while pending:
         path = pending.pop()
         if path in seen:
@@ -111,36 +110,36 @@ def write(path, arrays, meta):
     os.replace(scratch, path)
 
 
-def read_meta(path):
+def _open(path, keys):
+    """Metadata and the named arrays of a table file, or an error that names the file."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table")
     try:
         with np.load(path, allow_pickle=False) as data:
-            return json.loads(str(data["meta"]))
-    except KeyError:
-        raise TableError(f"{path}: no metadata block") from None
+            if "meta" not in data.files:
+                raise TableError(f"{path}: no metadata block")
+            meta = json.loads(str(data["meta"]))
+            missing = [key for key in keys if key not in data.files]
+            if missing:
+                raise TableError(f"{path}: quantity {missing[0]} is missing")
+            return meta, {key: data[key] for key in keys}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: unreadable or truncated table ({error})") from None
+
+
+def read_meta(path):
+    return _open(path, [])[0]
 
 
 def read(path):
     """Metadata and arrays of a table, every quantity present and on its grid."""
     path = Path(path)
-    meta = read_meta(path)
+    meta, arrays = _open(path, quantities())
     try:
         grid = Grid.from_dict(meta["grid"])
     except (KeyError, TypeError, ValueError) as error:
         raise TableError(f"{path}: metadata has no readable grid ({error})") from None
-    arrays = {}
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            for key in quantities():
-                if key not in data.files:
-                    raise TableError(f"{path}: quantity {key} is missing")
-                arrays[key] = data[key]
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: unreadable or truncated table ({error})") from None
     for key, values in arrays.items():
         wanted = grid.shape[:-1] if key.split("_", 1)[1] in BIAS_ONLY else grid.shape
         if values.shape != wanted:

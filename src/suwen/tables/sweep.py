@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from suwen.sim import kit_root
+from suwen import sim
 from suwen.tables import raw
 from suwen.tables.grid import BIAS_ONLY, CORNERS, EXTENSIVE, GRID, MODELS, PSP_OUTPUTS, PSP_SUMS
 
 WALL_SECONDS = 1800  # stops a hung run only
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 DONE = re.compile(r"^No\. of Data Rows\s*:")
 SOURCES = {"nmos": ("gn", "dn", "bn"), "pmos": ("gp", "dp", "bp")}
 
@@ -113,22 +112,19 @@ class Run:
 
 
 def setup(corner, folder, kit, grid=GRID, lengths=None):
-    init = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise SweepError(f"corner {corner}: no ngspice setup for kit {kit} at {init}")
+    if not sim.kit_init(kit).is_file():
+        raise SweepError(f"corner {corner}: no ngspice setup for kit {kit} at {sim.kit_init(kit)}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    # ngspice starts two OpenMP threads a run unless told otherwise
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    sim.prepare(folder, kit)
     (folder / "sweep.sp").write_text(deck(corner, grid, lengths))
     return Run(corner, folder, grid.lengths_um if lengths is None else tuple(lengths))
 
 
 def start(run, kit):
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent), OMP_NUM_THREADS="1")
     with open(run.log, "w") as log:
-        run.process = subprocess.Popen(["ngspice", "-b", "sweep.sp"], cwd=run.folder, env=environment,
+        run.process = subprocess.Popen(["ngspice", "-b", "sweep.sp"], cwd=run.folder, env=sim.environment(kit),
                                        stdout=log, stderr=subprocess.STDOUT)
     run.started = time.monotonic()
 
@@ -139,7 +135,7 @@ def check(run, grid=GRID):
         raise SweepError(f"corner {run.corner}: ngspice was killed by signal {-code}; log {run.log}")
     if code:
         raise SweepError(f"corner {run.corner}: ngspice exited with {code}; log {run.log}")
-    errors = [line.strip() for line in run.log.read_text(errors="replace").splitlines() if ERROR.match(line)]
+    errors = [line.strip() for line in run.log.read_text(errors="replace").splitlines() if sim.ERROR.match(line)]
     if errors:
         raise SweepError(f"corner {run.corner}: ngspice reported {errors[0]!r}; log {run.log}")
     if run.finished_sweeps() != sweeps(grid):
