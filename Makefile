@@ -9,9 +9,10 @@ PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCK := miller_ota
 SOURCE_RECORD := design/$(BLOCK)/sizes.toml
-RECORD := build/design/$(BLOCK)/sizes.toml
+RECORD := build/record/$(BLOCK).toml
+SPEC := specs/$(BLOCK).toml
 
-.PHONY: all venv record schematic netlist gds built views examples tables table-point bench-tables mismatch first-cut signoff test clean
+.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut signoff test clean
 
 all: built signoff
 
@@ -30,6 +31,12 @@ $(PYTHON):
 $(RECORD): $(SOURCE_RECORD) src/suwen/record.py | $(PYTHON)
 	$(PYTHON) -m suwen.record $(SOURCE_RECORD) $@
 record: $(RECORD)
+
+# SIZING
+# The record and the report land in build, and make views commits them. The report quotes
+# committed notes and the tables, so the sizing runs every time.
+size: | $(PYTHON)
+	$(PYTHON) -m suwen.cli size $(SPEC)
 
 # SCHEMATIC
 build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym &: $(RECORD) src/suwen/views/xschem.py
@@ -64,7 +71,11 @@ built: schematic netlist gds
 
 # COMMITTED VIEWS
 # CI never runs this target, because sign-off compares the committed views with fresh builds.
-views: built
+# The sizing record is committed first, so that the other views are built from it.
+views: size
+	cp build/design/$(BLOCK)/sizes.toml design/$(BLOCK)/sizes.toml
+	cp build/doc/$(BLOCK)/sizing.md doc/$(BLOCK)/sizing.md
+	$(MAKE) built
 	cp build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym design/$(BLOCK)/
 	cp build/xschem/$(BLOCK).spice design/$(BLOCK)/$(BLOCK).spice
 
@@ -88,6 +99,14 @@ table-point: | $(PYTHON)
 bench-tables: | $(PYTHON)
 	$(PYTHON) -m suwen.tables.bench
 
+# A benchmark, not a test: it writes doc/miller_ota/sizing_bench.md.
+bench-size: | $(PYTHON)
+	$(PYTHON) -m suwen.sizing.bench
+
+# The sized circuits of the specifications against ngspice on their schematics, at tt and 27 degC.
+prediction: | $(PYTHON)
+	$(PYTHON) -m suwen.studies.prediction
+
 # The kit's mismatch card against a Monte Carlo of transistor pairs.
 mismatch: | $(PYTHON)
 	$(PYTHON) -m suwen.tables.mismatch --out doc/tables_mismatch.md
@@ -100,7 +119,7 @@ first-cut: netlist
 signoff: built
 	signoff run signoff/$(BLOCK).toml
 
-test: built tables
+test: built tables size
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/$(BLOCK).toml
 

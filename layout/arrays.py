@@ -1,26 +1,88 @@
-from devices import RING_GAP, STRAP, TAP, WELL_OVER, Rect, Ring, Row, draw_strap, gate_centroid, snap
+from devices import (RING_GAP, STRAP, TAP, WELL_OVER, ZONE_GAP, Rect, Ring, Row, diffusions, draw_strap,
+                     gate_centroid, snap)
 
 RING_STRAP_GAP = 400   # a strap to the ring's active: Cont on poly 140 from Activ, Metal1 well apart
 ROW_GAP = 400          # between the straps of two rows that share none
 GUARD_GAP = 900        # ntap ring to the ptap guard ring: NWell 240 past the ntap, then 660 (NBL.f 500, NW.f 240)
 LATCHUP = 19500        # farthest a PMOS active may lie from its ring's taps (LU.a 20 um), with a margin
+RAIL = 400             # Metal1 height of a rail that two rows share
+PAD_REACH = 500        # a dummy's gate pad ends this far past its active: 200 clear, then the pad
+POLY_SPACE = 180       # GatPoly space (Gat.b)
 
 
 # PATTERNS
 
-def common_centroid(a, b, ng):
-    """The two rows of an ABBA over BAAB array: each device has ng / 2 fingers a row, in units of two.
+def common_centroid(a, b, ng, rows=2):
+    """Rows of two-finger units, each row followed by its complement, which swaps A and B at every place.
 
-    The second row swaps A and B at each place of the first, so both devices' gate centroids lie at the
-    array's centre in x, and with equal counts in each row, at the same y.
+    The two rows of a pair hold each device once at every place, so both devices' gate centroids lie on the
+    array's middle in x. A row of an odd unit count holds one unit more of one device. Pairs of such rows take
+    turns in which row lies on top, so that with equal row pitch and an even number of them the surplus cancels
+    in y. Longer pairs lie outside. An odd row count is drawn only when every row can be ABBA repeated, which is
+    balanced and symmetric in itself, so the middle row needs no partner.
     """
-    if ng % 4:
-        raise ValueError(f"a common-centroid pair needs a multiple of 4 fingers a device, got {ng}")
-    units = ng // 4
-    first = ("ABBA" * units)[:2 * units]
-    second = "".join("B" if unit == "A" else "A" for unit in first)
+    if ng % 2:
+        raise ValueError(f"a common-centroid pair needs an even finger count a device, got {ng}")
+    units, pairs = ng // 2, rows // 2
+    if rows % 2:
+        if (2 * units) % rows or (2 * units // rows) % 4:
+            raise ValueError(f"{ng} fingers a device do not fold into {rows} rows of ABBA")
+        lengths = [2 * units // rows] * pairs
+    elif not 0 < pairs <= units:
+        raise ValueError(f"{ng} fingers a device do not fold into {rows} rows of complementary pairs")
+    else:
+        base, extra = divmod(units, pairs)
+        lengths = [base] * pairs
+        ends = [index for step in range(pairs) for index in (step, pairs - 1 - step)]
+        for index in list(dict.fromkeys(ends))[:extra]:
+            lengths[index] += 1
     names = {"A": a, "B": b}
-    return [[names[unit] for unit in row for _ in range(2)] for row in (first, second)]
+    result, odd = [], 0
+    for length in lengths:
+        first = ("ABBA" * length)[:length]
+        second = "".join("B" if unit == "A" else "A" for unit in first)
+        pair = (first, second)
+        if length % 2:
+            pair = pair[::-1] if odd % 2 else pair
+            odd += 1
+        result += [[names[unit] for unit in row for _ in range(2)] for row in pair]
+    if rows % 2:
+        middle = "ABBA" * (2 * units // rows // 4)
+        result.insert(pairs // 2 * 2, [names[unit] for unit in middle for _ in range(2)])
+    return result
+
+
+def fold(owners, pins, rows):
+    """owners cut into rows of nearly equal finger count, each of which keeps a valid source and drain order."""
+    if not 0 < rows <= len(owners) // 2:
+        raise ValueError(f"{len(owners)} fingers do not fold into {rows} rows")
+    chunks, start = [], 0
+    for index in range(1, rows):
+        ideal = round(index * len(owners) / rows)
+        for cut in sorted(range(ideal - 2, ideal + 3), key=lambda at: (abs(at - ideal), at)):
+            if start < cut < len(owners) and valid(owners[start:cut], pins):
+                break
+        else:
+            raise ValueError(f"the fingers {''.join(owners)} do not fold into {rows} rows")
+        chunks.append(owners[start:cut])
+        start = cut
+    if not valid(owners[start:], pins):
+        raise ValueError(f"the fingers {''.join(owners)} do not fold into {rows} rows")
+    return chunks + [owners[start:]]
+
+
+def valid(owners, pins):
+    try:
+        diffusions(owners, pins)
+    except ValueError:
+        return False
+    return True
+
+
+def spare(rows):
+    """(left, right) dummy finger counts a row, so that every row of a block has the span of the longest."""
+    longest = max(len(row) for row in rows)
+    return [(1 + (longest - len(row)) // 2, 1 + (longest - len(row) + 1) // 2) for row in rows]
 
 
 def interdigitated(a, b, ng):
@@ -36,8 +98,9 @@ class Block:
     """Rows stacked top to bottom inside one tap ring, with an optional ptap guard ring round it.
 
     rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". Each row's dummies are tied
-    to the ring sideways; a row's rail strips reach the ring's bar on its rail side. The size is known when
-    the block is made; build draws it with the lower left corner of its outermost ring at (x, y).
+    to the ring sideways. A row's rail strips reach the ring's bar on its rail side, or a Metal1 rail that it
+    shares with the next row and that joins the ring at both ends, so its net must be the ring's. The size is
+    known when the block is made; build draws it with the lower left corner of its outermost ring at (x, y).
     """
 
     def __init__(self, draw, kind, rows, guard=False):
@@ -54,6 +117,11 @@ class Block:
                     # One strap serves both rows: the lower row's top strap is the upper row's bottom strap.
                     bottoms.append(bottoms[-1] + prev.bottom_reach - STRAP - row.top_reach)
                     continue
+                if shares_rail(prev, row):
+                    bottoms.append(bottoms[-1] - rail_lane(prev, row) - row.fw)
+                    continue
+                if (prev.rail and prev.rail[0] == "bottom") or (row.rail and row.rail[0] == "top"):
+                    raise ValueError("a rail between two rows must be shared by both")
                 top = bottoms[-1] - prev.extent()[0] - ROW_GAP - above
             bottoms.append(top - row.fw)
         below, _ = rows[-1].extent()
@@ -83,14 +151,28 @@ class Block:
         self.ring = Ring(draw, self.kind, inner.grown(TAP))
         self.guard_ring = Ring(draw, "ptap1", self.outer) if self.guard else None
         tie = (self.ring.metal_bar("left").x2 - 200, self.ring.metal_bar("right").x1 + 200)
+
+        # RAILS BETWEEN ROWS
+        self.rails = {}
+        for index, (upper, lower) in enumerate(zip(self.rows, self.rows[1:])):
+            if shares_rail(upper, lower):
+                y2 = inner.y1 + self.offsets[index] - max(0, -upper.zone[0]) - ZONE_GAP
+                y1 = inner.y1 + self.offsets[index + 1] + max(lower.fw, lower.zone[1]) + ZONE_GAP
+                self.rails[index] = draw.rect("Metal1", Rect(tie[0], y1, tie[1], y2))
+
+        # ROWS
+        last = len(self.rows) - 1
         for index, (row, offset) in enumerate(zip(self.rows, self.offsets)):
             rx = snap(inner.x1 + RING_GAP + (inner.w - 2 * RING_GAP - row.span) // 2)
             rail_y = None
-            if row.rail:
-                bar = self.ring.metal_bar(row.rail[0])
-                rail_y = bar.y1 if row.rail[0] == "top" else bar.y2
-            if len(self.rows) == 1:
-                side = row.rail[0] if row.rail else ("top" if "top" in row.straps else "bottom")
+            if row.rail and row.rail[0] == "top":
+                rail_y = self.ring.metal_bar("top").y1 if index == 0 else self.rails[index - 1].y1
+            elif row.rail:
+                rail_y = self.ring.metal_bar("bottom").y2 if index == last else self.rails[index].y2
+            if row.pad or row.rail:
+                side = None
+            elif len(self.rows) == 1:
+                side = "top" if "top" in row.straps else "bottom"
             else:
                 side = "top" if index == 0 else "bottom"
             row.build(rx, inner.y1 + offset, rail_y, side, tie)
@@ -119,33 +201,77 @@ class Block:
         return {owner: (sx / area, sy / area) for owner, (sx, sy, area) in sums.items()}
 
 
-def pair_block(draw, kind, l, fw, a, b, ng, pins, guard=True):
-    """The input pair: ABBA over BAAB with end dummies.
+def shares_rail(upper, lower):
+    return bool(upper.rail and lower.rail and upper.rail == ("bottom", lower.rail[1]) and lower.rail[0] == "top")
 
-    A's gates meet on the two outer straps and B's on the middle strap that both rows share.
+
+def rail_lane(upper, lower):
+    """Active to active across a shared rail, which keeps ZONE_GAP from the tracked strips of both rows.
+
+    The dummy pads of both rows lie in this lane too. They are kept the poly space apart rather than made to
+    meet, because the contact rows of two pads that meet would lie closer than Cnt.b allows.
     """
-    first, second = common_centroid(a, b, ng)
+    spill = max(0, -upper.zone[0]) + max(0, lower.zone[1] - lower.fw)
+    return max(spill + 2 * ZONE_GAP + RAIL, 2 * PAD_REACH + POLY_SPACE)
+
+
+def well_of(kind):
+    return "ntap1" if kind == "pmos" else "ptap1"
+
+
+def pair_block(draw, kind, l, fw, a, b, ng, pins, rows=2, guard=True):
+    """The input pair: complementary pairs of rows with end dummies, under gate straps that alternate A and B.
+
+    Every strap is shared by the rows on both sides, and the dummies of a pair of rows are contacted on the
+    strap between them.
+    """
+    if ng % 4:
+        raise ValueError(f"a common-centroid pair needs a multiple of 4 fingers a device, got {ng}")
+    patterns = common_centroid(a, b, ng, rows)
     ga, gb = pins[a]["g"], pins[b]["g"]
     tracks = [pins[a]["s"], pins[a]["d"], pins[b]["d"]]
-    rows = [Row(draw, kind, l, fw, first, pins, {"top": ga, "bottom": gb}, tracks=tracks),
-            Row(draw, kind, l, fw, second, pins, {"top": gb, "bottom": ga}, tracks=tracks)]
-    return Block(draw, "ntap1" if kind == "pmos" else "ptap1", rows, guard)
+    built = []
+    for index, (owners, dummies) in enumerate(zip(patterns, spare(patterns))):
+        straps = {"top": ga, "bottom": gb} if index % 2 == 0 else {"top": gb, "bottom": ga}
+        built.append(Row(draw, kind, l, fw, owners, pins, straps, tracks=tracks, dummies=dummies,
+                         pad="bottom" if index % 2 == 0 or index == len(patterns) - 1 else "top"))
+    return Block(draw, well_of(kind), built, guard)
 
 
-def mirror_block(draw, kind, l, fw, a, b, ng, pins, rail):
-    """An interdigitated pair with one gate net (a current mirror): ABAB with end dummies, gates strapped on top."""
-    owners = interdigitated(a, b, ng)
+def mirror_block(draw, kind, l, fw, a, b, ng, pins, rail, rows=1):
+    """A current mirror: one row ABAB under a gate strap, or the rows of common_centroid with rails and gate
+    straps taking turns between them, and the ring's bars as the outer rails where the count is even."""
     gate = pins[a]["g"]
     if pins[b]["g"] != gate:
         raise ValueError(f"the mirror {a}, {b} has two gate nets")
-    row = Row(draw, kind, l, fw, owners, pins, {"top": gate}, rail=("bottom", rail))
-    return Block(draw, "ntap1" if kind == "pmos" else "ptap1", [row])
+    if rows == 1:
+        row = Row(draw, kind, l, fw, interdigitated(a, b, ng), pins, {"top": gate}, rail=("bottom", rail))
+        return Block(draw, well_of(kind), [row])
+    patterns = common_centroid(a, b, ng, rows)
+    return Block(draw, well_of(kind), stack(draw, kind, l, fw, patterns, pins, gate, rail, "top"))
 
 
-def row_block(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side):
-    """Devices of one gate net, finger length and finger width in one row, with end dummies."""
+def row_block(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, rows=1):
+    """Devices of one gate net, finger length and finger width, with end dummies, folded into rows.
+
+    Rails and gate straps take turns between the rows. An even row count puts rails next to both of the
+    ring's bars; an odd one keeps rail_side for the first row.
+    """
     gates = {pins[owner]["g"] for owner in owners}
     if len(gates) != 1:
         raise ValueError(f"the row {sorted(set(owners))} has gate nets {sorted(gates)}")
-    row = Row(draw, kind, l, fw, owners, pins, {strap_side: gates.pop()}, rail=(rail_side, rail))
-    return Block(draw, "ntap1" if kind == "pmos" else "ptap1", [row])
+    if strap_side == rail_side:
+        raise ValueError(f"the strap and the rail are both on the {rail_side} side")
+    first = "top" if rows % 2 == 0 else rail_side
+    return Block(draw, well_of(kind), stack(draw, kind, l, fw, fold(owners, pins, rows), pins, gates.pop(), rail,
+                                            first))
+
+
+def stack(draw, kind, l, fw, patterns, pins, gate, rail, first):
+    """Rows whose rail sides alternate, starting on side first, with dummies contacted towards the rail."""
+    rows = []
+    for index, (owners, dummies) in enumerate(zip(patterns, spare(patterns))):
+        side = first if index % 2 == 0 else {"top": "bottom", "bottom": "top"}[first]
+        other = "bottom" if side == "top" else "top"
+        rows.append(Row(draw, kind, l, fw, owners, pins, {other: gate}, rail=(side, rail), dummies=dummies))
+    return rows

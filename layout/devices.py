@@ -113,6 +113,13 @@ class Draw:
             self.variants[key] = variant
         return self.variants[key]
 
+    def prune(self):
+        """Delete the variants that no instance uses, which the row counts not chosen leave behind."""
+        for variant in self.variants.values():
+            if variant.parent_cells() == 0:
+                self.layout.delete_cell(variant.cell_index())
+        self.variants = {}
+
     def place(self, variant, x, y, rotation=0):
         trans = pya.Trans(rotation, False, snap(x), snap(y))
         self.cell.insert(pya.CellInstArray(variant.cell_index(), trans))
@@ -276,20 +283,23 @@ def diffusions(owners, pins):
 
 
 class Row:
-    """A row of fingers in one diffusion, with a shorted dummy finger in its own diffusion at each end.
+    """A row of fingers in one diffusion, with shorted dummy fingers in a diffusion of their own at each end.
 
     owners names the device of each finger and pins maps a device to its nets. The row is drawn with its
     active's lower left corner at (x, y). Each diffusion strip reaches its net by one of three ways: up or down
-    to a strap of its gate net, up or down to a rail (a tap bar), or through Via1 to a Metal2 track over the
-    zone. straps maps "top"/"bottom" to the gate net joined there; rail is (side, net) or None.
+    to a strap of its gate net, up or down to a rail (a tap bar, or Metal1 that two rows share), or through Via1
+    to a Metal2 track over the zone. straps maps "top"/"bottom" to the gate net joined there; rail is (side, net)
+    or None. dummies gives the finger count of the left and right dummy, and pad the side on which their gates
+    are contacted.
     """
 
-    def __init__(self, draw, kind, l, fw, owners, pins, straps, rail=None, tracks=None):
+    def __init__(self, draw, kind, l, fw, owners, pins, straps, rail=None, tracks=None, dummies=(1, 1), pad=None):
         self.draw, self.kind, self.l, self.fw = draw, kind, l, fw
         self.owners, self.pins, self.straps, self.rail = list(owners), pins, dict(straps), rail
+        self.pad = pad
         self.nets = diffusions(self.owners, pins)
         self.body = Fingers(draw, kind, l, fw, len(self.owners))
-        self.dummy = Fingers(draw, kind, l, fw, 1)
+        self.dummies = [Fingers(draw, kind, l, fw, count) for count in dummies]
         for side, net in self.straps.items():
             if not any(pins[owner]["g"] == net for owner in self.owners):
                 raise ValueError(f"no finger has the gate net {net} of the {side} strap")
@@ -302,7 +312,7 @@ class Row:
         self.tracks = list(tracks or found)
         if set(found) - set(self.tracks):
             raise ValueError(f"nets {sorted(set(found) - set(self.tracks))} need a track")
-        self.span = self.dummy.active.w + DUMMY_GAP + self.body.active.w + DUMMY_GAP + self.dummy.active.w
+        self.span = self.dummies[0].active.w + DUMMY_GAP + self.body.active.w + DUMMY_GAP + self.dummies[1].active.w
         # The zone holds the tracks; it grows past a narrow active, and the tracked strips with it.
         count = len(self.tracks)
         need = count * 300 + (count - 1) * TRACK_SPACE if count else 0
@@ -333,7 +343,7 @@ class Row:
         contacted; tie_to is (left x, right x) of the ring's Metal1 that the dummies are tied to sideways.
         """
         draw = self.draw
-        self.x0 = x + self.dummy.active.w + DUMMY_GAP
+        self.x0 = x + self.dummies[0].active.w + DUMMY_GAP
         self.y0 = y
         draw.place(self.body.variant, self.x0, y)
         self.gates = [g.moved(self.x0, y) for g in self.body.gates]
@@ -398,28 +408,29 @@ class Row:
             draw.rect("Metal2", rect)
 
         # DUMMIES
-        for left in (True, False):
+        for left, dummy in zip((True, False), self.dummies):
             dx = x if left else self.active.x2 + DUMMY_GAP
-            draw.place(self.dummy.variant, dx, y)
-            gate = self.dummy.gates[0].moved(dx, y)
-            strips = [s.moved(dx, y) for s in self.dummy.strips]
-            side = dummy_side or (self.rail[0] if self.rail else "top")
+            draw.place(dummy.variant, dx, y)
+            gates = [g.moved(dx, y) for g in dummy.gates]
+            strips = [s.moved(dx, y) for s in dummy.strips]
+            side = dummy_side or self.pad or (self.rail[0] if self.rail else "top")
             if side in self.straps:
                 pad = Rect(0, self.strap_rects[side].y1, 0, self.strap_rects[side].y2)
             elif side == "top":
                 pad = Rect(0, y + self.fw + 200, 0, y + self.fw + 200 + STRAP)
             else:
                 pad = Rect(0, y - 200 - STRAP, 0, y - 200)
-            half = max(gate.w, STRAP) // 2
-            poly = Rect(gate.cx - half, pad.y1, gate.cx + half, pad.y2)
-            if side == "top":
-                draw.box("GatPoly", gate.x1, y + self.fw, gate.x2, pad.y2)
-            else:
-                draw.box("GatPoly", gate.x1, pad.y1, gate.x2, y)
+            half = max(gates[0].w, STRAP) // 2
+            poly = Rect(gates[0].cx - half, pad.y1, gates[-1].cx + half, pad.y2)
+            for gate in gates:
+                if side == "top":
+                    draw.box("GatPoly", gate.x1, y + self.fw, gate.x2, pad.y2)
+                else:
+                    draw.box("GatPoly", gate.x1, pad.y1, gate.x2, y)
             draw.rect("GatPoly", poly)
             draw.cuts(CONT, poly.grown(-70))
-            outer = strips[0] if left else strips[1]
-            metal = Rect(strips[0].x1, pad.y1, strips[1].x2, pad.y2)
+            outer = strips[0] if left else strips[-1]
+            metal = Rect(strips[0].x1, pad.y1, strips[-1].x2, pad.y2)
             if tie_to is not None:
                 tie = Rect(tie_to[0], pad.y1, outer.x2, pad.y2) if left else Rect(outer.x1, pad.y1, tie_to[1], pad.y2)
                 metal = metal.union(tie)
@@ -431,9 +442,9 @@ class Row:
                     draw.box("Metal1", strip.x1, pad.y1, strip.x2, y + self.fw)
             if self.rail and side == self.rail[0] and rail_y is not None:
                 if side == "top":
-                    draw.box("Metal1", strips[0].x1, pad.y1, strips[1].x2, rail_y + 200)
+                    draw.box("Metal1", strips[0].x1, pad.y1, strips[-1].x2, rail_y + 200)
                 else:
-                    draw.box("Metal1", strips[0].x1, rail_y - 200, strips[1].x2, pad.y2)
+                    draw.box("Metal1", strips[0].x1, rail_y - 200, strips[-1].x2, pad.y2)
         return self
 
 

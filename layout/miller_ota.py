@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 import tomllib
@@ -7,7 +8,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from arrays import mirror_block, pair_block, row_block  # noqa: E402
-from devices import CUTS, Draw, Rect, nm, snap, um  # noqa: E402
+from devices import CUTS, TAP, Draw, Rect, nm, snap, um  # noqa: E402
 
 VERTICAL = 500        # Metal3 width of the vertical wires
 CHANNEL_SPACE = 700   # between the channel's Metal3 wires, and from them to the columns
@@ -20,6 +21,7 @@ ISLAND_GAP = 600      # Metal5 island to the bottom plate (M5.b 210; M5.f 600 be
 TAB = 1200            # Metal5 tab from the bottom plate to the channel
 PORT = 1000           # length of a port's pin shape at the cell edge
 CENTROID_NM = 5       # how far apart the pair's gate centroids may lie
+MOST_ROWS = 16        # most rows tried for one device group
 
 
 # RECORD
@@ -60,6 +62,35 @@ def row_order(devices, pins, names):
         raise ValueError(f"more than two devices with odd finger counts share a row: {', '.join(odd)}")
     even = [name for name in ranked if name not in odd]
     return [name for name in odd[:1] + even + odd[1:] for _ in range(devices[name]["ng"])]
+
+
+# FOLDING
+
+def options(make, counts):
+    """[(rows, unbuilt block)] for each row count that make can draw."""
+    found, counts = [], list(counts)
+    for rows in counts:
+        try:
+            found.append((rows, make(rows)))
+        except ValueError:
+            continue
+    if not found:
+        make(counts[0])
+    return found
+
+
+def choose(groups, gaps, right_w, right_h):
+    """The blocks, one from each group of options, stacked in a column beside the capacitor's, that give the
+    smallest cell; of cells within 1% of it, the one whose blocks are nearest to square."""
+    scored = []
+    for combo in itertools.product(*groups):
+        blocks = [blk for _, blk in combo]
+        w = max(blk.w for blk in blocks)
+        h = sum(blk.h for blk in blocks) + sum(gaps)
+        skew = max(max(blk.w, blk.h) / min(blk.w, blk.h) for blk in blocks)
+        scored.append(((w + right_w) * max(h, right_h), skew, combo))
+    least = min(area for area, _, _ in scored)
+    return min((entry for entry in scored if entry[0] <= 1.01 * least), key=lambda entry: entry[1])[2]
 
 
 # WIRES
@@ -139,18 +170,37 @@ def build(record_path, out_path):
         one, two = (devices[name] for name in group)
         if finger(one) != finger(two) or one["ng"] != two["ng"]:
             raise ValueError(f"devices {', '.join(group)} differ in size")
-    pair_blk = pair_block(draw, kind_of(devices[a]), *finger(devices[a]), a, b, devices[a]["ng"], pins)
-    mirror_blk = mirror_block(draw, kind_of(devices[ma]), *finger(devices[ma]), ma, mb, devices[ma]["ng"], pins, vss)
-    bias_blk = row_block(draw, "pmos", *shared_finger(devices, bias), row_order(devices, pins, bias), pins,
-                         strap_side="bottom", rail=vdd, rail_side="top")
-    second_blk = row_block(draw, "nmos", *shared_finger(devices, second), row_order(devices, pins, second), pins,
-                           strap_side="top", rail=vss, rail_side="bottom")
+    pair_ng, mirror_ng = devices[a]["ng"], devices[ma]["ng"]
+    bias_owners = row_order(devices, pins, bias)
+    second_owners = row_order(devices, pins, second)
+    groups = [
+        options(lambda rows: row_block(draw, "nmos", *shared_finger(devices, second), second_owners, pins,
+                                       strap_side="top", rail=vss, rail_side="bottom", rows=rows),
+                range(1, min(MOST_ROWS, len(second_owners) // 2) + 1)),
+        options(lambda rows: mirror_block(draw, kind_of(devices[ma]), *finger(devices[ma]), ma, mb, mirror_ng, pins,
+                                          vss, rows),
+                range(1, min(MOST_ROWS, mirror_ng) + 1)),
+        options(lambda rows: pair_block(draw, kind_of(devices[a]), *finger(devices[a]), a, b, pair_ng, pins, rows),
+                range(2, min(MOST_ROWS, pair_ng) + 1)),
+        options(lambda rows: row_block(draw, "pmos", *shared_finger(devices, bias), bias_owners, pins,
+                                       strap_side="bottom", rail=vdd, rail_side="top", rows=rows),
+                range(1, min(MOST_ROWS, len(bias_owners) // 2) + 1)),
+    ]
+    rz, cc = devices[res], devices[cap]
+    rppd = draw.pcell("rppd", {"w": um(nm(rz["w_um"])), "l": um(nm(rz["l_um"])), "b": str(rz.get("b", 0))})
+    cmim = draw.pcell("cmim", {"w": um(nm(cc["w_um"])), "l": um(nm(cc["l_um"]))})
+    plate = draw.shapes_of(cmim, "Metal5")[0]
+    right_w = 3 * CHANNEL_SPACE + 2 * VERTICAL + cmim.bbox().right - plate.x1
+    right_h = TAP + RES_GAP + rppd.bbox().width() + 2 * ISLAND_GAP + ISLAND + cmim.bbox().top - plate.y1
+    gaps = (PTAP_GAP, PTAP_GAP, NWELL_GAP)
+    chosen = choose(groups, gaps, right_w, right_h)
+    second_blk, mirror_blk, pair_blk, bias_blk = (blk for _, blk in chosen)
 
     # LEFT COLUMN, on one axis
     column = [second_blk, mirror_blk, pair_blk, bias_blk]
     axis = max(blk.w for blk in column) // 2
     y = 0
-    for blk, gap in zip(column, (PTAP_GAP, PTAP_GAP, NWELL_GAP, 0)):
+    for blk, gap in zip(column, gaps + (0,)):
         blk.build(snap(axis - blk.w // 2), y)
         y = blk.outer.y2 + gap
     bridge(draw, second_blk.ring.metal_bar("top"), mirror_blk.ring.metal_bar("bottom"))
@@ -167,6 +217,8 @@ def build(record_path, out_path):
     print(f"pair gate centroids: {a} ({ax / 1000:.4f}, {ay / 1000:.4f}) um, {b} ({bx / 1000:.4f}, {by / 1000:.4f}) um")
     if abs(ax - bx) > CENTROID_NM or abs(ay - by) > CENTROID_NM:
         raise ValueError("the pair's gate centroids are more than 5 nm apart")
+    print("rows: " + ", ".join(f"{' '.join(names)} {rows}"
+                               for names, (rows, _) in zip((second, mirror, pair, bias), chosen)))
 
     # CHANNEL: out next to the left column, x next to the right column
     left_x2 = max(blk.outer.x2 for blk in column)
@@ -176,8 +228,6 @@ def build(record_path, out_path):
 
     # RIGHT COLUMN: the resistor along x, its x end towards the channel; the capacitor above it.
     vss_bar = second_blk.ring.metal_bar("bottom")
-    rz = devices[res]
-    rppd = draw.pcell("rppd", {"w": um(nm(rz["w_um"])), "l": um(nm(rz["l_um"])), "b": str(rz.get("b", 0))})
     extent = rppd.bbox()
     # R90 turns the PCell's (x, y) into (-y, x).
     trans = draw.place(rppd, right_x + extent.top, vss_bar.y2 + RES_GAP - extent.left, 1)
@@ -185,8 +235,6 @@ def build(record_path, out_path):
     heads = sorted({(r.x1, r.y1): r for r in draw.shapes_of(rppd, "Metal1", trans)}.values(), key=lambda r: r.x1)
     x_head, nz_head = heads[0], heads[-1]
 
-    cc = devices[cap]
-    cmim = draw.pcell("cmim", {"w": um(nm(cc["w_um"])), "l": um(nm(cc["l_um"]))})
     plate = draw.shapes_of(cmim, "Metal5")[0]
     island = Rect(nz_head.cx - ISLAND // 2, rz_box.top + ISLAND_GAP, nz_head.cx - ISLAND // 2 + ISLAND,
                   rz_box.top + ISLAND_GAP + ISLAND)
@@ -209,34 +257,41 @@ def build(record_path, out_path):
     x_stub = Rect(x_x - STUB, x_head.y1, x_head.x2, x_head.y2)
     draw.rect("Metal2", x_stub)
     draw.cuts(CUTS["Metal1"], x_head.grown(-55))
-    x_track = stretch(draw, mirror_blk.rows[0].track_rects[x_net], x_x + STUB)
-    x_gate = stretch(draw, second_blk.straps[x_net][0], x_x + STUB)
-    vertical(draw, x_x, [x_track, x_gate, x_stub])
+    mirror_tracks = [row.track_rects[x_net] for row in mirror_blk.rows if x_net in row.track_rects]
+    x_track = stretch(draw, mirror_tracks[0], x_x + STUB)
+    x_gates = [stretch(draw, rect, x_x + STUB) for rect in second_blk.straps[x_net]]
+    vertical(draw, x_x, [x_track, x_stub] + x_gates)
 
-    # out: bias-row track, second-stage track and the capacitor's bottom plate on the channel's out wire.
-    out_bias = stretch(draw, bias_blk.rows[0].track_rects[out], out_x + STUB)
-    out_second = stretch(draw, second_blk.rows[0].track_rects[out], out_x + STUB)
+    # out: bias-row tracks, second-stage tracks and the capacitor's bottom plate on the channel's out wire.
+    out_tracks = [stretch(draw, row.track_rects[out], out_x + STUB)
+                  for blk in (bias_blk, second_blk) for row in blk.rows if out in row.track_rects]
     tab_y = snap(plate.cy)
     draw.rect("Metal5", Rect(out_x - 400, tab_y - TAB // 2, plate.x1 + TAB, tab_y + TAB // 2))
     plate_stack = draw.via("Metal3", Rect(out_x - 400, tab_y - TAB // 2, out_x + 400, tab_y + TAB // 2), "Metal5")
-    out_wire = vertical(draw, out_x, [out_bias, out_second], y1=vss_bar.y1, y2=plate_stack.y2)
+    out_wire = vertical(draw, out_x, out_tracks, y1=vss_bar.y1, y2=plate_stack.y2)
 
-    # PAIR, MIRROR AND BIAS ROW: tail on the axis up to the bias row, n1 and x either side of it down to the
-    # mirror, and inn beyond n1 between the pair's two outer straps.
+    # PAIR, MIRROR AND BIAS ROWS: tail on the axis up to the bias rows, n1 and x either side of it down to the
+    # mirror, inn beyond n1 and inp beyond x over the pair's straps, and ibias over the bias rows' straps.
     rows = pair_blk.rows
-    mirror_row, bias_row = mirror_blk.rows[0], bias_blk.rows[0]
     straps = sorted(pair_blk.straps[inn], key=lambda rect: rect.y1)
-    mirror_strap = mirror_blk.straps[pins[ma]["g"]][0]
-    spans = [rows[0].track_rects[tail], mirror_strap, mirror_row.track_rects[x_net]]
+    inp_straps = pair_blk.straps[inp]
+    mirror_straps = mirror_blk.straps[pins[ma]["g"]]
+    bias_straps = bias_blk.straps[ibias]
+    spans = [rows[0].track_rects[tail]] + mirror_straps + mirror_tracks + bias_straps
     half = min(min(axis - rect.x1, rect.x2 - axis) for rect in spans)
-    inner = min(min(axis - rect.x1, rect.x2 - axis) for rect in straps)
+    inner = min(min(axis - rect.x1, rect.x2 - axis) for rect in straps + inp_straps)
     step = snap(max(VERTICAL + CHANNEL_SPACE, half // 3))
     if step + VERTICAL // 2 > half or 2 * step + VERTICAL // 2 > inner:
-        raise ValueError("the pair or the mirror is too narrow for the four Metal3 wires between them")
+        raise ValueError("the pair or the mirror is too narrow for the five Metal3 wires between them")
     vertical(draw, axis - 2 * step, straps)
-    vertical(draw, axis - step, [row.track_rects[n1] for row in rows] + [mirror_strap])
-    vertical(draw, axis + step, [row.track_rects[x_net] for row in rows] + [mirror_row.track_rects[x_net]])
-    tail_wire = vertical(draw, axis, [row.track_rects[tail] for row in rows] + [bias_row.track_rects[tail]])
+    if len(inp_straps) > 1:
+        vertical(draw, axis + 2 * step, inp_straps)
+    vertical(draw, axis - step, [row.track_rects[n1] for row in rows] + mirror_straps)
+    vertical(draw, axis + step, [row.track_rects[x_net] for row in rows] + mirror_tracks)
+    tail_tracks = [row.track_rects[tail] for row in bias_blk.rows if tail in row.track_rects]
+    tail_wire = vertical(draw, axis, [row.track_rects[tail] for row in rows] + tail_tracks)
+    if len(bias_straps) > 1:
+        vertical(draw, axis - step, bias_straps)
     if well == tail:
         # The pair's n-well ring joins the tail wire where the wire crosses the ring's top bar.
         ring_bar = pair_blk.ring.metal_bar("top")
@@ -255,6 +310,7 @@ def build(record_path, out_path):
     draw.rect("Metal3", Rect(out_wire.x1, box.bottom, out_wire.x2, out_wire.y2))
     draw.label("Metal3", Rect(out_wire.x1, box.bottom, out_wire.x2, box.bottom + PORT), out)
 
+    draw.prune()
     box = top.dbbox()
     print(f"{top.name}: {box.width():.3f} x {box.height():.3f} um = {box.width() * box.height():.1f} um2")
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)

@@ -28,16 +28,20 @@ def faulted_record(tmp_path, name):
     return tomllib.loads(target.read_text())["device"]
 
 
+def committed():
+    return tomllib.loads((ROOT / "design/miller_ota/sizes.toml").read_text())["device"]
+
+
 def test_pair_fault_quarters_each_finger(tmp_path):
-    devices = faulted_record(tmp_path, "pair_w_quarter")
+    devices, sized = faulted_record(tmp_path, "pair_w_quarter"), committed()
     for name in ("m1", "m2"):
-        assert devices[name]["w_um"] == 32.0
-        assert devices[name]["ng"] == 16
-    assert devices["m3"]["w_um"] == 32.0
-    assert devices["cc"]["w_um"] == 55.0
+        assert devices[name]["w_um"] == pytest.approx(sized[name]["w_um"] / 4)
+        assert devices[name]["ng"] == sized[name]["ng"]
+    assert devices["m3"]["w_um"] == sized["m3"]["w_um"]
+    assert devices["cc"]["w_um"] == sized["cc"]["w_um"]
 
 
 def test_cc_fault_quarters_the_capacitor(tmp_path):
-    devices = faulted_record(tmp_path, "cc_quarter")
-    assert devices["cc"]["w_um"] * devices["cc"]["l_um"] == pytest.approx(55.0 * 55.0 / 4)
-    assert devices["m1"]["w_um"] == 128.0
+    devices, sized = faulted_record(tmp_path, "cc_quarter"), committed()
+    assert devices["cc"]["w_um"] * devices["cc"]["l_um"] == pytest.approx(sized["cc"]["w_um"] * sized["cc"]["l_um"] / 4)
+    assert devices["m1"]["w_um"] == sized["m1"]["w_um"]

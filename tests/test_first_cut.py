@@ -87,8 +87,10 @@ def test_passive_replicas_against_the_kit_formulas(probe):
 
 
 def test_saturation_voltage_against_two_over_gm_id(probe):
+    # 2/(gm/ID) holds near strong inversion, so the devices biased at gm/ID 11 are compared. The
+    # sized pair sits near gm/ID 23, where VDsat tends to a few kT/q instead.
     values, _ = probe
-    for key in ("m1", "m5"):
+    for key in ("m3", "m5"):
         estimate = 2 / (values[f"{key}_gm"] / abs(values[f"{key}_ids"]))
         assert values[f"{key}_vdss"] == pytest.approx(estimate, rel=0.3)
 

@@ -7,7 +7,8 @@ import pytest
 from suwen.record import RecordError, dump, load
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "design/miller_ota/sizes.toml"
+RECORD = ROOT / "tests/cases/first_cut_sizes.toml"  # the hand-sized first cut
+COMMITTED = ROOT / "design/miller_ota/sizes.toml"
 
 
 def variant(tmp_path, old, new, count=1):
@@ -18,12 +19,16 @@ def variant(tmp_path, old, new, count=1):
     return path
 
 
-def test_committed_record_loads():
-    record = load(RECORD)
+@pytest.mark.parametrize("path", [RECORD, COMMITTED], ids=["first_cut", "committed"])
+def test_record_loads(path):
+    record = load(path)
     assert record.name == "miller_ota"
     assert record.ports == ("vdd", "vss", "inp", "inn", "out", "ibias")
-    assert record.devices["m1"].finger_um == pytest.approx(8.0)
     assert set(record.nets()) >= {"tail", "n1", "x", "nz"}
+
+
+def test_first_cut_fingers():
+    assert load(RECORD).devices["m1"].finger_um == pytest.approx(8.0)
 
 
 def test_written_copy_reads_back_equal(tmp_path):
@@ -70,11 +75,11 @@ def test_bad_field_names_file_and_field(tmp_path, old, new, message):
 
 # LIMITS
 def test_finger_width_just_off_the_grid(tmp_path):
-    # 128.16/16 = 8.01 um per finger, 10 nm off the 40 nm step
-    with pytest.raises(RecordError, match="not a multiple of 0.04"):
-        load(variant(tmp_path, "w_um = 128.0\n", "w_um = 128.16\n"))
-    # 128.64/16 = 8.04 um per finger lies on it
-    load(variant(tmp_path, "w_um = 128.0\n", "w_um = 128.64\n", 2))
+    # 128.08/16 = 8.005 um per finger, 5 nm off the 10 nm drawing grid
+    with pytest.raises(RecordError, match="not a multiple of 0.01"):
+        load(variant(tmp_path, "w_um = 128.0\n", "w_um = 128.08\n"))
+    # 128.16/16 = 8.01 um per finger lies on it
+    load(variant(tmp_path, "w_um = 128.0\n", "w_um = 128.16\n", 2))
 
 
 def test_pair_finger_count_multiple_of_four(tmp_path):

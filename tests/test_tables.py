@@ -311,3 +311,21 @@ def test_tables_command_refuses_an_unknown_corner(tmp_path):
     with pytest.raises(SystemExit, match="unknown corner 'nocorner'"):
         main(["tables", "nocorner", "--folder", str(tmp_path)])
     assert not list(tmp_path.iterdir())
+
+
+# ONE-INTERVAL PCHIP
+@pytest.mark.parametrize("shape", [(9,), (9, 3)], ids=["curve", "columns"])
+def test_along_is_scipy_pchip(shape):
+    from scipy.interpolate import PchipInterpolator
+
+    from suwen.tables.lookup import along
+
+    axis = np.array([0.0, 0.1, 0.25, 0.3, 0.5, 0.55, 0.8, 0.9, 1.2])
+    rising = np.exp(3 * axis)
+    bumpy = np.sin(7 * axis) + 0.2 * axis
+    values = rising if len(shape) == 1 else np.stack([rising, bumpy, -rising], axis=1)
+    curve = PchipInterpolator(axis, values)
+    for value in (0.0, 0.03, 0.1, 0.27, 0.52, 0.85, 1.05, 1.2):
+        assert np.allclose(along(axis, values, value), curve(value), rtol=1e-12, atol=1e-14)
+    flat = np.sin(7 * axis)
+    assert along(axis, flat, 0.52) == pytest.approx(float(PchipInterpolator(axis, flat)(0.52)), rel=1e-12)

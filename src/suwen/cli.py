@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 import pint
 
@@ -126,6 +127,30 @@ def _lookup(args):
     print(format_point(point, current))
 
 
+def _size(args):
+    from suwen.sizing import miller_ota as sizing
+    from suwen.sizing import report
+
+    try:
+        spec = specs.load(args.path)
+        tables = Tables(args.folder)
+        context = sizing.context_for(spec, tables)
+        result = sizing.size(context)
+        record = sizing.record_text(result.sizes, context, args.path, sizing.reasons(result))
+        text = report.write(result, args.path, record)
+    except (specs.SpecError, sizing.SizingError, store.TableError) as error:
+        sys.exit(f"error: {error}")
+
+    # Both files are written only once both are made, each in one step.
+    outputs = [(Path(args.record), record), (Path(args.report), text + "\n" if not text.endswith("\n") else text)]
+    for path, content in outputs:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.with_name(path.name + ".part").write_text(content)
+    for path, _ in outputs:
+        path.with_name(path.name + ".part").replace(path)
+        print(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="suwen", description="sizing tool for low-noise CMOS op amps on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -153,6 +178,14 @@ def main(argv=None):
     command.add_argument("--current", help="drain current, such as '35 uA', to scale the device")
     command.add_argument("--folder", default=str(store.FOLDER), help="table folder (default: build/tables)")
     command.set_defaults(run=_lookup)
+
+    command = commands.add_parser("size", help="size the Miller OTA from a specification")
+    command.add_argument("path", nargs="?", default="specs/miller_ota.toml",
+                         help="specification file (default: specs/miller_ota.toml)")
+    command.add_argument("--folder", default=str(store.FOLDER), help="table folder (default: build/tables)")
+    command.add_argument("--record", default="build/design/miller_ota/sizes.toml", help="sizing record to write")
+    command.add_argument("--report", default="build/doc/miller_ota/sizing.md", help="sizing report to write")
+    command.set_defaults(run=_size)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -9,7 +9,9 @@ MODELS = {
     "rppd": ("p", "m", "body"),
     "cap_cmim": ("plus", "minus"),
 }
-GRID_UM = 0.04
+# The drawing grid of a finger. The sizing keeps its own fingers on 40 nm, so that a record
+# whose pair fingers are quartered, as a size fault makes it, still builds.
+GRID_UM = 0.01
 BLOCK_KEYS = {"name", "ports", "ibias_ua", "pair", "mirror", "sized_by"}
 DEVICE_KEYS = {"model", "role", "pins", "w_um", "l_um", "ng", "b"}
 

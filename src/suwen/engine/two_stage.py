@@ -1,5 +1,7 @@
+import cmath
 import math
 from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
 from numpy.polynomial import Polynomial
@@ -122,6 +124,7 @@ def zero(amp):
     return math.inf if tau == 0 else 1 / tau
 
 
+@lru_cache(maxsize=256)
 def second_stage_polynomials(amp):
     """Numerator and denominator in s of the second stage's transimpedance, out over the current into C1.
 
@@ -131,22 +134,36 @@ def second_stage_polynomials(amp):
     driver's transcapacitance as gm6 - s Cdg. Both are multiplied by 1/Rz + s Cc to
     clear the branch's fraction, and the sign is dropped.
     """
-    s = Polynomial([0.0, 1.0])
     g1 = 1 / first_stage_resistance(amp.pair, amp.mirror)
     g2 = 1 / second_stage_resistance(amp.driver, amp.source)
     cf = amp.driver.cgd
     c1 = first_stage_capacitance(amp) - cf
     c2 = output_capacitance(amp) - cf
-    gm6 = amp.driver.gm - s * amp.driver.cdg
-    ground = (g1 + s * c1) * (g2 + s * c2)
-    through = g1 + g2 + gm6 + s * (c1 + c2)
+    gm6 = (amp.driver.gm, -amp.driver.cdg)
+    ground = _times((g1, c1), (g2, c2))
+    through = (g1 + g2 + gm6[0], c1 + c2 + gm6[1])
     if amp.rz == 0:
-        bridge = s * (amp.cc + cf)
-        return gm6 - bridge, ground + bridge * through
+        bridge = (0.0, amp.cc + cf)
+        return Polynomial(_plus(gm6, _times(bridge, (-1.0,)))), Polynomial(_plus(ground, _times(bridge, through)))
     gz = 1 / amp.rz
-    clearing = gz + s * amp.cc
-    bridge = s * amp.cc * gz + s * cf * clearing
-    return gm6 * clearing - bridge, ground * clearing + bridge * through
+    clearing = (gz, amp.cc)
+    bridge = (0.0, amp.cc * gz + cf * gz, cf * amp.cc)
+    return (Polynomial(_plus(_times(gm6, clearing), _times(bridge, (-1.0,)))),
+            Polynomial(_plus(_times(ground, clearing), _times(bridge, through))))
+
+
+def _times(a, b):
+    """Product of two polynomials given as coefficients, lowest power first."""
+    product = [0.0] * (len(a) + len(b) - 1)
+    for i, x in enumerate(a):
+        for j, y in enumerate(b):
+            product[i + j] += x * y
+    return product
+
+
+def _plus(a, b):
+    longer, shorter = (a, b) if len(a) >= len(b) else (b, a)
+    return [x + (shorter[i] if i < len(shorter) else 0.0) for i, x in enumerate(longer)]
 
 
 def miller_poles(amp):
@@ -164,28 +181,39 @@ def miller_zeros(amp):
 
 
 # FREQUENCY RESPONSE OF THE POLE-ZERO MODEL
-def _model(amp, omega):
-    """Open-loop gain (complex) and its phase (rad) unwrapped from 0 at DC.
+@lru_cache(maxsize=256)
+def _factors(amp):
+    """DC gain, poles and zeros (rad/s) of the pole-zero model, found once for each circuit.
 
     Half of the pair's current reaches the first-stage output through the mirror, with
-    the mirror's gain and pole. Each pole and zero is a factor of its own, so that the
-    phase sums without wrapping.
+    the mirror's gain and pole, k (1 - s Cdg4/gm4) / (1 + s/pm) added to the direct half.
     """
     numerator, denominator = second_stage_polynomials(amp)
     gain = amp.pair.gm * (1 + mirror_gain(amp)) / 2 * numerator(0) / denominator(0)
-    terms = [1 / (1 + 1j * omega / pole) for pole in miller_poles(amp)]
-    terms += [1 - 1j * omega / zero_ for zero_ in miller_zeros(amp)]
-    terms.append(1 - 1j * omega * amp.pair.cdg / amp.pair.gm)
-
-    # The mirror half, k (1 - s Cdg4/gm4) / (1 + s/pm), added to the direct half.
     k, mirror = mirror_gain(amp), mirror_pole(amp)
     halves = Polynomial([1 + k, 1 / mirror - k * amp.mirror.cdg / amp.mirror.gm])
-    terms += [1 - 1j * omega / zero_ for zero_ in halves.roots()]
-    terms.append(1 / (1 + 1j * omega / mirror))
+    poles = [*miller_poles(amp), mirror]
+    zeros = [*miller_zeros(amp), *halves.roots()]
+    if amp.pair.cdg:
+        zeros.append(amp.pair.gm / amp.pair.cdg)
+    return complex(gain), tuple(complex(pole) for pole in poles), tuple(complex(zero_) for zero_ in zeros)
+
+
+def _model(amp, omega):
+    """Open-loop gain (complex) and its phase (rad) unwrapped from 0 at DC.
+
+    Each pole and zero is a factor of its own, so that the phase sums without wrapping.
+    """
+    gain, poles, zeros = _factors(amp)
     phase = 0.0
-    for term in terms:
+    for pole in poles:
+        term = 1 / (1 + 1j * omega / pole)
         gain *= term
-        phase += np.angle(term)
+        phase += cmath.phase(term)
+    for zero_ in zeros:
+        term = 1 - 1j * omega / zero_
+        gain *= term
+        phase += cmath.phase(term)
     return gain, phase
 
 
@@ -203,6 +231,11 @@ def unity_gain_frequency(amp):
     def excess(log_omega):
         return math.log(abs(_model(amp, math.exp(log_omega))[0]))
 
+    # Near gm1/Cc first, because the wide bracket costs three times the steps.
+    estimate = unity_gain_estimate(amp)
+    near = (max(low, estimate / 10), min(high, estimate * 10))
+    if excess(math.log(near[0])) > 0 > excess(math.log(near[1])):
+        low, high = near
     return math.exp(brentq(excess, math.log(low), math.log(high), xtol=1e-12))
 
 
@@ -260,16 +293,17 @@ def _stamp(matrix, rhs, known, current_from, current_to, control_plus, control_m
                 rhs[row] -= sign * control_sign * value * known[control]
 
 
-def node_voltages(amp, omega, inp, inn, injected=None):
+def node_voltages(amp, omega, inp, inn, injected=None, supply=0.0):
     """Solves the small-signal circuit at one angular frequency for given input voltages.
 
     injected maps a node to a current driven into it from outside, which stands for a
-    device's noise or a current error. Supplies and bias gates are at signal ground.
+    device's noise or a current error. supply is the ripple on vdd. The bias gate of M5
+    and M7 follows vdd exactly, because the reference current into the diode M8 is fixed.
     Returns a dict of node voltages.
     """
     matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
     rhs = np.zeros(len(NODES), dtype=complex)
-    known = {"ground": 0.0, "inp": inp, "inn": inn}
+    known = {"ground": 0.0, "inp": inp, "inn": inn, "vdd": supply}
     s = 1j * omega
 
     def device(model, drain, gate, source, bulk):
@@ -280,14 +314,14 @@ def node_voltages(amp, omega, inp, inn, injected=None):
     def admittance(node_a, node_b, value):
         _stamp(matrix, rhs, known, node_a, node_b, node_a, node_b, value)
 
-    bulk = "tail" if amp.pair_bulk_at_tail else "ground"
+    bulk = "tail" if amp.pair_bulk_at_tail else "vdd"
     device(amp.pair, "mirror", "inn", "tail", bulk)
     device(amp.pair, "first", "inp", "tail", bulk)
     device(amp.mirror, "mirror", "mirror", "ground", "ground")
     device(amp.mirror, "first", "mirror", "ground", "ground")
-    device(amp.tail, "tail", "ground", "ground", "ground")
+    device(amp.tail, "tail", "vdd", "vdd", "vdd")
     device(amp.driver, "out", "first", "ground", "ground")
-    device(amp.source, "out", "ground", "ground", "ground")
+    device(amp.source, "out", "vdd", "vdd", "vdd")
 
     # A resistor of no ohms would leave the matrix badly scaled, so Cc then takes the first stage.
     if amp.rz > 0:
@@ -344,3 +378,13 @@ def solved_phase_margin(amp, points_per_decade=200):
 
 def solved_cmrr(amp, omega=2 * math.pi):
     return abs(differential_gain(amp, omega) / common_mode_gain(amp, omega))
+
+
+def supply_gain(amp, omega):
+    return node_voltages(amp, omega, 0.0, 0.0, supply=1.0)["out"]
+
+
+def psrr(amp, omega=2 * math.pi):
+    """Rejection of vdd ripple referred to the input, open loop, with the supply's own capacitive
+    paths left out (the n-well of the pair and the drain junctions of M5 and M7)."""
+    return abs(differential_gain(amp, omega) / supply_gain(amp, omega))

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
+from scipy.optimize import brentq
 
 from suwen.engine.device import Device
 from suwen.tables import store
@@ -11,6 +11,7 @@ from suwen.tables.grid import BIAS_ONLY, EXTENSIVE, MODELS, PSP_SUMS
 from suwen.tables.store import TableError
 
 LINE = tuple(PSP_SUMS)  # quantities along one VGS line
+DIODE_PASSES = 50
 
 
 @dataclass(frozen=True)
@@ -73,6 +74,77 @@ def nearest(axis, value, name="value"):
     return float(axis[best].max())
 
 
+def bracket(axis, value):
+    """Index of the grid interval holding value and the weight of its upper end."""
+    if len(axis) == 1:
+        return 0, 0.0
+    index = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def _slope(axis, values, node):
+    """PCHIP's derivative at one node, as scipy's PchipInterpolator takes it."""
+    last = len(axis) - 1
+    if node in (0, last):
+        inner = 1 if node == 0 else last - 1
+        outer = 2 if node == 0 else last - 2
+        h0, h1 = abs(axis[inner] - axis[node]), abs(axis[outer] - axis[inner])
+        m0 = (values[inner] - values[node]) / (axis[inner] - axis[node])
+        m1 = (values[outer] - values[inner]) / (axis[outer] - axis[inner])
+        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        slope = np.where(np.sign(slope) != np.sign(m0), 0.0, slope)
+        return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(slope) > 3 * np.abs(m0)), 3 * m0, slope)
+    h0, h1 = axis[node] - axis[node - 1], axis[node + 1] - axis[node]
+    m0 = (values[node] - values[node - 1]) / h0
+    m1 = (values[node + 1] - values[node]) / h1
+    flat = (np.sign(m0) != np.sign(m1)) | (m0 == 0) | (m1 == 0)
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = (w1 + w2) / (w1 / m0 + w2 / m1)
+    return np.where(flat, 0.0, slope)
+
+
+def _sign(value):
+    return int(value > 0) - int(value < 0)
+
+
+def _scalar_slope(axis, values, node):
+    """_slope of a single curve in plain floats, which the root searches call many times."""
+    last = len(axis) - 1
+    if node in (0, last):
+        inner = 1 if node == 0 else last - 1
+        outer = 2 if node == 0 else last - 2
+        h0, h1 = abs(axis[inner] - axis[node]), abs(axis[outer] - axis[inner])
+        m0 = (values[inner] - values[node]) / (axis[inner] - axis[node])
+        m1 = (values[outer] - values[inner]) / (axis[outer] - axis[inner])
+        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        if _sign(slope) != _sign(m0):
+            slope = 0.0
+        if _sign(m0) != _sign(m1) and abs(slope) > 3 * abs(m0):
+            slope = 3 * m0
+        return slope
+    h0, h1 = axis[node] - axis[node - 1], axis[node + 1] - axis[node]
+    m0 = (values[node] - values[node - 1]) / h0
+    m1 = (values[node + 1] - values[node]) / h1
+    if _sign(m0) != _sign(m1) or m0 == 0 or m1 == 0:
+        return 0.0
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    return (w1 + w2) / (w1 / m0 + w2 / m1)
+
+
+def along(axis, values, value):
+    """PCHIP of values (first axis along axis) at one value, the same curve as scipy's
+    PchipInterpolator but built for the one interval that holds the value."""
+    index = bracket(axis, value)[0]
+    x0, x1 = axis[index], axis[index + 1]
+    h = x1 - x0
+    t = (value - x0) / h
+    slope = _scalar_slope if np.ndim(values) == 1 else _slope
+    d0, d1 = slope(axis, values, index), slope(axis, values, index + 1)
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * values[index] + (t ** 3 - 2 * t ** 2 + t) * h * d0
+            + (-2 * t ** 3 + 3 * t ** 2) * values[index + 1] + (t ** 3 - t ** 2) * h * d1)
+
+
 def greatest_index(values):
     """Index of the greatest value; of equal greatest values, the last."""
     values = np.asarray(values)
@@ -106,8 +178,45 @@ class DeviceTable:
         self._inside("vds", self.vds, vds)
         self._inside("vsb", self.vsb, vsb)
         line, vth = self._line(index, vds, vsb)
-        values = dict(zip(LINE, PchipInterpolator(self.vgs, line, axis=0)(vgs)))
+        values = dict(zip(LINE, along(self.vgs, line, vgs)))
         return self._point(length_um, vds, vsb, vgs, vth, values)
+
+    def at_current(self, id_w, length_um, vds, vsb=0.0, diode=False):
+        """The bias that carries id_w (A/um) at a grid length. A diode holds VDS equal to VGS."""
+        index = self._length_index(length_um)
+        self._inside("vsb", self.vsb, vsb)
+        if not diode:
+            self._inside("vds", self.vds, vds)
+            return self._at_current(index, id_w, vds, vsb)
+        for _ in range(DIODE_PASSES):
+            self._inside("vds", self.vds, vds)
+            point = self._at_current(index, id_w, vds, vsb)
+            if abs(point.vgs - vds) < 1e-6:
+                return point
+            vds = point.vgs
+        raise TableError(f"{self.path}: {self.device} diode at {id_w:g} A/um, length {length_um:g} um "
+                         f"did not settle in {DIODE_PASSES} passes")
+
+    def _at_current(self, index, id_w, vds, vsb):
+        line, vth = self._line(index, vds, vsb)
+        current = line[:, LINE.index("id")]
+        top = len(current) - 1
+        if not (id_w > 0 and current[top] >= id_w):
+            raise TableError(f"{self.path}: {self.device} drain current {id_w:g} A/um lies outside the grid, "
+                             f"at most {current[top]:.3g} A/um at length {self.lengths[index]:g} um, "
+                             f"vds {vds:g}, vsb {vsb:g}")
+        # the rising branch, searched from the top, so that leakage near VGS = 0 is never chosen
+        low = top
+        while low > 0 and current[low - 1] >= id_w:
+            low -= 1
+        low = max(low - 1, 0)
+        if current[low] > id_w or np.any(np.diff(current[low:]) <= 0):
+            raise TableError(f"{self.path}: {self.device} drain current {id_w:g} A/um lies below the grid "
+                             f"at length {self.lengths[index]:g} um, vds {vds:g}, vsb {vsb:g}")
+        bias = brentq(lambda vgs: along(self.vgs, current, vgs) - id_w, self.vgs[low], self.vgs[low + 1],
+                      xtol=1e-9)
+        values = dict(zip(LINE, along(self.vgs, line, bias)))
+        return self._point(self.lengths[index], vds, vsb, bias, vth, values)
 
     def lookup(self, gm_id, length_um, vds, vsb=0.0):
         """The bias of gm/ID on the strong-inversion side of the gm/ID peak, interpolated in
@@ -145,9 +254,15 @@ class DeviceTable:
         return int(matches[0])
 
     def _line(self, index, vds, vsb):
-        line = RegularGridInterpolator((self.vsb, self.vds), self.line[index])([(vsb, vds)])[0]
-        vth = RegularGridInterpolator((self.vsb, self.vds), self.vth[index])([(vsb, vds)])[0]
-        return line, float(vth)
+        """Quantities along VGS at one VDS and VSB, linear in both."""
+        (i, wi), (j, wj) = bracket(self.vsb, vsb), bracket(self.vds, vds)
+
+        def bilinear(block):
+            lower = (1 - wj) * block[i, j] + wj * block[i, j + 1]
+            upper = (1 - wj) * block[i + 1, j] + wj * block[i + 1, j + 1]
+            return (1 - wi) * lower + wi * upper
+
+        return bilinear(self.line[index]), float(bilinear(self.vth[index]))
 
     def _at_gm_id(self, index, gm_id, vds, vsb):
         line, vth = self._line(index, vds, vsb)
@@ -162,8 +277,8 @@ class DeviceTable:
             raise TableError(f"{self.path}: {self.device} gm/ID {gm_id:g} lies outside the grid, "
                              f"{falling[-1]:.3g} to {falling[0]:.3g} /V at length {self.lengths[index]:g} um, "
                              f"vds {vds:g}, vsb {vsb:g}")
-        bias = float(PchipInterpolator(-falling, vgs)(-gm_id))
-        values = dict(zip(LINE, PchipInterpolator(self.vgs, line, axis=0)(bias)))
+        bias = float(along(-falling, vgs, -gm_id))
+        values = dict(zip(LINE, along(self.vgs, line, bias)))
         values["gm"] = gm_id * values["id"]
         return self._point(self.lengths[index], vds, vsb, bias, vth, values)
 
@@ -178,6 +293,7 @@ class Tables:
     def __init__(self, folder=store.FOLDER):
         self.folder = Path(folder)
         self._read = {}
+        self._devices = {}
 
     def corner(self, corner):
         if corner not in self._read:
@@ -195,7 +311,10 @@ class Tables:
         if float(temperature) not in grid.temperatures:
             raise TableError(f"{path}: temperature {temperature:g} degC is not on the grid "
                              f"({', '.join(f'{value:g}' for value in grid.temperatures)})")
-        return DeviceTable(path, device, corner, float(temperature), grid, arrays)
+        key = (device, corner, float(temperature))
+        if key not in self._devices:
+            self._devices[key] = DeviceTable(path, device, corner, float(temperature), grid, arrays)
+        return self._devices[key]
 
     def lookup(self, device, corner, temperature, gm_id, length_um, vds, vsb=0.0):
         return self.device(device, corner, temperature).lookup(gm_id, length_um, vds, vsb)

@@ -1,0 +1,1 @@
+"""Sizing of amplifiers from their specification, one module a topology."""

@@ -1,0 +1,122 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from suwen import spec as specs
+from suwen.record import load
+from suwen.sizing import miller_ota as sizing
+from suwen.studies import prediction
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = specs.load(ROOT / "specs/miller_ota.toml")
+
+
+def on_grid(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+# STEP 9: FINGERS
+@pytest.mark.parametrize("width", [0.3, 7.7, 30.0, 111.9, 112.1, 250.0])
+@pytest.mark.parametrize("multiple", [1, 2, 4])
+def test_fingers_keep_the_count_rule_and_the_grid(width, multiple):
+    count, finger = sizing.fingers_of(width, 2.0, multiple)
+    assert count % multiple == 0 and count >= multiple
+    assert on_grid(finger, 0.04)
+    assert on_grid(finger / 4, 0.01)
+
+
+def test_committed_record_keeps_the_finger_rules():
+    record = load(ROOT / "design/miller_ota/sizes.toml")
+    for name, multiple in (("m1", 4), ("m2", 4), ("m3", 2), ("m4", 2), ("m5", 1), ("m6", 1), ("m7", 1), ("m8", 1)):
+        device = record.devices[name]
+        assert device.ng % multiple == 0, name
+        assert on_grid(device.finger_um, 0.04), name
+
+
+# LIMITS AND GOALS
+@pytest.mark.parametrize("name, inside, outside", [
+    ("dc_gain", 55.001, 54.999),
+    ("ugbw", 10.001, 9.999),
+    ("phase_margin", 60.001, 59.999),
+    ("noise_100k", 24.999, 25.001),
+    ("supply_current", 399.99, 400.01),
+    ("offset_3sigma", -4.999, -5.001),
+    ("offset_3sigma", 4.999, 5.001),
+    ("startup", 9.999, 10.001),
+])
+def test_just_past_each_limit(name, inside, outside):
+    assert sizing.met(SPEC, name, inside)
+    assert not sizing.met(SPEC, name, outside)
+
+
+def test_goal_moves_each_kind_of_row_by_the_margin():
+    assert sizing.goal(SPEC, "ugbw", 0.2) == pytest.approx(12.0)
+    assert sizing.goal(SPEC, "noise_100k", 0.2) == pytest.approx(20.0)
+    assert sizing.goal(SPEC, "dc_gain", 0.2) == pytest.approx(55 + 20 * math.log10(1.2))
+    assert not sizing.met(SPEC, "ugbw", 11.9, 0.2)
+    assert sizing.met(SPEC, "noise_100k", 19.9, 0.2)
+
+
+def guess(label, **figures):
+    return sizing.Prediction(sizing.Where(label, 27.0, 1.08), figures, {})
+
+
+@pytest.mark.parametrize("name, low, high, wanted", [
+    ("ugbw", 11.0, 12.0, "a"),
+    ("noise_100k", 21.0, 20.0, "a"),
+    ("offset_3sigma", -3.0, 2.0, "a"),
+    ("offset_3sigma", 2.0, -3.0, "b"),
+])
+def test_worst_in_both_orders(name, low, high, wanted):
+    first, second = guess("a", **{name: low}), guess("b", **{name: high})
+    assert sizing.worst(SPEC, name, [first, second]).where.corner == wanted
+    assert sizing.worst(SPEC, name, [second, first]).where.corner == wanted
+
+
+def test_fault_fails_only_past_its_limit():
+    fault = sizing.Fault("pair_w_quarter", "", ("ugbw",), [guess("a", ugbw=9.999), guess("b", ugbw=10.001)])
+    assert fault.failing(SPEC, "ugbw") == ["a, 27 degC"]
+
+
+def test_faulted_sizes_quarter_the_pair_finger_and_cc():
+    sizes = sizing.Sizes(well="tail", pair_l=1.0, pair_ng=8, pair_finger=2.0, mirror_l=3.0, mirror_ng=2,
+                         mirror_finger=2.2, driver_l=2.0, driver_ng=4, driver_finger=2.0, bias_l=1.0,
+                         bias_finger=2.24, bias_ng=4, tail_ng=8, source_ng=16, cc_side=50.0, rz_l=9.0)
+    pair = sizing.faulted(sizes, "pair_w_quarter")
+    assert (pair.pair_w, pair.pair_ng, pair.cc_side) == (4.0, 8, 50.0)
+    cc = sizing.faulted(sizes, "cc_quarter")
+    assert (cc.cc_side, cc.pair_w) == (25.0, 16.0)
+
+
+# STUDY FIGURES
+@pytest.mark.parametrize("ratio, inside", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
+def test_factor_bound_both_ways(ratio, inside):
+    outcome = prediction.Outcome(spec="x", predicted={"gain": ratio}, simulated={"gain": 1.0})
+    assert outcome.within_factor("gain") is inside
+
+
+def test_offset_figure_takes_the_larger_end():
+    samples = [1.0, 2.0, 3.0]  # mean 2, sigma 1
+    assert prediction.offset_figure(samples) == pytest.approx(5.0)
+    assert prediction.offset_figure([-value for value in samples]) == pytest.approx(5.0)
+
+
+def test_offset_figure_needs_two_samples():
+    with pytest.raises(Exception):
+        prediction.offset_figure([1.0])
+
+
+def test_worst_keeps_to_the_points_a_row_covers():
+    import dataclasses
+
+    narrow = dataclasses.replace(SPEC, noise_100k=dataclasses.replace(SPEC.noise_100k, corners=("tt",)))
+    quiet, loud = guess("tt", noise_100k=15.0), guess("ss", noise_100k=30.0)
+    assert sizing.worst(narrow, "noise_100k", [quiet, loud]).where.corner == "tt"
+    assert sizing.worst(narrow, "noise_100k", [loud, quiet]).where.corner == "tt"
+    assert sizing.worst(SPEC, "noise_100k", [quiet, loud]).where.corner == "ss"
+
+
+def test_max_row_is_not_a_magnitude():
+    assert sizing.met(SPEC, "startup", -20.0)
+    assert not sizing.met(SPEC, "offset_3sigma", -20.0)

@@ -1,6 +1,6 @@
 # Miller OTA, first cut
 
-The first cut of the two-stage Miller OTA was sized with the textbook hand equations before the sizing engine and its gm/ID tables exist. It uses the plan's budgets and ngspice operating-point probes of the kit's PSP models. The sizing tool will replace `design/miller_ota/sizes.toml` when it lands.
+The first cut of the two-stage Miller OTA was sized with the textbook hand equations before the sizing engine and its gm/ID tables exist. It uses the plan's budgets and ngspice operating-point probes of the kit's PSP models. The sizing tool has since replaced `design/miller_ota/sizes.toml` (`doc/miller_ota/sizing.md`), and the hand-sized record is kept as `tests/cases/first_cut_sizes.toml`.
 
 ## Circuit
 
