@@ -2,7 +2,7 @@
 
 # Sizing of the Miller OTA
 
-The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is held 20 % inside its limit at its worst corner and temperature, at 1.08 V for every row but the supply current, which is taken at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 1 um, mirror 3 um, second stage 2 um, bias 1 um), after 11 passes of the loop. The supply current is 183 uA at its worst point (ff, -40 degC) and the layout estimate is 5,984 um2.
+The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is held 20 % inside its limit at its worst corner and temperature. Each corner is predicted at the supply and passives that sign-off gives it (tt at 1.2 V with typ passives, ss at 1.08 V with wcs passives, ff at 1.32 V with bcs passives), with the phase margin and the UGBW taken as the least over the passive spread and the supply current at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 1 um, mirror 3 um, second stage 2 um, bias 1 um), after 20 passes of the loop. The supply current is 194 uA at its worst point (ff, -40 degC) and the layout estimate is 5,792 um2.
 
 ## Devices
 
@@ -10,21 +10,21 @@ Operating points are at tt, 27 degC and 1.2 V in the buffer, from the tables.
 
 | Device | Role | gm/ID (1/V) | L (um) | W (um) | Fingers | Finger (um) | ID (uA) | Set by |
 |---|---|---|---|---|---|---|---|---|
-| m1 | input pair, diode side | 19.3 | 1 | 112 | 56 | 2 | 25.02 | current: thermal part of noise_100k; width: flicker noise at the noise_100k frequency; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m2 | input pair, output side | 19.3 | 1 | 112 | 56 | 2 | 25.02 | current: thermal part of noise_100k; width: flicker noise at the noise_100k frequency; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m3 | mirror load, diode | 11.1 | 3 | 17.6 | 8 | 2.2 | 25.02 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m4 | mirror load, output | 11.0 | 3 | 17.6 | 8 | 2.2 | 25.03 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m5 | tail current source, 20 fingers to the 4 of m8 | 11.0 | 1 | 44.8 | 20 | 2.24 | 50.03 | current: twice the pair's, in fingers of m8; lengths: the least gate area that holds dc_gain at 56.6 dB and tail headroom |
-| m6 | second stage, common source | 11.5 | 2 | 64 | 32 | 2 | 120.48 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m7 | second-stage current source, 47 fingers to the 4 of m8 | 11.0 | 1 | 105.28 | 47 | 2.24 | 120.48 | current: phase_margin: the least current that holds it; fingers of m8 |
+| m1 | input pair, diode side | 23.2 | 1 | 184 | 92 | 2 | 20.07 | current: thermal part of noise_100k; width: noise_integrated (stretch); lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m2 | input pair, output side | 23.2 | 1 | 184 | 92 | 2 | 20.07 | current: thermal part of noise_100k; width: noise_integrated (stretch); lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m3 | mirror load, diode | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m4 | mirror load, output | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m5 | tail current source, 16 fingers to the 4 of m8 | 11.0 | 1 | 35.84 | 16 | 2.24 | 40.13 | current: twice the pair's, in fingers of m8; lengths: the least gate area that holds dc_gain at 56.6 dB and tail headroom |
+| m6 | second stage, common source | 11.5 | 2 | 74 | 37 | 2 | 140.99 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m7 | second-stage current source, 55 fingers to the 4 of m8 | 11.0 | 1 | 123.2 | 55 | 2.24 | 140.99 | current: raised from twice the pair current until phase_margin held its goal; fingers of m8 |
 | m8 | bias diode fed by ibias | 11.0 | 1 | 8.96 | 4 | 2.24 | 10.00 | ibias at gm/ID 11 |
 
 | Passive | Kind | Size (um) | Value at typ, 27 degC | Set by |
 |---|---|---|---|---|
-| cc | cap_cmim | 53.8 by 53.8 | 4.350 pF | ugbw at its worst point |
-| rz | rppd | 1 by 8.9 | 2,357 ohm | 2.5 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
+| cc | cap_cmim | 51.3 by 51.3 | 3.956 pF | ugbw at its worst point |
+| rz | rppd | 1 by 8 | 2,125 ohm | 2 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
 
-1/gm6 is 721 ohm at this point. The pair's n-well is tied to its sources.
+1/gm6 is 619 ohm at this point. The pair's n-well is tied to its sources.
 
 ## Binding rows
 
@@ -32,42 +32,42 @@ Each cell is the prediction at that corner and temperature. The worst margin is 
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 61.7 | 60.6 | 58.2 | 61.9 | 60.8 | 58.4 | 61.5 | 60.4 | 57.9 | +39.1 % |
-| UGBW (MHz) | at least 10 | 26.18 | 17.53 | 12.25 | 25.31 | 17.11 | 12.03 | 27.28 | 18.02 | 12.48 | +20.3 % |
-| Phase margin (deg) | at least 60 | 81.4 | 87.2 | 78.7 | 83.7 | 87.2 | 78.7 | 78.6 | 87.3 | 78.9 | +31.1 % |
-| Noise at 100 kHz (nV/rtHz) | at most 25 | 13.35 | 15.87 | 19.35 | 13.65 | 16.22 | 19.77 | 13.06 | 15.50 | 18.94 | +20.9 % |
-| Supply current (uA) | at most 400 | 182.0 | 181.6 | 181.7 | 181.0 | 180.8 | 180.8 | 183.1 | 182.7 | 182.6 | +54.2 % |
-| Offset, mean + 3.5 sigma (mV) | within 5 | 2.02 | 1.96 | 1.96 | 2.06 | 2.01 | 1.91 | 1.97 | 1.96 | 2.03 | +58.9 % |
-| Start-up settling, upper bound (us) | at most 10 | 0.055 | 0.068 | 0.086 | 0.056 | 0.070 | 0.087 | 0.053 | 0.067 | 0.085 | +99.1 % |
+| DC gain (dB) | at least 55 | 63.8 | 62.5 | 59.5 | 63.8 | 62.6 | 59.7 | 63.7 | 62.4 | 59.3 | +63.2 % |
+| UGBW (MHz) | at least 10 | 25.39 | 17.59 | 12.35 | 24.28 | 17.06 | 12.09 | 26.52 | 18.10 | 12.58 | +20.9 % |
+| Phase margin (deg) | at least 60 | 82.6 | 81.4 | 74.4 | 84.5 | 81.3 | 74.3 | 80.4 | 81.5 | 74.5 | +23.8 % |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 11.74 | 14.20 | 17.70 | 11.98 | 14.50 | 18.04 | 11.48 | 13.91 | 17.39 | +27.8 % |
+| Supply current (uA) | at most 400 | 192.7 | 192.2 | 192.2 | 191.7 | 191.4 | 191.3 | 193.9 | 193.3 | 193.1 | +51.5 % |
+| Offset, mean + 3.5 sigma (mV) | within 5 | 1.75 | 1.72 | 1.76 | 1.78 | 1.77 | 1.69 | 1.71 | 1.74 | 1.82 | +63.6 % |
+| Start-up settling, upper bound (us) | at most 10 | 0.059 | 0.071 | 0.089 | 0.061 | 0.073 | 0.090 | 0.057 | 0.070 | 0.087 | +99.1 % |
 
 ## Stretch rows
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| CMRR at 1 kHz (dB) | at least 80 | 71.7 | 71.8 | 71.4 | 70.5 | 70.2 | 70.4 | 73.1 | 73.0 | 72.4 | -67.6 % |
-| PSRR at 1 kHz (dB) | at least 70 | 76.0 | 76.7 | 77.4 | 73.9 | 73.9 | 75.3 | 78.7 | 79.0 | 80.2 | +56.3 % |
-| Slew rate (V/us) | at least 10 | 11.3 | 11.4 | 11.5 | 11.1 | 11.2 | 11.4 | 11.4 | 11.5 | 11.6 | +11.3 % |
-| Integrated noise (uV) | at most 20 | 14.70 | 17.37 | 21.02 | 15.07 | 17.80 | 21.52 | 14.35 | 16.94 | 20.53 | -7.6 % |
+| CMRR at 1 kHz (dB) | at least 80 | 77.5 | 77.2 | 76.0 | 73.2 | 73.2 | 72.8 | 80.0 | 79.6 | 78.0 | -56.5 % |
+| PSRR at 1 kHz (dB) | at least 70 | 83.9 | 84.1 | 84.9 | 77.1 | 77.6 | 78.6 | 88.6 | 89.2 | 89.8 | +126.0 % |
+| Slew rate (V/us) | at least 10 | 10.1 | 10.1 | 10.2 | 9.8 | 9.9 | 10.1 | 10.3 | 10.3 | 10.4 | -1.7 % |
+| Integrated noise (uV) | at most 20 | 12.75 | 15.32 | 18.92 | 13.03 | 15.66 | 19.33 | 12.44 | 14.98 | 18.55 | +3.4 % |
 
-| Area estimate (um2) | at most 10000 | 5,984 | +40.2 % |
+| Area estimate (um2) | at most 10000 | 5,792 | +42.1 % |
 |---|---|---|---|
 
 The area estimate is the drawn gate, Cc and Rz area times the overhead of the first cut's layout (1.7).
 
 Stretch rows missed, with their best prediction:
 
-- cmrr_1k: 70.2 dB at ss, 27 degC. No step of the sizing raises it. The tail's output resistance and the mirror set it.
-- noise_integrated: 21.52 uV at ss, 125 degC. The pair area alone can't reach it within four times its own need, and more current or mirror area would cost supply current or phase margin.
+- cmrr_1k: 72.8 dB at ss, 125 degC. No step of the sizing raises it. The tail's output resistance and the mirror set it.
+- slew_rate: 9.8 V/us at ss, -40 degC. No step of the sizing sizes for it. The tail current over Cc sets one edge and the second stage's current beyond the tail's, over the load, the other.
 
 ## Size faults
 
-The faulted circuits keep every other size, Rz included. A row fails where it misses its limit.
+The faulted circuits keep every other size, Rz included, and are predicted at each corner's own supply and passives, as sign-off runs them. A row fails where it misses its limit.
 
 | Fault | Row | Worst prediction | Limit | Points failing | Fails |
 |---|---|---|---|---|---|
-| pair W quartered, finger count kept | ugbw | 7.51 MHz at ss, 125 degC | at least 10 | 6 of 9 | yes |
-| pair W quartered, finger count kept | noise_100k | 33.93 nV/rtHz at ss, 125 degC | at most 25 | 6 of 9 | yes |
-| Cc quartered, both sides halved | phase_margin | 21.3 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
+| pair W quartered, finger count kept | ugbw | 8.70 MHz at ss, 125 degC | at least 10 | 2 of 9 | yes |
+| pair W quartered, finger count kept | noise_100k | 28.01 nV/rtHz at ss, 125 degC | at most 25 | 3 of 9 | yes |
+| Cc quartered, both sides halved | phase_margin | 17.9 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
 
 ## Against the first cut
 
@@ -75,19 +75,41 @@ The first cut's figures are its worst after extraction (doc/miller_ota/first_cut
 
 | Figure | First cut | Sized |
 |---|---|---|
-| DC gain (dB) | 57.0 | 57.9 |
-| UGBW (MHz) | 15.80 | 12.03 |
-| Phase margin (deg) | 67.6 | 78.6 |
-| Noise at 100 kHz (nV/rtHz) | 17.54 | 19.77 |
-| Supply current (uA) | 257.4 | 183.1 |
-| Offset, mean + 3.5 sigma (mV) | 1.91 | 2.06 |
-| Integrated noise (uV) | 19.24 | 21.52 |
-| Area (um2) | 6,603 (drawn) | 5,984 (estimate) |
+| DC gain (dB) | 57.0 | 59.3 |
+| UGBW (MHz) | 15.80 | 12.09 |
+| Phase margin (deg) | 67.6 | 74.3 |
+| Noise at 100 kHz (nV/rtHz) | 17.54 | 18.04 |
+| Supply current (uA) | 257.4 | 193.9 |
+| Offset, mean + 3.5 sigma (mV) | 1.91 | 1.82 |
+| Integrated noise (uV) | 19.24 | 19.33 |
+| Area (um2) | 6,603 (drawn) | 5,792 (estimate) |
 
 ## Prediction against ngspice
 
-No comparison: doc/miller_ota/prediction.md was made for another record (make prediction after make size).
+From doc/miller_ota/prediction.md, on the schematic netlist at tt and 27 degC:
+
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1337.9 | 1319.4 | +1.4 % | yes | yes |
+| UGBW (MHz) | 20.315 | 20.262 | +0.3 % | yes | yes |
+| Phase margin (deg) | 88.263 | 90.06 | -2.0 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.204 | 14.205 | -0.0 % | yes | yes |
+| Supply current (uA) | 191.12 | 191.13 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.474 | 1.3419 | +9.8 % | yes | yes |
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 62.41 | at least 55 | yes |
+| ugbw | 20.26 | at least 10 | yes |
+| phase_margin | 90.06 | at least 60 | yes |
+| noise_100k | 14.21 | at most 25 | yes |
+| supply_current | 191.1 | at most 400 | yes |
+| offset_3sigma | 1.342 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: none.
 
 ## Run time
 
-The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 7.2 s of wall time over its runs, 7.3 s at the slowest, and 219 MB of peak resident memory, against the budget of 10 s and 500 MB.
+The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 8.0 s of wall time over its runs, 8.3 s at the slowest, and 218 MB of peak resident memory, against the budget of 10 s and 500 MB.
