@@ -19,12 +19,12 @@ First review
      - Serious
      - Near weak inversion, quartering the pair's W at the same current cuts gm1 by only about 30 % and leaves noise and UGBW inside their rows, so the W/4 fault is not caught.
      - Binding rows are sized to a margin at their worst corner with the least current, the sizing report predicts the W/4 circuit, and a fault that the margin still hides is listed with its figures.
-     - Faults ``pair_w_quarter_ugbw`` and ``pair_w_quarter_noise`` in ``signoff/miller_ota.toml``, both caught. The UGBW catch is narrow (9.60 MHz at one point of nine), as ``doc/miller_ota/first_cut.md`` records. The sizing report waits for ``suwen:sizing``.
+     - Faults ``pair_w_quarter_ugbw`` and ``pair_w_quarter_noise`` in ``signoff/miller_ota.toml``, both caught. On the first cut the UGBW catch was narrow (9.60 MHz at one point of nine, ``doc/miller_ota/first_cut.md``). The sizing report now predicts both entries, and the sign-off run of the sized block at 7392ea9 failed the UGBW at 2 of 9 points and the noise at 3 of 9, as predicted (``doc/miller_ota/sized_block.md``).
    * - R2
      - Serious
      - A pair device of 6 fingers splits 2+1 between the rows of an ABBA/BAAB array, so the centroids of M1 and M2 differ by a third of the row pitch.
      - Pair devices take a multiple of four fingers, mirror devices a multiple of two, and every finger width is a multiple of 40 nm.
-     - ``tests/test_record.py`` (finger count and finger width just past each rule). The centroid measurement on the GDS waits for ``suwen:layout_check``.
+     - ``tests/test_record.py`` (finger count and the drawing grid just past each rule), and the sizing's own fingers in ``tests/test_sizing.py``. The centroid measurement on the GDS waits for ``suwen:layout_check``.
    * - R3
      - Serious
      - CI regenerates views in their committed paths before sign-off, so ``[[rebuilt]]`` compares a file with itself and a stale view lands.
@@ -44,7 +44,7 @@ First review
      - Serious
      - With the areas that offset alone needs, flicker noise gives 31 to 38 nV/rtHz at ss and 125 degC.
      - Pair and mirror areas are set by whichever of offset and flicker noise needs more.
-     - First cut: 128 um2 per pair device and 96 um2 per mirror device. Row ``noise_100k`` in ``signoff run``. The engine's noise model (thermal and flicker of pair, mirror, second stage and tail) is held to current injections in the full small-signal solution in ``tests/test_engine.py``, and to the noise bench within 10 % at tt in ``tests/test_first_cut.py``. The sizing of the areas waits for ``suwen:sizing``.
+     - First cut: 128 um2 per pair device and 96 um2 per mirror device. Row ``noise_100k`` in ``signoff run``. The engine's noise model (thermal and flicker of pair, mirror, second stage and tail) is held to current injections in the full small-signal solution in ``tests/test_engine.py``, and to the noise bench within 10 % at tt in ``tests/test_first_cut.py``. The sizing sets each area by the larger of the two needs, and ``doc/miller_ota/sizing.md`` names which one set it.
    * - R7
      - Serious
      - The pair's VSD at 125 degC was never checked, and the VDS grid was too coarse to show the loss of gain.
@@ -54,7 +54,7 @@ First review
      - Serious
      - With the second stage at 150 to 200 uA, cutting Cc to a quarter may still leave 61 to 73 deg of phase margin.
      - gm6 is sized from the phase-margin target and no larger, and the Cc/4 circuit is predicted.
-     - Fault ``cc_quarter`` (row ``phase_margin``) in ``signoff run``.
+     - Fault ``cc_quarter`` (row ``phase_margin``) in ``signoff run``, predicted and caught at 9 of 9 points for the sized block. M7's current is raised only until the phase margin holds, but that it is the least is open as ``suwen:least_current``.
    * - R9
      - Serious
      - An opened compensation net leaves a plate without a DC path, so the operating point is singular, and a wrapped phase can read as 350 deg of margin.
@@ -89,7 +89,7 @@ First review
      - Minor
      - A sigma of 1.34 mV read from 40 samples can reach 1.18 times that at its 95th percentile, giving 5.2 mV.
      - Size for mean plus 3.5 sigma within 5 mV at the hottest point.
-     - Row ``offset_3sigma`` in ``signoff run``. The engine's bound is the mean plus 3.5 sigma (``offset_bound`` in ``src/suwen/engine/mismatch.py``). The mismatch card agrees with a Monte Carlo of 400 pairs within 12.8 % at three areas and two lengths of both devices (``make mismatch``, ``doc/tables_mismatch.md``, tests in ``tests/test_mismatch.py``). Sizing to the bound waits for ``suwen:sizing``.
+     - Row ``offset_3sigma`` in ``signoff run``. The engine's bound is the mean plus 3.5 sigma (``offset_bound`` in ``src/suwen/engine/mismatch.py``). The mismatch card agrees with a Monte Carlo of 400 pairs within 12.8 % at three areas and two lengths of both devices (``make mismatch``, ``doc/tables_mismatch.md``, tests in ``tests/test_mismatch.py``). The sizing holds this bound within its goal of 4 mV at every point (``doc/miller_ota/sizing.md``).
    * - R16
      - Minor
      - A PMOS on the NMOS gate and drain sources is off at every point of the table sweep.
@@ -135,7 +135,7 @@ Review of the first cut
      - Serious
      - A series common-mode source in unity gain gave 69.6 to 79.5 dB of CMRR at 1 kHz over the nine points after extraction, against the 80 dB stretch row.
      - The engine predicts CMRR from the tail's output conductance, and the sizing meets stretch targets where the binding rows allow and names any that it cannot.
-     - ``cmrr`` in ``src/suwen/engine/two_stage.py``, held to the full small-signal solution within 0.5 dB in ``tests/test_engine.py``. It predicts 67.7 to 76.1 dB on the schematic in ``doc/miller_ota/first_cut_probe.md``. The bench waits for ``suwen:stretch_benches`` and the sizing for ``suwen:sizing``.
+     - ``cmrr`` in ``src/suwen/engine/two_stage.py``, held to the full small-signal solution within 0.5 dB in ``tests/test_engine.py``. It predicts 67.7 to 76.1 dB on the schematic in ``doc/miller_ota/first_cut_probe.md``. The sizing predicts 72.8 to 80.0 dB for the sized block and names the miss (``doc/miller_ota/sizing.md``, ``suwen:cmrr_1k``). The bench waits for ``suwen:stretch_benches``.
    * - C2
      - Serious
      - The op bench prints VSD of the pair and the tail after extraction, not the margin to saturation, because the extracted netlist renames the devices.
@@ -151,3 +151,88 @@ Review of the first cut
      - The generated schematic is a grid of devices with net labels.
      - The generator draws the topology with wires and sizes.
      - Waits for ``suwen:schematic_view``.
+
+Review of the sizing
+--------------------
+
+A fresh reviewer, given only the requirements and the plan, hunted faults in the first sizing of the Miller OTA with failing cases (V1 to V12). The failing specifications it wrote are kept in ``tests/cases/specs/``. K1 and K2 were found while the sized block was carried to sign-off, and are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - Serious
+     - The Rz that cancels the second pole was taken at the first point of the specification, because the nominal point at 1.2 V never equalled a point at 1.08 V. Listing the temperatures as 125, -40, 27 gave 217 uA in place of 183 uA, and listing the corners as ff, ss, tt ended in an error.
+     - The Rz is taken at the nominal corner and temperature, or at the first point in name order.
+     - ``test_order_of_corners_and_temperatures_does_not_matter`` in ``tests/test_sizing_kit.py`` (``reordered_temperatures.toml`` and ``reordered_corners.toml`` give the committed record).
+   * - V2
+     - Serious
+     - Each Rz choice was compared at three points only, and a choice with 42 deg at another point raised M7's current for good. A restart of the default at 0.9 times M7's current ended at 363 uA.
+     - The chosen Rz is checked at every point, and a point where it has less margin joins the compared set until the choice holds. M7's current still only rises in the loop, so the report says it was raised until the phase margin held, not that it is the least.
+     - ``with_rz`` in ``src/suwen/sizing/miller_ota.py``. That the current is the least is not shown, and is open as ``suwen:least_current``.
+   * - V3
+     - Serious
+     - The W/4 circuit was predicted at 1.08 V with the worst passives, and the report gave 6 of 9 failing points for the UGBW where the sign-off run failed 3 of 9.
+     - Every corner is predicted at the supply and passives that sign-off gives it, and the size faults at those passives exactly, without the spread.
+     - The fault table of ``doc/miller_ota/sizing.md`` beside the sign-off run in ``doc/miller_ota/sized_block.md``.
+   * - V4
+     - Serious
+     - The report looked for ``record`` where the prediction note writes ``Record``, so the errors against ngspice never appeared.
+     - The report matches the note's line.
+     - ``test_committed_report_matches_the_committed_record`` in ``tests/test_sizing_kit.py``.
+   * - V5
+     - Serious
+     - The committed sizing report was older than the sizing code that makes it.
+     - ``make views`` was run again, and the ``[[rebuilt]]`` entries hold both files to a fresh ``make size``.
+     - ``rebuilt`` in ``signoff run signoff/miller_ota.toml``.
+   * - V6
+     - Serious
+     - A 60 nV/rtHz specification ends at 525 uA without meeting the phase margin. The tail swings between 3 and 4 fingers of m8 and only M7's current is raised.
+     - Not fixed.
+     - Listed miss ``test_loose_noise_is_sized`` (``noise_loose.toml``) and the open row ``suwen:noise_loose``.
+   * - V7
+     - Serious
+     - An offset of 0.5 mV was reported as a dc_gain miss, a start-up of 0.01 us as a noise miss, a UGBW of 200 MHz as a gain miss, and a bias current of 1 mA as a noise miss with a negative current left.
+     - The bias current is checked against the supply-current row before sizing. The start-up row is named where M7 was raised for it, the offset row where it asks for more than 16 times the gate area in one pass, and the UGBW row where every length set fails the mirror-pole screen.
+     - ``test_infeasible_cases_name_their_row`` in ``tests/test_sizing_kit.py``.
+   * - V8
+     - Minor
+     - An error said that a row can't be met while its best prediction met the limit, because the goal holds the margin.
+     - The error gives the goal with its margin beside the limit.
+     - The errors printed in ``doc/miller_ota/prediction.md`` for the two 20 MHz cases.
+   * - V9
+     - Minor
+     - The phase margin at ff and -40 degC is 2.7 deg lower at 1.32 V than at the 1.08 V that the sizing used for every corner.
+     - Each corner is predicted at the supply that sign-off gives it.
+     - The first paragraph of ``doc/miller_ota/sizing.md``, and the ``spec`` check of the sign-off run.
+   * - V10
+     - Minor
+     - A row limited to tt was still sized at ss and 125 degC.
+     - The worst point of a row is taken among the points that it covers.
+     - ``test_worst_keeps_to_the_points_a_row_covers`` in ``tests/test_sizing.py``.
+   * - V11
+     - Minor
+     - A UGBW of 1 kHz ended in a traceback from the root search.
+     - A failed prediction is an error that names the specification file.
+     - ``test_infeasible_cases_name_their_row[ugbw_1k]``.
+   * - V12
+     - Minor
+     - A negative slew rate mid-loop gave a negative start-up bound, which counted as met, and the slew reason named the wrong edge.
+     - The start-up bound is infinite where the output can't slew up, only a magnitude row takes the absolute value, M7's current is raised while the start-up row misses, and the reason names both edges.
+     - ``test_max_row_is_not_a_magnitude`` in ``tests/test_sizing.py``.
+   * - K1
+     - Serious
+     - The record reader held every finger to 40 nm, so the W/4 record, with fingers of 0.5 um, was refused by the build and sign-off counted both W/4 faults as not caught.
+     - The 40 nm step is the sizing's own rule, and the reader holds the 10 nm drawing grid that the PCells need.
+     - ``test_finger_width_just_off_the_grid`` in ``tests/test_record.py``, the finger tests in ``tests/test_sizing.py``, and faults ``pair_w_quarter_ugbw`` and ``pair_w_quarter_noise`` in the sign-off run.
+   * - K2
+     - Minor
+     - The integrated-noise pass took the pair's flicker part already multiplied by its area as if it were per area, so it asked for no more area and the row stayed missed.
+     - The pass takes the area that the room left by the white part gives, and the pair's area only grows during the pass.
+     - The integrated-noise row of ``doc/miller_ota/sizing.md`` and the stretch note of the sign-off run.

@@ -62,6 +62,7 @@ def test_committed_report_matches_the_committed_record():
     from suwen.sizing.report import fingerprint
     text = (ROOT / "doc/miller_ota/prediction.md").read_text()
     assert f"Record {fingerprint(VIEWS[0].read_text())}." in text
+    assert "From doc/miller_ota/prediction.md, on the schematic netlist" in VIEWS[1].read_text()
 
 
 # BAD INPUT
@@ -167,3 +168,31 @@ def test_passive_probe_against_hand_values():
     assert probed.capacitors["typ", 27.0].farads(53.8) == pytest.approx(1.5e-15 * 53.8 ** 2, rel=0.01)
     assert probed.resistors["bcs", 27.0].ohms(8.9) < probed.resistors["typ", 27.0].ohms(8.9)
     assert probed.capacitors["wcs", 27.0].farads(53.8) > probed.capacitors["typ", 27.0].farads(53.8)
+
+
+# THE DEFAULT SIZING'S OWN CLAIMS
+@pytest.fixture(scope="module")
+def sized():
+    context = sizing.context_for(specs.load(SPEC), Tables())
+    return context, sizing.size(context)
+
+
+def test_every_binding_row_holds_its_margin(sized):
+    context, result = sized
+    for name in sizing.ROWS:
+        low = sizing.worst(context.spec, name, result.predictions)
+        assert sizing.met(context.spec, name, low.figures[name], context.parameters.margin), (name, low.where)
+
+
+def test_rz_stays_above_one_over_gm6_with_rppd_low(sized):
+    context, result = sized
+    for prediction in result.predictions:
+        amp = prediction.parts["amp"]
+        low = context.passives.resistors["bcs", prediction.where.temperature].ohms(result.sizes.rz_l)
+        assert low * amp.driver.gm >= 1.0, prediction.where
+
+
+def test_record_of_the_run_is_the_committed_one(sized):
+    context, result = sized
+    text = sizing.record_text(result.sizes, context, "specs/miller_ota.toml", sizing.reasons(result))
+    assert text == VIEWS[0].read_text()
