@@ -82,16 +82,21 @@ def bracket(axis, value):
     return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
 
+def _end_terms(axis, values, node):
+    """The three-point end slope of PCHIP before its clipping, with the two secants."""
+    last = len(axis) - 1
+    inner = 1 if node == 0 else last - 1
+    outer = 2 if node == 0 else last - 2
+    h0, h1 = abs(axis[inner] - axis[node]), abs(axis[outer] - axis[inner])
+    m0 = (values[inner] - values[node]) / (axis[inner] - axis[node])
+    m1 = (values[outer] - values[inner]) / (axis[outer] - axis[inner])
+    return ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1), m0, m1
+
+
 def _slope(axis, values, node):
     """PCHIP's derivative at one node, as scipy's PchipInterpolator takes it."""
-    last = len(axis) - 1
-    if node in (0, last):
-        inner = 1 if node == 0 else last - 1
-        outer = 2 if node == 0 else last - 2
-        h0, h1 = abs(axis[inner] - axis[node]), abs(axis[outer] - axis[inner])
-        m0 = (values[inner] - values[node]) / (axis[inner] - axis[node])
-        m1 = (values[outer] - values[inner]) / (axis[outer] - axis[inner])
-        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    if node in (0, len(axis) - 1):
+        slope, m0, m1 = _end_terms(axis, values, node)
         slope = np.where(np.sign(slope) != np.sign(m0), 0.0, slope)
         return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(slope) > 3 * np.abs(m0)), 3 * m0, slope)
     h0, h1 = axis[node] - axis[node - 1], axis[node + 1] - axis[node]
@@ -110,14 +115,8 @@ def _sign(value):
 
 def _scalar_slope(axis, values, node):
     """_slope of a single curve in plain floats, which the root searches call many times."""
-    last = len(axis) - 1
-    if node in (0, last):
-        inner = 1 if node == 0 else last - 1
-        outer = 2 if node == 0 else last - 2
-        h0, h1 = abs(axis[inner] - axis[node]), abs(axis[outer] - axis[inner])
-        m0 = (values[inner] - values[node]) / (axis[inner] - axis[node])
-        m1 = (values[outer] - values[inner]) / (axis[outer] - axis[inner])
-        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+    if node in (0, len(axis) - 1):
+        slope, m0, m1 = _end_terms(axis, values, node)
         if _sign(slope) != _sign(m0):
             slope = 0.0
         if _sign(m0) != _sign(m1) and abs(slope) > 3 * abs(m0):
