@@ -1,4 +1,3 @@
-import dataclasses
 import math
 from dataclasses import dataclass, field, replace
 from functools import cached_property
@@ -600,10 +599,11 @@ def run_style(context, style, log, start=None, stretch=False):
     thermal_goal = parameters.thermal_share * noise_goal
 
     gm_id = parameters.pair_gm_id
-    boltzmann = 4 * noise.BOLTZMANN * 398 * 2 / 3
+    boltzmann = 4 * noise.BOLTZMANN * 398 * 2 / 3  # at 125 degC, for the first guess only
     pair_current = 2 * boltzmann * 2 / (parameters.thermal_share * noise_goal) / gm_id
-    state = replace(start) if start else State(pair_current=pair_current, cc=pair_current * gm_id / (2 * math.pi * ugbw_goal),
-                           source_current=2 * pair_current)
+    first = State(pair_current=pair_current, cc=pair_current * gm_id / (2 * math.pi * ugbw_goal),
+                  source_current=2 * pair_current)
+    state = replace(start) if start else first
     band_low, band_high = (value.to("Hz").magnitude for value in spec.noise_integrated.band)
     integrated_limit = (limit_of(spec, "noise_integrated") * 1e-6) ** 2
     over_current = 0
@@ -694,7 +694,7 @@ def run_style(context, style, log, start=None, stretch=False):
         slow = worst(spec, "ugbw", predictions)
         cc = state.cc * slow.figures["ugbw"] * 1e6 / (ugbw_goal * (1 + AIM))
 
-        # PHASE MARGIN: the least M7 current that holds it, for the first stage of the next pass
+        # PHASE MARGIN: M7's current raised until it holds
         proposal = State(pair_current=pair_current, pair_area=pair_need, mirror_area=mirror_need, cc=cc,
                          source_current=state.source_current, reasons=reasons, source_raised=state.source_raised)
         source, raised = state.source_current, state.source_raised
@@ -708,7 +708,7 @@ def run_style(context, style, log, start=None, stretch=False):
 
         # Settled once every row is met and the two rows that set the current and Cc sit near their goals.
         tight = slow.figures["ugbw"] * 1e6 <= ugbw_goal * (1 + 2 * AIM) and white >= thermal_goal * (1 - 4 * AIM)
-        if misses == ["startup"] and tight and source > 4 * state.pair_current * 2:
+        if misses == ["startup"] and tight and source > 4 * 2 * state.pair_current:  # M7 at four tails
             late = worst(spec, "startup", predictions)
             raise Miss("startup", late.figures["startup"], late.where,
                        "no step of the sizing but M7's current moves the start-up bound, which follows the slew "

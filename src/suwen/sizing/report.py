@@ -211,16 +211,19 @@ def write(result, source, record_text):
                   "sized.", ""]
 
     lines += ["## Against the first cut", "",
-              "The first cut's figures are its worst after extraction (doc/miller_ota/first_cut.md). The sized "
-              "block's are worst predictions on the schematic.", "",
-              "| Figure | First cut | Sized |", "|---|---|---|"]
+              "The first cut's figures are its worst after extraction (doc/miller_ota/first_cut.md), its offset "
+              "as mean +- 3 sigma of 40 samples. The sized block's are worst predictions on the schematic. Each "
+              "margin is the distance from the limit as a fraction of the limit.", "",
+              "| Figure | First cut | Margin | Sized | Margin |", "|---|---|---|---|---|"]
     for name, value in FIRST_CUT.items():
         if name == "area":
-            lines.append(f"| Area (um2) | {value:,.0f} (drawn) | {area:,.0f} (estimate) |")
+            lines.append(f"| Area (um2) | {value:,.0f} (drawn) | {_margin(spec, name, value) * 100:+.1f} % | "
+                         f"{area:,.0f} (estimate) | {_margin(spec, name, area) * 100:+.1f} % |")
             continue
         title, unit, form = TITLES[name]
-        lines.append(f"| {title} ({unit}) | {form.format(value)} | "
-                     f"{form.format(sizing.worst(spec, name, result.predictions).figures[name])} |")
+        sized = sizing.worst(spec, name, result.predictions).figures[name]
+        lines.append(f"| {title} ({unit}) | {form.format(value)} | {_margin(spec, name, value) * 100:+.1f} % | "
+                     f"{form.format(sized)} | {_margin(spec, name, sized) * 100:+.1f} % |")
 
     lines += ["", "## Prediction against ngspice", "", *_prediction_lines(record_text), "",
               "## Run time", "", *_bench_lines(), ""]

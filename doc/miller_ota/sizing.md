@@ -71,18 +71,18 @@ The faulted circuits keep every other size, Rz included, and are predicted at ea
 
 ## Against the first cut
 
-The first cut's figures are its worst after extraction (doc/miller_ota/first_cut.md). The sized block's are worst predictions on the schematic.
+The first cut's figures are its worst after extraction (doc/miller_ota/first_cut.md), its offset as mean +- 3 sigma of 40 samples. The sized block's are worst predictions on the schematic. Each margin is the distance from the limit as a fraction of the limit.
 
-| Figure | First cut | Sized |
-|---|---|---|
-| DC gain (dB) | 57.0 | 59.3 |
-| UGBW (MHz) | 15.80 | 12.09 |
-| Phase margin (deg) | 67.6 | 74.3 |
-| Noise at 100 kHz (nV/rtHz) | 17.54 | 18.04 |
-| Supply current (uA) | 257.4 | 193.9 |
-| Offset, mean + 3.5 sigma (mV) | 1.91 | 1.82 |
-| Integrated noise (uV) | 19.24 | 19.33 |
-| Area (um2) | 6,603 (drawn) | 5,792 (estimate) |
+| Figure | First cut | Margin | Sized | Margin |
+|---|---|---|---|---|
+| DC gain (dB) | 57.0 | +26.5 % | 59.3 | +63.2 % |
+| UGBW (MHz) | 15.80 | +58.0 % | 12.09 | +20.9 % |
+| Phase margin (deg) | 67.6 | +12.7 % | 74.3 | +23.8 % |
+| Noise at 100 kHz (nV/rtHz) | 17.54 | +29.8 % | 18.04 | +27.8 % |
+| Supply current (uA) | 257.4 | +35.7 % | 193.9 | +51.5 % |
+| Offset, mean + 3.5 sigma (mV) | 1.91 | +61.8 % | 1.82 | +63.6 % |
+| Integrated noise (uV) | 19.24 | +3.8 % | 19.33 | +3.4 % |
+| Area (um2) | 6,603 (drawn) | +34.0 % | 5,792 (estimate) | +42.1 % |
 
 ## Prediction against ngspice
 
