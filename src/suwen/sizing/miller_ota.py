@@ -251,11 +251,11 @@ class Prediction:
 
 
 def predict(context, sizes, where, bias=None, exact=False):
-    """Every row at a point. The phase margin and UGBW are the least over the passive spread,
-    or at the point's own passives where exact is set."""
+    """Every row at a point, with the point's own passives. The phase margin and UGBW are the
+    least over the passive spread, or at the point's own passives where exact is set."""
     spec = context.spec
     bias = bias or operating_point(context, sizes, where)
-    amp = amplifier(context, sizes, bias)
+    amp = amplifier(context, sizes, bias, where.res, where.cap)
     frequency = spec.noise_100k.frequency.to("Hz").magnitude
     white, flicker = noise.input_noise_parts(amp)
     low, high = (value.to("Hz").magnitude for value in spec.noise_integrated.band)

@@ -47,7 +47,7 @@ The cell measures 111.53 by 58.29 um. The generator folds each device group into
 ## Open points
 
 - The area aim of 6,000 um2 set for the sizing is missed by 501 um2. The capacitor column is about 58 um square on its own.
-- CMRR is predicted at 72.8 dB and the slew rate at 9.8 V/us at their worst points, below the 80 dB and 10 V/us stretch rows. Neither is measured until the stretch benches exist.
+- CMRR is predicted at 72.8 dB and the slew rate at 8.9 V/us (ss, -40 degC, with the wcs capacitor) at their worst points, below the 80 dB and 10 V/us stretch rows. Neither is measured until the stretch benches exist.
 - The 20 MHz specifications fail because the mirror-pole screen leaves four length sets, each 0.07 dB short of the 56.58 dB gain goal, and a 60 nV/rtHz specification is not sized either (review of the sizing, V6).
 - M7's current only rises in the sizing loop, so 194 uA is not shown to be the least current that holds the phase margin (review of the sizing, V2).
 - The pair's well is tied to the tail. The layout work of a later issue plans an ntap ring on vdd around the pair's well, which must then keep the well's own tie.

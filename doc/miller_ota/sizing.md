@@ -38,7 +38,7 @@ Each cell is the prediction at that corner and temperature. The worst margin is 
 | Noise at 100 kHz (nV/rtHz) | at most 25 | 11.74 | 14.20 | 17.70 | 11.98 | 14.50 | 18.04 | 11.48 | 13.91 | 17.39 | +27.8 % |
 | Supply current (uA) | at most 400 | 192.7 | 192.2 | 192.2 | 191.7 | 191.4 | 191.3 | 193.9 | 193.3 | 193.1 | +51.5 % |
 | Offset, mean + 3.5 sigma (mV) | within 5 | 1.75 | 1.72 | 1.76 | 1.78 | 1.77 | 1.69 | 1.71 | 1.74 | 1.82 | +63.6 % |
-| Start-up settling, upper bound (us) | at most 10 | 0.059 | 0.071 | 0.089 | 0.061 | 0.073 | 0.090 | 0.057 | 0.070 | 0.087 | +99.1 % |
+| Start-up settling, upper bound (us) | at most 10 | 0.059 | 0.071 | 0.089 | 0.064 | 0.076 | 0.093 | 0.054 | 0.067 | 0.084 | +99.1 % |
 
 ## Stretch rows
 
@@ -46,7 +46,7 @@ Each cell is the prediction at that corner and temperature. The worst margin is 
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | CMRR at 1 kHz (dB) | at least 80 | 77.5 | 77.2 | 76.0 | 73.2 | 73.2 | 72.8 | 80.0 | 79.6 | 78.0 | -56.5 % |
 | PSRR at 1 kHz (dB) | at least 70 | 83.9 | 84.1 | 84.9 | 77.1 | 77.6 | 78.6 | 88.6 | 89.2 | 89.8 | +126.0 % |
-| Slew rate (V/us) | at least 10 | 10.1 | 10.1 | 10.2 | 9.8 | 9.9 | 10.1 | 10.3 | 10.3 | 10.4 | -1.7 % |
+| Slew rate (V/us) | at least 10 | 10.1 | 10.1 | 10.2 | 8.9 | 9.0 | 9.1 | 11.5 | 11.5 | 11.5 | -10.6 % |
 | Integrated noise (uV) | at most 20 | 12.75 | 15.32 | 18.92 | 13.03 | 15.66 | 19.33 | 12.44 | 14.98 | 18.55 | +3.4 % |
 
 | Area estimate (um2) | at most 10000 | 5,792 | +42.1 % |
@@ -57,7 +57,7 @@ The area estimate is the drawn gate, Cc and Rz area times the overhead of the fi
 Stretch rows missed, with their best prediction:
 
 - cmrr_1k: 72.8 dB at ss, 125 degC. No step of the sizing raises it. The tail's output resistance and the mirror set it.
-- slew_rate: 9.8 V/us at ss, -40 degC. No step of the sizing sizes for it. The tail current over Cc sets one edge and the second stage's current beyond the tail's, over the load, the other.
+- slew_rate: 8.9 V/us at ss, -40 degC. No step of the sizing sizes for it. The tail current over Cc sets one edge and the second stage's current beyond the tail's, over the load, the other.
 
 ## Size faults
 
