@@ -194,7 +194,7 @@ A fresh reviewer, given only the requirements and the plan, hunted faults in the
    * - V6
      - Serious
      - A 60 nV/rtHz specification ends at 525 uA without meeting the phase margin. The tail swings between 3 and 4 fingers of m8 and only M7's current is raised.
-     - Not fixed.
+     - The tail is held to at least 8 fingers of m8, and the pair and mirror are sized for that current, so the loop no longer swings. The phase margin then stays near 71 deg against its goal of 72 deg while only M7's current rises, so the case still fails.
      - Listed miss ``test_loose_noise_is_sized`` (``noise_loose.toml``) and the open row ``suwen:noise_loose``.
    * - V7
      - Serious

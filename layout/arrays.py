@@ -238,33 +238,34 @@ def pair_block(draw, kind, l, fw, a, b, ng, pins, rows=2, guard=True):
     return Block(draw, well_of(kind), built, guard)
 
 
-def mirror_block(draw, kind, l, fw, a, b, ng, pins, rail, rows=1):
+def mirror_rows(draw, kind, l, fw, a, b, ng, pins, rail, rows=1):
     """A current mirror: one row ABAB under a gate strap, or the rows of common_centroid with rails and gate
-    straps taking turns between them, and the ring's bars as the outer rails where the count is even."""
+    straps taking turns between them. The last row always has its rail at the bottom, so that a block can stack
+    more rows of the same rail net under it."""
     gate = pins[a]["g"]
     if pins[b]["g"] != gate:
         raise ValueError(f"the mirror {a}, {b} has two gate nets")
     if rows == 1:
-        row = Row(draw, kind, l, fw, interdigitated(a, b, ng), pins, {"top": gate}, rail=("bottom", rail))
-        return Block(draw, well_of(kind), [row])
+        return [Row(draw, kind, l, fw, interdigitated(a, b, ng), pins, {"top": gate}, rail=("bottom", rail))]
     patterns = common_centroid(a, b, ng, rows)
-    return Block(draw, well_of(kind), stack(draw, kind, l, fw, patterns, pins, gate, rail, "top"))
+    return stack(draw, kind, l, fw, patterns, pins, gate, rail, "top" if rows % 2 == 0 else "bottom")
 
 
 def row_block(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, rows=1):
-    """Devices of one gate net, finger length and finger width, with end dummies, folded into rows.
+    """Devices of one gate net, finger length and finger width, with end dummies, folded into rows in a ring."""
+    return Block(draw, well_of(kind), folded_rows(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, rows))
 
-    Rails and gate straps take turns between the rows. An even row count puts rails next to both of the
-    ring's bars; an odd one keeps rail_side for the first row.
-    """
+
+def folded_rows(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, rows=1):
+    """The rows of row_block. Rails and gate straps take turns between them. An even row count puts rails on
+    both outer sides; an odd one keeps rail_side for the first row."""
     gates = {pins[owner]["g"] for owner in owners}
     if len(gates) != 1:
         raise ValueError(f"the row {sorted(set(owners))} has gate nets {sorted(gates)}")
     if strap_side == rail_side:
         raise ValueError(f"the strap and the rail are both on the {rail_side} side")
     first = "top" if rows % 2 == 0 else rail_side
-    return Block(draw, well_of(kind), stack(draw, kind, l, fw, fold(owners, pins, rows), pins, gates.pop(), rail,
-                                            first))
+    return stack(draw, kind, l, fw, fold(owners, pins, rows), pins, gates.pop(), rail, first)
 
 
 def stack(draw, kind, l, fw, patterns, pins, gate, rail, first):

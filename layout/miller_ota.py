@@ -7,15 +7,15 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from arrays import mirror_block, pair_block, row_block  # noqa: E402
-from devices import CUTS, TAP, Draw, Rect, nm, snap, um  # noqa: E402
+from arrays import Block, folded_rows, mirror_rows, pair_block, row_block  # noqa: E402
+from devices import CUTS, WELL_OVER, Draw, Rect, nm, snap, um  # noqa: E402
 
 VERTICAL = 500        # Metal3 width of the vertical wires
 CHANNEL_SPACE = 700   # between the channel's Metal3 wires, and from them to the columns
 STUB = 350            # a Metal2 stub reaches this far past the centre of the Metal3 wire it lands on
 NWELL_GAP = 900       # a ptap ring to the ring of an n-well block above it (NWell 240 past it, NBL.f 500)
-PTAP_GAP = 600        # between two ptap rings, which Metal1 joins
-RES_GAP = 600         # vss rail to the resistor's implants
+PTAP_GAP = 300        # between two ptap rings, which Metal1 and pSD join (Act.b 210)
+RES_GAP = 600         # the mirror's x track to the resistor's implants
 ISLAND = 1640         # Metal5 island under the capacitor's top-plate tab (TM1.a 1.64)
 ISLAND_GAP = 600      # Metal5 island to the bottom plate (M5.b 210; M5.f 600 beside wide metal)
 TAB = 1200            # Metal5 tab from the bottom plate to the channel
@@ -80,13 +80,14 @@ def options(make, counts):
 
 
 def choose(groups, gaps, right_w, right_h):
-    """The blocks, one from each group of options, stacked in a column beside the capacitor's, that give the
-    smallest cell; of cells within 1% of it, the one whose blocks are nearest to square."""
+    """The blocks, one from each group of options, stacked in a column beside the capacitor, that give the
+    smallest cell; of cells within 1% of it, the one whose blocks are nearest to square. The n-well of the
+    top block reaches WELL_OVER past its ring."""
     scored = []
     for combo in itertools.product(*groups):
         blocks = [blk for _, blk in combo]
         w = max(blk.w for blk in blocks)
-        h = sum(blk.h for blk in blocks) + sum(gaps)
+        h = sum(blk.h for blk in blocks) + sum(gaps) + WELL_OVER
         skew = max(max(blk.w, blk.h) / min(blk.w, blk.h) for blk in blocks)
         scored.append(((w + right_w) * max(h, right_h), skew, combo))
     least = min(area for area, _, _ in scored)
@@ -128,8 +129,12 @@ def jumper(draw, lower, upper, x, width=800):
 
 
 def bridge(draw, lower, upper):
-    """Metal1 over the gap between two tap bars, where both lie."""
-    draw.rect("Metal1", Rect(max(lower.x1, upper.x1), lower.y1, min(lower.x2, upper.x2), upper.y2))
+    """Metal1 and pSD over the gap between a ptap ring and the one above it, where both lie."""
+    below, above = lower.metal_bar("top"), upper.metal_bar("bottom")
+    draw.rect("Metal1", Rect(max(below.x1, above.x1), below.y1, min(below.x2, above.x2), above.y2))
+    # The pSD spans the narrower ring's own pSD, 30 past its active, so that the two leave no notch (pSD.b).
+    draw.rect("pSD", Rect(max(lower.outer.x1, upper.outer.x1) - 30, lower.top.y1,
+                          min(lower.outer.x2, upper.outer.x2) + 30, upper.bottom.y2))
 
 
 # LAYOUT
@@ -170,16 +175,23 @@ def build(record_path, out_path):
         one, two = (devices[name] for name in group)
         if finger(one) != finger(two) or one["ng"] != two["ng"]:
             raise ValueError(f"devices {', '.join(group)} differ in size")
+    if kind_of(devices[ma]) != "nmos":
+        raise ValueError(f"the mirror {ma}, {mb} must be NMOS to share its ring with {', '.join(second)}")
     pair_ng, mirror_ng = devices[a]["ng"], devices[ma]["ng"]
     bias_owners = row_order(devices, pins, bias)
     second_owners = row_order(devices, pins, second)
+
+    def lower_block(rows):
+        # The mirror over the second stage in one ptap ring, joined by the vss rail between them.
+        mirror_count, second_count = rows
+        upper = mirror_rows(draw, "nmos", *finger(devices[ma]), ma, mb, mirror_ng, pins, vss, mirror_count)
+        lower = folded_rows(draw, "nmos", *shared_finger(devices, second), second_owners, pins,
+                            strap_side="bottom", rail=vss, rail_side="top", rows=second_count)
+        return Block(draw, "ptap1", upper + lower)
+
     groups = [
-        options(lambda rows: row_block(draw, "nmos", *shared_finger(devices, second), second_owners, pins,
-                                       strap_side="top", rail=vss, rail_side="bottom", rows=rows),
-                range(1, min(MOST_ROWS, len(second_owners) // 2) + 1)),
-        options(lambda rows: mirror_block(draw, kind_of(devices[ma]), *finger(devices[ma]), ma, mb, mirror_ng, pins,
-                                          vss, rows),
-                range(1, min(MOST_ROWS, mirror_ng) + 1)),
+        options(lower_block, itertools.product(range(1, min(MOST_ROWS, mirror_ng) + 1),
+                                               range(1, min(MOST_ROWS, len(second_owners) // 2) + 1))),
         options(lambda rows: pair_block(draw, kind_of(devices[a]), *finger(devices[a]), a, b, pair_ng, pins, rows),
                 range(2, min(MOST_ROWS, pair_ng) + 1)),
         options(lambda rows: row_block(draw, "pmos", *shared_finger(devices, bias), bias_owners, pins,
@@ -191,20 +203,19 @@ def build(record_path, out_path):
     cmim = draw.pcell("cmim", {"w": um(nm(cc["w_um"])), "l": um(nm(cc["l_um"]))})
     plate = draw.shapes_of(cmim, "Metal5")[0]
     right_w = 3 * CHANNEL_SPACE + 2 * VERTICAL + cmim.bbox().right - plate.x1
-    right_h = TAP + RES_GAP + rppd.bbox().width() + 2 * ISLAND_GAP + ISLAND + cmim.bbox().top - plate.y1
-    gaps = (PTAP_GAP, PTAP_GAP, NWELL_GAP)
+    right_h = cmim.bbox().top - plate.y1
+    gaps = (PTAP_GAP, NWELL_GAP)
     chosen = choose(groups, gaps, right_w, right_h)
-    second_blk, mirror_blk, pair_blk, bias_blk = (blk for _, blk in chosen)
+    lower_blk, pair_blk, bias_blk = (blk for _, blk in chosen)
 
     # LEFT COLUMN, on one axis
-    column = [second_blk, mirror_blk, pair_blk, bias_blk]
+    column = [lower_blk, pair_blk, bias_blk]
     axis = max(blk.w for blk in column) // 2
     y = 0
     for blk, gap in zip(column, gaps + (0,)):
         blk.build(snap(axis - blk.w // 2), y)
         y = blk.outer.y2 + gap
-    bridge(draw, second_blk.ring.metal_bar("top"), mirror_blk.ring.metal_bar("bottom"))
-    bridge(draw, mirror_blk.ring.metal_bar("top"), pair_blk.guard_ring.metal_bar("bottom"))
+    bridge(draw, lower_blk.ring, pair_blk.guard_ring)
     if well == vdd:
         # The pair's n-well ring to the bias row's ring, over the guard ring, near both ends of their overlap.
         lower, upper = pair_blk.ring.metal_bar("top"), bias_blk.ring.metal_bar("bottom")
@@ -217,36 +228,41 @@ def build(record_path, out_path):
     print(f"pair gate centroids: {a} ({ax / 1000:.4f}, {ay / 1000:.4f}) um, {b} ({bx / 1000:.4f}, {by / 1000:.4f}) um")
     if abs(ax - bx) > CENTROID_NM or abs(ay - by) > CENTROID_NM:
         raise ValueError("the pair's gate centroids are more than 5 nm apart")
-    print("rows: " + ", ".join(f"{' '.join(names)} {rows}"
-                               for names, (rows, _) in zip((second, mirror, pair, bias), chosen)))
+    mirror_count, second_count = chosen[0][0]
+    print(f"rows: {' '.join(mirror)} {mirror_count}, {' '.join(second)} {second_count}, "
+          f"{' '.join(pair)} {chosen[1][0]}, {' '.join(bias)} {chosen[2][0]}")
 
-    # CHANNEL: out next to the left column, x next to the right column
+    # CHANNEL: out next to the left column, x next to the capacitor
     left_x2 = max(blk.outer.x2 for blk in column)
     out_x = left_x2 + CHANNEL_SPACE + VERTICAL // 2
     x_x = out_x + VERTICAL + CHANNEL_SPACE
     right_x = x_x + VERTICAL // 2 + CHANNEL_SPACE
 
-    # RIGHT COLUMN: the resistor along x, its x end towards the channel; the capacitor above it.
-    vss_bar = second_blk.ring.metal_bar("bottom")
-    extent = rppd.bbox()
-    # R90 turns the PCell's (x, y) into (-y, x).
-    trans = draw.place(rppd, right_x + extent.top, vss_bar.y2 + RES_GAP - extent.left, 1)
-    rz_box = extent.transformed(trans)
-    heads = sorted({(r.x1, r.y1): r for r in draw.shapes_of(rppd, "Metal1", trans)}.values(), key=lambda r: r.x1)
-    x_head, nz_head = heads[0], heads[-1]
-
+    # CAPACITOR, level with the foot of the left column
+    vss_bar = lower_blk.ring.metal_bar("bottom")
     plate = draw.shapes_of(cmim, "Metal5")[0]
-    island = Rect(nz_head.cx - ISLAND // 2, rz_box.top + ISLAND_GAP, nz_head.cx - ISLAND // 2 + ISLAND,
-                  rz_box.top + ISLAND_GAP + ISLAND)
-    cc_trans = draw.place(cmim, right_x - plate.x1, island.y2 + ISLAND_GAP - plate.y1)
+    cc_trans = draw.place(cmim, right_x - plate.x1, lower_blk.outer.y1 - plate.y1)
     plate = draw.shapes_of(cmim, "Metal5", cc_trans)[0]
     top_plate = draw.shapes_of(cmim, "TopMetal1", cc_trans)[0]
-    if island.x2 > top_plate.x2 - ISLAND:
-        raise ValueError("the resistor is longer than the capacitor is wide")
 
-    # nz: top plate (TopMetal1) down over the plate's edge to the island, Metal5 down to Metal2, Via1 on the head.
+    # RESISTOR: upright in the x wire's lane above the mirror, the x head at the bottom. Its nz head lies
+    # under the right half of the island, so that the via stack keeps clear of the out wire and the plate.
+    mirror_tracks = [row.track_rects[x_net] for row in lower_blk.rows if x_net in row.track_rects]
+    x_track = stretch(draw, mirror_tracks[0], x_x + STUB)
+    extent = rppd.bbox()
+    ends = sorted(draw.shapes_of(rppd, "Metal1"), key=lambda r: r.y1)
+    island_x2 = plate.x1 - ISLAND_GAP
+    trans = draw.place(rppd, island_x2 - 400 - ends[-1].cx, x_track.y2 + RES_GAP - extent.bottom)
+    rz_box = extent.transformed(trans)
+    heads = sorted({(r.x1, r.y1): r for r in draw.shapes_of(rppd, "Metal1", trans)}.values(), key=lambda r: r.y1)
+    x_head, nz_head = heads[0], heads[-1]
+    island = Rect(island_x2 - ISLAND, nz_head.cy - ISLAND // 2, island_x2, nz_head.cy - ISLAND // 2 + ISLAND)
+    if island.y2 > min(top_plate.y2, bias_blk.outer.y1):
+        raise ValueError("the resistor reaches past the capacitor's top plate or the foot of the bias rows")
+
+    # nz: top plate (TopMetal1) out over the plate's edge to the island, Metal5 down to Metal2, Via1 on the head.
     draw.rect("Metal5", island)
-    draw.rect("TopMetal1", Rect(island.x1, island.y1, island.x2, top_plate.y1 + ISLAND))
+    draw.rect("TopMetal1", Rect(island.x1, island.y1, top_plate.x1 + ISLAND, island.y2))
     draw.cuts(CUTS["Metal5"], Rect(island.cx - 210, island.cy - 210, island.cx + 210, island.cy + 210))
     stack = Rect(nz_head.cx - 400, island.cy - 400, nz_head.cx + 400, island.cy + 400)
     draw.via("Metal2", stack, "Metal5")
@@ -255,17 +271,20 @@ def build(record_path, out_path):
 
     # x: mirror track, second-stage gate strap and the resistor's x head meet on the channel's x wire.
     x_stub = Rect(x_x - STUB, x_head.y1, x_head.x2, x_head.y2)
-    draw.rect("Metal2", x_stub)
+    draw.rect("Metal2", x_stub.union(x_head))
     draw.cuts(CUTS["Metal1"], x_head.grown(-55))
-    mirror_tracks = [row.track_rects[x_net] for row in mirror_blk.rows if x_net in row.track_rects]
-    x_track = stretch(draw, mirror_tracks[0], x_x + STUB)
-    x_gates = [stretch(draw, rect, x_x + STUB) for rect in second_blk.straps[x_net]]
+    x_gates = [stretch(draw, rect, x_x + STUB) for rect in lower_blk.straps[x_net]]
     vertical(draw, x_x, [x_track, x_stub] + x_gates)
 
     # out: bias-row tracks, second-stage tracks and the capacitor's bottom plate on the channel's out wire.
     out_tracks = [stretch(draw, row.track_rects[out], out_x + STUB)
-                  for blk in (bias_blk, second_blk) for row in blk.rows if out in row.track_rects]
+                  for blk in (bias_blk, lower_blk) for row in blk.rows if out in row.track_rects]
+    # The tab moves above the island rather than cross it or the resistor.
     tab_y = snap(plate.cy)
+    if tab_y - TAB // 2 - ISLAND_GAP < island.y2 and rz_box.bottom < tab_y + TAB // 2 + ISLAND_GAP:
+        tab_y = island.y2 + ISLAND_GAP + TAB // 2
+    if tab_y + TAB // 2 > top_plate.y2:
+        raise ValueError("the capacitor is too short for its out tab above the resistor")
     draw.rect("Metal5", Rect(out_x - 400, tab_y - TAB // 2, plate.x1 + TAB, tab_y + TAB // 2))
     plate_stack = draw.via("Metal3", Rect(out_x - 400, tab_y - TAB // 2, out_x + 400, tab_y + TAB // 2), "Metal5")
     out_wire = vertical(draw, out_x, out_tracks, y1=vss_bar.y1, y2=plate_stack.y2)
@@ -275,7 +294,7 @@ def build(record_path, out_path):
     rows = pair_blk.rows
     straps = sorted(pair_blk.straps[inn], key=lambda rect: rect.y1)
     inp_straps = pair_blk.straps[inp]
-    mirror_straps = mirror_blk.straps[pins[ma]["g"]]
+    mirror_straps = lower_blk.straps[pins[ma]["g"]]
     bias_straps = bias_blk.straps[ibias]
     spans = [rows[0].track_rects[tail]] + mirror_straps + mirror_tracks + bias_straps
     half = min(min(axis - rect.x1, rect.x2 - axis) for rect in spans)
@@ -298,7 +317,7 @@ def build(record_path, out_path):
         draw.via("Metal1", Rect(tail_wire.x1, ring_bar.y1, tail_wire.x2, ring_bar.y2), "Metal3")
 
     # RAILS AND PORTS
-    right = max(second_blk.outer.x2, plate.x2)
+    right = max(lower_blk.outer.x2, plate.x2)
     box = top.bbox()
     vss_rail = rail(draw, vss_bar, box.left, right)
     vdd_rail = rail(draw, bias_blk.ring.metal_bar("top"), box.left, right)

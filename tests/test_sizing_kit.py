@@ -114,8 +114,8 @@ def test_order_of_corners_and_temperatures_does_not_matter(tmp_path):
 def test_loose_noise_is_sized(tmp_path):
     done, record, _ = size_command(CASES / "noise_loose.toml", tmp_path)
     if done.returncode:
-        pytest.xfail("listed miss: at 60 nV/rtHz the tail swings between 3 and 4 fingers of m8 and only M7's "
-                     f"current is raised for the phase margin ({done.stderr.strip()[:200]})")
+        pytest.xfail("listed miss: at 60 nV/rtHz only M7's current is raised for the phase margin, which stays "
+                     f"near 71 deg against its goal of 72 deg ({done.stderr.strip()[:200]})")
 
 
 def test_missing_table_names_the_file(tmp_path):

@@ -44,6 +44,7 @@ class Parameters:
     well: str = "tail"  # the pair's n-well on its sources
     rz_choices: tuple = (1.0, 1.25, 1.6, 2.0, 2.5, 3.2, 4.0, 5.0)  # multiples of the Rz that cancels the second pole
     layout_overhead: float = 1.7  # layout area over drawn device area, from the first cut (6,603 / 3,915 um2)
+    tail_fingers: int = 8  # at least, so that one finger of m8 moves the tail current by no more than 1/8
     mirror_pole_ratio: float = 2.0  # mirror fT / 3 over the UGBW, at the point where the UGBW is highest
 
 
@@ -484,12 +485,13 @@ def build(context, style, state):
 
     bias_ng, bias_finger = fingers_of(reference / density.bias, parameters.finger_um, 1)
     unit = reference / bias_ng  # current of one bias finger, as M8 sets it
-    tail_ng = max(2, round(2 * state.pair_current / unit))
+    tail_ng = max(parameters.tail_fingers, round(2 * state.pair_current / unit))
     source_ng = max(1, round(state.source_current / unit))
 
-    pair_w = max(state.pair_current / density.pair, state.pair_area / style.pair_l)
+    side = max(state.pair_current, parameters.tail_fingers * unit / 2)  # the least tail sets a floor
+    pair_w = max(side / density.pair, state.pair_area / style.pair_l)
     pair_ng, pair_finger = fingers_of(pair_w, parameters.finger_um, 4)
-    mirror_w = max(state.pair_current / density.mirror, state.mirror_area / style.mirror_l)
+    mirror_w = max(side / density.mirror, state.mirror_area / style.mirror_l)
     mirror_ng, mirror_finger = fingers_of(mirror_w, parameters.finger_um, 2)
 
     # M6 at the mirror's gate voltage carries M7's current, so the systematic offset is nil at the

@@ -42,11 +42,10 @@ At tt and 27 degC on the schematic netlist (`make prediction`, `doc/miller_ota/p
 
 ## Layout
 
-The cell measures 111.53 by 58.29 um. The generator folds each device group into rows, two for the mirror and for M6, six for the pair and three for the bias row, and places Cc and Rz in a column beside the transistors. The pair keeps its ABBA over BAAB pattern in every pair of rows, and the gate centroids of M1 and M2 coincide at (27.95, 31.56) um, as printed by `make gds`.
+The cell measures 111.53 by 52.53 um (5,858.7 um2). The left column holds, from the bottom, the mirror in one row over two rows of M6 in a shared ptap ring, the pair's common-centroid array of six rows in its n-well with its guard ring, and the three rows of M8, M5 and M7. Rz stands upright in the channel beside the mirror, and Cc fills the right column, which sets the height. The pair keeps its ABBA over BAAB pattern in every pair of rows, and the gate centroids of M1 and M2 coincide at (27.95, 25.72) um, as printed by `make gds`.
 
 ## Open points
 
-- The area aim of 6,000 um2 set for the sizing is missed by 501 um2. The capacitor column is about 58 um square on its own.
 - CMRR is predicted at 72.8 dB and the slew rate at 8.9 V/us (ss, -40 degC, with the wcs capacitor) at their worst points, below the 80 dB and 10 V/us stretch rows. Neither is measured until the stretch benches exist.
 - The 20 MHz specifications fail because the mirror-pole screen leaves four length sets, each 0.07 dB short of the 56.58 dB gain goal, and a 60 nV/rtHz specification is not sized either (review of the sizing, V6).
 - M7's current only rises in the sizing loop, so 194 uA is not shown to be the least current that holds the phase margin (review of the sizing, V2).
