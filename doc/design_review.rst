@@ -19,7 +19,7 @@ First review
      - Serious
      - Near weak inversion, quartering the pair's W at the same current cuts gm1 by only about 30 % and leaves noise and UGBW inside their rows, so the W/4 fault is not caught.
      - Binding rows are sized to a margin at their worst corner with the least current, the sizing report predicts the W/4 circuit, and a fault that the margin still hides is listed with its figures.
-     - Faults ``pair_w_quarter_ugbw`` and ``pair_w_quarter_noise`` in ``signoff/miller_ota.toml``, both caught. On the first cut the UGBW catch was narrow (9.60 MHz at one point of nine, ``doc/miller_ota/first_cut.md``). The sizing report now predicts both entries, and the sign-off run of the sized block at 7392ea9 failed the UGBW at 2 of 9 points and the noise at 3 of 9, as predicted (``doc/miller_ota/sized_block.md``).
+     - Faults ``pair_w_quarter_ugbw`` and ``pair_w_quarter_noise`` in ``signoff/miller_ota.toml``, both caught. On the first cut the UGBW catch was narrow (9.60 MHz at one point of nine, ``doc/miller_ota/first_cut.md``). The sizing report now predicts both entries, and the sign-off run of the sized block at dea5239 failed the UGBW at 2 of 9 points and the noise at 3 of 9, as predicted (``doc/miller_ota/sized_block.md``).
    * - R2
      - Serious
      - A pair device of 6 fingers splits 2+1 between the rows of an ABBA/BAAB array, so the centroids of M1 and M2 differ by a third of the row pitch.

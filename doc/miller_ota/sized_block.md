@@ -10,27 +10,27 @@ The sizing loop settled in 14 passes with 188 uA and 21.5 uV of integrated noise
 
 ## Sign-off
 
-`signoff run signoff/miller_ota.toml` (signoff 1.6c) at commit 7392ea9 ended SIGNOFF PASS, with DRC, LVS, Magic's RC extraction, every binding row at 3 corners and 3 temperatures, the rebuilt views and all ten planted faults. The table gives the worst figure after extraction beside the worst prediction of the sizing and the first cut's extracted figure.
+`signoff run signoff/miller_ota.toml` (signoff 1.6c) at commit dea5239 ended SIGNOFF PASS, with DRC, LVS, Magic's RC extraction, every binding row at 3 corners and 3 temperatures, the rebuilt views and all ten planted faults. The table gives the worst figure after extraction beside the worst prediction of the sizing and the first cut's extracted figure.
 
 | Row | Limit | Sized, predicted | Sized, extracted | Where (extracted) | First cut, extracted |
 |---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 59.3 | 59.04 | ff, 125 degC | 57.04 |
+| DC gain (dB) | at least 55 | 59.3 | 59.03 | ff, 125 degC | 57.04 |
 | UGBW (MHz) | at least 10 | 12.09 | 12.49 | ss, 125 degC | 15.80 |
-| Phase margin (deg) | at least 60 | 74.3 | 72.68 | ff, 125 degC | 67.59 |
+| Phase margin (deg) | at least 60 | 74.3 | 72.65 | ff, 125 degC | 67.59 |
 | Noise at 100 kHz (nV/rtHz) | at most 25 | 18.04 | 18.07 | ss, 125 degC | 17.54 |
 | Supply current (uA) | at most 400 | 193.9 | 194.3 | ff, -40 degC | 257.4 |
-| Offset (mV) | within 5 | 1.82 (mean + 3.5 sigma) | 1.70 (mean +- 3 sigma of 40) | ss, -40 degC | 1.91 |
-| Start-up settling (us) | at most 10 | 0.090 (upper bound) | 0 | every point | 0 |
+| Offset (mV) | within 5 | 1.82 (mean + 3.5 sigma) | 1.66 (mean +- 3 sigma of 40) | ff, 125 degC | 1.91 |
+| Start-up settling (us) | at most 10 | 0.093 (upper bound) | 0 | every point | 0 |
 | Integrated noise (uV) | at most 20 (stretch) | 19.33 | 19.40 | ss, 125 degC | 19.24 |
-| Area (um2) | at most 10,000 (stretch) | 5,792 (estimate) | 6,501 | bounding box | 6,603 |
+| Area (um2) | at most 10,000 (stretch) | 5,792 (estimate) | 5,859 | bounding box | 6,603 |
 
-The sized block draws 24 % less current than the first cut and is 102 um2 smaller. The UGBW sits 25 % above its limit after extraction, against 20.9 % predicted. At ff and 125 degC the extracted phase margin is 1.8 deg below the 74.5 deg predicted there.
+The sized block draws 24 % less current than the first cut and is 744 um2 smaller. The UGBW sits 25 % above its limit after extraction, against 20.9 % predicted. At ff and 125 degC the extracted phase margin is 1.9 deg below the 74.5 deg predicted there.
 
 ## Planted faults
 
-| Fault | Row | Predicted by the sizing | Sign-off run at 7392ea9 |
+| Fault | Row | Predicted by the sizing | Sign-off run at dea5239 |
 |---|---|---|---|
-| pair W quartered, finger count kept | ugbw | 8.70 MHz at ss, 125 degC, 2 of 9 points fail | 8.87 MHz at ss, 125 degC, 2 of 9 fail |
+| pair W quartered, finger count kept | ugbw | 8.70 MHz at ss, 125 degC, 2 of 9 points fail | 8.86 MHz at ss, 125 degC, 2 of 9 fail |
 | pair W quartered, finger count kept | noise_100k | 28.01 nV/rtHz at ss, 125 degC, 3 of 9 fail | 27.88 nV/rtHz at ss, 125 degC, 3 of 9 fail |
 | Cc quartered | phase_margin | 17.9 deg at ff, 125 degC, 9 of 9 fail | 17.2 deg at ff, -40 degC, 9 of 9 fail |
 
