@@ -6,7 +6,7 @@ The block in `design/miller_ota/` is now the one that `suwen size` makes from `s
 
 The pair runs at 20 uA a side with 92 fingers of 2 um at L = 1 um (gm/ID 23 at tt and 27 degC), which the integrated-noise stretch row asked for beyond the 56 fingers of the noise row at 100 kHz. The mirror is 6 fingers of 2.32 um at L = 3 um, the second stage 37 fingers of 2 um at L = 2 um with 141 uA from 55 fingers of M7, and Cc is 3.96 pF (51.3 um square) with Rz of 2.1 kohm. Every finger is between 2 and 2.32 um wide, near the 2 um finger of the gm/ID tables, so the 7 % loss of current per um of a wide finger (`doc/tables.md`) does not apply. The pair's n-well is tied to the tail.
 
-The sizing loop settled in 14 passes with 188 uA and 21.5 uV of integrated noise, and the integrated-noise pass took 6 more to widen the pair. `make bench-size` measured 8.0 s of wall time and 218 MB at 3be42b3 (`doc/miller_ota/sizing_bench.md`).
+The sizing loop settled in 14 passes with 188 uA and 21.5 uV of integrated noise, and the integrated-noise pass took 6 more to widen the pair. `make bench-size` measured a median of 7.9 s of wall time and 218 MB at ad7500f (`doc/miller_ota/sizing_bench.md`).
 
 ## Sign-off
 

@@ -112,4 +112,4 @@ Misses: none.
 
 ## Run time
 
-The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 8.0 s of wall time over its runs, 8.3 s at the slowest, and 218 MB of peak resident memory, against the budget of 10 s and 500 MB.
+The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 7.9 s of wall time over its runs, 8.0 s at the slowest, and 218 MB of peak resident memory, against the budget of 10 s and 500 MB.
