@@ -147,18 +147,11 @@ def test_fixed_seed(tmp_path):
     assert np.std(first) > 1e-3
 
 
-def test_failed_run_names_deck_and_log():
-    deck = CASES / "mismatch_broken.sp"
+@pytest.mark.parametrize("case, pairs", [("mismatch_broken", 1), ("mismatch_short", 2)], ids=["failed", "short"])
+def test_bad_run_names_deck_and_log(case, pairs):
+    deck = CASES / f"{case}.sp"
     with pytest.raises(SimulationError, match=re.escape(str(deck))) as caught:
-        mismatch.offsets(deck, 1, seed=1)
-    log = Path(re.search(r"log (\S+run\.log)\)", str(caught.value)).group(1))
-    assert log.is_file()
-
-
-def test_short_run_names_deck_and_log():
-    deck = CASES / "mismatch_short.sp"
-    with pytest.raises(SimulationError, match=re.escape(str(deck))) as caught:
-        mismatch.offsets(deck, 2, seed=1)
+        mismatch.offsets(deck, pairs, seed=1)
     log = Path(re.search(r"log (\S+run\.log)", str(caught.value)).group(1))
     assert log.is_file()
 

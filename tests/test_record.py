@@ -117,3 +117,22 @@ def test_command_fails_and_writes_nothing(tmp_path):
     assert result.returncode != 0
     assert "w_um" in result.stderr
     assert not target.exists()
+
+
+def test_written_copy_keeps_header_notes_and_sizer(tmp_path):
+    record = load(COMMITTED)
+    text = dump(record, header="# a header", notes={"m3": "mirror note", "cc": "capacitor note"})
+    lines = text.splitlines()
+    assert lines[0] == "# a header"
+    assert lines[lines.index("[device.m3]") - 1] == "# mirror note"
+    assert lines[lines.index("[device.cc]") - 1] == "# capacitor note"
+    assert lines[lines.index("[device.m4]") - 1] == ""
+    copy = tmp_path / "copy.toml"
+    copy.write_text(text)
+    again = load(copy)
+    assert (again.devices, again.sized_by) == (record.devices, "suwen size")
+
+
+def test_sizer_must_be_text(tmp_path):
+    with pytest.raises(RecordError, match="'sized_by' must be str"):
+        load(variant(tmp_path, 'sized_by = "hand, first cut"', "sized_by = 3"))

@@ -196,3 +196,12 @@ def test_record_of_the_run_is_the_committed_one(sized):
     context, result = sized
     text = sizing.record_text(result.sizes, context, "specs/miller_ota.toml", sizing.reasons(result))
     assert text == VIEWS[0].read_text()
+
+
+# NETLIST
+def test_netlist_without_schematic_names_it(tmp_path):
+    from suwen.views import netlist
+
+    with pytest.raises(netlist.NetlistError, match="miller_ota.sch: xschem wrote no miller_ota subcircuit"):
+        netlist.netlist(tmp_path, tmp_path / "out.spice", source="none")
+    assert not (tmp_path / "out.spice").exists()

@@ -142,7 +142,7 @@ def _size(args):
         sys.exit(f"error: {error}")
 
     # Both files are written only once both are made, each in one step.
-    outputs = [(Path(args.record), record), (Path(args.report), text + "\n" if not text.endswith("\n") else text)]
+    outputs = [(Path(args.record), record), (Path(args.report), text)]
     for path, content in outputs:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.with_name(path.name + ".part").write_text(content)

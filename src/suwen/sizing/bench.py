@@ -7,18 +7,12 @@ import time
 from pathlib import Path
 
 from suwen.sim import ROOT
+from suwen.tables.bench import revision
 
 REPORT = ROOT / "doc" / "miller_ota" / "sizing_bench.md"
 FOLDER = ROOT / "build" / "bench-size"
 SECONDS = 10.0
 MEGABYTES = 500.0
-
-
-def revision():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "src"], cwd=ROOT, capture_output=True, text=True)
-    name = done.stdout.strip() or "unknown"
-    return f"{name} with uncommitted changes in src" if changed.stdout.strip() else name
 
 
 def one_run(spec, number):
@@ -55,7 +49,8 @@ def main(argv=None):
         "",
         "# Sizing benchmark",
         "",
-        f"Run at revision {revision()} on {os.cpu_count()} cores. Each run is `suwen size` in a process of its "
+        f"Run at revision {revision(Path(args.out).resolve())} on {os.cpu_count()} cores. Each run is `suwen size` "
+        "in a process of its "
         "own, with the tables already built. The memory is the peak resident size of that process. The ngspice "
         "runs of the passive probe are its children and are not counted.",
         "",

@@ -1,12 +1,15 @@
 import math
 from dataclasses import dataclass, field, replace
 from functools import cached_property
+from pathlib import Path
 
 from suwen.engine import mismatch, noise, two_stage
 from suwen.engine.two_stage import TwoStage
+from suwen.record import Device, Record, dump
 from suwen.sim import corners as sim_corners
 from suwen.sizing import passives as passive_probe
 from suwen.tables.lookup import Tables
+from suwen.tables import store
 from suwen.tables.store import TableError
 from suwen.tables import mismatch as card_reader
 
@@ -236,8 +239,7 @@ def offset_parts(context, sizes, bias, amp):
 
     def sigmas(card, width, length):
         width, length = width * 1e-6, length * 1e-6
-        shape = math.hypot(math.sqrt(2) * card.width / width, math.sqrt(2) * card.length / length)
-        return mismatch.pelgrom(card.vt, width, length), math.hypot(mismatch.pelgrom(card.beta, width, length), shape)
+        return mismatch.pelgrom(card.vt, width, length), card_reader.current_sigma(card, width, length)
 
     pair = sigmas(context.cards["pmos"], sizes.pair_w, sizes.pair_l)
     mirror = sigmas(context.cards["nmos"], sizes.mirror_w, sizes.mirror_l)
@@ -263,16 +265,16 @@ def predict(context, sizes, where, bias=None, exact=False):
     spread = []
     for res, cap in ((where.res, where.cap),) if exact else SPREAD:
         moved = amplifier(context, sizes, bias, res, cap)
-        spread.append((two_stage.phase_margin(moved), two_stage.unity_gain_frequency(moved), res, cap))
+        spread.append((two_stage.phase_margin(moved), two_stage.unity_gain_frequency(moved)))
     systematic, sigma = offset_parts(context, sizes, bias, amp)
-    ugbw = min(value for _, value, _, _ in spread)
+    ugbw = min(value for _, value in spread)
     slew = two_stage.slew_rate(amp)
     cmrr_frequency = 2 * math.pi * spec.cmrr_1k.frequency.to("Hz").magnitude
     psrr_frequency = 2 * math.pi * spec.psrr_1k.frequency.to("Hz").magnitude
     figures = {
         "dc_gain": two_stage.decibels(two_stage.dc_gain(amp)),
         "ugbw": ugbw / (2 * math.pi) / 1e6,
-        "phase_margin": min(value for value, _, _, _ in spread),
+        "phase_margin": min(value for value, _ in spread),
         "noise_100k": math.sqrt(noise.density(white, flicker, frequency)) * 1e9,
         "supply_current": bias.supply_current_max * 1e6,
         "offset_3sigma": (abs(systematic) + context.parameters.offset_spread * sigma) * 1e3,
@@ -291,8 +293,6 @@ def predict(context, sizes, where, bias=None, exact=False):
         "mirror_flicker": 2 * amp.mirror.sfl / amp.pair.gm ** 2,
         "pair_headroom": bias.nodes["tail"] - bias.nodes["x"] - vdsat("m2"),
         "tail_headroom": where.supply - bias.nodes["tail"] - vdsat("m5"),
-        "rz_floor": context.passives.resistors["bcs", where.temperature].ohms(sizes.rz_l) - 1 / amp.driver.gm,
-        "pm_worst": min(spread)[2:],
     }
     return Prediction(where, figures, parts)
 
@@ -361,9 +361,6 @@ class Style:
     mirror_l: float
     driver_l: float
     bias_l: float
-    gain_db: float  # least over the points, from the gm/gds tables
-    pair_headroom: float
-    tail_headroom: float
     cost: float  # gate area per unit of pair current, um2 per A
 
 
@@ -456,7 +453,7 @@ def styles(context):
                     # pair and mirror at one unit each side, the second stage at three, the bias at six
                     cost = (2 * pair_l / pair_density[pair_l] + 2 * mirror_l / mirror_density[mirror_l]
                             + 3 * driver_l / driver + 6 * bias_l / bias_density[bias_l])
-                    found.append(Style(pair_l, mirror_l, driver_l, bias_l, 20 * math.log10(gain), *rooms, cost))
+                    found.append(Style(pair_l, mirror_l, driver_l, bias_l, cost))
     return sorted(found, key=lambda style: style.cost), crowded
 
 
@@ -725,54 +722,40 @@ def run_style(context, style, log, start=None, stretch=False):
 # RECORD
 
 def devices(sizes):
-    """(name, model, role, pins, width, length, fingers) of every device of the block."""
+    """Every device of the block, as the sizing record holds it."""
     well = "tail" if sizes.well == "tail" else "vdd"
     bias = lambda count: round(count * sizes.bias_finger, 6)
+    mos = lambda name, model, role, pins, width, length, count: Device(
+        name, model, role, pins, round(width, 6), length, count)
     return [
-        ("m1", "sg13_lv_pmos", "input pair, diode side", {"d": "n1", "g": "inn", "s": "tail", "b": well},
-         round(sizes.pair_w, 6), sizes.pair_l, sizes.pair_ng),
-        ("m2", "sg13_lv_pmos", "input pair, output side", {"d": "x", "g": "inp", "s": "tail", "b": well},
-         round(sizes.pair_w, 6), sizes.pair_l, sizes.pair_ng),
-        ("m3", "sg13_lv_nmos", "mirror load, diode", {"d": "n1", "g": "n1", "s": "vss", "b": "vss"},
-         round(sizes.mirror_w, 6), sizes.mirror_l, sizes.mirror_ng),
-        ("m4", "sg13_lv_nmos", "mirror load, output", {"d": "x", "g": "n1", "s": "vss", "b": "vss"},
-         round(sizes.mirror_w, 6), sizes.mirror_l, sizes.mirror_ng),
-        ("m5", "sg13_lv_pmos", f"tail current source, {sizes.tail_ng} fingers to the {sizes.bias_ng} of m8",
-         {"d": "tail", "g": "ibias", "s": "vdd", "b": "vdd"}, bias(sizes.tail_ng), sizes.bias_l, sizes.tail_ng),
-        ("m6", "sg13_lv_nmos", "second stage, common source", {"d": "out", "g": "x", "s": "vss", "b": "vss"},
-         round(sizes.driver_w, 6), sizes.driver_l, sizes.driver_ng),
-        ("m7", "sg13_lv_pmos", f"second-stage current source, {sizes.source_ng} fingers to the {sizes.bias_ng} of m8",
-         {"d": "out", "g": "ibias", "s": "vdd", "b": "vdd"}, bias(sizes.source_ng), sizes.bias_l, sizes.source_ng),
-        ("m8", "sg13_lv_pmos", "bias diode fed by ibias", {"d": "ibias", "g": "ibias", "s": "vdd", "b": "vdd"},
-         bias(sizes.bias_ng), sizes.bias_l, sizes.bias_ng),
+        mos("m1", "sg13_lv_pmos", "input pair, diode side", {"d": "n1", "g": "inn", "s": "tail", "b": well},
+            sizes.pair_w, sizes.pair_l, sizes.pair_ng),
+        mos("m2", "sg13_lv_pmos", "input pair, output side", {"d": "x", "g": "inp", "s": "tail", "b": well},
+            sizes.pair_w, sizes.pair_l, sizes.pair_ng),
+        mos("m3", "sg13_lv_nmos", "mirror load, diode", {"d": "n1", "g": "n1", "s": "vss", "b": "vss"},
+            sizes.mirror_w, sizes.mirror_l, sizes.mirror_ng),
+        mos("m4", "sg13_lv_nmos", "mirror load, output", {"d": "x", "g": "n1", "s": "vss", "b": "vss"},
+            sizes.mirror_w, sizes.mirror_l, sizes.mirror_ng),
+        mos("m5", "sg13_lv_pmos", f"tail current source, {sizes.tail_ng} fingers to the {sizes.bias_ng} of m8",
+            {"d": "tail", "g": "ibias", "s": "vdd", "b": "vdd"}, bias(sizes.tail_ng), sizes.bias_l, sizes.tail_ng),
+        mos("m6", "sg13_lv_nmos", "second stage, common source", {"d": "out", "g": "x", "s": "vss", "b": "vss"},
+            sizes.driver_w, sizes.driver_l, sizes.driver_ng),
+        mos("m7", "sg13_lv_pmos", f"second-stage current source, {sizes.source_ng} fingers to the {sizes.bias_ng} of m8",
+            {"d": "out", "g": "ibias", "s": "vdd", "b": "vdd"}, bias(sizes.source_ng), sizes.bias_l, sizes.source_ng),
+        mos("m8", "sg13_lv_pmos", "bias diode fed by ibias", {"d": "ibias", "g": "ibias", "s": "vdd", "b": "vdd"},
+            bias(sizes.bias_ng), sizes.bias_l, sizes.bias_ng),
+        Device("rz", "rppd", "nulling resistor", {"p": "x", "m": "nz", "body": "vss"}, passive_probe.RZ_WIDTH_UM,
+               sizes.rz_l),
+        Device("cc", "cap_cmim", "Miller capacitor, top plate on nz", {"plus": "nz", "minus": "out"}, sizes.cc_side,
+               sizes.cc_side),
     ]
 
 
 def record_text(sizes, context, source, reasons):
-    """The sizing record, in the form that suwen.record reads."""
-    lines = [
-        f"# Generated by suwen size from {source} (make size). Do not edit.",
-        "",
-        "[block]",
-        f'name = "{BLOCK}"',
-        "ports = [" + ", ".join(f'"{port}"' for port in PORTS) + "]",
-        f"ibias_ua = {context.bias_current * 1e6:g}",
-        'pair = ["m1", "m2"]',
-        'mirror = ["m3", "m4"]',
-        'sized_by = "suwen size"',
-    ]
-    for name, model, role, pins, width, length, count in devices(sizes):
-        pin_text = ", ".join(f'{pin} = "{net}"' for pin, net in pins.items())
-        lines += ["", f"# {reasons.get(name, '')}".rstrip(), f"[device.{name}]", f'model = "{model}"',
-                  f'role = "{role}"', f"pins = {{ {pin_text} }}", f"w_um = {width!r}", f"l_um = {length!r}",
-                  f"ng = {count}"]
-    lines += ["", f"# {reasons.get('rz', '')}".rstrip(), "[device.rz]", 'model = "rppd"', 'role = "nulling resistor"',
-              'pins = { p = "x", m = "nz", body = "vss" }', f"w_um = {passive_probe.RZ_WIDTH_UM!r}",
-              f"l_um = {sizes.rz_l!r}", "b = 0"]
-    lines += ["", f"# {reasons.get('cc', '')}".rstrip(), "[device.cc]", 'model = "cap_cmim"',
-              'role = "Miller capacitor, top plate on nz"', 'pins = { plus = "nz", minus = "out" }',
-              f"w_um = {sizes.cc_side!r}", f"l_um = {sizes.cc_side!r}"]
-    return "\n".join(line for line in lines if line != "#") + "\n"
+    """The sizing record, written by the record's own writer with each device's reason above it."""
+    record = Record(Path(source), BLOCK, PORTS, context.bias_current * 1e6,
+                    {device.name: device for device in devices(sizes)}, ("m1", "m2"), ("m3", "m4"), "suwen size")
+    return dump(record, header=f"# Generated by suwen size from {source} (make size). Do not edit.", notes=reasons)
 
 
 # STEP 8: SIZE FAULTS
@@ -818,8 +801,6 @@ def predict_faults(context, sizes):
 
 def check_tables(spec, tables):
     """Every corner's table present, current and holding the specification's conditions."""
-    from suwen.tables import store
-
     for corner in spec.corners:
         path = store.path_of(corner, tables.folder)
         reason = store.stale(path, store.provenance(corner))
@@ -934,10 +915,9 @@ def reasons(result):
     state, style, spec = result.state, result.style, result.context.spec
     parameters = result.context.parameters
     gain = f"lengths: the least gate area that holds dc_gain at {goal(spec, 'dc_gain', parameters.margin):.1f} dB"
-    pair_by_area = state.pair_area / style.pair_l > state.pair_current / densities(
-        result.context, style.pair_l, style.mirror_l, style.bias_l).pair
-    mirror_by_area = state.mirror_area / style.mirror_l > state.pair_current / densities(
-        result.context, style.pair_l, style.mirror_l, style.bias_l).mirror
+    density = densities(result.context, style.pair_l, style.mirror_l, style.bias_l)
+    pair_by_area = state.pair_area / style.pair_l > state.pair_current / density.pair
+    mirror_by_area = state.mirror_area / style.mirror_l > state.pair_current / density.mirror
     pair = (f"current: thermal part of noise_100k; width: {state.reasons.get('pair')}" if pair_by_area else
             f"current: thermal part of noise_100k; width: gm/ID {parameters.pair_gm_id:g} at tt, 27 degC")
     mirror = (f"current: the pair's; width: {state.reasons.get('mirror')}" if mirror_by_area else

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from suwen.sim import ROOT
+from suwen.sizing import bench
 from suwen.sizing import miller_ota as sizing
 
 BENCH = Path("doc/miller_ota/sizing_bench.md")
@@ -45,12 +46,7 @@ def _margin(spec, name, value):
     return 1 - abs(value) / limit
 
 
-def _covers(target, prediction):
-    temperatures = [float(value.to("degC").magnitude) for value in target.temperatures]
-    return prediction.where.corner in target.corners and prediction.where.temperature in temperatures
-
-
-def _points_table(spec, predictions, names, margin=None):
+def _points_table(spec, predictions, names):
     heads = [prediction.where for prediction in predictions]
     lines = ["| Row | Limit | " + " | ".join(f"{where.corner} {where.temperature:g}" for where in heads)
              + " | Worst margin |",
@@ -58,7 +54,7 @@ def _points_table(spec, predictions, names, margin=None):
     for name in names:
         title, unit, form = TITLES[name]
         target = getattr(spec, name)
-        covered = [prediction for prediction in predictions if _covers(target, prediction)]
+        covered = [prediction for prediction in predictions if sizing.covers(target, prediction.where)]
         cells = [form.format(prediction.figures[name]) if prediction in covered else "-" for prediction in predictions]
         low = sizing.worst(spec, name, covered)
         lines.append(f"| {title} ({unit}) | {_limit_text(target)} | " + " | ".join(cells)
@@ -83,7 +79,7 @@ def _bench_lines(path=BENCH):
     median, slowest, memory = match.groups()
     return [f"The benchmark of {path} (make bench-size) measured a median of {median} s of wall time over its "
             f"runs, {slowest} s at the slowest, and {memory} MB of peak resident memory, against the "
-            "budget of 10 s and 500 MB."]
+            f"budget of {bench.SECONDS:g} s and {bench.MEGABYTES:g} MB."]
 
 
 def _prediction_lines(record_text, path=PREDICTION):
@@ -97,6 +93,8 @@ def _prediction_lines(record_text, path=PREDICTION):
     if f"Record {fingerprint(record_text)}." not in section:
         return [f"No comparison: {path} was made for another record (make prediction after make size)."]
     body = [line for line in section.strip().splitlines() if not line.startswith("Record ")]
+    while body and not body[0]:
+        body.pop(0)
     return [f"From {path}, on the schematic netlist at tt and 27 degC:", "", *body]
 
 
@@ -134,10 +132,13 @@ def write(result, source, record_text):
         "| Device | Role | gm/ID (1/V) | L (um) | W (um) | Fingers | Finger (um) | ID (uA) | Set by |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, model, role, pins, width, length, count in sizing.devices(sizes):
-        point = bias.devices[name]
-        lines.append(f"| {name} | {role} | {point.gm_id:.1f} | {length:g} | {width:g} | {count} | "
-                     f"{width / count:g} | {bias.currents[name] * 1e6:.2f} | {why[name]} |")
+    for device in sizing.devices(sizes):
+        if device.name not in bias.devices:
+            continue
+        point = bias.devices[device.name]
+        lines.append(f"| {device.name} | {device.role} | {point.gm_id:.1f} | {device.l_um:g} | {device.w_um:g} | "
+                     f"{device.ng} | {device.finger_um:g} | {bias.currents[device.name] * 1e6:.2f} | "
+                     f"{why[device.name]} |")
     cc = context.passives.capacitors["typ", where.temperature].farads(sizes.cc_side)
     rz = context.passives.resistors["typ", where.temperature].ohms(sizes.rz_l)
     lines += [
@@ -233,7 +234,7 @@ def write(result, source, record_text):
             lines.append(f"- pair {style.pair_l:g}, mirror {style.mirror_l:g}, second stage {style.driver_l:g}, "
                          f"bias {style.bias_l:g} um: {sizing._miss_text(spec, miss)}.")
         lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 STRETCH_REASONS = {

@@ -1,22 +1,22 @@
 import argparse
 import dataclasses
 import math
-import os
-import shutil
 import statistics
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from suwen import spec as specs
 from suwen.engine import two_stage
-from suwen.sim import ROOT, corners, kit_root, simulate
+from suwen.engine.mismatch import offset_bound
+from suwen.record import RecordError
+from suwen.sim import ROOT, corners, simulate
 from suwen.sizing import miller_ota as sizing
 from suwen.sizing import report
 from suwen.tables.lookup import Tables
 from suwen.tables.store import TableError
+from suwen.views import netlist as views_netlist
+from suwen.views import xschem as schematic_view
 
 SPECS = (
     "specs/miller_ota.toml",
@@ -45,24 +45,11 @@ class StudyError(RuntimeError):
 def netlist(record_path, folder):
     """The xschem netlist of a sizing record, made as make netlist makes it."""
     folder = Path(folder)
-    done = subprocess.run([sys.executable, "-m", "suwen.views.xschem", str(record_path), str(folder)],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise StudyError(f"{record_path}: the schematic writer failed\n{done.stderr}")
-    home = Path(os.environ.get("HOME") or folder)
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    raw = folder / "raw"
-    shutil.rmtree(raw, ignore_errors=True)
-    raw.mkdir()
-    rcfile = kit_root() / "libs.tech" / "xschem" / "xschemrc"
-    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
-                           "set top_is_subckt 1; set undo_type memory", "-o", str(raw.resolve()), "miller_ota.sch"],
-                          cwd=folder, capture_output=True, text=True)
-    path = raw / "miller_ota.spice"
-    if not path.is_file() or ".subckt miller_ota " not in path.read_text():
-        raise StudyError(f"{folder / 'miller_ota.sch'}: xschem wrote no miller_ota subcircuit "
-                         f"(exit {done.returncode})\n{done.stderr[-2000:]}")
-    return path
+    try:
+        schematic_view.main([str(record_path), str(folder)])
+        return views_netlist.netlist(folder, folder / "miller_ota.spice", source=str(record_path))
+    except (RecordError, views_netlist.NetlistError) as error:
+        raise StudyError(str(error)) from None
 
 
 # ONE SPECIFICATION
@@ -87,8 +74,7 @@ class Outcome:
 
 def offset_figure(samples):
     """The larger end of mean +- 3 sigma (mV), as the offset row judges it."""
-    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
-    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+    return offset_bound(statistics.fmean(samples), statistics.stdev(samples), spread=3)
 
 
 def check(spec_path, jobs=4, tables=None):

@@ -72,12 +72,12 @@ def largest_difference(first, second):
     return worst
 
 
-def revision():
+def revision(report=REPORT):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
         # the report that this run rewrites does not count as a change
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{REPORT.relative_to(ROOT)}"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", ".", f":!{Path(report).relative_to(ROOT)}"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "not a git checkout"

@@ -203,9 +203,13 @@ def predicted_offset(card, width, length, current, gm):
     scaled by area.
     """
     drive = current / gm
-    steps = (pelgrom(card.beta, width, length), math.sqrt(2) * card.width / width,
-             math.sqrt(2) * card.length / length)
-    return math.sqrt(pelgrom(card.vt, width, length) ** 2 + drive ** 2 * sum(step ** 2 for step in steps))
+    return math.hypot(pelgrom(card.vt, width, length), drive * current_sigma(card, width, length))
+
+
+def current_sigma(card, width, length):
+    """Relative sigma of the drain current of a pair difference at one VGS, from beta, W and L."""
+    return math.hypot(pelgrom(card.beta, width, length), math.sqrt(2) * card.width / width,
+                      math.sqrt(2) * card.length / length)
 
 
 def refined_offset(card, width, length, operating):

@@ -6,7 +6,7 @@ Each specification is sized by `suwen size`, its record is drawn as an xschem sc
 
 ## specs/miller_ota.toml
 
-Record 750c24ec7c35f22b.
+Record ace86e9886ccf0df.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Not sized: tests/cases/specs/light_fast.toml: row dc_gain can't be met: best pre
 
 ## tests/cases/specs/heavy_slow.toml
 
-Record 935f3cf59e46e983.
+Record 7791826a792538c1.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_slow_quiet.toml
 
-Record fc2ba4a624fdae90.
+Record a4664c931db4ba9e.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|

@@ -88,7 +88,6 @@ The first cut's figures are its worst after extraction (doc/miller_ota/first_cut
 
 From doc/miller_ota/prediction.md, on the schematic netlist at tt and 27 degC:
 
-
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
 | DC gain (V/V) | 1337.9 | 1319.4 | +1.4 % | yes | yes |
