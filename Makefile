@@ -13,7 +13,7 @@ SPEC := specs/$(BLOCK).toml
 
 .PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut signoff test clean
 
-all: built signoff
+all: signoff
 
 # PYTHON ENVIRONMENT
 # A missing environment is made on first use. A fault's copy of the project already has one,
@@ -34,7 +34,7 @@ record: $(RECORD)
 # SIZING
 # The record and the report land in build, and make views commits them. The report quotes
 # committed notes and the tables, so the sizing runs every time.
-size: | $(PYTHON)
+size: tables
 	$(PYTHON) -m suwen.cli size $(SPEC)
 
 # SCHEMATIC
@@ -106,12 +106,16 @@ first-cut: netlist
 	$(PYTHON) -m suwen.studies.first_cut
 
 # SIGN-OFF
-signoff: built
+# [[rebuilt]] holds the committed record and report equal to a fresh sizing, so sign-off sizes first.
+signoff: built size
 	signoff run signoff/$(BLOCK).toml
 
-test: built tables size
+# TESTS
+# The tests run first and then plain make, so the one sign-off run of make test is the run
+# that a new user gets from make, and a break in either command fails CI.
+test: built tables
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/$(BLOCK).toml
+	$(MAKE)
 
 clean:
 	rm -rf build
