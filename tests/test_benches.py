@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -331,3 +333,11 @@ def test_unknown_kit_fails(runs):
 
 def test_hung_run_is_stopped(runs):
     assert "still running" in failure(runs, "hung")
+
+
+# CORES
+@pytest.mark.parametrize("allowed", ["0", "0,1"])
+def test_workers_follow_the_allowed_cores(allowed):
+    done = subprocess.run(["taskset", "-c", allowed, sys.executable, "-c", "from suwen.sim import cores; print(cores())"],
+                          capture_output=True, text=True, check=True)
+    assert int(done.stdout) == len(allowed.split(","))

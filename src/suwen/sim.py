@@ -86,6 +86,11 @@ def prepare(folder, kit=KIT):
     Path(folder, ".spiceinit").write_text(init.read_text() + "\n" + "\n".join(spice_settings()[1]) + "\n")
 
 
+def cores():
+    """Cores that this process may run on, which taskset or a container can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 def environment(kit=KIT):
     return dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent))
 

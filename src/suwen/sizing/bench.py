@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from suwen.sim import ROOT
+from suwen.sim import ROOT, cores
 from suwen.tables.bench import revision
 
 REPORT = ROOT / "doc" / "miller_ota" / "sizing_bench.md"
@@ -49,7 +49,7 @@ def main(argv=None):
         "",
         "# Sizing benchmark",
         "",
-        f"Run at revision {revision(Path(args.out).resolve())} on {os.cpu_count()} cores. Each run is `suwen size` "
+        f"Run at revision {revision(Path(args.out).resolve())} on {cores()} cores. Each run is `suwen size` "
         "in a process of its "
         "own, with the tables already built. The memory is the peak resident size of that process. The ngspice "
         "runs of the passive probe are its children and are not counted.",

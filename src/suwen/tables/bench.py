@@ -1,5 +1,4 @@
 import argparse
-import os
 import platform
 import resource
 import shutil
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suwen.sim import ROOT
+from suwen.sim import ROOT, cores
 from suwen.tables import store, sweep
 from suwen.tables.grid import GRID
 
@@ -118,7 +117,7 @@ def report(batches, lengths, disk_bytes, workers, difference):
         "",
         "# Table benchmark",
         "",
-        f"Run at revision {revision()} on {os.cpu_count()} cores ({processor()}), ngspice {store.ngspice_version()}, "
+        f"Run at revision {revision()} on {cores()} cores ({processor()}), ngspice {store.ngspice_version()}, "
         f"{workers} ngspice runs at once, one thread each. Each sweep ran {len(batches)} time{'s' if len(batches) > 1 else ''}, the two kinds "
         "in turn, and each figure is the median with the range in parentheses.",
         "",
@@ -140,7 +139,7 @@ def report(batches, lengths, disk_bytes, workers, difference):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m suwen.tables.bench")
     parser.add_argument("--kit", default=store.KIT)
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=cores())
     parser.add_argument("--repeat", type=int, default=3, help="runs of each sweep (default: 3)")
     parser.add_argument("--out", default=str(REPORT))
     args = parser.parse_args(argv)

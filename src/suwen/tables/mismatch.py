@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 import time
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from suwen.engine.mismatch import pelgrom
-from suwen.sim import ROOT, Corner, SimulationError, kit_root, simulate
+from suwen.sim import ROOT, Corner, SimulationError, cores, kit_root, simulate
 from suwen.tables.grid import MODELS
 
 CARD = "sg13g2_moslv_mismatch.lib"
@@ -340,7 +339,7 @@ def points():
 
 
 def study(table, pairs=PAIRS, workers=None, folder=DECKS):
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
         return list(pool.map(lambda point: study_point(point, table, pairs, folder), points()))
 
 

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -144,7 +143,7 @@ def check(run, grid=GRID):
 
 def execute(runs, kit, workers=None, grid=GRID, progress=sys.stderr, finish=None):
     """Runs every sweep, one ngspice process a core, and calls finish(run) as each one ends."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or sim.cores()
     waiting, active = list(runs), []
     total = sweeps(grid) * len(runs)
     shown = -1
