@@ -90,11 +90,11 @@ bench-tables: | $(PYTHON)
 	$(PYTHON) -m suwen.tables.bench
 
 # A benchmark, not a test: it writes doc/miller_ota/sizing_bench.md.
-bench-size: | $(PYTHON)
+bench-size: tables
 	$(PYTHON) -m suwen.sizing.bench
 
 # The sized circuits of the specifications against ngspice on their schematics, at tt and 27 degC.
-prediction: | $(PYTHON)
+prediction: tables
 	$(PYTHON) -m suwen.studies.prediction
 
 # The kit's mismatch card against a Monte Carlo of transistor pairs.

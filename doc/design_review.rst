@@ -29,7 +29,7 @@ First review
      - Serious
      - CI regenerates views in their committed paths before sign-off, so ``[[rebuilt]]`` compares a file with itself and a stale view lands.
      - Generators write under ``build/``. Only ``make views`` copies to the committed paths, and CI never runs it.
-     - ``[[rebuilt]]`` entries for the schematic, symbol and netlist in ``signoff/miller_ota.toml``. ``.ci/run`` runs ``make built`` and ``make test``.
+     - ``[[rebuilt]]`` entries for the schematic, symbol and netlist in ``signoff/miller_ota.toml``. ``.ci/run`` runs ``make test``, which never copies a view to its committed path.
    * - R4
      - Serious
      - No check reads the xschem schematic, so a symbol whose pin order differs from the ``.subckt`` line ships.
@@ -236,3 +236,23 @@ A fresh reviewer, given only the requirements and the plan, hunted faults in the
      - The integrated-noise pass took the pair's flicker part already multiplied by its area as if it were per area, so it asked for no more area and the row stayed missed.
      - The pass takes the area that the room left by the white part gives, and the pair's area only grows during the pass.
      - The integrated-noise row of ``doc/miller_ota/sizing.md`` and the stretch note of the sign-off run.
+
+Found in use
+------------
+
+A session that ran the README's commands on a fresh clone, as a new user would, found U1. Its severity is the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - Serious
+     - On a fresh clone with an empty HOME, plain ``make`` built the views from the committed record but neither the tables nor the sizing, so sign-off's ``[[rebuilt]]`` found no ``build/design/miller_ota/sizes.toml`` and the run ended ``SIGNOFF FAIL``. CI ran only ``make test``, which sized first, so it stayed green.
+     - ``make`` builds the tables and sizes the block before sign-off. ``make test`` runs the tests and then plain ``make``, and ``.ci/run`` runs ``make test`` alone, so CI's one sign-off run is the one that ``make`` gives a new user.
+     - ``tests/test_make.py`` (the order of tables, sizing and sign-off in a dry run of each command, one sign-off run in ``make test``, and ``make test`` as the only make command of ``.ci/run``), ``.ci/run``, and the runs of both commands in either order on fresh clones with an empty HOME whose times the README gives.

@@ -1,0 +1,41 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def dry_run(*goals):
+    """The commands that make would run, read with make -n in the project's root."""
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    done = subprocess.run(["make", "-n", *goals], cwd=ROOT, env=environment, capture_output=True, text=True, check=True)
+    return [line.strip() for line in done.stdout.splitlines() if not line.startswith("make")]
+
+
+def position(lines, pattern):
+    found = [number for number, line in enumerate(lines) if re.search(pattern, line)]
+    assert found, f"make -n runs no command matching {pattern!r}"
+    return found
+
+
+def test_plain_make_sizes_before_signoff():
+    lines = dry_run()
+    tables, size, signoff = (position(lines, pattern) for pattern in (r"suwen\.cli tables", r"suwen\.cli size", r"^signoff run "))
+    assert len(signoff) == 1
+    assert tables[-1] < size[0] < signoff[0]
+
+
+def test_make_test_runs_tests_then_plain_make_with_one_signoff():
+    lines = dry_run("test")
+    pytest, size, signoff = (position(lines, pattern) for pattern in (r"-m pytest", r"suwen\.cli size", r"^signoff run "))
+    assert len(signoff) == 1
+    assert pytest[0] < size[0] < signoff[0]
+
+
+def test_ci_runs_the_readme_test_command():
+    readme = (ROOT / "README.md").read_text()
+    ci = (ROOT / ".ci/run").read_text()
+    assert re.search(r"^\| `make` \|", readme, re.MULTILINE)
+    assert re.search(r"^\| `make test` \|", readme, re.MULTILINE)
+    assert re.findall(r"^make\b.*$", ci, re.MULTILINE) == ["make test"]
