@@ -6,16 +6,38 @@ The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec
 
 ## Setting up a machine
 
-Two commands set up a fresh machine and run the work:
+Two commands set up a fresh machine and run the work. They work on a fresh clone in either order and with an empty HOME, and each makes what it needs and is missing: the Python environment in `.venv` (from PyPI), the gm/ID tables, the sizing record and report under `build/`, and the views.
 
-| Command | What it does |
-|---|---|
-| `make` | builds every view of the Miller OTA from source and runs sign-off |
-| `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/miller_ota.toml` |
+| Command | What it does | Time on 2 cores |
+|---|---|---|
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF PASS` | 7.4 min on a fresh clone, 7.0 min again after `make test` |
+| `make test` | builds the tables and views, runs the unit tests, and then runs `make` | 8.5 min on a fresh clone (the tests 80 s), 8.2 min again after `make` |
 
-Other targets: `make tables` builds the missing or stale gm/ID tables under `build/tables/` (`make test` does it first), `make bench-tables` times the full table set and writes `doc/tables_bench.md`, `make mismatch` checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md`, `make examples` runs the engine on the textbook reference examples, `make first-cut` runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md`, `make prediction` sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md`, and `make bench-size` times the sizing and writes `doc/miller_ota/sizing_bench.md`.
+Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
 
-`.ci/run` is what CI runs on a clean clone. It installs the Debian packages and the Python environment, builds every view under `build/`, runs `make test` (which sizes the block afresh) and prints the open list. It never runs `make views`, so a committed view that is out of date fails sign-off.
+## Other targets
+
+Each target makes the Python environment and the tables that it reads when they are missing.
+
+| Command | What it does | Needs | Time on 2 cores |
+|---|---|---|---|
+| `make tables` | builds the missing or stale gm/ID tables of the five corners under `build/tables/` | ngspice | 21 s from nothing, about 1 s while current |
+| `make size` | sizes the block from `specs/miller_ota.toml` and writes `build/design/miller_ota/sizes.toml` and `build/doc/miller_ota/sizing.md` | the tables | 5 s |
+| `make built` | builds the schematic, symbol, netlist and layout under `build/` from the committed record (or one view with `make schematic`, `make netlist` or `make gds`) | xschem, KLayout | 3 s |
+| `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem | 7 s |
+| `make signoff` | the same as `make` | as `make` | as `make` |
+| `make examples` | runs the engine on the textbook reference examples | none | 1 s |
+| `make table-point` | compares one table point at ss and 125 degC with a direct operating point of each device | the tt and ss tables, which its test builds | 1 s |
+| `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
+| `make prediction` | sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` | the tables, xschem, ngspice | 17 s |
+| `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |
+| `make mismatch` | checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md` | ngspice | 16 s |
+| `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
+| `make clean` | removes `build/` | none | under 1 s |
+
+The times were measured once, at commit cf7be22 on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with three other such clones on the other six. One clone ran `make` and then `make test`, and one ran them in the other order. The other targets ran one after another in two more clones, after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs in the first clone afterwards) was added to `make prediction` and `make bench-size` after that run.
+
+`.ci/run` is what CI runs on a clean clone. It installs the Debian packages that it uses, runs `make test` and prints the open list. Because `make test` ends by running plain `make`, a break in either command fails CI, and sign-off runs once. Neither command runs `make views`, so a committed view that is out of date fails sign-off.
 
 ## Tools
 
@@ -28,6 +50,7 @@ The project needs these tools on the PATH, with the PDK under `$PDK_ROOT` (defau
 | xschem | netlisting the schematic in batch mode |
 | KLayout | drawing the layout with the kit's PCells |
 | Python 3.11 | the `suwen` package, in `.venv` |
+| GNU make, patch | the commands above, and the planted faults that sign-off applies to copies of the project |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
 
