@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -336,8 +337,9 @@ def test_hung_run_is_stopped(runs):
 
 
 # CORES
-@pytest.mark.parametrize("allowed", ["0", "0,1"])
-def test_workers_follow_the_allowed_cores(allowed):
+@pytest.mark.parametrize("count", [1, 2])
+def test_cores_are_those_the_process_may_use(count):
+    allowed = ",".join(str(core) for core in sorted(os.sched_getaffinity(0))[:count])
     done = subprocess.run(["taskset", "-c", allowed, sys.executable, "-c", "from suwen.sim import cores; print(cores())"],
                           capture_output=True, text=True, check=True)
-    assert int(done.stdout) == len(allowed.split(","))
+    assert int(done.stdout) == count
