@@ -24,7 +24,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make tables` | builds the missing or stale gm/ID tables of the five corners under `build/tables/` | ngspice | 21 s from nothing, about 1 s while current |
 | `make size` | sizes the block from `specs/miller_ota.toml` and writes `build/design/miller_ota/sizes.toml` and `build/doc/miller_ota/sizing.md` | the tables | 5 s |
 | `make built` | builds the schematic, symbol, netlist and layout under `build/` from the committed record (or one view with `make schematic`, `make netlist` or `make gds`) | xschem, KLayout | 3 s |
-| `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem | 7 s |
+| `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem, KLayout | 7 s |
 | `make signoff` | the same as `make` | as `make` | as `make` |
 | `make examples` | runs the engine on the textbook reference examples | none | 1 s |
 | `make table-point` | compares one table point at ss and 125 degC with a direct operating point of each device | the tt and ss tables, which its test builds | 1 s |
