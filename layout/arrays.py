@@ -4,6 +4,7 @@ from devices import (RING_GAP, STRAP, TAP, WELL_OVER, ZONE_GAP, Rect, Ring, Row,
 RING_STRAP_GAP = 400   # a strap to the ring's active: Cont on poly 140 from Activ, Metal1 well apart
 ROW_GAP = 400          # between the straps of two rows that share none
 GUARD_GAP = 900        # ntap ring to the ptap guard ring: NWell 240 past the ntap, then 660 (NBL.f 500, NW.f 240)
+GUARDS = TAP + WELL_OVER + GUARD_GAP + TAP + GUARD_GAP + TAP   # the rings round an n-well block that is guarded
 LATCHUP = 19500        # farthest a PMOS active may lie from its ring's taps (LU.a 20 um), with a margin
 RAIL = 400             # Metal1 height of a rail that two rows share
 PAD_REACH = 500        # a dummy's gate pad ends this far past its active: 200 clear, then the pad
@@ -95,7 +96,8 @@ def interdigitated(a, b, ng):
 # BLOCKS
 
 class Block:
-    """Rows stacked top to bottom inside one tap ring, with an optional ptap guard ring round it.
+    """Rows stacked top to bottom inside one tap ring. A guarded block has a ptap guard ring round that ring and
+    an ntap ring in an n-well frame of its own round the guard ring.
 
     rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". Each row's dummies are tied
     to the ring sideways. A row's rail strips reach the ring's bar on its rail side, or a Metal1 rail that it
@@ -130,7 +132,7 @@ class Block:
         self.inner_h = snap(-floor, True)
         self.offsets = [snap(bottom - floor) for bottom in bottoms]   # above the ring's inside bottom edge
         self.inner_w = max(row.span for row in rows) + 2 * RING_GAP
-        pad = TAP + (WELL_OVER + GUARD_GAP + TAP if guard else 0)
+        pad = GUARDS if guard else TAP
         self.w = self.inner_w + 2 * pad
         self.h = self.inner_h + 2 * pad
         if kind == "ntap1":
@@ -145,12 +147,15 @@ class Block:
 
     def build(self, x, y):
         draw = self.draw
-        pad = TAP + (WELL_OVER + GUARD_GAP + TAP if self.guard else 0)
+        pad = GUARDS if self.guard else TAP
         self.outer = Rect(x, y, x + self.w, y + self.h)
         self.inner = inner = Rect(x + pad, y + pad, x + pad + self.inner_w, y + pad + self.inner_h)
         self.ring = Ring(draw, self.kind, inner.grown(TAP))
-        self.guard_ring = Ring(draw, "ptap1", self.outer) if self.guard else None
-        tie = (self.ring.metal_bar("left").x2 - 200, self.ring.metal_bar("right").x1 + 200)
+        self.guard_ring = self.fence = None
+        if self.guard:
+            self.guard_ring = Ring(draw, "ptap1", self.outer.grown(-(GUARD_GAP + TAP)))
+            self.fence = Ring(draw, "ntap1", self.outer, frame=True)
+        tie = (self.ring.metal_bar("left").x2 - 200, self.ring.metal_bar("right").x1 + 200)   # rails meet the ring
 
         # RAILS BETWEEN ROWS
         self.rails = {}
@@ -169,13 +174,7 @@ class Block:
                 rail_y = self.ring.metal_bar("top").y1 if index == 0 else self.rails[index - 1].y1
             elif row.rail:
                 rail_y = self.ring.metal_bar("bottom").y2 if index == last else self.rails[index].y2
-            if row.pad or row.rail:
-                side = None
-            elif len(self.rows) == 1:
-                side = "top" if "top" in row.straps else "bottom"
-            else:
-                side = "top" if index == 0 else "bottom"
-            row.build(rx, inner.y1 + offset, rail_y, side, tie)
+            row.build(rx, inner.y1 + offset, rail_y)
         # Straps, each drawn once where two rows share it.
         straps = {}
         for row in self.rows:
@@ -220,11 +219,9 @@ def well_of(kind):
 
 
 def pair_block(draw, kind, l, fw, a, b, ng, pins, rows=2, guard=True):
-    """The input pair: complementary pairs of rows with end dummies, under gate straps that alternate A and B.
-
-    Every strap is shared by the rows on both sides, and the dummies of a pair of rows are contacted on the
-    strap between them.
-    """
+    """The input pair: complementary pairs of rows with end dummies, each row with a gate strap of a above it
+    and one of b below it, so that both gate nets see the same straps and wires. The dummies take turns
+    between the two sides."""
     if ng % 4:
         raise ValueError(f"a common-centroid pair needs a multiple of 4 fingers a device, got {ng}")
     patterns = common_centroid(a, b, ng, rows)
@@ -232,9 +229,8 @@ def pair_block(draw, kind, l, fw, a, b, ng, pins, rows=2, guard=True):
     tracks = [pins[a]["s"], pins[a]["d"], pins[b]["d"]]
     built = []
     for index, (owners, dummies) in enumerate(zip(patterns, spare(patterns))):
-        straps = {"top": ga, "bottom": gb} if index % 2 == 0 else {"top": gb, "bottom": ga}
-        built.append(Row(draw, kind, l, fw, owners, pins, straps, tracks=tracks, dummies=dummies,
-                         pad="bottom" if index % 2 == 0 or index == len(patterns) - 1 else "top"))
+        built.append(Row(draw, kind, l, fw, owners, pins, {"top": ga, "bottom": gb}, tracks=tracks,
+                         dummies=dummies, pad="bottom" if index % 2 == 0 else "top"))
     return Block(draw, well_of(kind), built, guard)
 
 

@@ -25,7 +25,6 @@ STRAP_GAP = 400      # active edge to strap: the unstrapped fingers end 180 out,
 ZONE_GAP = 300       # end of a Metal1 strip to a strap or a tap bar's Metal1
 TRACK_SPACE = 300    # Metal2 space between tracks, above M2.e (240) for lines wider than 0.39 um
 TRACK_MAX = 1000     # widest Metal2 track
-DUMMY_GAP = 300      # active break between a row and its dummy finger (Act.b 210)
 RING_GAP = 600       # device active to a tap ring's active, inside the same ring
 TAP = 1000           # tap bar width (NBL.a asks 1 um for the ntap1 nBuLay)
 TAP_GAP = 100        # break between the PCell bars of a ring, so that contacts keep Cnt.b
@@ -197,10 +196,11 @@ class Ring:
     """A closed tap ring: four PCell bars with breaks at the corners that our own Activ, Metal1 and implant close.
 
     outer is the ring's outside edge. An ntap ring sits in an NWell and nBuLay frame that ntap1 draws around each
-    bar; the frame is closed here too. The inside well, if any, is drawn by the caller.
+    bar; the frame is closed here too. The NWell fills the ring unless frame is set, for a ring that guards other
+    rings inside it.
     """
 
-    def __init__(self, draw, kind, outer, width=TAP):
+    def __init__(self, draw, kind, outer, width=TAP, frame=False):
         self.kind, self.outer, self.width = kind, outer, width
         self.inner = outer.grown(-width)
         o, i = outer, self.inner
@@ -230,7 +230,10 @@ class Ring:
         else:
             for bar in (self.bottom, self.top, self.left, self.right):
                 draw.rect("nBuLay", bar.grown(WELL_OVER))
-            draw.rect("NWell", outer.grown(WELL_OVER))
+                if frame:
+                    draw.rect("NWell", bar.grown(WELL_OVER))
+            if not frame:
+                draw.rect("NWell", outer.grown(WELL_OVER))
 
     def metal_bar(self, side):
         """The Metal1 of one side: bottom, top, left or right."""
@@ -283,20 +286,20 @@ def diffusions(owners, pins):
 
 
 class Row:
-    """A row of fingers in one diffusion, with shorted dummy fingers in a diffusion of their own at each end.
+    """A row of fingers with shorted dummy fingers at each end that share the row's end diffusions.
 
-    owners names the device of each finger and pins maps a device to its nets. The row is drawn with its
-    active's lower left corner at (x, y). Each diffusion strip reaches its net by one of three ways: up or down
-    to a strap of its gate net, up or down to a rail (a tap bar, or Metal1 that two rows share), or through Via1
-    to a Metal2 track over the zone. straps maps "top"/"bottom" to the gate net joined there; rail is (side, net)
-    or None. dummies gives the finger count of the left and right dummy, and pad the side on which their gates
-    are contacted.
+    owners names the device of each finger and pins maps a device to its nets. Each diffusion strip reaches its
+    net by one of three ways: up or down to a strap of its gate net, up or down to a rail (a tap bar, or Metal1
+    that two rows share), or through Via1 to a Metal2 track over the zone. straps maps "top"/"bottom" to the
+    gate net joined there; rail is (side, net) or None. dummies gives the finger count of the left and right
+    dummy. A dummy's gate and its own diffusions are tied to the net of the end diffusion that it shares, so the
+    gate pitch holds to the row ends and the dummy carries no current. pad is the strap side on which a dummy
+    whose end net is neither a strap's nor the rail's has its gate contacted.
     """
 
     def __init__(self, draw, kind, l, fw, owners, pins, straps, rail=None, tracks=None, dummies=(1, 1), pad=None):
         self.draw, self.kind, self.l, self.fw = draw, kind, l, fw
         self.owners, self.pins, self.straps, self.rail = list(owners), pins, dict(straps), rail
-        self.pad = pad
         self.nets = diffusions(self.owners, pins)
         self.body = Fingers(draw, kind, l, fw, len(self.owners))
         self.dummies = [Fingers(draw, kind, l, fw, count) for count in dummies]
@@ -308,11 +311,18 @@ class Row:
             raise ValueError(f"gate nets {sorted(gates - set(self.straps.values()))} have no strap side")
         if rail and rail[0] in self.straps:
             raise ValueError(f"the rail side {rail[0]} also holds a strap")
+        if pad is not None and pad not in self.straps:
+            raise ValueError(f"the dummies' pad side {pad} holds no strap")
+        self.pad = pad or ("top" if "top" in self.straps else "bottom")
+        self.ends = [self.end_way(net) for net in (self.nets[0], self.nets[-1])]
         found = [net for net in dict.fromkeys(self.nets) if self.reach(net) == "track"]
         self.tracks = list(tracks or found)
         if set(found) - set(self.tracks):
             raise ValueError(f"nets {sorted(set(found) - set(self.tracks))} need a track")
-        self.span = self.dummies[0].active.w + DUMMY_GAP + self.body.active.w + DUMMY_GAP + self.dummies[1].active.w
+        # A dummy's last diffusion lies on the row's first, so the row is shorter by those two diffusions.
+        left, right = self.dummies
+        self.shift = left.strips[-1].x1 - self.body.strips[0].x1
+        self.span = self.shift + self.body.strips[-1].x1 - right.strips[0].x1 + right.active.w
         # The zone holds the tracks; it grows past a narrow active, and the tracked strips with it.
         count = len(self.tracks)
         need = count * 300 + (count - 1) * TRACK_SPACE if count else 0
@@ -330,42 +340,66 @@ class Row:
             return self.rail[0]
         return "track"
 
+    def end_way(self, net):
+        """(how, side) for the dummy at an end of net: its gates join a strap ('strap'), are contacted on a pad
+        tied to the rail ('rail'), or on a pad beside a strap that only its own strips reach ('pad')."""
+        way = self.reach(net)
+        if way in self.straps:
+            return "strap", way
+        if way != "track":
+            return "rail", way
+        return "pad", self.pad
+
     def extent(self):
         """(below, above): how far the row's straps reach past its active, strap included; 0 on a rail side."""
         above = self.top_reach + STRAP - self.fw if "top" in self.straps else max(0, self.zone[1] - self.fw)
         below = -self.bottom_reach + STRAP if "bottom" in self.straps else max(0, -self.zone[0])
         return below, above
 
-    def build(self, x, y, rail_y=None, dummy_side=None, tie_to=None):
-        """Draw the row with its active's lower left at (x + the left dummy and its gap, y).
-
-        rail_y is the y of the rail's Metal1 edge facing the row. dummy_side is where the dummies' gates are
-        contacted; tie_to is (left x, right x) of the ring's Metal1 that the dummies are tied to sideways.
-        """
+    def build(self, x, y, rail_y=None):
+        """Draw the row with its left dummy's active at (x, y). rail_y is the y of the rail's Metal1 edge
+        facing the row."""
         draw = self.draw
-        self.x0 = x + self.dummies[0].active.w + DUMMY_GAP
+        self.rail_y = rail_y
+        left, right = self.dummies
+        self.x0 = x + self.shift
         self.y0 = y
         draw.place(self.body.variant, self.x0, y)
         self.gates = [g.moved(self.x0, y) for g in self.body.gates]
         self.strips = [s.moved(self.x0, y) for s in self.body.strips]
         self.active = self.body.active.moved(self.x0, y)
+        right_x = self.strips[-1].x1 - right.strips[0].x1
+        draw.place(left.variant, x, y)
+        draw.place(right.variant, right_x, y)
+        # Each dummy: its gates and its own strips, without the strip that it shares with the row.
+        self.dummy_parts = [([g.moved(x, y) for g in left.gates], [s.moved(x, y) for s in left.strips[:-1]]),
+                            ([g.moved(right_x, y) for g in right.gates],
+                             [s.moved(right_x, y) for s in right.strips[1:]])]
+        self.outer = Rect(x, y, right_x + right.active.w, y + self.fw)
         top_strap = Rect(0, y + self.top_reach, 0, y + self.top_reach + STRAP)
         bottom_strap = Rect(0, y + self.bottom_reach - STRAP, 0, y + self.bottom_reach)
-        self.strap_rects = {}
+        levels = {"top": top_strap, "bottom": bottom_strap}
+        strips = list(zip(self.strips, self.nets))
+        for (_, own), net in zip(self.dummy_parts, (self.nets[0], self.nets[-1])):
+            strips += [(strip, net) for strip in own]
 
         # GATES AND STRAPS
+        self.strap_rects = {}
         for side, net in self.straps.items():
-            level = top_strap if side == "top" else bottom_strap
+            level = levels[side]
             chosen = [g for g, owner in zip(self.gates, self.owners) if self.pins[owner]["g"] == net]
+            for (gates, _), (how, end_side) in zip(self.dummy_parts, self.ends):
+                if how == "strap" and end_side == side:
+                    chosen += gates
             for gate in chosen:
                 if side == "top":
                     draw.box("GatPoly", gate.x1, y + self.fw, gate.x2, level.y2)
                 else:
                     draw.box("GatPoly", gate.x1, level.y1, gate.x2, y)
             # The strap runs over every finger, so that straps of one net in two rows face each other.
-            joined = [s for s, n in zip(self.strips, self.nets) if n == net]
-            x1 = min([self.gates[0].x1] + [s.x1 for s in joined])
-            x2 = max([self.gates[-1].x2] + [s.x2 for s in joined])
+            joined = [s for s, n in strips if n == net]
+            x1 = min([self.gates[0].x1] + [g.x1 for g in chosen] + [s.x1 for s in joined])
+            x2 = max([self.gates[-1].x2] + [g.x2 for g in chosen] + [s.x2 for s in joined])
             self.strap_rects[side] = Rect(x1, level.y1, x2, level.y2)
 
         # STRIPS
@@ -376,46 +410,24 @@ class Row:
             width = min(TRACK_MAX, (zone.h - (count - 1) * TRACK_SPACE) // count)
             width = snap(width)
             pitch = (zone.h - width) // (count - 1) if count > 1 else 0
-            left, right = self.strips[0].x1 - 100, self.strips[-1].x2 + 100
+            x1 = min(strip.x1 for strip, _ in strips) - 100
+            x2 = max(strip.x2 for strip, _ in strips) + 100
             for index, net in enumerate(self.tracks):
                 # The first track lies at the top of the zone.
                 top = snap(zone.y2 - index * pitch) if count > 1 else snap(zone.cy + width // 2)
-                self.track_rects[net] = Rect(left, top - width, right, top)
-        for strip, net in zip(self.strips, self.nets):
-            way = self.reach(net)
-            if way == "track":
-                draw.box("Metal1", strip.x1, zone.y1, strip.x2, zone.y2)
-                track = self.track_rects[net]
-                size, below = CUTS["Metal1"][1], CUTS["Metal1"][4]
-                column = Rect(strip.cx - size // 2, track.y1 + 5, strip.cx - size // 2 + size, track.y2 - 5)
-                filled = draw.cuts(CUTS["Metal1"], column)
-                draw.rect("Metal1", Rect(strip.cx - size // 2 - 10, filled.y1 - below, strip.cx - size // 2 + size + 10,
-                                         filled.y2 + below))
-            elif way in self.straps:
-                strap = self.strap_rects[way]
-                if way == "top":
-                    draw.box("Metal1", strip.x1, y, strip.x2, strap.y2)
-                else:
-                    draw.box("Metal1", strip.x1, strap.y1, strip.x2, y + self.fw)
-            else:
-                if rail_y is None:
-                    raise ValueError(f"the rail of {net} has no y")
-                if way == "top":
-                    draw.box("Metal1", strip.x1, y, strip.x2, rail_y + 200)
-                else:
-                    draw.box("Metal1", strip.x1, rail_y - 200, strip.x2, y + self.fw)
+                self.track_rects[net] = Rect(x1, top - width, x2, top)
+        for strip, net in strips:
+            self.join(strip, net, zone)
         for net, rect in self.track_rects.items():
             draw.rect("Metal2", rect)
 
-        # DUMMIES
-        for left, dummy in zip((True, False), self.dummies):
-            dx = x if left else self.active.x2 + DUMMY_GAP
-            draw.place(dummy.variant, dx, y)
-            gates = [g.moved(dx, y) for g in dummy.gates]
-            strips = [s.moved(dx, y) for s in dummy.strips]
-            side = dummy_side or self.pad or (self.rail[0] if self.rail else "top")
-            if side in self.straps:
-                pad = Rect(0, self.strap_rects[side].y1, 0, self.strap_rects[side].y2)
+        # DUMMY PADS
+        for (gates, own), (how, side), shared in zip(self.dummy_parts, self.ends, (self.strips[0], self.strips[-1])):
+            if how == "strap":
+                continue
+            if how == "pad":
+                level = levels[side]
+                pad = Rect(0, level.y1, 0, level.y2)
             elif side == "top":
                 pad = Rect(0, y + self.fw + 200, 0, y + self.fw + 200 + STRAP)
             else:
@@ -428,24 +440,51 @@ class Row:
                 else:
                     draw.box("GatPoly", gate.x1, pad.y1, gate.x2, y)
             draw.rect("GatPoly", poly)
-            draw.cuts(CONT, poly.grown(-70))
-            outer = strips[0] if left else strips[-1]
-            metal = Rect(strips[0].x1, pad.y1, strips[-1].x2, pad.y2)
-            if tie_to is not None:
-                tie = Rect(tie_to[0], pad.y1, outer.x2, pad.y2) if left else Rect(outer.x1, pad.y1, tie_to[1], pad.y2)
-                metal = metal.union(tie)
+            filled = draw.cuts(CONT, poly.grown(-70))
+            # Beside a strap the pad's Metal1 keeps off the shared strip, which lies within M1.b of the strap. On
+            # the rail side it covers that strip, whose Metal1 passes the pad on its way to the rail.
+            ends = own + ([shared] if how == "rail" else [])
+            metal = Rect(min([s.x1 for s in ends] + [filled.x1 - 50]), pad.y1,
+                         max([s.x2 for s in ends] + [filled.x2 + 50]), pad.y2)
             draw.rect("Metal1", metal)
-            for strip in strips:
+            if how == "rail":
+                # Filled up to the rail, because a notch between the pad and a wide rail breaks M1.e.
+                if side == "top":
+                    draw.box("Metal1", metal.x1, pad.y1, metal.x2, self.rail_y + 200)
+                else:
+                    draw.box("Metal1", metal.x1, self.rail_y - 200, metal.x2, pad.y2)
+            for strip in own:
                 if side == "top":
                     draw.box("Metal1", strip.x1, y, strip.x2, pad.y2)
                 else:
                     draw.box("Metal1", strip.x1, pad.y1, strip.x2, y + self.fw)
-            if self.rail and side == self.rail[0] and rail_y is not None:
-                if side == "top":
-                    draw.box("Metal1", strips[0].x1, pad.y1, strips[-1].x2, rail_y + 200)
-                else:
-                    draw.box("Metal1", strips[0].x1, rail_y - 200, strips[-1].x2, pad.y2)
         return self
+
+    def join(self, strip, net, zone):
+        """The Metal1 that takes one diffusion strip to its strap, its rail or its track."""
+        draw, y = self.draw, self.y0
+        way = self.reach(net)
+        if way == "track":
+            draw.box("Metal1", strip.x1, zone.y1, strip.x2, zone.y2)
+            track = self.track_rects[net]
+            size, below = CUTS["Metal1"][1], CUTS["Metal1"][4]
+            column = Rect(strip.cx - size // 2, track.y1 + 5, strip.cx - size // 2 + size, track.y2 - 5)
+            filled = draw.cuts(CUTS["Metal1"], column)
+            draw.rect("Metal1", Rect(strip.cx - size // 2 - 10, filled.y1 - below, strip.cx - size // 2 + size + 10,
+                                     filled.y2 + below))
+        elif way in self.straps:
+            strap = self.strap_rects[way]
+            if way == "top":
+                draw.box("Metal1", strip.x1, y, strip.x2, strap.y2)
+            else:
+                draw.box("Metal1", strip.x1, strap.y1, strip.x2, y + self.fw)
+        else:
+            if self.rail_y is None:
+                raise ValueError(f"the rail of {net} has no y")
+            if way == "top":
+                draw.box("Metal1", strip.x1, y, strip.x2, self.rail_y + 200)
+            else:
+                draw.box("Metal1", strip.x1, self.rail_y - 200, strip.x2, y + self.fw)
 
 
 def draw_strap(draw, rect, m2=True):

@@ -14,7 +14,7 @@ VERTICAL = 500        # Metal3 width of the vertical wires
 CHANNEL_SPACE = 700   # between the channel's Metal3 wires, and from them to the columns
 STUB = 350            # a Metal2 stub reaches this far past the centre of the Metal3 wire it lands on
 NWELL_GAP = 900       # a ptap ring to the ring of an n-well block above it (NWell 240 past it, NBL.f 500)
-PTAP_GAP = 300        # between two ptap rings, which Metal1 and pSD join (Act.b 210)
+FENCE_GAP = 2000      # between the ntap rings of two n-well blocks: nBuLay 240 past each, then NBL.b 1500
 RES_GAP = 600         # the mirror's x track to the resistor's implants
 ISLAND = 1640         # Metal5 island under the capacitor's top-plate tab (TM1.a 1.64)
 ISLAND_GAP = 600      # Metal5 island to the bottom plate (M5.b 210; M5.f 600 beside wide metal)
@@ -55,13 +55,17 @@ def kind_of(device):
 
 
 def row_order(devices, pins, names):
-    """Fingers of a shared row: diodes first, and devices with an odd finger count at the row ends."""
-    ranked = sorted(names, key=lambda name: (pins[name]["d"] != pins[name]["g"], name))
-    odd = [name for name in ranked if devices[name]["ng"] % 2]
+    """Fingers of a shared row: the two-finger units of every device spread evenly along it, so that their
+    ratios see one gradient, and the odd finger of a device with an odd count at a row end."""
+    odd = [name for name in sorted(names) if devices[name]["ng"] % 2]
     if len(odd) > 2:
         raise ValueError(f"more than two devices with odd finger counts share a row: {', '.join(odd)}")
-    even = [name for name in ranked if name not in odd]
-    return [name for name in odd[:1] + even + odd[1:] for _ in range(devices[name]["ng"])]
+    units = []
+    for name in sorted(names):
+        count = devices[name]["ng"] // 2
+        units += [((index + 0.5) / count, name) for index in range(count)]
+    spread = [name for _, name in sorted(units) for _ in range(2)]
+    return odd[:1] + spread + odd[1:]
 
 
 # FOLDING
@@ -126,15 +130,6 @@ def jumper(draw, lower, upper, x, width=800):
     draw.rect("Metal2", Rect(left, lower.y1, left + width, upper.y2))
     for bar in (lower, upper):
         draw.cuts(CUTS["Metal1"], Rect(left + 60, bar.y1 + 60, left + width - 60, bar.y2 - 60))
-
-
-def bridge(draw, lower, upper):
-    """Metal1 and pSD over the gap between a ptap ring and the one above it, where both lie."""
-    below, above = lower.metal_bar("top"), upper.metal_bar("bottom")
-    draw.rect("Metal1", Rect(max(below.x1, above.x1), below.y1, min(below.x2, above.x2), above.y2))
-    # The pSD spans the narrower ring's own pSD, 30 past its active, so that the two leave no notch (pSD.b).
-    draw.rect("pSD", Rect(max(lower.outer.x1, upper.outer.x1) - 30, lower.top.y1,
-                          min(lower.outer.x2, upper.outer.x2) + 30, upper.bottom.y2))
 
 
 # LAYOUT
@@ -204,7 +199,7 @@ def build(record_path, out_path):
     plate = draw.shapes_of(cmim, "Metal5")[0]
     right_w = 3 * CHANNEL_SPACE + 2 * VERTICAL + cmim.bbox().right - plate.x1
     right_h = cmim.bbox().top - plate.y1
-    gaps = (PTAP_GAP, NWELL_GAP)
+    gaps = (NWELL_GAP, FENCE_GAP)
     chosen = choose(groups, gaps, right_w, right_h)
     lower_blk, pair_blk, bias_blk = (blk for _, blk in chosen)
 
@@ -215,10 +210,13 @@ def build(record_path, out_path):
     for blk, gap in zip(column, gaps + (0,)):
         blk.build(snap(axis - blk.w // 2), y)
         y = blk.outer.y2 + gap
-    bridge(draw, lower_blk.ring, pair_blk.guard_ring)
+    # The pair's guard ring to the mirror's ring, and its n-well frame to the bias rows' ring, each over the ring
+    # between them, near both ends of their overlap. A pair well on vdd joins the bias rows' ring the same way.
+    joins = [(lower_blk.ring.metal_bar("top"), pair_blk.guard_ring.metal_bar("bottom")),
+             (pair_blk.fence.metal_bar("top"), bias_blk.ring.metal_bar("bottom"))]
     if well == vdd:
-        # The pair's n-well ring to the bias row's ring, over the guard ring, near both ends of their overlap.
-        lower, upper = pair_blk.ring.metal_bar("top"), bias_blk.ring.metal_bar("bottom")
+        joins.append((pair_blk.ring.metal_bar("top"), bias_blk.ring.metal_bar("bottom")))
+    for lower, upper in joins:
         x1, x2 = max(lower.x1, upper.x1), min(lower.x2, upper.x2)
         for fraction in (1, 9):
             jumper(draw, lower, upper, x1 + (x2 - x1) * fraction // 10)
@@ -293,7 +291,7 @@ def build(record_path, out_path):
     # mirror, inn beyond n1 and inp beyond x over the pair's straps, and ibias over the bias rows' straps.
     rows = pair_blk.rows
     straps = sorted(pair_blk.straps[inn], key=lambda rect: rect.y1)
-    inp_straps = pair_blk.straps[inp]
+    inp_straps = sorted(pair_blk.straps[inp], key=lambda rect: rect.y1)
     mirror_straps = lower_blk.straps[pins[ma]["g"]]
     bias_straps = bias_blk.straps[ibias]
     spans = [rows[0].track_rects[tail]] + mirror_straps + mirror_tracks + bias_straps
@@ -303,8 +301,7 @@ def build(record_path, out_path):
     if step + VERTICAL // 2 > half or 2 * step + VERTICAL // 2 > inner:
         raise ValueError("the pair or the mirror is too narrow for the five Metal3 wires between them")
     vertical(draw, axis - 2 * step, straps)
-    if len(inp_straps) > 1:
-        vertical(draw, axis + 2 * step, inp_straps)
+    vertical(draw, axis + 2 * step, inp_straps)
     vertical(draw, axis - step, [row.track_rects[n1] for row in rows] + mirror_straps)
     vertical(draw, axis + step, [row.track_rects[x_net] for row in rows] + mirror_tracks)
     tail_tracks = [row.track_rects[tail] for row in bias_blk.rows if tail in row.track_rects]
@@ -321,7 +318,8 @@ def build(record_path, out_path):
     box = top.bbox()
     vss_rail = rail(draw, vss_bar, box.left, right)
     vdd_rail = rail(draw, bias_blk.ring.metal_bar("top"), box.left, right)
-    ports = [(inn, straps[-1]), (inp, pair_blk.straps[inp][0]), (ibias, bias_blk.straps[ibias][0]),
+    # inn leaves from its top strap and inp from its bottom one, so the two inputs mirror each other.
+    ports = [(inn, straps[-1]), (inp, inp_straps[0]), (ibias, bias_blk.straps[ibias][0]),
              (vdd, vdd_rail), (vss, vss_rail)]
     for net, rect in ports:
         wire = stretch(draw, rect, box.left)
