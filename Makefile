@@ -11,7 +11,7 @@ SOURCE_RECORD := design/$(BLOCK)/sizes.toml
 RECORD := build/record/$(BLOCK).toml
 SPEC := specs/$(BLOCK).toml
 
-.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut signoff test clean
+.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut extracted layout-check rules antenna check signoff test clean
 
 all: signoff
 
@@ -105,16 +105,38 @@ mismatch: | $(PYTHON)
 first-cut: netlist
 	$(PYTHON) -m suwen.studies.first_cut
 
+# OWN CHECKS
+# Sign-off neither holds the matching of the layout nor runs LU.b, the wide-metal spacings or the antenna rules
+# on their own, so these run on the block in make test. signoff extract takes seconds, so it runs every time.
+extracted: gds netlist
+	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+
+layout-check: extracted | $(PYTHON)
+	$(PYTHON) -m suwen.checks.layout --gds build/gds/$(BLOCK).gds --extracted build/extracted/$(BLOCK).spice
+
+# Both measurements run, so that one failing does not hide the other's count.
+rules: gds
+	scratch=$$(mktemp -d) && export TMPDIR=$$scratch; \
+	  klayout -zz -rd gds=build/gds/$(BLOCK).gds -r rules/lu_b.py; lu_b=$$?; \
+	  klayout -zz -rd gds=build/gds/$(BLOCK).gds -r rules/wide_metal.py; wide=$$?; \
+	  rm -rf $$scratch; test $$lu_b -eq 0 && test $$wide -eq 0
+
+antenna: gds | $(PYTHON)
+	$(PYTHON) -m suwen.checks.antenna --gds build/gds/$(BLOCK).gds --run-dir build/antenna
+
+check: layout-check rules antenna
+
 # SIGN-OFF
 # [[rebuilt]] holds the committed record and report equal to a fresh sizing, so sign-off sizes first.
 signoff: built size
 	signoff run signoff/$(BLOCK).toml
 
 # TESTS
-# The tests run first and then plain make, so the one sign-off run of make test is the run
-# that a new user gets from make, and a break in either command fails CI.
+# The tests and the own checks run first and then plain make, so the one sign-off run of make test
+# is the run that a new user gets from make, and a break in either command fails CI.
 test: built tables
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) check
 	$(MAKE)
 
 clean:

@@ -39,3 +39,12 @@ def test_ci_runs_the_readme_test_command():
     assert re.search(r"^\| `make` \|", readme, re.MULTILINE)
     assert re.search(r"^\| `make test` \|", readme, re.MULTILINE)
     assert re.findall(r"^make\b.*$", ci, re.MULTILINE) == ["make test"]
+
+
+def test_make_test_runs_the_own_checks_between_the_tests_and_signoff():
+    lines = dry_run("test")
+    pytest, signoff = position(lines, r"-m pytest"), position(lines, r"^signoff run ")
+    for pattern in (r"^signoff extract ", r"-m suwen\.checks\.layout ", r"rules/lu_b\.py", r"rules/wide_metal\.py",
+                    r"-m suwen\.checks\.antenna "):
+        found = position(lines, pattern)
+        assert pytest[0] < found[0] < signoff[0], pattern
