@@ -216,7 +216,7 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, "-m", "suwen.checks.layout", "--gds", str(gds), "--extracted", str(spice)],
                           capture_output=True, text=True)
     assert done.returncode == 1, done.stdout + done.stderr
-    assert done.stdout.splitlines()[-1] == "layout check: FAIL (1 items)"
+    assert done.stdout.splitlines()[-1] == "layout check: FAIL (1 item)"
 
 
 # CENTROIDS

@@ -55,13 +55,13 @@ class Report:
             print(f"FAIL: {text}", file=self.out)
         for text in self.errors:
             print(f"ERROR: {text}", file=self.out)
+        items = f"{len(self.fails)} item{'s' * (len(self.fails) != 1)}"
         if self.errors:
             count = len(self.errors)
-            print(f"layout check: FAIL ({len(self.fails)} items, {count} section{'s' * (count != 1)} not measured)",
-                  file=self.out)
+            print(f"layout check: FAIL ({items}, {count} section{'s' * (count != 1)} not measured)", file=self.out)
             return 2
         if self.fails:
-            print(f"layout check: FAIL ({len(self.fails)} items)", file=self.out)
+            print(f"layout check: FAIL ({items})", file=self.out)
             return 1
         print("layout check: PASS", file=self.out)
         return 0
