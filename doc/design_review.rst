@@ -24,7 +24,7 @@ First review
      - Serious
      - A pair device of 6 fingers splits 2+1 between the rows of an ABBA/BAAB array, so the centroids of M1 and M2 differ by a third of the row pitch.
      - Pair devices take a multiple of four fingers, mirror devices a multiple of two, and every finger width is a multiple of 40 nm.
-     - ``tests/test_record.py`` (finger count and the drawing grid just past each rule), and the sizing's own fingers in ``tests/test_sizing.py``. The centroid measurement on the GDS waits for ``suwen:layout_check``.
+     - ``tests/test_record.py`` (finger count and the drawing grid just past each rule), and the sizing's own fingers in ``tests/test_sizing.py``. On the GDS, ``make layout-check`` (``src/suwen/checks/layout.py``, run in ``make test``) holds the gate-area centroids of M1 and M2 within 5 nm; at 7a8347b they coincide to 0.000 nm (``doc/miller_ota/layout.md``), and ``tests/test_layout_check.py`` fails a toy pair 6 nm apart.
    * - R3
      - Serious
      - CI regenerates views in their committed paths before sign-off, so ``[[rebuilt]]`` compares a file with itself and a stale view lands.
@@ -145,7 +145,7 @@ Review of the first cut
      - Serious
      - Sign-off does not run the antenna rules.
      - ``make test`` runs the kit's antenna deck on the block.
-     - Waits for ``suwen:antenna``.
+     - ``make antenna`` (``src/suwen/checks/antenna.py``), run by ``make check`` in ``make test``, fails on any violation or on a deck that cannot run. The block gave 0 violations of the 31 rules at 7a8347b, and ``tests/test_antenna.py`` runs the deck on a gate at antenna ratios 198 and 202 (pass and fail).
    * - C4
      - Minor
      - The generated schematic is a grid of devices with net labels.

@@ -2,6 +2,8 @@
 
 Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
 
+The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it.
+
 The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`.
 
 ## Setting up a machine
@@ -10,8 +12,8 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF PASS` | 7.4 min on a fresh clone, 7.0 min again after `make test` |
-| `make test` | builds the tables and views, runs the unit tests, and then runs `make` | 8.5 min on a fresh clone (the tests 80 s), 8.2 min again after `make` |
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF PASS` | 7.1 min on a fresh clone |
+| `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 11.2 min on a fresh clone as `.ci/run` runs it (the tests 3.7 min), 10.2 min again after `make` |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
 
@@ -26,6 +28,10 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make built` | builds the schematic, symbol, netlist and layout under `build/` from the committed record (or one view with `make schematic`, `make netlist` or `make gds`) | xschem, KLayout | 3 s |
 | `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem, KLayout | 7 s |
 | `make signoff` | the same as `make` | as `make` | as `make` |
+| `make check` | runs the three checks of our own on the layout below, which `make test` runs too | signoff, KLayout | 10 s |
+| `make layout-check` | extracts the layout with `signoff extract` and checks the pair's centroids, the end dummies, the tap rings and the wiring capacitance of both inputs (`doc/miller_ota/layout.md`) | signoff | 4 s |
+| `make rules` | measures LU.b and the wide-metal spacings on the layout (`rules/`) | KLayout | 5 s |
+| `make antenna` | runs the kit's antenna deck on the layout and fails on any violation | KLayout | 3 s |
 | `make examples` | runs the engine on the textbook reference examples | none | 1 s |
 | `make table-point` | compares one table point at ss and 125 degC with a direct operating point of each device | the tt and ss tables, which its test builds | 1 s |
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
@@ -35,7 +41,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |
 
-The times were measured once, at commit cf7be22 on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with three other such clones on the other six. One clone ran `make` and then `make test`, and one ran them in the other order. The other targets ran one after another in two more clones, after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs in the first clone afterwards) was added to `make prediction` and `make bench-size` after that run.
+The times of `make`, `make test` and the four check targets were measured at commit 4729136 on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with one other such clone on two more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`, and then each check target. The other ran `make` and then `make test`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
 
 `.ci/run` is what CI runs on a clean clone. It installs the Debian packages that it uses, runs `make test` and prints the open list. Because `make test` ends by running plain `make`, a break in either command fails CI, and sign-off runs once. Neither command runs `make views`, so a committed view that is out of date fails sign-off.
 
@@ -48,8 +54,8 @@ The project needs these tools on the PATH, with the PDK under `$PDK_ROOT` (defau
 | `signoff` | sign-off: DRC, LVS, extraction, the specification over corners and mismatch, planted faults and rebuilt views |
 | ngspice 45 | benches, table sweeps and the kit's PSP models through OSDI |
 | xschem | netlisting the schematic in batch mode |
-| KLayout | drawing the layout with the kit's PCells |
-| Python 3.11 | the `suwen` package, in `.venv` |
+| KLayout | drawing the layout with the kit's PCells, the own rule measurements and the kit's antenna deck |
+| Python 3.11 | the `suwen` package, in `.venv`, with KLayout's Python module `klayout` 0.30.8 from PyPI for the layout check |
 | GNU make, patch | the commands above, and the planted faults that sign-off applies to copies of the project |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`, which CI prints.
@@ -62,8 +68,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `design/miller_ota/` | sizing record made by `suwen size`, and the committed schematic, symbol and netlist |
 | `benches/miller_ota/` | ngspice testbenches read by sign-off |
 | `layout/` | KLayout scripts, run as `klayout -zz -r` |
+| `rules/` | our own KLayout measurements of LU.b and the wide-metal spacing rules |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `src/suwen/` | the Python package |
+| `src/suwen/` | the Python package, with the own layout check and the antenna run in `src/suwen/checks/` |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` patches |
 | `doc/` | design notes, the engine and table notes, generated study reports and the review table |
 

@@ -75,3 +75,5 @@ Known weaknesses of the first layout:
 - M8, M5 and M7 are placed as plain groups, not interleaved, so their current ratios are more exposed to gradients.
 - inn reaches two outer gate straps of the pair through a Metal3 wire and inp one middle strap, so the input wiring is not symmetric.
 - The op bench prints the VSD of the pair and the tail after extraction, but not VSD minus VDsat. The extracted netlist renumbers the devices finger by finger, so VDsat is only read on the schematic by the probe.
+
+The first three were mended in a later layout of the sized block, which `doc/miller_ota/layout.md` describes.

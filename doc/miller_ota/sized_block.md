@@ -42,7 +42,7 @@ At tt and 27 degC on the schematic netlist (`make prediction`, `doc/miller_ota/p
 
 ## Layout
 
-The cell measures 111.53 by 52.53 um (5,858.7 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows in its n-well with its guard ring, and the three rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column, which sets the height. The pair keeps its ABBA over BAAB pattern in every pair of rows, and the gate centroids of M1 and M2 coincide at (27.95, 25.72) um, as printed by `make gds`.
+The cell measures 111.53 by 52.53 um (5,858.7 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows in its n-well with its guard ring, and the three rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column, which sets the height. The pair keeps its ABBA over BAAB pattern in every pair of rows, and the gate centroids of M1 and M2 coincide at (27.95, 25.72) um, as printed by `make gds`. The layout was drawn again after this run, and `doc/miller_ota/layout.md` gives the present one with its own sign-off figures.
 
 ## Open points
 

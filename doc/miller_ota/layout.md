@@ -1,0 +1,67 @@
+# Layout of the Miller OTA
+
+The layout is drawn by `layout/miller_ota.py` from the sizing record. The cell measures 114.54 by 57.53 um (6,589.5 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows, and the two bias rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column.
+
+## Matching
+
+- Every row ends in shorted dummy fingers that share the row's end diffusion, so the gate pitch holds to the row ends. A dummy's gate and its own diffusions are tied to the net of that end diffusion (tail in the pair, vss in the mirror, vss or out in the second stage, vdd or out in the bias rows), so it carries no current and the kit's LVS drops it.
+- The pair keeps ABBA over BAAB in every pair of rows. Each row has an inn strap above it and an inp strap below it, and each input joins its six straps with a Metal3 wire of the same length. inn leaves the array from its top strap and inp from its bottom strap, both on Metal2 to the left edge, so the two inputs see the same wires, turned by 180 degrees.
+- The pair's n-well keeps its own ntap ring on tail. A ptap guard ring on vss surrounds it, and an ntap ring on vdd in an n-well frame of its own surrounds the guard ring. Metal2 jumpers tie the guard ring to the mirror's ring and the frame to the bias rows' ring.
+- The bias rows spread the two-finger units of M8 (2), M5 (8) and M7 (27) evenly along the rows, with M7's odd finger at a row end, so the ratios 4 : 16 : 55 see one gradient. Each of the two rows holds 2 fingers of M8, 8 of M5 and 27 or 28 of M7, and the upper one reads 77777557777775577778877557777777755777 by device.
+
+## Checks on the layout
+
+`make check` runs three checks of our own on `build/gds/miller_ota.gds`, and `make test` runs it after the unit tests.
+
+- The layout check (`make layout-check`, `src/suwen/checks/layout.py`) extracts the devices with KLayout, finds the pair by the nets of inp and inn, and reads the wiring capacitance of both inputs from the netlist that `signoff extract` writes.
+- The rule measurements (`make rules`, `rules/lu_b.py` and `rules/wide_metal.py`) measure LU.b and the wide-metal spacings M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR with the values of the kit's `sg13g2_tech_default.json`.
+- The kit's antenna deck (`make antenna`, `src/suwen/checks/antenna.py`) runs `run_drc.py --antenna_only` and counts the violations of its 31 rules.
+
+A `make check` at commit 7a8347b printed:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Gate-area centroid of inn and of inp | (29.3500, 30.0052) um, 184 um2 each | |
+| Centroid offset | 0.000 nm in x and in y | 5 nm |
+| End dummies, mirror row | 1 left, 1 right | at least 1 |
+| End dummies, pair rows | 2 and 2 in four rows, 1 and 1 in two | at least 1 |
+| ptap ring on vss around the pair | closed, gap 0 nm | closed |
+| ntap ring on vdd around the pair's n-well | closed, gap 0 nm | closed |
+| ptap ring on vss around the mirror | closed, gap 0 nm | closed |
+| Wiring capacitance of inn and inp | 169.725 and 169.730 fF, 0.00 % apart | 5 % |
+| LU.b | 0 violations (3 N+ regions, 2 ptaps) | 0 |
+| Wide-metal spacing, 11 rules | 0 violations | 0 |
+| Antenna, 31 rules | 0 violations | 0 |
+
+The 0.00 % follows from the drawing: both inputs have the same straps, the same Metal3 wire and a port wire of the same length. The first layout (commit 0a1f726) failed 16 items of the same check, with no end dummies in any of its seven pair and mirror rows, no ntap ring on vdd, and 121.7 fF on inn against 105.2 fF on inp (15.7 % apart).
+
+`tests/test_kit_rules.py` reads every spacing and enclosure that `layout/` types as a number from the kit's rule file by the rule's name, so that a kit update cannot move a rule under the generator unseen.
+
+## Sign-off
+
+`signoff run signoff/miller_ota.toml` at commit 7a8347b ended SIGNOFF PASS with every planted fault caught, the guard-ring fault among them. Beside the sign-off run at dea5239 on the first layout of the sized block (`doc/miller_ota/sized_block.md`), the figures after extraction are:
+
+| Row | Limit | This layout | Layout at dea5239 |
+|---|---|---|---|
+| DC gain (dB) | at least 55 | 59.03 | 59.03 |
+| UGBW (MHz) | at least 10 | 12.42 | 12.49 |
+| Phase margin (deg) | at least 60 | 71.78 | 72.65 |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 18.08 | 18.07 |
+| Supply current (uA) | at most 400 | 193.8 | 194.3 |
+| Offset (mV) | within 5 | 1.74 | 1.66 |
+| Area (um2) | at most 10,000 (stretch) | 6,589 | 5,859 |
+
+The layout grew by 731 um2, mostly for the vdd ring round the pair's guard ring and for the pair's second strap in every row.
+
+The worst points are where they were at dea5239 (gain and phase margin at ff and 125 degC, UGBW and noise at ss and 125 degC, supply current at ff and -40 degC), except the offset, whose 3-sigma bound of 40 samples now lies at ss and -40 degC. The planted size faults failed as before: the pair's W quartered gave 8.83 MHz of UGBW (2 of 9 points) and 27.88 nV/rtHz of noise (3 of 9) at ss and 125 degC, and Cc quartered gave 16.3 deg of phase margin at ff and -40 degC.
+
+## Planted fault
+
+`tests/faults/guard_ring_deleted.patch` takes the ptap ring round the mirror out of the layout and leaves its Metal1. Its `[[fault]]` runs `make layout-check`, which must print `FAIL: no closed ptap ring on vss around the mirror`. On a copy with the patch applied the check printed that line with a gap of 14,442 nm and exited 1.
+
+## Weaknesses
+
+- The kit's DRC deck, which sign-off runs, does not measure Mn.e and Mn.f between two lines that are both wide (two 0.4 um Metal2 lines 0.235 um apart pass it), and it flags an N+ region for LU.b only where no part of it lies near a tie. `rules/` measures both cases, and `tests/test_rules.py` keeps them as two listed misses of the comparison with the kit's deck.
+- The layout check accepts any closed ptap ring on vss round the pair, however far away. Only the mirror's ring must leave the pair outside.
+- The layout check counts a dummy only where gate, source and drain lie on one net. It does not check well ties or well shorts, which LVS covers.
+- The wide-metal measurement compares every wide part with the metal near it, so its run time grows with their product. It takes 2 s on this block.
