@@ -93,14 +93,26 @@ def interdigitated(a, b, ng):
     return [a if unit % 2 == 0 else b for unit in range(ng) for _ in range(2)]
 
 
+def spread(counts):
+    """Fingers of devices that share a row, {device: finger count}: the two-finger units of every device spread
+    evenly along it, so that their ratios see one gradient, and the odd finger of a device with an odd count at
+    a row end."""
+    odd = [name for name in sorted(counts) if counts[name] % 2]
+    if len(odd) > 2:
+        raise ValueError(f"more than two devices with odd finger counts share a row: {', '.join(odd)}")
+    units = []
+    for name in sorted(counts):
+        units += [((index + 0.5) / (counts[name] // 2), name) for index in range(counts[name] // 2)]
+    return odd[:1] + [name for _, name in sorted(units) for _ in range(2)] + odd[1:]
+
+
 # BLOCKS
 
 class Block:
     """Rows stacked top to bottom inside one tap ring. A guarded block has a ptap guard ring round that ring and
     an ntap ring in an n-well frame of its own round the guard ring.
 
-    rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". Each row's dummies are tied
-    to the ring sideways. A row's rail strips reach the ring's bar on its rail side, or a Metal1 rail that it
+    rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". A row's rail strips reach the ring's bar on its rail side, or a Metal1 rail that it
     shares with the next row and that joins the ring at both ends, so its net must be the ring's. The size is
     known when the block is made; build draws it with the lower left corner of its outermost ring at (x, y).
     """
@@ -117,6 +129,12 @@ class Block:
                 prev = rows[index - 1]
                 if prev.straps.get("bottom") is not None and prev.straps.get("bottom") == row.straps.get("top"):
                     # One strap serves both rows: the lower row's top strap is the upper row's bottom strap.
+                    # Dummy pads that meet there must be one pad: the same net over the same fingers.
+                    for end in (0, -1):
+                        meet = prev.ends[end] == ("pad", "bottom") and row.ends[end] == ("pad", "top")
+                        if meet and (prev.nets[end] != row.nets[end] or prev.dummies[end].count != row.dummies[end].count
+                                     or prev.span != row.span):
+                            raise ValueError("the dummy pads of two rows meet beside the strap that they share")
                     bottoms.append(bottoms[-1] + prev.bottom_reach - STRAP - row.top_reach)
                     continue
                 if shares_rail(prev, row):

@@ -375,7 +375,6 @@ class Row:
         self.dummy_parts = [([g.moved(x, y) for g in left.gates], [s.moved(x, y) for s in left.strips[:-1]]),
                             ([g.moved(right_x, y) for g in right.gates],
                              [s.moved(right_x, y) for s in right.strips[1:]])]
-        self.outer = Rect(x, y, right_x + right.active.w, y + self.fw)
         top_strap = Rect(0, y + self.top_reach, 0, y + self.top_reach + STRAP)
         bottom_strap = Rect(0, y + self.bottom_reach - STRAP, 0, y + self.bottom_reach)
         levels = {"top": top_strap, "bottom": bottom_strap}

@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from arrays import Block, folded_rows, mirror_rows, pair_block, row_block  # noqa: E402
+from arrays import Block, folded_rows, mirror_rows, pair_block, row_block, spread  # noqa: E402
 from devices import CUTS, WELL_OVER, Draw, Rect, nm, snap, um  # noqa: E402
 
 VERTICAL = 500        # Metal3 width of the vertical wires
@@ -52,20 +52,6 @@ def shared_finger(devices, names):
 
 def kind_of(device):
     return {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}[device["model"]]
-
-
-def row_order(devices, pins, names):
-    """Fingers of a shared row: the two-finger units of every device spread evenly along it, so that their
-    ratios see one gradient, and the odd finger of a device with an odd count at a row end."""
-    odd = [name for name in sorted(names) if devices[name]["ng"] % 2]
-    if len(odd) > 2:
-        raise ValueError(f"more than two devices with odd finger counts share a row: {', '.join(odd)}")
-    units = []
-    for name in sorted(names):
-        count = devices[name]["ng"] // 2
-        units += [((index + 0.5) / count, name) for index in range(count)]
-    spread = [name for _, name in sorted(units) for _ in range(2)]
-    return odd[:1] + spread + odd[1:]
 
 
 # FOLDING
@@ -173,8 +159,8 @@ def build(record_path, out_path):
     if kind_of(devices[ma]) != "nmos":
         raise ValueError(f"the mirror {ma}, {mb} must be NMOS to share its ring with {', '.join(second)}")
     pair_ng, mirror_ng = devices[a]["ng"], devices[ma]["ng"]
-    bias_owners = row_order(devices, pins, bias)
-    second_owners = row_order(devices, pins, second)
+    bias_owners = spread({name: devices[name]["ng"] for name in bias})
+    second_owners = spread({name: devices[name]["ng"] for name in second})
 
     def lower_block(rows):
         # The mirror over the second stage in one ptap ring, joined by the vss rail between them.

@@ -1,0 +1,50 @@
+import json
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.join(root, "layout"))  # noqa: F821 (given by klayout -rd)
+
+from arrays import Block, spread, stack  # noqa: E402
+from devices import Draw, Row  # noqa: E402
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+draw = Draw(layout, layout.create_cell("rows"))
+pins = {"a": {"d": "out", "g": "g", "s": "vss"}, "e": {"d": "other", "g": "g", "s": "vss"},
+        "c": {"d": "mid", "g": "g", "s": "vss"}}
+found = {}
+
+# SHARED STRAPS
+# Two rows under one strap, whose left dummies are both contacted beside it.
+for name, lower in (("same_net", "a"), ("other_net", "e")):
+    rows = stack(draw, "nmos", 500, 1000, [["a", "c", "c"], [lower, "c", "c"]], pins, "g", "vss", "top")
+    try:
+        Block(draw, "ptap1", rows)
+        found[name] = "built"
+    except ValueError as error:
+        found[name] = str(error)
+
+# SHARED DIFFUSION
+row = Row(draw, "nmos", 500, 1000, ["c", "c", "c", "c"], pins, {"top": "g"}, rail=("bottom", "vss"))
+row.build(0, 0, rail_y=-1000)
+left, right = row.dummy_parts[0][0], row.dummy_parts[1][0]
+found["pitch"] = row.gates[1].x1 - row.gates[0].x1
+found["left_step"] = row.gates[0].x1 - left[-1].x1
+found["right_step"] = right[0].x1 - row.gates[-1].x1
+active = pya.Region(draw.cell.begin_shapes_rec(draw.layer("Activ"))).merged()
+found["actives"] = active.count()
+found["ends"] = [list(end) for end in row.ends]
+
+# SPREAD UNITS
+found["spread"] = "".join(name[-1] for name in spread({"m5": 16, "m7": 55, "m8": 4}))
+try:
+    spread({"m5": 3, "m7": 5, "m8": 1})
+    found["three_odd"] = "built"
+except ValueError as error:
+    found["three_odd"] = str(error)
+
+with open(out, "w") as handle:  # noqa: F821 (given by klayout -rd)
+    json.dump(found, handle)
