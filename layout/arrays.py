@@ -112,9 +112,10 @@ class Block:
     """Rows stacked top to bottom inside one tap ring. A guarded block has a ptap guard ring round that ring and
     an ntap ring in an n-well frame of its own round the guard ring.
 
-    rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". A row's rail strips reach the ring's bar on its rail side, or a Metal1 rail that it
-    shares with the next row and that joins the ring at both ends, so its net must be the ring's. The size is
-    known when the block is made; build draws it with the lower left corner of its outermost ring at (x, y).
+    rows are Rows not yet built. kind is "ntap1" (PMOS in an n-well) or "ptap1". A row's rail strips reach the
+    ring's bar on its rail side, or a Metal1 rail that it shares with the next row and that joins the ring at both
+    ends, so its net must be the ring's. The size is known when the block is made; build draws it with the lower
+    left corner of its outermost ring at (x, y).
     """
 
     def __init__(self, draw, kind, rows, guard=False):
@@ -132,8 +133,9 @@ class Block:
                     # Dummy pads that meet there must be one pad: the same net over the same fingers.
                     for end in (0, -1):
                         meet = prev.ends[end] == ("pad", "bottom") and row.ends[end] == ("pad", "top")
-                        if meet and (prev.nets[end] != row.nets[end] or prev.dummies[end].count != row.dummies[end].count
-                                     or prev.span != row.span):
+                        same = (prev.nets[end], prev.dummies[end].count, prev.span) == \
+                            (row.nets[end], row.dummies[end].count, row.span)
+                        if meet and not same:
                             raise ValueError("the dummy pads of two rows meet beside the strap that they share")
                     bottoms.append(bottoms[-1] + prev.bottom_reach - STRAP - row.top_reach)
                     continue
