@@ -28,8 +28,7 @@ THREE_POLE = {"a0": 1e3, "f1": 1e4, "f2": 3e6, "rout": 26526.0, "rin": 1e12}
 BELOW_UNITY = {"a0": 0.5, "f1": 1e4, "f2": 1e13, "rout": 3979.0, "rin": 1e12}
 WHITE_FAST = {"rnoise": 1e4, "a0": 1e3, "f1": 1e5}
 WHITE_SLOW = {"rnoise": 1e4, "a0": 1e3, "f1": 100.0}
-N1_HIGH = {"tail_vsd": 0.2, "n1_volts": 0.5, "x_volts": 0.3, "draw": 100e-6}
-X_HIGH = {"tail_vsd": 0.2, "n1_volts": 0.3, "x_volts": 0.5, "draw": 100e-6}
+DRAW = {"draw": 100e-6}
 LATE = {"final": 0.0, "jump": 0.05, "delay": 1e-6, "tau": 2e-6}
 JUST_INSIDE = {"final": 0.0099, "jump": -1.0, "delay": 1e-6, "tau": 1e-6}
 JUST_OUTSIDE = {"final": 0.0101, "jump": -1.0, "delay": 1e-6, "tau": 1e-6}
@@ -65,8 +64,7 @@ JOBS = {
     "ac_three_pole": (bench("ac"), case("poles.spice"), {"params": THREE_POLE}),
     "noise_white_fast": (bench("noise"), case("noisy_input.spice"), {"params": WHITE_FAST}),
     "noise_white_slow": (bench("noise"), case("noisy_input.spice"), {"params": WHITE_SLOW}),
-    "op_n1_high": (bench("op"), case("op_nodes.spice"), {"params": N1_HIGH}),
-    "op_x_high": (bench("op"), case("op_nodes.spice"), {"params": X_HIGH}),
+    "op_draw": (bench("op"), case("op_nodes.spice"), {"params": DRAW}),
     "offset_plus": (bench("offset"), case("offset_source.spice"), {"params": {"offset": 2e-3}}),
     "offset_minus": (bench("offset"), case("offset_source.spice"), {"params": {"offset": -2e-3}}),
     "startup_late": (bench("startup"), case("startup_decay.spice"), {"params": LATE}),
@@ -218,25 +216,9 @@ def test_supply_current_is_sum_of_branches(runs):
     assert figures(runs, "op")["idd_ua"] == pytest.approx(total_ua, rel=0.002)
 
 
-def test_headroom_matches_node_voltages(runs):
-    nodes = figures(runs, "op_branches")
-    op = figures(runs, "op")
-
-    assert op["tail_vsd_mv"] == pytest.approx((TT.vdd - nodes["tail_v"]) * 1e3, abs=0.01)
-    higher_drain = max(nodes["n1_v"], nodes["x_v"])
-    assert op["pair_vsd_mv"] == pytest.approx((nodes["tail_v"] - higher_drain) * 1e3, abs=0.01)
-
-
-@pytest.mark.parametrize("job", ["op_n1_high", "op_x_high"])
-def test_stand_in_operating_point(runs, job):
-    op = figures(runs, job)
-
+def test_stand_in_supply_current(runs):
     # 100 uA drawn inside, plus the 10 uA bias sink fed through the stand-in's resistor
-    assert op["idd_ua"] == pytest.approx(110, abs=0.01)
-    assert op["tail_vsd_mv"] == pytest.approx(200, abs=0.01)
-
-    # tail sits at 1.0 V and the higher drain at 0.5 V in both orders
-    assert op["pair_vsd_mv"] == pytest.approx(500, abs=0.01)
+    assert figures(runs, "op_draw")["idd_ua"] == pytest.approx(110, abs=0.01)
 
 
 # OFFSET

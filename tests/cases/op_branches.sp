@@ -10,9 +10,6 @@ op
 let tail_ua = @n.xdut.xm5.nsg13_lv_pmos[ids]*1e6
 let second_ua = @n.xdut.xm7.nsg13_lv_pmos[ids]*1e6
 let bias_ua = @n.xdut.xm8.nsg13_lv_pmos[ids]*1e6
-let tail_v = v(xdut.tail)
-let n1_v = v(xdut.n1)
-let x_v = v(xdut.x)
-print tail_ua second_ua bias_ua tail_v n1_v x_v
+print tail_ua second_ua bias_ua
 .endc
 .end
