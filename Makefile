@@ -11,7 +11,7 @@ SOURCE_RECORD := design/$(BLOCK)/sizes.toml
 RECORD := build/record/$(BLOCK).toml
 SPEC := specs/$(BLOCK).toml
 
-.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut extracted layout-check rules antenna check signoff test clean
+.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut mc extracted layout-check rules antenna check signoff test clean
 
 all: signoff
 
@@ -104,6 +104,11 @@ mismatch: | $(PYTHON)
 # STUDIES
 first-cut: netlist
 	$(PYTHON) -m suwen.studies.first_cut
+
+# The offset with 500 samples at tt and 27 degC, and the low tails of cmrr_1k and psrr_1k at their least
+# points. It runs on every core that the process may use, or on CORES of them (make mc CORES=3).
+mc: built | $(PYTHON)
+	$(PYTHON) -m suwen.studies.monte_carlo $(if $(CORES),-j $(CORES))
 
 # OWN CHECKS
 # Sign-off neither holds the matching of the layout nor runs LU.b, the wide-metal spacings or the antenna rules
