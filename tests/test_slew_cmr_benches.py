@@ -1,0 +1,319 @@
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from suwen.sim import CONFIG, LIMITS, RUNS, SimulationError, corners, kit_root, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "miller_ota"
+CASES = Path(__file__).resolve().parent / "cases"
+NETLIST = ROOT / "build" / "xschem" / "miller_ota.spice"
+MODELS = kit_root() / "libs.tech" / "ngspice" / "models"
+
+TT = corners()["tt"]
+VCM = TT.params["vcm"]
+VDD = TT.vdd
+
+
+def row_min(name):
+    rows = []
+    for path in (LIMITS, CONFIG):
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    found = [row["min"] for row in rows if row["name"] == name]
+    assert len(found) == 1, f"{len(found)} rows named {name}"
+    return found[0]
+
+
+SLEW_MIN = row_min("slew_rate")
+BELOW_MIN = row_min("range_cm_below")
+ABOVE_MIN = row_min("range_cm_above")
+
+
+def miller_cap_size():
+    text = NETLIST.read_text()
+    found = re.search(r"^xcc\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    assert found, f"no cap_cmim instance xcc in {NETLIST}"
+    return found.group(1), found.group(2)
+
+
+def micrometres(text):
+    assert text.endswith("u"), f"{text} is not in um"
+    return float(text[:-1])
+
+
+CC_W, CC_L = miller_cap_size()
+
+# SLEW STAND-INS
+CHOLD = 1e-12
+
+
+def clamp(rise_vus, fall_vus):
+    return {"gm": 1e-3, "chold": CHOLD, "irise": rise_vus * 1e6 * CHOLD, "ifall": fall_vus * 1e6 * CHOLD}
+
+
+SLEW_CASES = {
+    "slew_fall_slower": clamp(20.0, 12.0),
+    "slew_rise_slower": clamp(12.0, 20.0),
+    "slew_rise_just_under": clamp(9.9, 15.0),
+    "slew_fall_just_under": clamp(15.0, 9.9),
+    "slew_rise_just_over": clamp(10.1, 15.0),
+    "slew_fall_just_over": clamp(15.0, 10.1),
+}
+
+# RANGE STAND-INS
+SHELF_DB = 60.0
+FALL_DB = 100.0  # per volt, so the gain is 1 dB down 10 mV past each end of the shelf
+
+
+def shelf(low, high):
+    return {"shelf_db": SHELF_DB, "fall_db": FALL_DB, "shelf_low": low, "shelf_high": high}
+
+
+def margins(below_mv, above_mv):
+    knee = 1 / FALL_DB
+    return shelf(VCM - below_mv / 1e3 + knee, VCM + above_mv / 1e3 - knee)
+
+
+def drops_at_rails(below_db, above_db):
+    return shelf(below_db / FALL_DB, VDD - above_db / FALL_DB)
+
+
+def expected_margins(params):
+    knee = 1 / FALL_DB
+    below = min(VCM, VCM - params["shelf_low"] + knee)
+    above = min(VDD - VCM, params["shelf_high"] + knee - VCM)
+    return below * 1e3, above * 1e3
+
+
+RANGE_CASES = {
+    "cmr_below_just_past": margins(49.0, 51.0),
+    "cmr_above_just_past": margins(51.0, 49.0),
+    "cmr_below_narrower": margins(120.0, 640.0),
+    "cmr_above_narrower": margins(260.0, 90.0),
+    "cmr_below_short_of_rail": drops_at_rails(0.99, 1.01),
+    "cmr_above_short_of_rail": drops_at_rails(1.01, 0.99),
+    "cmr_flat": shelf(-1.0, 2.0),
+}
+
+
+def bench(name):
+    return BENCHES / f"{name}.sp"
+
+
+def case(name):
+    return CASES / name
+
+
+JOBS = {
+    # real block, bench and second method
+    "slew": (bench("slew"), NETLIST, {}),
+    "slew_half_volt": (case("slew_half_volt.sp"), NETLIST, {}),
+    "op_branches": (case("op_branches.sp"), NETLIST, {}),
+    "slew_cmim": (case("slew_cmim.sp"), [], {"params": {"cc_w": CC_W, "cc_l": CC_L}}),
+    "cmr": (bench("cmr"), NETLIST, {}),
+    "cmr_sweep": (case("cmr_sweep.sp"), NETLIST, {}),
+    # stand-ins
+    **{name: (bench("slew"), case("slew_clamp.spice"), {"params": params}) for name, params in SLEW_CASES.items()},
+    **{name: (bench("cmr"), case("cmr_shelf.spice"), {"params": params}) for name, params in RANGE_CASES.items()},
+    # garbled or missing input
+    "slew_open_output": (bench("slew"), case("slew_open_output.spice"), {}),
+    "slew_garbled": (bench("slew"), case("slew_garbled.spice"), {"params": clamp(20.0, 20.0)}),
+    "cmr_open_output": (bench("cmr"), case("cmr_open_output.spice"), {}),
+    "cmr_garbled": (bench("cmr"), case("cmr_garbled.spice"), {"params": shelf(0.0, VDD)}),
+    # The search loop of cmr.sp does not end when the operating point fails, so this run
+    # is stopped after 10 s. A bench that fails by itself takes well under a second.
+    "cmr_nan_gain": (bench("cmr"), case("cmr_nan_gain.spice"), {"wall_seconds": 10}),
+}
+
+
+@pytest.fixture(scope="module")
+def runs():
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        yield {
+            name: pool.submit(simulate, deck, netlist, TT, name=name, **options)
+            for name, (deck, netlist, options) in JOBS.items()
+        }
+
+
+def figures(runs, name):
+    return runs[name].result()
+
+
+def failure(runs, name):
+    with pytest.raises(SimulationError) as caught:
+        runs[name].result()
+    message = str(caught.value)
+    assert str(JOBS[name][0]) in message
+    assert str(RUNS) in message
+    return message
+
+
+# SLEW RATE OF THE BLOCK
+def kit_cmim_pf(width_um, length_um):
+    # The kit passes the plate's size in um, so its area and edge capacitances are per um2 and per um.
+    corner = re.search(rf"^\.LIB cap_{TT.cap}\n(.*?)^\.ENDL", (MODELS / "cornerCAP.lib").read_text(),
+                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    assert corner, f"no cap_{TT.cap} section in the kit's cornerCAP.lib"
+    area = re.search(r"cap_carea\s*=\s*([0-9.eE+-]+)\s*$", corner.group(1), re.MULTILINE)
+    edge = re.search(r"model cmim_core C \(.*\bCJSW=([0-9.eE+-]+)", (MODELS / "capacitors_mod.lib").read_text())
+    assert area and edge, "no cmim area or edge capacitance in the kit"
+    total = float(area.group(1)) * width_um * length_um + float(edge.group(1)) * 2 * (width_um + length_um)
+    return total * 1e12
+
+
+def tail_over_cc_vus(runs):
+    tail = figures(runs, "op_branches")["tail_ua"] * 1e-6
+    cc = figures(runs, "slew_cmim")["cc_pf"] * 1e-12
+    return tail / cc / 1e6
+
+
+def test_miller_cap_matches_kit_area_and_edge(runs):
+    expected_pf = kit_cmim_pf(micrometres(CC_W), micrometres(CC_L))
+
+    assert figures(runs, "slew_cmim")["cc_pf"] == pytest.approx(expected_pf, rel=1e-3)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "At tt, 27 degC the bench reads 13.8 V/us on the falling edge and 15.8 V/us on the rising "
+    "edge, against a tail current over Cc of 10.1 V/us. The 1 ns input edge pushes a burst of "
+    "current through the pair's gate capacitance into the tail node, and the largest rate of a "
+    "0.2 V step follows it."))
+def test_slew_rate_is_tail_current_over_cc(runs):
+    assert figures(runs, "slew")["sr_vus"] == pytest.approx(tail_over_cc_vus(runs), rel=0.2)
+
+
+def test_mid_swing_fall_rate_is_tail_current_over_cc(runs):
+    # The rising edge at mid-swing reads about 7.9 V/us here, 22 % under the tail current
+    # over Cc, so only the falling edge is held to it.
+    assert figures(runs, "slew_half_volt")["fall_mid_vus"] == pytest.approx(tail_over_cc_vus(runs), rel=0.2)
+
+
+# SLEW STAND-INS
+def clamp_rates(params):
+    return params["irise"] / params["chold"] / 1e6, params["ifall"] / params["chold"] / 1e6
+
+
+@pytest.mark.parametrize("job", SLEW_CASES)
+def test_slower_edge_of_clamped_stand_in(runs, job):
+    rise_vus, fall_vus = clamp_rates(SLEW_CASES[job])
+    slew = figures(runs, job)
+
+    assert slew["sr_rise_vus"] == pytest.approx(rise_vus, rel=0.005)
+    assert slew["sr_fall_vus"] == pytest.approx(fall_vus, rel=0.005)
+    assert slew["sr_vus"] == pytest.approx(min(rise_vus, fall_vus), rel=0.005)
+
+
+@pytest.mark.parametrize("job, passes", [
+    ("slew_rise_just_under", False),
+    ("slew_fall_just_under", False),
+    ("slew_rise_just_over", True),
+    ("slew_fall_just_over", True),
+])
+def test_slew_row_at_its_limit(runs, job, passes):
+    assert (figures(runs, job)["sr_vus"] >= SLEW_MIN) == passes
+
+
+def test_undriven_output_fails_slew_row(runs):
+    try:
+        slew = figures(runs, "slew_open_output")
+    except SimulationError:
+        return
+    assert slew["sr_vus"] < SLEW_MIN
+
+
+def test_garbled_slew_stand_in_fails(runs):
+    assert "slew_garbled.spice" in failure(runs, "slew_garbled")
+
+
+# INPUT COMMON-MODE RANGE OF THE BLOCK
+def sweep_figures(folder):
+    """Loop gain at vcm and the two margins, read from the sweep in the same way as the bench."""
+    level, moved, across = np.loadtxt(folder / "loop_gain.txt", usecols=(0, 1, 3), unpack=True)
+    assert level[0] == pytest.approx(0, abs=1e-9) and level[-1] == pytest.approx(VDD, abs=1e-9)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain_db = 20 * np.log10(np.abs(moved / across))
+    nominal_db = float(np.interp(VCM, level, gain_db))
+    floor = nominal_db - 1
+
+    # A point with no gain counts as under the floor.
+    low = np.flatnonzero(~(gain_db >= floor) & (level < VCM))
+    high = np.flatnonzero(~(gain_db >= floor) & (level > VCM))
+
+    if low.size:
+        k = low[-1]
+        below = VCM - np.interp(floor, [gain_db[k], gain_db[k + 1]], [level[k], level[k + 1]])
+    else:
+        below = VCM - level[0]
+    if high.size:
+        k = high[0]
+        above = np.interp(floor, [gain_db[k], gain_db[k - 1]], [level[k], level[k - 1]]) - VCM
+    else:
+        above = level[-1] - VCM
+    return nominal_db, below * 1e3, above * 1e3, float(np.max(np.diff(level))) * 1e3
+
+
+def test_sweep_resolves_bench_gain(runs):
+    nominal_db = sweep_figures(figures(runs, "cmr_sweep").folder)[0]
+
+    assert figures(runs, "cmr")["gain0_db"] == pytest.approx(nominal_db, abs=0.1)
+
+
+@pytest.mark.parametrize("side, index", [("below_mv", 1), ("above_mv", 2)])
+def test_range_matches_sweep(runs, side, index):
+    found = sweep_figures(figures(runs, "cmr_sweep").folder)
+
+    # Each method puts its crossing inside its own last interval, 1.25 mV for the bench
+    # (20 mV halved four times) and one sweep step for the sweep, so the two can differ
+    # by at most the sum.
+    tolerance_mv = 20 / 2**4 + found[3]
+    assert figures(runs, "cmr")[side] == pytest.approx(found[index], abs=tolerance_mv)
+
+
+# RANGE STAND-INS
+@pytest.mark.parametrize("job", RANGE_CASES)
+def test_margins_of_shelf_stand_in(runs, job):
+    below_mv, above_mv = expected_margins(RANGE_CASES[job])
+    found = figures(runs, job)
+
+    assert found["gain0_db"] == pytest.approx(SHELF_DB, abs=1e-6)
+    assert found["below_mv"] == pytest.approx(below_mv, abs=1e-3)
+    assert found["above_mv"] == pytest.approx(above_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("job, below_passes, above_passes", [
+    ("cmr_below_just_past", False, True),
+    ("cmr_above_just_past", True, False),
+])
+def test_range_rows_at_their_limits(runs, job, below_passes, above_passes):
+    found = figures(runs, job)
+
+    assert (found["below_mv"] >= BELOW_MIN) == below_passes
+    assert (found["above_mv"] >= ABOVE_MIN) == above_passes
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "cmr.sp reads the flat loop gain of an undriven output (-22 dB) as a range reaching both "
+    "rails, 300 mV below and 900 mV above, which passes both rows. Nothing asks gain0_db to "
+    "show a working loop."))
+def test_undriven_output_fails_range_rows(runs):
+    try:
+        found = figures(runs, "cmr_open_output")
+    except SimulationError:
+        return
+    assert found["below_mv"] < BELOW_MIN or found["above_mv"] < ABOVE_MIN
+
+
+def test_garbled_range_stand_in_fails(runs):
+    assert "cmr_garbled.spice" in failure(runs, "cmr_garbled")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "When the operating point fails, every step of the search in cmr.sp fails alike, so its "
+    "loop never ends. The run is then stopped only by its wall-time limit."))
+def test_failed_operating_point_stops_range_bench(runs):
+    assert "still running" not in failure(runs, "cmr_nan_gain")
