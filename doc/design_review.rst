@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, and a review of the signed-off first cut added four, which came without severities, so those are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
+The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four and a review of the sized block four more. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
 
 First review
 ------------
@@ -48,8 +48,8 @@ First review
    * - R7
      - Serious
      - The pair's VSD at 125 degC was never checked, and the VDS grid was too coarse to show the loss of gain.
-     - Pair and tail keep VSD at least 50 mV above VDsat at every corner and temperature, and the op bench prints both VSDs.
-     - ``doc/miller_ota/first_cut_probe.md`` (VSD minus VDsat of M1, M2 and M5 at every corner and temperature on the schematic). The table grid has 25 mV VDS steps up to 0.3 V (``test_plan_grid`` in ``tests/test_tables.py``).
+     - Pair and tail keep VSD at least 50 mV above VDsat at every corner and temperature. The op bench's VSD figures gave way to the common-mode margins of C2.
+     - ``doc/miller_ota/first_cut_probe.md`` (VSD minus VDsat of M1, M2 and M5 at every corner and temperature on the schematic). The table grid has 25 mV VDS steps up to 0.3 V (``test_plan_grid`` in ``tests/test_tables.py``). Rows ``range_cm_below`` and ``range_cm_above`` in ``signoff run`` measure the headroom after extraction. The pair loses 1 dB of loop gain with 70 to 100 mV still above VDsat, so the margin below misses 50 mV at 125 degC (``doc/miller_ota/benches.md``, ``miller_ota:spec:range_cm_below``).
    * - R8
      - Serious
      - With the second stage at 150 to 200 uA, cutting Cc to a quarter may still leave 61 to 73 deg of phase margin.
@@ -74,7 +74,7 @@ First review
      - Minor
      - A 10 % to 90 % edge of a 0.2 V step in a 10 MHz loop reads about 4.6 V/us whatever the slew limit.
      - The slew bench reads the largest rate of change on each edge and is compared with the tail current over Cc.
-     - Waits for ``suwen:stretch_benches``.
+     - ``benches/miller_ota/slew.sp`` and row ``slew_rate`` in ``signoff run``, with stand-ins of known rate either side of 10 V/us and both edge orders in ``tests/test_slew_cmr_benches.py``. The comparison with the tail current over Cc within 20 % at tt fails and is a listed miss there: the largest rate of a 0.2 V step follows the charge that the input edge pushes through the pair's gate capacitance (``doc/miller_ota/benches.md``, ``suwen:slew_rate``).
    * - R13
      - Minor
      - CI would run with the machine's default ``PDK``, which names another kit.
@@ -117,7 +117,7 @@ Second review
      - Serious
      - CMRR and PSRR are measured only on matched devices. A 3 % gds mismatch in the pair at gm/gds of 60 gives about 66 dB, while the matched circuit reads 82 dB.
      - The cmrr and psrr benches also run under mismatch at the worst corner in ``make mc``, and their low tails are printed beside the rows.
-     - Rule written into the ``suwen:stretch_benches`` and ``suwen:mc`` rows.
+     - Stretch rows ``cmrr_1k_mismatch`` and ``psrr_1k_mismatch`` (40 samples, mean - 3 sigma) in ``signoff run``, at the points where each reads least matched, which ``make mc`` checks before it runs 200 samples there (``doc/miller_ota/monte_carlo.md``). At ff and 125 degC the CMRR's mean - 3 sigma is 2.4 dB under the matched 63.2 dB. At tt and 27 degC, where the matched circuit reads 82.6 dB, 40 samples reach down to 77.9 dB.
 
 Review of the first cut
 -----------------------
@@ -135,12 +135,12 @@ Review of the first cut
      - Serious
      - A series common-mode source in unity gain gave 69.6 to 79.5 dB of CMRR at 1 kHz over the nine points after extraction, against the 80 dB stretch row.
      - The engine predicts CMRR from the tail's output conductance, and the sizing meets stretch targets where the binding rows allow and names any that it cannot.
-     - ``cmrr`` in ``src/suwen/engine/two_stage.py``, held to the full small-signal solution within 0.5 dB in ``tests/test_engine.py``. It predicts 67.7 to 76.1 dB on the schematic in ``doc/miller_ota/first_cut_probe.md``. The sizing predicts 72.8 to 80.0 dB for the sized block and names the miss (``doc/miller_ota/sizing.md``, ``suwen:cmrr_1k``). The bench waits for ``suwen:stretch_benches``.
+     - ``cmrr`` in ``src/suwen/engine/two_stage.py``, held to the full small-signal solution within 0.5 dB in ``tests/test_engine.py``. It predicts 67.7 to 76.1 dB on the schematic in ``doc/miller_ota/first_cut_probe.md``. The sizing predicts 72.8 to 80.0 dB for the sized block and names the miss (``doc/miller_ota/sizing.md``, ``suwen:cmrr_1k``). The cmrr bench reads 63.2 to 104.1 dB after extraction and misses 80 dB at 4 of 9 points (``doc/miller_ota/benches.md``). On the first cut's schematic it reads 69.8 to 79.7 dB, within 0.3 dB of this finding's range.
    * - C2
      - Serious
      - The op bench prints VSD of the pair and the tail after extraction, not the margin to saturation, because the extracted netlist renames the devices.
      - An input common-mode range figure, the margin above and below the common mode before the loop gain falls by 1 dB, read on the extracted netlist.
-     - Waits for ``suwen:op_headroom`` and ``suwen:stretch_benches``.
+     - ``benches/miller_ota/cmr.sp`` holds the output at vcm, so the margins are the input stage's, and rows ``range_cm_below`` and ``range_cm_above`` hold each at 50 mV or more in ``signoff run``. Stand-ins of known margins and a DC sweep of the schematic in ``tests/test_slew_cmr_benches.py``. The margin below is 29.9 mV at ff and 125 degC and is listed as ``miller_ota:spec:range_cm_below``.
    * - C3
      - Serious
      - Sign-off does not run the antenna rules.
@@ -236,6 +236,41 @@ A fresh reviewer, given only the requirements and the plan, hunted faults in the
      - The integrated-noise pass took the pair's flicker part already multiplied by its area as if it were per area, so it asked for no more area and the row stayed missed.
      - The pass takes the area that the room left by the white part gives, and the pair's area only grows during the pass.
      - The integrated-noise row of ``doc/miller_ota/sizing.md`` and the stretch note of the sign-off run.
+
+Review of the sized block
+-------------------------
+
+A review of the tool-sized block, with the sizing run on further specifications and simulations of the extracted netlist, added these. They came without severities, so those are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - Serious
+     - The sizing holds its 20 % margin as if it were a limit, so ``light_fast.toml`` is refused at 56.51 dB of gain against 55 dB, and ``noise_loose.toml`` near 71 deg of phase margin against 60 deg.
+     - The margin is a preference in the unit of its row, lowered towards the limit where it can't be held, and only a limit that can't be met refuses a specification.
+     - Not built. Open as ``suwen:fast_specs`` and ``suwen:noise_loose``, with the refused cases kept as listed misses in ``tests/test_sizing_kit.py``.
+   * - D2
+     - Serious
+     - The sizing report predicts 78.0 dB of CMRR at ff and 125 degC, where a series common-mode source on the extracted netlist reads 63.5 dB, and ss reads higher than ff.
+     - The engine's CMRR, PSRR and slew predictions are compared with the benches at every sign-off point, and a difference above 3 dB (20 % for the slew rate) is explained and mended or listed.
+     - The comparison is in ``doc/miller_ota/benches.md`` from the sign-off run at 6cecfed. The cmrr bench reads 63.2 dB at ff and 125 degC. PSRR holds within 0.5 dB, while CMRR differs by up to 26.6 dB and slew by up to 8.8 V/us. The engine is not mended yet, so both are open as ``suwen:rejection_prediction``.
+   * - D3
+     - Serious
+     - After extraction the loop gain is 54.5 dB at vcm 0.25 V at ff and 125 degC, and 40 to 42 dB at 0.2 V at every corner at 125 degC.
+     - Range rows, with the sizing holding the pair's headroom at the low end.
+     - Rows ``range_cm_below`` and ``range_cm_above`` (C2) measure the input stage's part with the output held. The margin below misses 50 mV at the three 125 degC points and is open as ``miller_ota:spec:range_cm_below``. The buffer's part, where M6 runs out of headroom, waits for rows of the output range.
+   * - D4
+     - Serious
+     - The sizing raises M7's current until the phase margin holds and never lowers it, so the supply current is not the least.
+     - The raised current is lowered again by bisection, and a test shows that 5 % less misses the phase-margin goal.
+     - Not built. Open as ``suwen:least_current``.
 
 Found in use
 ------------

@@ -125,9 +125,13 @@ JOBS = {
     "slew_garbled": (bench("slew"), case("slew_garbled.spice"), {"params": clamp(20.0, 20.0)}),
     "cmr_open_output": (bench("cmr"), case("cmr_open_output.spice"), {}),
     "cmr_garbled": (bench("cmr"), case("cmr_garbled.spice"), {"params": shelf(0.0, VDD)}),
-    # The search loop of cmr.sp does not end when the operating point fails, so this run
-    # is stopped after 10 s. A bench that fails by itself takes well under a second.
+    # A search that hung would be stopped after 10 s. The bench fails by itself well inside a second.
     "cmr_nan_gain": (bench("cmr"), case("cmr_nan_gain.spice"), {"wall_seconds": 10}),
+    # loop gain just either side of unity, and the search just either side of its 80 steps
+    "cmr_gain_above_unity": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(0.2, 0.4), "shelf_db": 0.1}}),
+    "cmr_gain_below_unity": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(0.2, 0.4), "shelf_db": -0.1}}),
+    "cmr_80_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 1.89}}),
+    "cmr_81_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 1.91}}),
 }
 
 
@@ -296,24 +300,36 @@ def test_range_rows_at_their_limits(runs, job, below_passes, above_passes):
     assert (found["above_mv"] >= ABOVE_MIN) == above_passes
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "cmr.sp reads the flat loop gain of an undriven output (-22 dB) as a range reaching both "
-    "rails, 300 mV below and 900 mV above, which passes both rows. Nothing asks gain0_db to "
-    "show a working loop."))
 def test_undriven_output_fails_range_rows(runs):
-    try:
-        found = figures(runs, "cmr_open_output")
-    except SimulationError:
-        return
-    assert found["below_mv"] < BELOW_MIN or found["above_mv"] < ABOVE_MIN
+    # An undriven output reads a flat -22 dB, which once passed both rows as a range to the rails.
+    assert "no margin" in failure(runs, "cmr_open_output")
+
+
+def test_loop_gain_just_above_unity_is_read(runs):
+    found = figures(runs, "cmr_gain_above_unity")
+    below_mv = (VCM - 0.2 + 1.0 / FALL_DB) * 1e3
+    above_mv = (0.4 - VCM + 1.0 / FALL_DB) * 1e3
+
+    assert found["gain0_db"] == pytest.approx(0.1, abs=1e-6)
+    assert found["below_mv"] == pytest.approx(below_mv, abs=1e-3)
+    assert found["above_mv"] == pytest.approx(above_mv, abs=1e-3)
+
+
+def test_loop_gain_just_below_unity_fails(runs):
+    assert "no margin" in failure(runs, "cmr_gain_below_unity")
+
+
+def test_search_of_80_steps_reaches_the_rail(runs):
+    assert figures(runs, "cmr_80_steps")["above_mv"] == pytest.approx((1.89 - VCM) * 1e3, abs=1e-3)
+
+
+def test_search_past_80_steps_fails(runs):
+    assert "80 steps" in failure(runs, "cmr_81_steps")
 
 
 def test_garbled_range_stand_in_fails(runs):
     assert "cmr_garbled.spice" in failure(runs, "cmr_garbled")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "When the operating point fails, every step of the search in cmr.sp fails alike, so its "
-    "loop never ends. The run is then stopped only by its wall-time limit."))
 def test_failed_operating_point_stops_range_bench(runs):
     assert "still running" not in failure(runs, "cmr_nan_gain")

@@ -31,6 +31,11 @@ destroy all
 * its nominal value, and the last step is then halved four times. The margin is read by
 * linear interpolation in the last 1.25 mV. A direction that reaches its rail, vss or vdd,
 * without falling below the floor has the whole distance to the rail as its margin.
+* Without loop gain at vcm there is no range to read, so no margin is printed, and a
+* search that is still going after 80 steps prints none either.
+if $gain0 le 0
+  echo "error: the loop gain at vcm is $gain0 dB, so no margin is read"
+else
 foreach dir -1 1
   set va = $vnom
   set ga = $gain0
@@ -38,8 +43,17 @@ foreach dir -1 1
   let x = ($dir lt 0)*$vnom + ($dir gt 0)*($vtop - $vnom)
   set room = "$&x"
   set found = 0
+  set steps = 0
   let going = 1
   while going gt 0
+    let x = $steps + 1
+    set steps = "$&x"
+    if x gt 80
+      echo "error: no margin after 80 steps of the search"
+      let going = 0
+      set found = -1
+      break
+    end
     if $found eq 0
       let x = $va + $dir*min(0.02, $room)
     else
@@ -83,6 +97,9 @@ foreach dir -1 1
       end
     end
   end
+  if $found lt 0
+    continue
+  end
   if $found eq 0
     let margin_mv = abs($va - $vnom)*1e3
   else
@@ -96,6 +113,7 @@ foreach dir -1 1
     let above_mv = margin_mv
     print above_mv
   end
+end
 end
 .endc
 .end

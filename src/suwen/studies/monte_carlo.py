@@ -329,8 +329,8 @@ def plot_rejection(results, path):
         axes.axvline(result["matched"], color="k", label=f"matched {result['matched']:.1f} dB")
         axes.axvline(stats.low, color="tab:red", linestyle="--", label=f"mean - 3 sigma {stats.low:.1f} dB")
         axes.set_xlabel(f"{result['figure']} (dB)")
-        axes.set_title(f"{result['matched_row']} at {result['point']}", fontsize=9)
-        axes.legend(fontsize=7, loc="best")
+        axes.set_title(f"{result['matched_row']} at {result['point']}", fontsize=9, pad=34)
+        axes.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.08), frameon=False)
     panels[0].set_ylabel("samples")
     figure.tight_layout()
     save(figure, path)
@@ -360,8 +360,8 @@ def note(run, offset, matched, rejections):
     else:
         seeds = (f"The first {first.count} samples of this run do not carry seeds 1 to {first.count}, so "
                  f"sign-off's {first.count} were run apart.")
-    drops = " and ".join(f"{result['matched'] - result['stats'].low:.1f} dB below it for {result['matched_row']}"
-                         for result in rejections)
+    drops = " and ".join(f"{result['matched'] - result['stats'].low:.1f} dB below the matched figure for "
+                         f"{result['matched_row']}" for result in rejections)
     verdicts = []
     for result in rejections:
         margin = result["stats"].low - result["limit"]

@@ -1,6 +1,6 @@
 # suwen
 
-Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
+Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, `doc/miller_ota/benches.md` its rejection, slew rate and input common-mode range at every corner, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
 
 The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it.
 
@@ -12,7 +12,7 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF PASS` | 7.1 min on a fresh clone |
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the row `range_cm_below` listed in `signoff/pending` | 7.1 min on a fresh clone |
 | `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 11.2 min on a fresh clone as `.ci/run` runs it (the tests 3.7 min), 10.2 min again after `make` |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
@@ -37,6 +37,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
 | `make prediction` | sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` | the tables, xschem, ngspice | 17 s |
 | `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |
+| `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, checks that the rejection rows under mismatch sit at their least points, runs 200 samples of each there, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, the layout (built on the way) | MCTIME |
 | `make mismatch` | checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md` | ngspice | 16 s |
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |

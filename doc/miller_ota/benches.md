@@ -1,0 +1,89 @@
+# Rejection, slew and common-mode range of the Miller OTA
+
+Four benches measure what the binding rows leave out: the rejection of a common-mode and of a supply ripple, the slew rate, and the input common-mode range. Sign-off runs each of them on the extracted netlist at the 3 corners and 3 temperatures. The first three feed the stretch rows of the specification, and the fourth feeds two rows of our own, `range_cm_below` and `range_cm_above`, which gate sign-off.
+
+## Methods
+
+| Bench | Circuit | Figure |
+|---|---|---|
+| `cmrr.sp` | unity-gain buffer with one 1 kHz source on `inp` and a second in series with the feedback, so both inputs carry the same ripple | `cmrr_1k_db`, the ripple over the output |
+| `psrr.sp` | unity-gain buffer with 1 kHz ripple on `vdd` | `psrr_1k_db`, the ripple over the output, which equals the ripple referred to the input at a gain of one |
+| `slew.sp` | unity-gain buffer, step from vcm - 0.1 V to vcm + 0.1 V and back, 1 ns edges | `sr_rise_vus` and `sr_fall_vus`, the largest rate of change of each edge once the input edge has ended, and `sr_vus`, the smaller |
+| `cmr.sp` | loop probe in the feedback at 1 Hz, whose DC value shifts the output back to vcm while `vin` moves | `below_mv` and `above_mv`, how far vcm can fall and rise before the loop gain drops 1 dB under its value at vcm, or the whole distance to the rail |
+
+The common-mode bench holds the output at vcm, so its margins are those of the input pair and the tail. In a plain buffer the output follows vcm, and at 0.25 V the loop gain would be lost in M6 rather than in the pair (review of the sized block, D3). The output range is left to rows of its own.
+
+The common-mode search moves vcm in 20 mV steps, halves the last step four times and interpolates in the remaining 1.25 mV. On the schematic at tt and 27 degC it agrees with a sweep in 5 mV steps within 0.02 mV. One point costs about 30 s on the extracted netlist, because every operating point there needs gmin stepping.
+
+## Figures at sign-off
+
+`make` at commit 6cecfed ran `signoff run signoff/miller_ota.toml` (signoff 1.6c). It ended SIGNOFF OPEN, with `range_cm_below` the one failing row, listed in `signoff/pending`, and 11 of 11 faults caught. Figures are on the extracted netlist.
+
+| Figure | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C | Row |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CMRR at 1 kHz (dB) | 104.1 | 82.6 | 69.5 | 98.6 | 88.4 | 79.8 | 84.4 | 76.8 | 63.2 | at least 80, stretch |
+| PSRR at 1 kHz (dB) | 84.0 | 84.3 | 85.1 | 77.6 | 78.0 | 79.0 | 88.8 | 89.2 | 89.6 | at least 70, stretch |
+| Slew rate (V/us) | 16.86 | 12.77 | 8.14 | 17.66 | 13.37 | 8.48 | 16.02 | 12.24 | 8.09 | at least 10, stretch |
+| Margin below vcm (mV) | 75.7 | 68.6 | 32.3 | 74.8 | 68.4 | 33.1 | 74.8 | 66.7 | 29.9 | at least 50 |
+| Margin above vcm (mV) | 671 | 626 | 710 | 508 | 452 | 536 | 831 | 803 | 888 | at least 50 |
+
+- CMRR misses 80 dB at 4 of 9 points, worst 63.2 dB at ff and 125 degC. It falls by 35 to 40 dB from -40 to 125 degC at every corner, and the schematic shows the same fall (109.5 to 69.9 dB at tt), so it comes from the devices and not from the wiring.
+- PSRR meets 70 dB everywhere, worst 77.6 dB at ss and -40 degC.
+- The slew rate misses 10 V/us at the three 125 degC points, worst 8.09 V/us at ff. The slower edge is the falling one at 27 and 125 degC.
+- The margin below vcm misses 50 mV at the three 125 degC points, worst 29.9 mV at ff. The margin above is at least 452 mV.
+
+The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch at the point where each reads least, and `make mc` gives their tails (`doc/miller_ota/monte_carlo.md`).
+
+## Second methods
+
+Each bench is held to a second method at tt and 27 degC on the schematic in the tests, and to stand-ins with known answers.
+
+| Bench | Second method | Bench | Second method | Test |
+|---|---|---|---|---|
+| cmrr | open-loop differential gain over open-loop common-mode gain, loop closed at DC by 1 GH | 83.074 dB | 83.068 dB | `tests/test_rejection_benches.py` |
+| psrr | open-loop differential gain over open-loop supply gain | 84.380 dB | 84.374 dB | `tests/test_rejection_benches.py` |
+
+The closed-loop benches read the open-loop ratio with 1 + Ad in place of Ad, which bounds the difference at 0.007 dB here.
+
+## Against earlier figures
+
+A review of the first cut measured CMRR of 69.6 to 79.5 dB and PSRR of 70.7 to 84.7 dB over the 9 points after extraction, with a series common-mode source, 1 V of ripple on vdd and a 0.2 V step. Our benches on the first cut's schematic (`tests/cases/first_cut_sizes.toml`) read 69.8 to 79.7 dB and 70.8 to 84.7 dB, within 0.3 dB of the review at both ends of each range. The sized block differs from the first cut, so its own figures above differ by more.
+
+For slew the same review gave at least 17.3 V/us. Our bench on the first cut's schematic reads 11.7 to 19.0 V/us, lowest at 125 degC (11.7 to 12.4 V/us), so the two differ by more than 20 % there. The review did not write down how it read the rate beyond the step, so we can't say which part of the edge it took.
+
+The review of the sized block read 63.5 dB of CMRR at ff and 125 degC and 80 to 96 dB at ss. The cmrr bench reads 63.2 dB and 79.8 to 98.6 dB.
+
+## Against the sizing's predictions
+
+| Figure | Predicted, worst (`doc/miller_ota/sizing.md`) | Bench, worst | Largest difference at one point |
+|---|---|---|---|
+| CMRR (dB) | 72.8 at ss, 125 degC | 63.2 at ff, 125 degC | 26.6 dB at tt, -40 degC (77.5 predicted, 104.1 read) |
+| PSRR (dB) | 77.1 at ss, -40 degC | 77.6 at ss, -40 degC | 0.5 dB |
+| Slew rate (V/us) | 8.9 at ss, -40 degC | 8.09 at ff, 125 degC | 8.8 V/us at ss, -40 degC (8.9 predicted, 17.7 read) |
+
+The PSRR prediction holds within 0.5 dB everywhere. The CMRR prediction barely moves with temperature while the bench falls by 35 to 40 dB, and the sizing's worst corner is ss where the bench's is ff. The slew prediction is the tail current over Cc. Both misses are open as `suwen:rejection_prediction` (review of the sized block, D2).
+
+## Slew rate of a small step
+
+The pair is large (184 um2 of gate per device), and its gate and well capacitance hang on the tail node. A 1 ns input edge pushes charge through that capacitance into the tail, and the burst of current that follows moves the output faster than the tail current over Cc would. On the schematic at tt and 27 degC the tail current over Cc is about 10 V/us, while the bench reads 15.8 V/us on the rising edge and 13.8 V/us on the falling one. On a 0.5 V step the output holds a steady rate of about 7.7 V/us rising and 9.2 V/us falling, which is the current-limited slew. We take the rising edge to be the slower one because the tail node must rise with the output there and takes part of the tail current.
+
+So the bench's figure depends on the input edge as well as on the block. With 5, 10 and 20 ns input edges, each edge read from its end, the same schematic gives 13.5, 9.2 and 7.0 V/us against 13.8 V/us with 1 ns. The slew_rate row therefore stays open in `signoff/pending` with the bench's worst figure, and the comparison with the tail current over Cc is a listed miss in `tests/test_slew_cmr_benches.py`.
+
+## Common-mode margins against VSD minus VDsat
+
+The first-cut probe (`python -m suwen.studies.first_cut`, run here on the committed record with its output kept out of the repository) reads the pair's and the tail's VSD minus VDsat on the schematic at vcm 0.3 V.
+
+| Point | Pair VSD - VDsat (mV) | Margin below (mV) | Tail VSD - VDsat (mV) | Margin above (mV) |
+|---|---|---|---|---|
+| tt, 27 degC | 169 | 69.1 | 369 | 626 |
+| ss, 27 degC | 173 | 68.8 | 201 | 453 |
+| ss, 125 degC | 95 | 33.5 | 236 | 536 |
+| ff, 125 degC | 76 | 30.3 | 579 | 888 |
+
+The margins are from the cmr bench on the same schematic. The pair loses 1 dB of loop gain while it still has 70 to 100 mV above VDsat, because its output resistance falls well before the edge of saturation. So holding VSD 50 mV above VDsat, as the sizing does, leaves the margin below vcm short when hot. Above vcm the tail can leave saturation before the loop gain drops 1 dB, because the differential gain depends on the tail current and not on the tail's output resistance. Near the upper edge the loop gain holds while the CMRR falls, so the margin above overstates the range in which the CMRR rows hold.
+
+## Open points
+
+- `miller_ota:spec:range_cm_below`: 29.9 mV at ff and 125 degC against 50 mV. The sizing must hold the pair's headroom at the low end of the range.
+- `suwen:cmrr_1k`, `suwen:cmrr_1k_mismatch` and `suwen:slew_rate`: the stretch rows missed above.
+- `suwen:rejection_prediction`: the engine's CMRR and slew predictions against the benches.
