@@ -32,7 +32,7 @@ The common-mode search moves vcm in 20 mV steps, halves the last step four times
 - The slew rate misses 10 V/us at the three 125 degC points, worst 8.09 V/us at ff. The slower edge is the falling one at 27 and 125 degC.
 - The margin below vcm misses 50 mV at the three 125 degC points, worst 29.9 mV at ff. The margin above is at least 452 mV.
 
-The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch at the point where each reads least, and `make mc` gives their tails (`doc/miller_ota/monte_carlo.md`).
+The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch at the point where each reads least, and `make mc` gives their tails (`doc/miller_ota/monte_carlo.md`). Where the matched CMRR is high, mismatch takes much more from it. `signoff sim signoff/miller_ota.toml cmrr --corner tt --at temp=-40,27 --samples 40`, run with the bench and layout of 6cecfed, read 81.3 to 115.3 dB at -40 degC and 77.9 to 102.8 dB at 27 degC, against 104.1 and 82.6 dB matched. Both least samples stay above the 61.3 dB of ff and 125 degC, so the row's point also holds the lowest tail that we have seen.
 
 ## Second methods
 
@@ -42,8 +42,13 @@ Each bench is held to a second method at tt and 27 degC on the schematic in the 
 |---|---|---|---|---|
 | cmrr | open-loop differential gain over open-loop common-mode gain, loop closed at DC by 1 GH | 83.074 dB | 83.068 dB | `tests/test_rejection_benches.py` |
 | psrr | open-loop differential gain over open-loop supply gain | 84.380 dB | 84.374 dB | `tests/test_rejection_benches.py` |
+| slew | M5's current over Cc (40.138 uA over 3.956 pF, Cc from its own run, which the kit's area and edge values give to 0.1 %) | 13.83 V/us | 10.15 V/us | `tests/test_slew_cmr_benches.py`, listed miss |
+| slew | falling rate at 0.55 V of a 0.3 V to 0.8 V step against the same | 9.22 V/us | 10.15 V/us | `tests/test_slew_cmr_benches.py` |
+| cmr | DC sweeps of vin in 1 mV steps with the output held, the loop gain from a 1 mV injection | 69.06 and 625.96 mV | 69.07 and 625.95 mV | `tests/test_slew_cmr_benches.py` |
 
-The closed-loop benches read the open-loop ratio with 1 + Ad in place of Ad, which bounds the difference at 0.007 dB here.
+The closed-loop benches read the open-loop ratio with 1 + Ad in place of Ad, which bounds the difference at 0.007 dB here. The slew bench misses its second method by 36 %, for the reason given below. The common-mode margins agree within the 2.25 mV that the two step sizes allow, and the DC sweep's nominal gain is within 0.0001 dB of the bench's 62.408 dB.
+
+The stand-ins put each figure on the right side of its row's limit: CMRR of 79.9 and 80.1 dB, PSRR of 69.9 and 70.1 dB, slew rates of 9.9 and 10.1 V/us on either edge and either edge the slower, and margins of 49 and 51 mV on either side. The cmr bench prints no margin when the loop gain at vcm is below 0 dB (an undriven output read -22 dB and once passed both rows) or when its search runs past 80 steps.
 
 ## Against earlier figures
 
@@ -65,7 +70,7 @@ The PSRR prediction holds within 0.5 dB everywhere. The CMRR prediction barely m
 
 ## Slew rate of a small step
 
-The pair is large (184 um2 of gate per device), and its gate and well capacitance hang on the tail node. A 1 ns input edge pushes charge through that capacitance into the tail, and the burst of current that follows moves the output faster than the tail current over Cc would. On the schematic at tt and 27 degC the tail current over Cc is about 10 V/us, while the bench reads 15.8 V/us on the rising edge and 13.8 V/us on the falling one. On a 0.5 V step the output holds a steady rate of about 7.7 V/us rising and 9.2 V/us falling, which is the current-limited slew. We take the rising edge to be the slower one because the tail node must rise with the output there and takes part of the tail current.
+The pair is large (184 um2 of gate per device), and its gate and well capacitance hang on the tail node. A 1 ns input edge pushes charge through that capacitance into the tail, and the burst of current that follows moves the output faster than the tail current over Cc would. On the schematic at tt and 27 degC the tail current over Cc is about 10 V/us, while the bench reads 15.8 V/us on the rising edge and 13.8 V/us on the falling one. On a 0.3 V to 0.8 V step the output passes 0.55 V at 7.87 V/us rising and 9.22 V/us falling, in the steady part of each edge, which is the current-limited slew. We take the rising edge to be the slower one because the tail node must rise with the output there and takes part of the tail current.
 
 So the bench's figure depends on the input edge as well as on the block. With 5, 10 and 20 ns input edges, each edge read from its end, the same schematic gives 13.5, 9.2 and 7.0 V/us against 13.8 V/us with 1 ns. The slew_rate row therefore stays open in `signoff/pending` with the bench's worst figure, and the comparison with the tail current over Cc is a listed miss in `tests/test_slew_cmr_benches.py`.
 

@@ -46,7 +46,7 @@ The cell measures 111.53 by 52.53 um (5,858.7 um2). The left column holds, from 
 
 ## Open points
 
-- CMRR is predicted at 72.8 dB and the slew rate at 8.9 V/us (ss, -40 degC, with the wcs capacitor) at their worst points, below the 80 dB and 10 V/us stretch rows. Neither is measured until the stretch benches exist.
+- CMRR is predicted at 72.8 dB and the slew rate at 8.9 V/us (ss, -40 degC, with the wcs capacitor) at their worst points, below the 80 dB and 10 V/us stretch rows. The benches written since read 63.2 dB and 8.09 V/us at ff and 125 degC (`doc/miller_ota/benches.md`).
 - The 20 MHz specifications fail because the mirror-pole screen leaves four length sets, each 0.07 dB short of the 56.58 dB gain goal, and a 60 nV/rtHz specification is not sized either (review of the sizing, V6).
 - M7's current only rises in the sizing loop, so 194 uA is not shown to be the least current that holds the phase margin (review of the sizing, V2).
 - The pair's well is tied to the tail. The layout work of a later issue plans an ntap ring on vdd around the pair's well, which must then keep the well's own tie.
