@@ -325,12 +325,14 @@ def plot_rejection(results, path):
     figure, panels = plt.subplots(1, len(results), figsize=(6.4, 4.0))
     for axes, result in zip(panels, results):
         stats = result["stats"]
-        axes.hist([sample.value for sample in result["samples"]], bins=20, color="0.7", edgecolor="0.4")
+        counts, _, _ = axes.hist([sample.value for sample in result["samples"]], bins=20, color="0.7",
+                                 edgecolor="0.4")
+        axes.set_ylim(0, counts.max() * 1.4)
         axes.axvline(result["matched"], color="k", label=f"matched {result['matched']:.1f} dB")
         axes.axvline(stats.low, color="tab:red", linestyle="--", label=f"mean - 3 sigma {stats.low:.1f} dB")
         axes.set_xlabel(f"{result['figure']} (dB)")
-        axes.set_title(f"{result['matched_row']} at {result['point']}", fontsize=9, pad=34)
-        axes.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.08), frameon=False)
+        axes.set_title(f"{result['matched_row']} at {result['point']}", fontsize=9)
+        axes.legend(fontsize=7, loc="upper left")
     panels[0].set_ylabel("samples")
     figure.tight_layout()
     save(figure, path)
