@@ -9,17 +9,17 @@ The Miller OTA is simulated on its extracted netlist with the kit's mismatch mod
 | Item | Value |
 |---|---|
 | Tool | `signoff 1.6c` |
-| Commit | `985702725531` with uncommitted changes to `tests/cases/cmr_shelf.spice`, `tests/cases/cmr_sweep.sp`, `tests/cases/slew_clamp.spice`, `tests/cases/slew_cmim.sp`, `tests/cases/slew_garbled.spice`, `tests/cases/slew_half_volt.sp`, `tests/cases/slew_open_output.spice` |
-| Command | `make mc`, which runs `python -m suwen.studies.monte_carlo -j 3` |
-| Cores | 3 |
-| Wall time | 6.0 min |
+| Commit | `bdb33325a2c3`, clean tree |
+| Command | `make mc`, which runs `python -m suwen.studies.monte_carlo -j 2` |
+| Cores | 2 |
+| Wall time | 9.3 min |
 
 It ran these simulations:
 
-- `signoff sim signoff/miller_ota.toml cmrr psrr --corner tt,ss,ff --at temp=-40,27,125 --samples 0 -j 3 --out build/mc/matched`
-- `signoff sim signoff/miller_ota.toml offset --corner tt --at temp=27 --samples 500 -j 3 --out build/mc/offset`
-- `signoff sim signoff/miller_ota.toml cmrr --corner ff --at temp=125 --samples 200 -j 3 --out build/mc/cmrr`
-- `signoff sim signoff/miller_ota.toml psrr --corner ss --at temp=-40 --samples 200 -j 3 --out build/mc/psrr`
+- `signoff sim signoff/miller_ota.toml cmrr psrr --corner tt,ss,ff --at temp=-40,27,125 --samples 0 -j 2 --out build/mc/matched`
+- `signoff sim signoff/miller_ota.toml offset --corner tt --at temp=27 --samples 500 -j 2 --out build/mc/offset`
+- `signoff sim signoff/miller_ota.toml cmrr --corner ff --at temp=125 --samples 200 -j 2 --out build/mc/cmrr`
+- `signoff sim signoff/miller_ota.toml psrr --corner ss --at temp=-40 --samples 200 -j 2 --out build/mc/psrr`
 
 ## Offset
 
@@ -56,7 +56,7 @@ Each figure was then run under mismatch with 200 samples at its least point. At 
 | psrr_1k_mismatch | ss, -40 degC | 200 | 70 | 77.62 | 77.58 | 0.701 | 75.96 | 75.47 |
 | psrr_1k_mismatch | ss, -40 degC | 40 | 70 | 77.62 | 77.48 | 0.697 | 76.11 | 75.39 |
 
-Matched devices hide what typical parts reach (second review, S2). Over 200 samples, mean - 3 sigma lies 2.4 dB below it for cmrr_1k and 2.1 dB below it for psrr_1k, and cmrr_1k_mismatch misses its 80 dB by 19.2 dB and psrr_1k_mismatch meets its 70 dB by 5.5 dB.
+Matched devices hide what typical parts reach (second review, S2). Over 200 samples, mean - 3 sigma lies 2.4 dB below the matched figure for cmrr_1k and 2.1 dB below the matched figure for psrr_1k, and cmrr_1k_mismatch misses its 80 dB by 19.2 dB and psrr_1k_mismatch meets its 70 dB by 5.5 dB.
 
 ![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure and mean - 3 sigma](monte_carlo_rejection.png)
 
