@@ -32,6 +32,9 @@ def row_min(name):
 SLEW_MIN = row_min("slew_rate")
 BELOW_MIN = row_min("range_cm_below")
 ABOVE_MIN = row_min("range_cm_above")
+BUFFER_BELOW_MIN = row_min("range_buffer_below")
+BUFFER_ABOVE_MIN = row_min("range_buffer_above")
+LAST_INTERVAL_MV = 50 / 2**5  # the bench's 50 mV step halved five times
 
 
 def miller_cap_size():
@@ -116,7 +119,8 @@ JOBS = {
     "op_branches": (case("op_branches.sp"), NETLIST, {}),
     "slew_cmim": (case("slew_cmim.sp"), [], {"params": {"cc_w": CC_W, "cc_l": CC_L}}),
     "cmr": (bench("cmr"), NETLIST, {}),
-    "cmr_sweep": (case("cmr_sweep.sp"), NETLIST, {}),
+    "cmr_sweep": (case("cmr_sweep.sp"), NETLIST, {"params": {"held": 1}}),
+    "cmr_sweep_buffer": (case("cmr_sweep.sp"), NETLIST, {"params": {"held": 0}}),
     # stand-ins
     **{name: (bench("slew"), case("slew_clamp.spice"), {"params": params}) for name, params in SLEW_CASES.items()},
     **{name: (bench("cmr"), case("cmr_shelf.spice"), {"params": params}) for name, params in RANGE_CASES.items()},
@@ -127,11 +131,13 @@ JOBS = {
     "cmr_garbled": (bench("cmr"), case("cmr_garbled.spice"), {"params": shelf(0.0, VDD)}),
     # A search that hung would be stopped after 10 s. The bench fails by itself well inside a second.
     "cmr_nan_gain": (bench("cmr"), case("cmr_nan_gain.spice"), {"wall_seconds": 10}),
-    # loop gain just either side of unity, and the search just either side of its 80 steps
+    # loop gain just either side of unity, and the search just either side of its 40 steps
     "cmr_gain_above_unity": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(0.2, 0.4), "shelf_db": 0.1}}),
     "cmr_gain_below_unity": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(0.2, 0.4), "shelf_db": -0.1}}),
-    "cmr_80_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 1.89}}),
-    "cmr_81_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 1.91}}),
+    "cmr_40_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 2.28}}),
+    "cmr_41_steps": (bench("cmr"), case("cmr_shelf.spice"), {"params": {**shelf(-1.0, 3.0), "vdd": 2.32}}),
+    # gain set by the output's level, which only the buffer's search moves
+    "cmr_output_shelf": (bench("cmr"), case("cmr_output_shelf.spice"), {"params": margins(70.0, 430.0)}),
 }
 
 
@@ -183,7 +189,7 @@ def test_miller_cap_matches_kit_area_and_edge(runs):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "At tt, 27 degC the bench reads 13.8 V/us on the falling edge and 15.8 V/us on the rising "
+    "At tt, 27 degC the bench reads 14.3 V/us on the falling edge and 15.8 V/us on the rising "
     "edge, against a tail current over Cc of 10.1 V/us. The 1 ns input edge pushes a burst of "
     "current through the pair's gate capacitance into the tail node, and the largest rate of a "
     "0.2 V step follows it."))
@@ -267,15 +273,26 @@ def test_sweep_resolves_bench_gain(runs):
     assert figures(runs, "cmr")["gain0_db"] == pytest.approx(nominal_db, abs=0.1)
 
 
-@pytest.mark.parametrize("side, index", [("below_mv", 1), ("above_mv", 2)])
-def test_range_matches_sweep(runs, side, index):
-    found = sweep_figures(figures(runs, "cmr_sweep").folder)
+@pytest.mark.parametrize("sweep, side, index", [
+    ("cmr_sweep", "below_mv", 1),
+    ("cmr_sweep", "above_mv", 2),
+    ("cmr_sweep_buffer", "buffer_below_mv", 1),
+    ("cmr_sweep_buffer", "buffer_above_mv", 2),
+])
+def test_range_matches_sweep(runs, sweep, side, index):
+    found = sweep_figures(figures(runs, sweep).folder)
 
-    # Each method puts its crossing inside its own last interval, 1.25 mV for the bench
-    # (20 mV halved four times) and one sweep step for the sweep, so the two can differ
-    # by at most the sum.
-    tolerance_mv = 20 / 2**4 + found[3]
+    # Each method puts its crossing inside its own last interval, the bench's and one
+    # sweep step, so the two can differ by at most the sum.
+    tolerance_mv = LAST_INTERVAL_MV + found[3]
     assert figures(runs, "cmr")[side] == pytest.approx(found[index], abs=tolerance_mv)
+
+
+def test_buffer_margin_below_is_the_narrower(runs):
+    # With the output following vcm, M6 runs short of headroom before the pair does.
+    found = figures(runs, "cmr")
+
+    assert found["buffer_below_mv"] < found["below_mv"] - 10
 
 
 # RANGE STAND-INS
@@ -288,6 +305,25 @@ def test_margins_of_shelf_stand_in(runs, job):
     assert found["below_mv"] == pytest.approx(below_mv, abs=1e-3)
     assert found["above_mv"] == pytest.approx(above_mv, abs=1e-3)
 
+    # The gain follows the inputs only, so both searches read the same margins.
+    assert found["buffer_below_mv"] == pytest.approx(below_mv, abs=1e-3)
+    assert found["buffer_above_mv"] == pytest.approx(above_mv, abs=1e-3)
+
+
+def test_output_shelf_narrows_only_the_buffer_margins(runs):
+    found = figures(runs, "cmr_output_shelf")
+
+    assert found["below_mv"] == pytest.approx(VCM * 1e3, abs=1e-3)
+    assert found["above_mv"] == pytest.approx((VDD - VCM) * 1e3, abs=1e-3)
+    # The buffer's output sits vin/(1 + A) under vin, with A 1 dB under the shelf at the crossing.
+    params = JOBS["cmr_output_shelf"][2]["params"]
+    follow = 1 + 10 ** (-(SHELF_DB - 1) / 20)
+    knee = 1 / FALL_DB
+    below_mv = (VCM - (params["shelf_low"] - knee) * follow) * 1e3
+    above_mv = ((params["shelf_high"] + knee) * follow - VCM) * 1e3
+    assert found["buffer_below_mv"] == pytest.approx(below_mv, abs=0.01)
+    assert found["buffer_above_mv"] == pytest.approx(above_mv, abs=0.01)
+
 
 @pytest.mark.parametrize("job, below_passes, above_passes", [
     ("cmr_below_just_past", False, True),
@@ -298,6 +334,8 @@ def test_range_rows_at_their_limits(runs, job, below_passes, above_passes):
 
     assert (found["below_mv"] >= BELOW_MIN) == below_passes
     assert (found["above_mv"] >= ABOVE_MIN) == above_passes
+    assert (found["buffer_below_mv"] >= BUFFER_BELOW_MIN) == below_passes
+    assert (found["buffer_above_mv"] >= BUFFER_ABOVE_MIN) == above_passes
 
 
 def test_undriven_output_fails_range_rows(runs):
@@ -319,12 +357,12 @@ def test_loop_gain_just_below_unity_fails(runs):
     assert "no margin" in failure(runs, "cmr_gain_below_unity")
 
 
-def test_search_of_80_steps_reaches_the_rail(runs):
-    assert figures(runs, "cmr_80_steps")["above_mv"] == pytest.approx((1.89 - VCM) * 1e3, abs=1e-3)
+def test_search_of_40_steps_reaches_the_rail(runs):
+    assert figures(runs, "cmr_40_steps")["above_mv"] == pytest.approx((2.28 - VCM) * 1e3, abs=1e-3)
 
 
-def test_search_past_80_steps_fails(runs):
-    assert "80 steps" in failure(runs, "cmr_81_steps")
+def test_search_past_40_steps_fails(runs):
+    assert "40 steps" in failure(runs, "cmr_41_steps")
 
 
 def test_garbled_range_stand_in_fails(runs):

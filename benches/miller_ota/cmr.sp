@@ -1,4 +1,4 @@
-* miller_ota input common-mode range: how far vcm can fall and rise, with the output held, before the loop gain at 1 Hz drops by 1 dB
+* miller_ota input common-mode range: how far vcm can fall and rise before the loop gain at 1 Hz drops by 1 dB
 vdd vdd 0 {vdd}
 vin inp 0 {vcm}
 ibias ibias 0 10u
@@ -7,8 +7,9 @@ xdut vdd 0 inp inn out ibias miller_ota
 
 * LOOP PROBE
 * The voltage injection alone gives the loop gain, because at 1 Hz the probe drives a gate.
-* Its DC value shifts the output back to the nominal vcm as the input common mode moves,
-* so the margins are those of the pair and the tail and not of the output stage.
+* In the first search its DC value shifts the output back to the nominal vcm as the input
+* common mode moves, so those margins are the pair's and the tail's. In the second the
+* output follows vcm, as in the buffer, and the second stage's headroom counts as well.
 vprobe out inn dc 0 ac 1
 
 .control
@@ -27,15 +28,16 @@ set floor = "$&x"
 destroy all
 
 * SEARCH
-* In each direction vcm moves in 20 mV steps until the gain is below the floor, 1 dB under
-* its nominal value, and the last step is then halved four times. The margin is read by
-* linear interpolation in the last 1.25 mV. A direction that reaches its rail, vss or vdd,
+* In each direction vcm moves in 50 mV steps until the gain is below the floor, 1 dB under
+* its nominal value, and the last step is then halved five times. The margin is read by
+* linear interpolation in the last 1.5625 mV. A direction that reaches its rail, vss or vdd,
 * without falling below the floor has the whole distance to the rail as its margin.
 * Without loop gain at vcm there is no range to read, so no margin is printed, and a
-* search that is still going after 80 steps prints none either.
+* search that is still going after 40 steps prints none either.
 if $gain0 le 0
   echo "error: the loop gain at vcm is $gain0 dB, so no margin is read"
 else
+foreach held 1 0
 foreach dir -1 1
   set va = $vnom
   set ga = $gain0
@@ -48,19 +50,19 @@ foreach dir -1 1
   while going gt 0
     let x = $steps + 1
     set steps = "$&x"
-    if x gt 80
-      echo "error: no margin after 80 steps of the search"
+    if x gt 40
+      echo "error: no margin after 40 steps of the search"
       let going = 0
       set found = -1
       break
     end
     if $found eq 0
-      let x = $va + $dir*min(0.02, $room)
+      let x = $va + $dir*min(0.05, $room)
     else
       let x = ($va + $vb)/2
     end
     set vx = "$&x"
-    let x = $vnom - $vx
+    let x = $held*($vnom - $vx)
     alter vin dc = $vx
     alter vprobe dc = $&x
     ac lin 1 1 1
@@ -92,7 +94,7 @@ foreach dir -1 1
       end
       let x = $halvings + 1
       set halvings = "$&x"
-      if x ge 4
+      if x ge 5
         let going = 0
       end
     end
@@ -106,13 +108,24 @@ foreach dir -1 1
     let x = $va + ($vb - $va)*($ga - $floor)/($ga - $gb)
     let margin_mv = abs(x - $vnom)*1e3
   end
-  if $dir lt 0
-    let below_mv = margin_mv
-    print below_mv
+  if $held gt 0
+    if $dir lt 0
+      let below_mv = margin_mv
+      print below_mv
+    else
+      let above_mv = margin_mv
+      print above_mv
+    end
   else
-    let above_mv = margin_mv
-    print above_mv
+    if $dir lt 0
+      let buffer_below_mv = margin_mv
+      print buffer_below_mv
+    else
+      let buffer_above_mv = margin_mv
+      print buffer_above_mv
+    end
   end
+end
 end
 end
 .endc

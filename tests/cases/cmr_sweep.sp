@@ -5,10 +5,11 @@ ibias ibias 0 10u
 cload out 0 {cload}
 xdut vdd 0 inp inn out ibias miller_ota
 
-* HELD OUTPUT
-* The shift tracks vin, so the output stays at vcm while the inputs move. The injection
-* between the two sweeps is 2 mV at the output and only a few uV across the pair.
-bshift out fed v = {vcm} - v(inp)
+* HELD OR FOLLOWING OUTPUT
+* With held = 1 the shift tracks vin, so the output stays at vcm while the inputs move.
+* With held = 0 there is no shift and the output follows vin, as in the buffer. The
+* injection between the two sweeps is 2 mV at the output and only a few uV across the pair.
+bshift out fed v = {held}*({vcm} - v(inp))
 vinject fed inn dc 0
 
 * The tolerances are a thousand times tighter than the defaults, so the few-uV difference
