@@ -272,6 +272,56 @@ A review of the tool-sized block, with the sizing run on further specifications 
      - The raised current is lowered again by bisection, and a test shows that 5 % less misses the phase-margin goal.
      - Not built. Open as ``suwen:least_current``.
 
+Review of the benches
+---------------------
+
+A fresh reviewer, given the requirements and the plan, hunted faults in the cmrr, psrr, slew and cmr benches and in ``make mc``, each with a failing case that it ran. Two more faults of the cmr bench were found by the tests written for it (B1 and B2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - Serious
+     - An undriven output reads a flat loop gain of -22 dB, which the cmr bench took as a range reaching both rails, so both range rows passed.
+     - The bench prints no margin when the loop gain at vcm is not above 0 dB.
+     - ``test_undriven_output_fails_range_rows`` and the stand-ins at +0.1 and -0.1 dB in ``tests/test_slew_cmr_benches.py``.
+   * - B2
+     - Serious
+     - When every step of the cmr search failed alike, its loop never ended, and only the run's time-out stopped it.
+     - The search stops after 40 steps and prints no margin. A failed operating point ends the ngspice run at once.
+     - ``test_failed_operating_point_stops_range_bench`` and the searches of 40 and 41 steps in ``tests/test_slew_cmr_benches.py``.
+   * - E1
+     - Serious
+     - In the buffer, where the output follows vcm, the loop gain falls 1 dB within 17.6 to 45.6 mV below vcm at every point (40.1 mV at tt and 27 degC), while ``range_cm_below``, read with the output held, passed at six points, and no row held the buffer's range.
+     - The cmr bench also searches with the output following vcm, and rows ``range_buffer_below`` and ``range_buffer_above`` hold those margins at 50 mV.
+     - Rows in ``signoff run``, with the buffer's margin below open as ``miller_ota:spec:range_buffer_below``. A DC sweep of the buffer and a stand-in whose gain follows the output in ``tests/test_slew_cmr_benches.py``.
+   * - E2
+     - Serious
+     - The margin above is read on the loop gain at 1 Hz, which holds while the tail starves. At the upper edge found at tt and 27 degC (vin 0.926 V) the tail carries 3.16 uA of its 40.14 uA and the unity-gain frequency is 1.85 MHz against 19.1 MHz at vcm.
+     - The criterion is the one the requirement names, so it stays. The operating-range rows of UGBW and phase margin at the range ends will hold the tail.
+     - Open as ``suwen:cmr_tail``, with the figures in ``doc/miller_ota/benches.md``.
+   * - E3
+     - Minor
+     - ``cmrr_1k_mismatch`` sat at ff and 125 degC, where the matched CMRR is least, but its own statistic, mean - 3 sigma of 40 samples, reads least at ff and -40 degC (60.28 dB against 60.91 dB).
+     - The row moved to ff and -40 degC, and ``make mc`` picks each mismatch row's point by mean - 3 sigma of 40 samples at all 9 points and fails when the row sits elsewhere.
+     - ``tests/test_monte_carlo.py`` (the pick in both orders, and a case where the matched and the statistical least points differ) and ``doc/miller_ota/monte_carlo.md``.
+   * - E4
+     - Minor
+     - With a 1 ns step limit the slew bench read the largest rate 8.4 % low at tt and -40 degC, and with 10 ns input edges every point misses 10 V/us.
+     - The bench steps by at most 0.1 ns, within 0.2 % of 0.05 ns, and the notes give the rates of both edges with 1 ns and 10 ns inputs at every point.
+     - ``benches/miller_ota/slew.sp`` and ``doc/miller_ota/benches.md``. The edge dependence stays open in ``suwen:slew_rate``.
+   * - E5
+     - Minor
+     - The kit's mismatch cards vary only the threshold, the mobility factor, W and L of each device, so the Monte Carlo holds no separate gds mismatch. A 3 % gds mismatch across M1 takes CMRR at tt and 27 degC from 83.07 to 72.59 dB on the schematic, below the least Monte Carlo sample there (77.9 dB).
+     - ``make mc`` runs +-3 % of the gds of M1 and of M2 on the schematic beside the Monte Carlo tail and the note says what the cards leave out.
+     - ``doc/miller_ota/monte_carlo.md`` and the netlist edit's tests in ``tests/test_monte_carlo.py``.
+
 Found in use
 ------------
 

@@ -12,7 +12,7 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the row `range_cm_below` listed in `signoff/pending` | 7.1 min on a fresh clone |
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the rows `range_cm_below` and `range_buffer_below` listed in `signoff/pending` | 7.1 min on a fresh clone |
 | `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 11.2 min on a fresh clone as `.ci/run` runs it (the tests 3.7 min), 10.2 min again after `make` |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
