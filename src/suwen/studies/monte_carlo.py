@@ -3,6 +3,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,7 +18,7 @@ import matplotlib.pyplot as plt
 
 from scipy.stats import norm
 
-from suwen.sim import cores
+from suwen.sim import SimulationError, corners, cores, kit_root, simulate
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = Path("signoff/miller_ota.toml")
@@ -25,6 +26,8 @@ DOC = Path("doc/miller_ota/monte_carlo.md")
 OFFSET_PLOT = "monte_carlo_offset.png"
 REJECTION_PLOT = "monte_carlo_rejection.png"
 RUNS = Path("build/mc")
+SCHEMATIC = Path("build/xschem/miller_ota.spice")
+CELL = "miller_ota"
 
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
@@ -35,6 +38,10 @@ OFFSET_SAMPLES = 500
 # and the least sample reaches about 2.7 sigma below the mean.
 REJECTION_SAMPLES = 200
 REJECTION = (("cmrr_1k", "cmrr_1k_mismatch"), ("psrr_1k", "psrr_1k_mismatch"))
+PAIR = ("XM1", "XM2")
+GDS_CHANGE = 0.03
+GDS_PARAM = "gds_r"
+GDS_POINT = ("tt", 27)
 PLOT_BYTES = 60_000
 
 WHERE = re.compile(r"^(\w+) temp=(\S+?)(?:, (\w+) of (\d+) samples)?$")
@@ -195,6 +202,8 @@ def statistics(values):
 
 def agree(ours, theirs, path, row):
     """Our mean +- 3 sigma of the sample logs against sign-off's own lines of the row."""
+    if len(theirs) != 2:
+        raise MonteCarloError(f"{path}: row {row}: {len(theirs)} sampled lines where 2 were expected")
     bounds = sorted(value.value for value in theirs)
     for mine, reported in zip((ours.low, ours.high), (bounds[0], bounds[-1])):
         if not math.isclose(mine, reported, rel_tol=1e-6, abs_tol=1e-9):
@@ -232,6 +241,14 @@ def bench_figure(rows, name, config=CONFIG):
     return parts
 
 
+def bench_deck(name, config=CONFIG):
+    with open(config, "rb") as handle:
+        found = [bench for bench in tomllib.load(handle).get("bench", []) if bench.get("name") == name]
+    if len(found) != 1 or "deck" not in found[0]:
+        raise MonteCarloError(f"{config}: {len(found)} benches {name} with a deck where one was expected")
+    return Path(found[0]["deck"])
+
+
 def configured_point(rows, name, config=CONFIG):
     corners, temps = field(rows, name, "corners", config), field(rows, name, "at", config).get("temp", [])
     if len(corners) != 1 or len(temps) != 1:
@@ -239,21 +256,217 @@ def configured_point(rows, name, config=CONFIG):
     return Point(corners[0], float(temps[0]))
 
 
-def check_point(name, configured, least, config=CONFIG):
-    if configured != least.point:
-        raise MonteCarloError(
-            f"{config}: row {name} runs at {configured}, but {least.row} reads least matched at {least.point} "
-            f"({least.value:.2f} {least.unit}); move the row's corners and at.temp to {least.point}")
+def nine_points():
+    return [Point(corner, float(temp)) for corner in CORNERS for temp in TEMPS]
 
 
 def matched_points(values, row, path):
     found = select(values, row, path)
     points = {value.point for value in found}
-    for corner in CORNERS:
-        for temp in TEMPS:
-            if Point(corner, float(temp)) not in points:
-                raise MonteCarloError(f"{path}: row {row} has no value at {Point(corner, float(temp))}")
+    for point in nine_points():
+        if point not in points:
+            raise MonteCarloError(f"{path}: row {row} has no value at {point}")
     return found
+
+
+def same_matched(matched, values, row, path):
+    """The matched lines of the sampled run against those of the matched run, point by point."""
+    for point, figure in matched.items():
+        again = [value.value for value in select(values, row, path) if value.point == point]
+        if len(again) != 1:
+            raise MonteCarloError(f"{path}: {len(again)} lines of row {row} at {point} where one was expected")
+        if not math.isclose(again[0], figure, rel_tol=1e-6, abs_tol=1e-9):
+            raise MonteCarloError(f"{path}: row {row} at {point} reads {again[0]:.6g}, the matched run {figure:.6g}")
+
+
+# TAILS AT THE NINE POINTS
+def read_tails(folder, bench, figure, row, values, path, count):
+    """Samples of every point, each point checked against sign-off's own mean +- 3 sigma."""
+    sampled = select(values, row, path, sampled=True)
+    tails = {}
+    for point in nine_points():
+        samples = read_samples(folder, bench, figure, point, count)
+        agree(statistics(sample.value for sample in samples), [value for value in sampled if value.point == point],
+              path, f"{row} at {point}")
+        tails[point] = samples
+    return tails
+
+
+def least_tail(tails, count, row):
+    """The point of least mean - 3 sigma. Every one of the nine points must hold count samples."""
+    for point in nine_points():
+        if point not in tails:
+            raise MonteCarloError(f"row {row}: no samples at {point}")
+        if tails[point].count != count:
+            raise MonteCarloError(f"row {row}: {tails[point].count} samples at {point} where {count} are needed")
+    return min(nine_points(), key=lambda point: tails[point].low)
+
+
+def check_tail(name, configured, tails, count, unit, config=CONFIG):
+    found = least_tail(tails, count, name)
+    if configured not in tails:
+        raise MonteCarloError(f"{config}: row {name} runs at {configured}, which is not one of the nine points")
+    if configured != found:
+        raise MonteCarloError(
+            f"{config}: row {name} runs at {configured}, where mean - 3 sigma of {count} samples is "
+            f"{tails[configured].low:.2f} {unit}, but it reads least at {found} ({tails[found].low:.2f} {unit}); "
+            f"move the row's corners and at.temp to {found}")
+    return found
+
+
+def same_draw(first, again, where):
+    """Samples 1 to N of a long run against the N of the nine-point run at the same point."""
+    # Every signoff sim extracts the layout again and numbers the parasitic nodes in another order,
+    # so the same seed reads alike to about 1e-8 only.
+    if len(first) != len(again):
+        raise MonteCarloError(f"{where}: {len(first)} samples against {len(again)}")
+    for one, other in zip(first, again):
+        if one.seed != other.seed or not math.isclose(one.value, other.value, rel_tol=1e-6, abs_tol=1e-9):
+            raise MonteCarloError(f"{where}: sample {one.number} reads {one.value:.6g} (seed {one.seed}) "
+                                  f"against {other.value:.6g} (seed {other.seed}) in the nine-point run")
+
+
+# OUTPUT CONDUCTANCE OF THE PAIR
+def kit_mismatch(models, section):
+    """Instance parameters that the kit draws with agauss in a mismatch section, and their sigma parameters."""
+    models = Path(models)
+    corner_lib = models / "cornerMOSlv.lib"
+    if not corner_lib.is_file():
+        raise MonteCarloError(f"{corner_lib}: missing")
+    found = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\s+{re.escape(section)}\s*$",
+                      corner_lib.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise MonteCarloError(f"{corner_lib}: no section {section} closed by .ENDL")
+    includes = re.findall(r"^\s*\.include\s+(\S+)", found.group(1), re.IGNORECASE | re.MULTILINE)
+    if not includes:
+        raise MonteCarloError(f"{corner_lib}: section {section} includes no file")
+
+    varied, sigmas = set(), {}
+    for name in includes:
+        path = models / name.strip("'\"")
+        if not path.is_file():
+            raise MonteCarloError(f"{path}: missing, though section {section} includes it")
+        text = path.read_text(errors="replace")
+        for parameter, value in re.findall(r"^\s*\.param\s+(sg13g2_lv_\w+_mm)\s*=\s*(\S+)", text,
+                                           re.IGNORECASE | re.MULTILINE):
+            sigmas[parameter.lower()] = finite(value, f"{path}: {parameter}")
+        for line in text.splitlines():
+            if not line.lstrip().startswith("*"):
+                varied |= {parameter.lower() for parameter in
+                           re.findall(r"\b(\w+)\s*=\s*'\s*agauss\s*\(", line, re.IGNORECASE)}
+    if not varied:
+        raise MonteCarloError(f"{corner_lib}: section {section} draws no instance parameter with agauss")
+    return sorted(varied), sigmas
+
+
+def pair_device(text, cell, device, path):
+    """Index, drain, source and model of one device line inside the cell's subcircuit."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise MonteCarloError(f"{path}: {len(starts)} subcircuits {cell} where one was expected")
+    ends = [index for index in range(starts[0] + 1, len(lines))
+            if re.match(r"^\s*\.ends\b", lines[index], re.IGNORECASE)]
+    if not ends:
+        raise MonteCarloError(f"{path}: garbled, subcircuit {cell} has no .ends")
+    inside = range(starts[0] + 1, ends[0])
+    found = [index for index in inside if lines[index].split()[:1] and lines[index].split()[0].lower() == device.lower()]
+    if len(found) != 1:
+        raise MonteCarloError(f"{path}: {len(found)} lines of device {device} in subcircuit {cell} where one was expected")
+    fields = lines[found[0]].split()
+    if len(fields) < 6 or any("=" in part for part in fields[1:6]):
+        raise MonteCarloError(f"{path}: garbled line of device {device}: {lines[found[0]].strip()!r}")
+    return found[0], fields[1], fields[3], fields[5]
+
+
+def with_resistor(text, cell, device, path):
+    """The netlist with a resistor of value {gds_r} across drain and source of one device, inside the cell."""
+    index, drain, source, _ = pair_device(text, cell, device, path)
+    name = f"rgds_{device.lower()}"
+    lines = text.splitlines()
+    if any(line.split()[:1] and line.split()[0].lower() == name for line in lines):
+        raise MonteCarloError(f"{path}: already holds an element {name}")
+
+    # Continuation lines stay with their device.
+    after = index + 1
+    while after < len(lines) and lines[after].lstrip().startswith("+"):
+        after += 1
+    lines.insert(after, f"{name} {drain} {source} {{{GDS_PARAM}}}")
+    return "\n".join(lines) + "\n"
+
+
+def gds_resistance(gds, change):
+    """A resistor across drain and source that moves the output conductance by change (a fraction)."""
+    if not (math.isfinite(gds) and gds > 0):
+        raise MonteCarloError(f"gds {gds!r} is not a positive number")
+    if not (math.isfinite(change) and change != 0):
+        raise MonteCarloError(f"change {change!r} of gds is not a non-zero number")
+    return 1 / (change * gds)
+
+
+def op_deck(bench_text, vectors, path):
+    """The bench up to its control block, with an operating point that prints the given device vectors."""
+    lines = bench_text.splitlines()
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise MonteCarloError(f"{path}: {len(control)} .control lines where one was expected")
+    return "\n".join([*lines[:control[0]], ".control", "op",
+                      *(f"let {name} = {vector}" for name, vector in vectors.items()),
+                      "print " + " ".join(vectors), ".endc", ".end"]) + "\n"
+
+
+def figure_of(figures, name, where):
+    if name not in figures:
+        raise MonteCarloError(f"{where}: no figure {name} in run folder {figures.folder}")
+    return figures[name]
+
+
+def gds_study(bench, figure, points, folder, netlist=SCHEMATIC, devices=PAIR, change=GDS_CHANGE):
+    """CMRR with one pair device's gds moved by +- change, at each point, on the schematic netlist."""
+    netlist, bench = Path(netlist), Path(bench)
+    for path in (netlist, bench):
+        if not path.is_file():
+            raise MonteCarloError(f"{path}: missing")
+    # Run folders of an earlier study go first, as signoff sim empties its own.
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    text = netlist.read_text(errors="replace")
+    found = {device: pair_device(text, CELL, device, netlist) for device in devices}
+    if len({source for _, _, source, _ in found.values()}) != 1:
+        raise MonteCarloError(f"{netlist}: {' and '.join(devices)} share no source, so they are not the input pair")
+
+    # DECKS
+    vectors = {f"gds_{device.lower()}": f"@n.xdut.{device.lower()}.n{model.lower()}[gds]"
+               for device, (_, _, _, model) in found.items()}
+    op = folder / "op_gds.sp"
+    op.write_text(op_deck(bench.read_text(errors="replace"), vectors, bench))
+    edited = {}
+    for device in devices:
+        edited[device] = folder / f"{netlist.stem}_{device.lower()}.spice"
+        edited[device].write_text(with_resistor(text, CELL, device, netlist))
+
+    # RUNS
+    known = corners()
+    results, count = [], 0
+    for point in points:
+        if point.corner not in known:
+            raise MonteCarloError(f"no corner {point.corner} in the limits")
+        corner = known[point.corner]
+        where = f"{bench.name} at {point}"
+        figures = simulate(op, netlist, corner, temp=point.temp, runs=folder / "runs")
+        gds = {device: figure_of(figures, f"gds_{device.lower()}", f"{op.name} at {point}") for device in devices}
+        matched = figure_of(simulate(bench, netlist, corner, temp=point.temp, runs=folder / "runs"), figure, where)
+        moved = {}
+        for device in devices:
+            for sign in (1, -1):
+                resistance = gds_resistance(gds[device], sign * change)
+                figures = simulate(bench, edited[device], corner, temp=point.temp, params={GDS_PARAM: resistance},
+                                   runs=folder / "runs")
+                moved[device, sign] = figure_of(figures, figure, f"{where}, {device} {sign * change:+.0%}")
+        count += 2 + 2 * len(devices)
+        results.append({"point": point, "gds": gds, "matched": matched, "moved": moved})
+    return results, count
 
 
 # SIGNOFF RUNS
@@ -352,7 +565,7 @@ def tree(change, changed):
     return f"`{change}` with uncommitted changes to {listed}{more}"
 
 
-def note(run, offset, matched, rejections):
+def note(run, offset, matched, tails, rejections, conductance):
     stats, first = offset["stats"], offset["first"]
     count = rejections[0]["stats"].count
     signoff_count = rejections[0]["first"].count
@@ -393,7 +606,7 @@ def note(run, offset, matched, rejections):
         "",
         "It ran these simulations:",
         "",
-        *(f"- `{command}`" for command in run["sims"]),
+        *(f"- `{command}`" if command.startswith("signoff ") else f"- {command}" for command in run["sims"]),
         "",
         "## Offset",
         "",
@@ -413,20 +626,28 @@ def note(run, offset, matched, rejections):
         "",
         "## Rejection at 1 kHz",
         "",
-        "The matched figures were read at the nine points first (dB below). Each rejection row under "
-        "mismatch must sit where its figure reads least, and make mc fails when another point reads less.",
+        f"Both rejection benches were run with {signoff_count} samples at each of the nine points. A row "
+        f"under mismatch is judged by mean - 3 sigma of its {signoff_count} samples, so it must run where that "
+        "statistic reads least, and make mc fails when another point reads less. The matched figure comes from "
+        "a run without mismatch.",
         "",
-        *table(["Row", *(f"{corner} {temp} C" for corner in CORNERS for temp in TEMPS)], [
-            [row, *(f"{matched[row][Point(corner, float(temp))]:.1f}" for corner in CORNERS for temp in TEMPS)]
-            for row, _ in REJECTION
+        *table(["Point", *(f"{row} {name} (dB)" for row, _ in REJECTION
+                           for name in ("matched", "least sample", "mean - 3 sigma"))], [
+            [str(point), *(text for row, _ in REJECTION for text in (
+                f"{matched[row][point]:.2f}", f"{tails[row]['stats'][point].least:.2f}",
+                f"{tails[row]['stats'][point].low:.2f}"))]
+            for point in nine_points()
         ]),
         "",
-        f"Each figure was then run under mismatch with {count} samples at its least point. At that count "
+        *where_least(matched, tails),
+        "",
+        f"Each figure was then run under mismatch with {count} samples at the point of its row. At that count "
         f"the sigma is known to about {100 / math.sqrt(2 * (count - 1)):.0f} % (one standard error, against "
         f"{100 / math.sqrt(2 * (signoff_count - 1)):.0f} % at {signoff_count}), and the least sample of a normal "
         f"spread is expected {-norm.ppf(0.625 / (count + 0.25)):.1f} sigma below the mean, so the low tail is "
         f"seen as well as inferred. The rows of {signoff_count} samples are sign-off's, seeds 1 to "
-        f"{signoff_count} of the same runs.",
+        f"{signoff_count} of the same runs, and they must equal the nine-point run at that point sample for "
+        "sample.",
         "",
     ]
     rows = []
@@ -444,6 +665,8 @@ def note(run, offset, matched, rejections):
         "",
         f"![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure and mean - 3 sigma]({REJECTION_PLOT})",
         "",
+        *conductance_section(conductance),
+        "",
         "## Making it again",
         "",
         "`make mc` builds the layout if needed and runs the study on every core that the process may use, "
@@ -451,6 +674,68 @@ def note(run, offset, matched, rejections):
         "has been read in full.",
     ]
     return "\n".join(lines) + "\n"
+
+
+PARAMETERS = {"delvto": "threshold shift (delvto)", "factuo": "mobility factor (factuo)", "w": "width (w)",
+              "l": "length (l)"}
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def where_least(matched, tails):
+    lines = []
+    for row, _ in REJECTION:
+        stats = tails[row]["stats"]
+        figure = tails[row]["matched_least"]
+        statistic = tails[row]["point"]
+        if figure == statistic:
+            lines.append(f"{row} reads least at {statistic}, both matched and by mean - 3 sigma.")
+        else:
+            lines.append(
+                f"{row} reads least matched at {figure} ({matched[row][figure]:.2f} dB), but its mean - 3 sigma "
+                f"reads least at {statistic} ({stats[statistic].low:.2f} dB against {stats[figure].low:.2f} dB). "
+                f"The spread is wider where the matched figure is higher (sigma {stats[statistic].sigma:.2f} dB "
+                f"against {stats[figure].sigma:.2f} dB).")
+    return [" ".join(lines)]
+
+
+def conductance_section(conductance):
+    varied = [PARAMETERS.get(name, name) for name in conductance["varied"]]
+    change = f"{100 * conductance['change']:g} %"
+    devices = conductance["devices"]
+    rows = []
+    for result in conductance["results"]:
+        rows.append([str(result["point"]), *(f"{result['gds'][device] * 1e6:.3f}" for device in devices),
+                     f"{result['matched']:.2f}",
+                     *(f"{result['moved'][device, sign]:.2f}" for device in devices for sign in (1, -1))])
+    worst = min(((result, key) for result in conductance["results"] for key in result["moved"]),
+                key=lambda item: item[0]["moved"][item[1]])
+    result, (device, sign) = worst
+    return [
+        "## Output conductance of the pair",
+        "",
+        f"The kit's mismatch models ({conductance['section']}) draw the {listing(varied)} of every MOS "
+        "instance and nothing else, so a mismatch of the output conductance of the pair beyond what those "
+        "give is not in the Monte Carlo above.",
+        "",
+        f"What such a mismatch would cost was found on the schematic netlist, because the extracted netlist "
+        f"renumbers the devices. "
+        f"A copy of the netlist holds a resistor across drain and source of one pair device inside the "
+        f"subcircuit, R = 1/({conductance['change']:g} gds) for +{change} and the same value negative for "
+        f"-{change}, with gds read at the operating point of the buffer in the CMRR bench. The runs use the "
+        f"kit's nominal models, at {listing([str(point) for point in conductance['points']])}, the first being the "
+        f"point of {conductance['row']}.",
+        "",
+        *table(["Point", *(f"gds {device} (uS)" for device in devices), "Matched (dB)",
+                *(f"{device} {'+' if sign > 0 else '-'}{change} (dB)" for device in devices for sign in (1, -1))],
+               rows),
+        "",
+        f"The least of these is {result['moved'][device, sign]:.2f} dB ({device} {'+' if sign > 0 else '-'}{change} "
+        f"at {result['point']}), {result['matched'] - result['moved'][device, sign]:.1f} dB below the matched "
+        f"figure of the schematic there.",
+    ]
 
 
 # STUDY
@@ -464,19 +749,57 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
     sims.append(signoff_sim(["cmrr", "psrr"], folder, ",".join(CORNERS), TEMPS, 0, jobs))
     path = folder / "spec" / "values.csv"
     values = read_values(path)
-    matched, points = {}, {}
-    for row, mismatch_row in REJECTION:
+    matched, matched_least = {}, {}
+    for row, _ in REJECTION:
         found = matched_points(values, row, path)
         matched[row] = {value.point: value.value for value in found}
-        least = least_point(found)
-        check_point(mismatch_row, configured_point(rows, mismatch_row), least)
-        points[row] = least.point
+        matched_least[row] = least_point(found).point
+
+    # TAILS AT THE NINE POINTS
+    counts = {int(field(rows, mismatch_row, "samples")) for _, mismatch_row in REJECTION}
+    if len(counts) != 1:
+        raise MonteCarloError(f"{CONFIG}: the rows {' and '.join(row for _, row in REJECTION)} ask for "
+                              f"{' and '.join(str(count) for count in sorted(counts))} samples, where one run needs one count")
+    signoff_count = counts.pop()
+    folder = runs / "tails"
+    benches = [bench_figure(rows, mismatch_row)[0] for _, mismatch_row in REJECTION]
+    sims.append(signoff_sim(benches, folder, ",".join(CORNERS), TEMPS, signoff_count, jobs))
+    path = folder / "spec" / "values.csv"
+    values = read_values(path, signoff_count)
+    tails = {}
+    for matched_row, mismatch_row in REJECTION:
+        bench, figure = bench_figure(rows, mismatch_row)
+        same_matched(matched[matched_row], values, matched_row, path)
+        samples = read_tails(folder, bench, figure, mismatch_row, values, path, signoff_count)
+        stats = {point: statistics(sample.value for sample in found) for point, found in samples.items()}
+        point = check_tail(mismatch_row, configured_point(rows, mismatch_row), stats, signoff_count,
+                           field(rows, mismatch_row, "unit"))
+        tails[matched_row] = {"samples": samples, "stats": stats, "point": point,
+                              "matched_least": matched_least[matched_row]}
+
+    # OUTPUT CONDUCTANCE OF THE PAIR
+    matched_row, mismatch_row = REJECTION[0]
+    bench, figure = bench_figure(rows, mismatch_row)
+    points = [tails[matched_row]["point"]]
+    if Point(GDS_POINT[0], float(GDS_POINT[1])) not in points:
+        points.append(Point(GDS_POINT[0], float(GDS_POINT[1])))
+    known = corners()
+    if points[0].corner not in known:
+        raise MonteCarloError(f"no corner {points[0].corner} in the limits")
+    section = f"mos_{known[points[0].corner].process}_mismatch"
+    varied, _ = kit_mismatch(kit_root() / "libs.tech" / "ngspice" / "models", section)
+    folder = runs / "gds"
+    results, count = gds_study(bench_deck(bench), figure, points, folder)
+    sims.append(f"{count} runs of `{folder / 'op_gds.sp'}` and `{bench_deck(bench)}` through `suwen.sim.simulate` "
+                f"on `{SCHEMATIC}` and its copies `{folder}/{SCHEMATIC.stem}_xm*.spice`")
+    conductance = {"row": mismatch_row, "points": points, "section": section, "varied": varied, "devices": PAIR,
+                   "change": GDS_CHANGE, "results": results}
 
     # OFFSET
     bench, figure = bench_figure(rows, OFFSET_ROW)
-    signoff_count = int(field(rows, OFFSET_ROW, "samples"))
-    if offset_samples < signoff_count:
-        raise MonteCarloError(f"{offset_samples} offset samples, fewer than the {signoff_count} of row {OFFSET_ROW}")
+    offset_count = int(field(rows, OFFSET_ROW, "samples"))
+    if offset_samples < offset_count:
+        raise MonteCarloError(f"{offset_samples} offset samples, fewer than the {offset_count} of row {OFFSET_ROW}")
     limit = max(abs(field(rows, OFFSET_ROW, "min")), abs(field(rows, OFFSET_ROW, "max")))
     point = Point(OFFSET_POINT[0], float(OFFSET_POINT[1]))
     folder = runs / "offset"
@@ -489,14 +812,14 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
 
     # Sign-off gives sample K the seed K, so its samples are the first of a longer run
     # unless the decks say otherwise.
-    first = samples[:signoff_count]
-    reused = [sample.seed for sample in first] == list(range(1, signoff_count + 1))
+    first = samples[:offset_count]
+    reused = [sample.seed for sample in first] == list(range(1, offset_count + 1))
     if not reused:
         folder = runs / "offset_signoff"
-        sims.append(signoff_sim([bench], folder, point.corner, [point.temp], signoff_count, jobs))
+        sims.append(signoff_sim([bench], folder, point.corner, [point.temp], offset_count, jobs))
         path = folder / "spec" / "values.csv"
-        sampled = select(read_values(path, signoff_count), OFFSET_ROW, path, sampled=True)
-        first = read_samples(folder, bench, figure, point, signoff_count)
+        sampled = select(read_values(path, offset_count), OFFSET_ROW, path, sampled=True)
+        first = read_samples(folder, bench, figure, point, offset_count)
     first_stats = statistics(sample.value for sample in first)
     if not reused:
         agree(first_stats, sampled, path, OFFSET_ROW)
@@ -507,10 +830,9 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
     rejections = []
     for matched_row, mismatch_row in REJECTION:
         bench, figure = bench_figure(rows, mismatch_row)
-        count = int(field(rows, mismatch_row, "samples"))
-        if rejection_samples < count:
-            raise MonteCarloError(f"{rejection_samples} samples for row {mismatch_row}, fewer than its {count}")
-        point = points[matched_row]
+        if rejection_samples < signoff_count:
+            raise MonteCarloError(f"{rejection_samples} samples for row {mismatch_row}, fewer than its {signoff_count}")
+        point = tails[matched_row]["point"]
         folder = runs / bench
         sims.append(signoff_sim([bench], folder, point.corner, [point.temp], rejection_samples, jobs))
         path = folder / "spec" / "values.csv"
@@ -521,9 +843,10 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
         again = [value for value in select(values, matched_row, path) if value.point == point]
         if len(again) != 1:
             raise MonteCarloError(f"{path}: {len(again)} lines of row {matched_row} at {point} where one was expected")
-        first = samples[:count]
-        if [sample.seed for sample in first] != list(range(1, count + 1)):
-            raise MonteCarloError(f"{folder}: samples 1 to {count} do not carry seeds 1 to {count}")
+        first = samples[:signoff_count]
+        if [sample.seed for sample in first] != list(range(1, signoff_count + 1)):
+            raise MonteCarloError(f"{folder}: samples 1 to {signoff_count} do not carry seeds 1 to {signoff_count}")
+        same_draw(first, tails[matched_row]["samples"][point], f"{folder} at {point}")
         rejections.append({"row": mismatch_row, "matched_row": matched_row, "figure": figure, "point": point,
                            "limit": field(rows, mismatch_row, "min"), "matched": again[0].value,
                            "samples": samples, "stats": stats,
@@ -541,14 +864,32 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
     try:
         plot_offset(offset["values"], offset["stats"], offset["point"], scratch[1])
         plot_rejection(rejections, scratch[2])
-        scratch[0].write_text(note(run, offset, matched, rejections))
+        scratch[0].write_text(note(run, offset, matched, tails, rejections, conductance))
     except BaseException:
         for path in scratch:
             path.unlink(missing_ok=True)
         raise
     for source, target in zip(scratch, targets):
         os.replace(source, target)
-    return offset, matched, rejections, run
+    return offset, matched, tails, rejections, conductance, run
+
+
+def print_tails(matched, tails):
+    for row, _ in REJECTION:
+        for point in nine_points():
+            stats = tails[row]["stats"][point]
+            print(f"{row} at {point}: matched {matched[row][point]:.2f} dB, least sample {stats.least:.2f} dB, "
+                  f"mean - 3 sigma {stats.low:.2f} dB ({stats.count} samples)")
+        print(f"{row}: mean - 3 sigma reads least at {tails[row]['point']}")
+
+
+def print_conductance(conductance):
+    for result in conductance["results"]:
+        moved = ", ".join(f"{device} {sign * conductance['change']:+.0%} {value:.2f} dB"
+                          for (device, sign), value in result["moved"].items())
+        gds = ", ".join(f"gds {device} {value * 1e6:.3f} uS" for device, value in result["gds"].items())
+        print(f"cmrr on the schematic at {result['point']}: {gds}, matched {result['matched']:.2f} dB, {moved}")
+    print(f"kit mismatch ({conductance['section']}) draws: {', '.join(conductance['varied'])}")
 
 
 def report(offset, rejections, run):
@@ -574,11 +915,13 @@ def main(argv=None):
     os.chdir(ROOT)
     try:
         command = "python -m suwen.studies.monte_carlo " + " ".join(argv if argv is not None else sys.argv[1:])
-        offset, _, rejections, run = study(args.jobs, args.runs, args.doc, args.offset_samples,
-                                           args.rejection_samples, command.strip())
-    except (MonteCarloError, OSError, tomllib.TOMLDecodeError) as error:
+        offset, matched, tails, rejections, conductance, run = study(
+            args.jobs, args.runs, args.doc, args.offset_samples, args.rejection_samples, command.strip())
+    except (MonteCarloError, SimulationError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"mc: FAIL: {error}", file=sys.stderr)
         return 1
+    print_tails(matched, tails)
+    print_conductance(conductance)
     report(offset, rejections, run)
     print(f"wrote {args.doc}")
     return 0
