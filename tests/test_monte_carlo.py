@@ -12,7 +12,7 @@ from suwen.studies.monte_carlo import (GDS_PARAM, MonteCarloError, Point, Sample
                                        bench_deck, check_tail, configured_point, gds_resistance, gds_study,
                                        kit_mismatch, least_point, least_tail, matched_points, nine_points, op_deck,
                                        pair_device, read_samples, read_tails, read_values, same_draw, same_matched,
-                                       select, signoff_sim, statistics, where_least, with_resistor)
+                                       judged, select, signoff_sim, statistics, where_least, with_resistor)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TT27 = Point("tt", 27.0)
@@ -97,21 +97,57 @@ def test_samples_reproduce_the_lines_of_signoff(tmp_path):
     assert [sample.seed for sample in samples] == [1, 2, 3, 4, 5]
     assert samples[0].value == pytest.approx(0.31139080954)
     path = folder / "spec" / "values.csv"
-    agree(statistics(sample.value for sample in samples),
-          select(read_values(path, 5), "offset_3sigma", path, sampled=True), path, "offset_3sigma")
+    agree(samples, select(read_values(path, 5), "offset_3sigma", path, sampled=True), path, "offset_3sigma")
 
 
 def test_samples_that_disagree_with_signoff_fail(tmp_path):
     folder = run_tree(tmp_path / "run")
     path = folder / "spec" / "values.csv"
-    four = statistics(sample.value for sample in read_samples(folder, "offset", "vos_mv", TT27, 5)[:4])
+    four = read_samples(folder, "offset", "vos_mv", TT27, 5)[:4]
     with pytest.raises(MonteCarloError, match="row offset_3sigma: sample logs give"):
         agree(four, select(read_values(path, 5), "offset_3sigma", path, sampled=True), path, "offset_3sigma")
 
 
 def test_agree_without_two_lines_fails():
     with pytest.raises(MonteCarloError, match="row offset_3sigma: 1 sampled lines where 2 were expected"):
-        agree(statistics([1.0, 2.0]), [Value("offset_3sigma", TT27, 0.1, "mV", "3sigma", 5)], "case", "offset_3sigma")
+        agree([Sample(1, 1, 1.0), Sample(2, 2, 2.0)], [Value("offset_3sigma", TT27, 0.1, "mV", "3sigma", 5)], "case",
+              "offset_3sigma")
+
+
+# ROWS JUDGED ON EVERY SAMPLE
+FF_HOT_SAMPLES = [Sample(1, 1, 63.278452789), Sample(2, 2, 64.03486227), Sample(3, 3, 63.675982871)]
+
+
+def test_lines_of_every_sample_are_read():
+    values = read_values(CASES / "mc_values_every_sample.csv", 3)
+    sampled = select(values, "cmrr_1k_mismatch", "case", sampled=True)
+    assert [(value.sample, value.value) for value in sampled] == [(1, 63.278452789), (2, 64.03486227), (3, 63.675982871)]
+    agree(FF_HOT_SAMPLES, sampled, "case", "cmrr_1k_mismatch")
+
+
+def test_a_sample_line_past_the_count_fails():
+    with pytest.raises(MonteCarloError, match="line 5: field where: sample 3 where 2 were asked for"):
+        read_values(CASES / "mc_values_every_sample.csv", 2)
+
+
+@pytest.mark.parametrize("logs, message", [
+    (FF_HOT_SAMPLES[:2], r"samples \[1, 2, 3\] in values.csv against 2 sample logs"),
+    ([*FF_HOT_SAMPLES[:2], Sample(3, 3, 63.7)], "sample 3 reads 63.7 in its log and 63.676 in values.csv"),
+])
+def test_sample_lines_that_disagree_with_the_logs_fail(logs, message):
+    sampled = select(read_values(CASES / "mc_values_every_sample.csv", 3), "cmrr_1k_mismatch", "case", sampled=True)
+    with pytest.raises(MonteCarloError, match=message):
+        agree(logs, sampled, "case", "cmrr_1k_mismatch")
+
+
+def test_the_judged_figure_follows_the_row():
+    rows = {"every": {"figure": "cmrr.cmrr_1k_db"}, "three": {"statistic": "3sigma"}, "mean": {"statistic": "mean"}}
+    assert judged(rows, "every") == ("least", "the least sample")
+    assert judged(rows, "three") == ("low", "mean - 3 sigma")
+    with pytest.raises(MonteCarloError, match="row mean: statistic 'mean' has no low tail"):
+        judged(rows, "mean")
+    with pytest.raises(MonteCarloError, match="no row absent"):
+        judged(rows, "absent")
 
 
 def test_a_missing_sample_fails(tmp_path):
@@ -207,6 +243,28 @@ def test_a_row_of_two_points_or_none_fails():
 @pytest.mark.parametrize("cold, hot, least", [(60.28, 60.91, FF_COLD), (60.91, 60.28, FF_HOT)])
 def test_least_tail_in_both_orders(cold, hot, least):
     assert least_tail(tails_of({FF_COLD: cold, FF_HOT: hot}), 40, "cmrr_1k_mismatch") == least
+
+
+@pytest.mark.parametrize("cold, hot, least", [(61.31, 61.9, FF_COLD), (61.9, 61.31, FF_HOT)])
+def test_least_sample_in_both_orders(cold, hot, least):
+    tails = tails_of({})
+    for point, figure in ((FF_COLD, cold), (FF_HOT, hot)):
+        tails[point] = Statistics(40, 75.0, 4.0, figure, 90.0)
+    assert least_tail(tails, 40, "cmrr_1k_mismatch", judge="least") == least
+
+    # mean - 3 sigma is 63 dB at both, so the pick is the least sample's alone
+    assert {tails[FF_COLD].low, tails[FF_HOT].low} == {63.0}
+
+
+def test_a_row_judged_on_every_sample_fails_away_from_its_least_sample():
+    tails = tails_of({})
+    tails[FF_COLD] = Statistics(40, 75.0, 5.0, 76.4, 118.0)
+    tails[FF_HOT] = Statistics(40, 63.3, 0.8, 61.3, 65.6)
+    with pytest.raises(MonteCarloError) as error:
+        check_tail("cmrr_1k_mismatch", FF_COLD, tails, 40, "dB", judge="least", label="the least sample")
+    assert "runs at ff, -40 degC, where the least sample of 40 samples is 76.40 dB" in str(error.value)
+    assert "reads least at ff, 125 degC (61.30 dB)" in str(error.value)
+    assert check_tail("cmrr_1k_mismatch", FF_HOT, tails, 40, "dB", judge="least", label="the least sample") == FF_HOT
 
 
 def test_the_check_follows_the_statistic_where_the_matched_figure_reads_least_elsewhere():
@@ -317,7 +375,7 @@ def test_the_note_names_both_least_points_when_they_differ():
              "psrr_1k": {"stats": tails_of({Point("ss", -40.0): 75.4}), "point": Point("ss", -40.0),
                          "matched_least": Point("ss", -40.0)}}
     text = " ".join(where_least(matched, tails))
-    assert "cmrr_1k reads least matched at ff, 125 degC (80.00 dB), but its mean - 3 sigma reads least at ff, -40 degC" in text
+    assert "cmrr_1k reads least matched at ff, 125 degC (80.00 dB), but mean - 3 sigma reads least at ff, -40 degC" in text
     assert "psrr_1k reads least at ss, -40 degC, both matched and by mean - 3 sigma." in text
 
 

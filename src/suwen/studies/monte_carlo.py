@@ -44,7 +44,7 @@ GDS_PARAM = "gds_r"
 GDS_POINT = ("tt", 27)
 PLOT_BYTES = 60_000
 
-WHERE = re.compile(r"^(\w+) temp=(\S+?)(?:, (\w+) of (\d+) samples)?$")
+WHERE = re.compile(r"^(\w+) temp=(\S+?)(?:, (\w+) of (\d+) samples| sample (\d+))?$")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_temp_(-?\d+(?:\.\d*)?)_sample_(\d+)$")
 SEED = re.compile(r"^\.option\b.*?\bseed=(\d+)\b", re.IGNORECASE | re.MULTILINE)
 
@@ -70,6 +70,7 @@ class Value:
     unit: str
     statistic: str | None = None
     samples: int = 0
+    sample: int = 0
 
 
 @dataclass(frozen=True)
@@ -134,13 +135,18 @@ def read_values(path, samples=0):
         where = WHERE.match(line["where"])
         if not where:
             raise MonteCarloError(f"{path}: line {number}: field where: garbled {line['where']!r}")
-        corner, temp, statistic, count = where.groups()
+        corner, temp, statistic, count, sample = where.groups()
         temp = finite(temp, f"{path}: line {number}: field where")
         value = finite(line["value"], f"{path}: line {number}: field value")
         count = int(count) if count else 0
         if statistic and count != samples:
             raise MonteCarloError(f"{path}: line {number}: field where: {count} samples where {samples} were asked for")
-        values.append(Value(line["row"], Point(corner, temp), value, line["unit"], statistic, count))
+        # A row judged on every sample has a line for each sample, numbered from 1.
+        if sample:
+            statistic, sample = "sample", int(sample)
+            if not 1 <= sample <= samples:
+                raise MonteCarloError(f"{path}: line {number}: field where: sample {sample} where {samples} were asked for")
+        values.append(Value(line["row"], Point(corner, temp), value, line["unit"], statistic, count, sample or 0))
     return values
 
 
@@ -200,8 +206,19 @@ def statistics(values):
     return Statistics(len(values), mean, sigma, min(values), max(values))
 
 
-def agree(ours, theirs, path, row):
-    """Our mean +- 3 sigma of the sample logs against sign-off's own lines of the row."""
+def agree(samples, theirs, path, row):
+    """The sample logs against sign-off's own lines of the row, sample by sample or as mean +- 3 sigma."""
+    if theirs and all(value.statistic == "sample" for value in theirs):
+        reported = {value.sample: value.value for value in theirs}
+        if len(reported) != len(theirs) or sorted(reported) != [sample.number for sample in samples]:
+            raise MonteCarloError(f"{path}: row {row}: samples {sorted(reported)} in values.csv against "
+                                  f"{len(samples)} sample logs")
+        for sample in samples:
+            if not math.isclose(sample.value, reported[sample.number], rel_tol=1e-6, abs_tol=1e-9):
+                raise MonteCarloError(f"{path}: row {row}: sample {sample.number} reads {sample.value:.6g} in its log "
+                                      f"and {reported[sample.number]:.6g} in values.csv")
+        return
+    ours = statistics(sample.value for sample in samples)
     if len(theirs) != 2:
         raise MonteCarloError(f"{path}: row {row}: {len(theirs)} sampled lines where 2 were expected")
     bounds = sorted(value.value for value in theirs)
@@ -286,30 +303,44 @@ def read_tails(folder, bench, figure, row, values, path, count):
     tails = {}
     for point in nine_points():
         samples = read_samples(folder, bench, figure, point, count)
-        agree(statistics(sample.value for sample in samples), [value for value in sampled if value.point == point],
+        agree(samples, [value for value in sampled if value.point == point],
               path, f"{row} at {point}")
         tails[point] = samples
     return tails
 
 
-def least_tail(tails, count, row):
-    """The point of least mean - 3 sigma. Every one of the nine points must hold count samples."""
+JUDGED = {None: ("least", "the least sample"), "3sigma": ("low", "mean - 3 sigma")}
+
+
+def judged(rows, name, config=CONFIG):
+    """What sign-off judges a sampled row on: every sample, so the least, or mean - 3 sigma."""
+    if name not in rows:
+        raise MonteCarloError(f"{config}: no row {name}")
+    statistic = rows[name].get("statistic")
+    if statistic not in JUDGED:
+        raise MonteCarloError(f"{config}: row {name}: statistic {statistic!r} has no low tail to place the row by")
+    return JUDGED[statistic]
+
+
+def least_tail(tails, count, row, judge="low"):
+    """The point where the judged figure reads least. Every one of the nine points must hold count samples."""
     for point in nine_points():
         if point not in tails:
             raise MonteCarloError(f"row {row}: no samples at {point}")
         if tails[point].count != count:
             raise MonteCarloError(f"row {row}: {tails[point].count} samples at {point} where {count} are needed")
-    return min(nine_points(), key=lambda point: tails[point].low)
+    return min(nine_points(), key=lambda point: getattr(tails[point], judge))
 
 
-def check_tail(name, configured, tails, count, unit, config=CONFIG):
-    found = least_tail(tails, count, name)
+def check_tail(name, configured, tails, count, unit, config=CONFIG, judge="low", label="mean - 3 sigma"):
+    found = least_tail(tails, count, name, judge)
     if configured not in tails:
         raise MonteCarloError(f"{config}: row {name} runs at {configured}, which is not one of the nine points")
     if configured != found:
+        here, there = getattr(tails[configured], judge), getattr(tails[found], judge)
         raise MonteCarloError(
-            f"{config}: row {name} runs at {configured}, where mean - 3 sigma of {count} samples is "
-            f"{tails[configured].low:.2f} {unit}, but it reads least at {found} ({tails[found].low:.2f} {unit}); "
+            f"{config}: row {name} runs at {configured}, where {label} of {count} samples is "
+            f"{here:.2f} {unit}, but it reads least at {found} ({there:.2f} {unit}); "
             f"move the row's corners and at.temp to {found}")
     return found
 
@@ -543,6 +574,7 @@ def plot_rejection(results, path):
         axes.set_ylim(0, counts.max() * 1.4)
         axes.axvline(result["matched"], color="k", label=f"matched {result['matched']:.1f} dB")
         axes.axvline(stats.low, color="tab:red", linestyle="--", label=f"mean - 3 sigma {stats.low:.1f} dB")
+        axes.axvline(stats.least, color="tab:blue", linestyle=":", label=f"least sample {stats.least:.1f} dB")
         axes.set_xlabel(f"{result['figure']} (dB)")
         axes.set_title(f"{result['matched_row']} at {result['point']}", fontsize=9)
         axes.legend(fontsize=7, loc="upper left")
@@ -579,9 +611,9 @@ def note(run, offset, matched, tails, rejections, conductance):
                          f"{result['matched_row']}" for result in rejections)
     verdicts = []
     for result in rejections:
-        margin = result["stats"].low - result["limit"]
-        verdicts.append(f"{result['row']} {'meets' if margin >= 0 else 'misses'} its {result['limit']:g} dB "
-                        f"by {abs(margin):.1f} dB")
+        margin = getattr(result["first"], result["judge"]) - result["limit"]
+        verdicts.append(f"{result['row']}, judged on {result['label']} of its {result['first'].count}, "
+                        f"{'meets' if margin >= 0 else 'misses'} its {result['limit']:g} dB by {abs(margin):.1f} dB")
 
     lines = [
         "<!-- Generated by python -m suwen.studies.monte_carlo (make mc). Do not edit. -->",
@@ -627,9 +659,9 @@ def note(run, offset, matched, tails, rejections, conductance):
         "## Rejection at 1 kHz",
         "",
         f"Both rejection benches were run with {signoff_count} samples at each of the nine points. A row "
-        f"under mismatch is judged by mean - 3 sigma of its {signoff_count} samples, so it must run where that "
-        "statistic reads least, and make mc fails when another point reads less. The matched figure comes from "
-        "a run without mismatch.",
+        f"under mismatch is judged on {listing(sorted({tails[row]['label'] for row, _ in REJECTION}))} of its "
+        f"{signoff_count} samples, so it must run where that figure reads least, and make mc fails when another "
+        "point reads less. The matched figure comes from a run without mismatch.",
         "",
         *table(["Point", *(f"{row} {name} (dB)" for row, _ in REJECTION
                            for name in ("matched", "least sample", "mean - 3 sigma"))], [
@@ -690,14 +722,15 @@ def where_least(matched, tails):
         stats = tails[row]["stats"]
         figure = tails[row]["matched_least"]
         statistic = tails[row]["point"]
+        judge, label = tails[row].get("judge", "low"), tails[row].get("label", "mean - 3 sigma")
         if figure == statistic:
-            lines.append(f"{row} reads least at {statistic}, both matched and by mean - 3 sigma.")
+            lines.append(f"{row} reads least at {statistic}, both matched and by {label}.")
         else:
             lines.append(
-                f"{row} reads least matched at {figure} ({matched[row][figure]:.2f} dB), but its mean - 3 sigma "
-                f"reads least at {statistic} ({stats[statistic].low:.2f} dB against {stats[figure].low:.2f} dB). "
-                f"The spread is wider where the matched figure is higher (sigma {stats[statistic].sigma:.2f} dB "
-                f"against {stats[figure].sigma:.2f} dB).")
+                f"{row} reads least matched at {figure} ({matched[row][figure]:.2f} dB), but {label} "
+                f"reads least at {statistic} ({getattr(stats[statistic], judge):.2f} dB against "
+                f"{getattr(stats[figure], judge):.2f} dB). The spread is wider where the matched figure is "
+                f"higher (sigma {stats[statistic].sigma:.2f} dB against {stats[figure].sigma:.2f} dB).")
     return [" ".join(lines)]
 
 
@@ -772,10 +805,11 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
         same_matched(matched[matched_row], values, matched_row, path)
         samples = read_tails(folder, bench, figure, mismatch_row, values, path, signoff_count)
         stats = {point: statistics(sample.value for sample in found) for point, found in samples.items()}
+        judge, label = judged(rows, mismatch_row)
         point = check_tail(mismatch_row, configured_point(rows, mismatch_row), stats, signoff_count,
-                           field(rows, mismatch_row, "unit"))
+                           field(rows, mismatch_row, "unit"), judge=judge, label=label)
         tails[matched_row] = {"samples": samples, "stats": stats, "point": point,
-                              "matched_least": matched_least[matched_row]}
+                              "matched_least": matched_least[matched_row], "judge": judge, "label": label}
 
     # OUTPUT CONDUCTANCE OF THE PAIR
     matched_row, mismatch_row = REJECTION[0]
@@ -808,7 +842,7 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
     sampled = select(read_values(path, offset_samples), OFFSET_ROW, path, sampled=True)
     samples = read_samples(folder, bench, figure, point, offset_samples)
     stats = statistics(sample.value for sample in samples)
-    agree(stats, sampled, path, OFFSET_ROW)
+    agree(samples, sampled, path, OFFSET_ROW)
 
     # Sign-off gives sample K the seed K, so its samples are the first of a longer run
     # unless the decks say otherwise.
@@ -822,7 +856,7 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
         first = read_samples(folder, bench, figure, point, offset_count)
     first_stats = statistics(sample.value for sample in first)
     if not reused:
-        agree(first_stats, sampled, path, OFFSET_ROW)
+        agree(first, sampled, path, OFFSET_ROW)
     offset = {"stats": stats, "first": first_stats, "point": point, "reused": reused, "limit": limit,
               "values": [sample.value for sample in samples]}
 
@@ -839,7 +873,7 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
         values = read_values(path, rejection_samples)
         samples = read_samples(folder, bench, figure, point, rejection_samples)
         stats = statistics(sample.value for sample in samples)
-        agree(stats, select(values, mismatch_row, path, sampled=True), path, mismatch_row)
+        agree(samples, select(values, mismatch_row, path, sampled=True), path, mismatch_row)
         again = [value for value in select(values, matched_row, path) if value.point == point]
         if len(again) != 1:
             raise MonteCarloError(f"{path}: {len(again)} lines of row {matched_row} at {point} where one was expected")
@@ -850,7 +884,8 @@ def study(jobs, runs, doc, offset_samples, rejection_samples, command):
         rejections.append({"row": mismatch_row, "matched_row": matched_row, "figure": figure, "point": point,
                            "limit": field(rows, mismatch_row, "min"), "matched": again[0].value,
                            "samples": samples, "stats": stats,
-                           "first": statistics(sample.value for sample in first)})
+                           "first": statistics(sample.value for sample in first),
+                           "judge": tails[matched_row]["judge"], "label": tails[matched_row]["label"]})
 
     # NOTE AND PLOTS
     # Everything is written under temporary names beside the note and renamed at the end, so that
