@@ -117,7 +117,7 @@ Second review
      - Serious
      - CMRR and PSRR are measured only on matched devices. A 3 % gds mismatch in the pair at gm/gds of 60 gives about 66 dB, while the matched circuit reads 82 dB.
      - The cmrr and psrr benches also run under mismatch at the worst corner in ``make mc``, and their low tails are printed beside the rows.
-     - Stretch rows ``cmrr_1k_mismatch`` and ``psrr_1k_mismatch`` (40 samples, mean - 3 sigma) in ``signoff run``, at the points where each reads least matched, which ``make mc`` checks before it runs 200 samples there (``doc/miller_ota/monte_carlo.md``). At ff and 125 degC the CMRR's mean - 3 sigma is 2.4 dB under the matched 63.2 dB. At tt and 27 degC, where the matched circuit reads 82.6 dB, 40 samples reach down to 77.9 dB.
+     - Stretch rows ``cmrr_1k_mismatch`` and ``psrr_1k_mismatch`` (40 samples, every one judged) in ``signoff run``, at the points where their least samples read least, which ``make mc`` checks at all 9 points before it runs 200 samples there (``doc/miller_ota/monte_carlo.md``). The matched circuit already misses 80 dB of CMRR at 4 of 9 points, and at ff and 125 degC the least of 40 samples lies a further 1.9 dB under the matched 63.2 dB. Where the matched CMRR is high it takes much more: at tt and 27 degC, 82.6 dB matched, 40 samples reach down to 77.9 dB. ``make mc`` also runs a 3 % gds mismatch of each pair device beside the tail (E5).
 
 Review of the first cut
 -----------------------
@@ -309,8 +309,8 @@ A fresh reviewer, given the requirements and the plan, hunted faults in the cmrr
    * - E3
      - Minor
      - ``cmrr_1k_mismatch`` sat at ff and 125 degC, where the matched CMRR is least, but its own statistic, mean - 3 sigma of 40 samples, reads least at ff and -40 degC (60.28 dB against 60.91 dB).
-     - The row moved to ff and -40 degC, and ``make mc`` picks each mismatch row's point by mean - 3 sigma of 40 samples at all 9 points and fails when the row sits elsewhere.
-     - ``tests/test_monte_carlo.py`` (the pick in both orders, and a case where the matched and the statistical least points differ) and ``doc/miller_ota/monte_carlo.md``.
+     - ``make mc`` runs 40 samples at all 9 points and fails when a row sits away from the point where the figure it is judged on reads least. Mean - 3 sigma of a spread in dB proved a poor tail where the matched CMRR is high: at ff and -40 degC it lay 14 dB under the least of 200 samples. So both rows are judged on every sample instead, and the CMRR row sits at ff and 125 degC, where the least sample reads least.
+     - ``tests/test_monte_carlo.py`` (the pick by either figure in both orders, a case where the matched and the judged least points differ, and the per-sample lines of values.csv) and ``doc/miller_ota/monte_carlo.md``.
    * - E4
      - Minor
      - With a 1 ns step limit the slew bench read the largest rate 8.4 % low at tt and -40 degC, and with 10 ns input edges every point misses 10 V/us.

@@ -695,7 +695,7 @@ def note(run, offset, matched, tails, rejections, conductance):
         f"Matched devices hide what typical parts reach (second review, S2). Over {count} samples, "
         f"mean - 3 sigma lies {drops}, and {' and '.join(verdicts)}.",
         "",
-        f"![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure and mean - 3 sigma]({REJECTION_PLOT})",
+        f"![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure, mean - 3 sigma and the least sample]({REJECTION_PLOT})",
         "",
         *conductance_section(conductance),
         "",
