@@ -37,7 +37,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
 | `make prediction` | sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` | the tables, xschem, ngspice | 17 s |
 | `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |
-| `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, checks that the rejection rows under mismatch sit at their least points, runs 200 samples of each there, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, the layout (built on the way) | MCTIME |
+| `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, runs the CMRR and PSRR benches with 40 samples at all nine points and checks that each rejection row under mismatch sits where its least sample reads least, runs 200 samples there, runs a 3 % gds mismatch of each pair device on the schematic, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, ngspice, the layout (built on the way) | MCTIME |
 | `make mismatch` | checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md` | ngspice | 16 s |
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |

@@ -36,7 +36,7 @@ The common-mode search moves vcm in 50 mV steps, halves the last step five times
 - The slew rate misses 10 V/us at the three 125 degC points, worst 8.08 V/us at ff. The slower edge is the falling one at 27 and 125 degC.
 - With the output held, the margin below vcm misses 50 mV at the three 125 degC points, worst 29.9 mV at ff. In the buffer it misses at every point, worst 17.3 mV at ff and 125 degC. The margins above are at least 452 mV.
 
-The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch with 40 samples and are judged on every sample, so on the least. Each runs where its least sample reads least (ff and 125 degC for CMRR, ss and -40 degC for PSRR), and `make mc` checks that at all nine points and gives their tails (`doc/miller_ota/monte_carlo.md`). Where the matched CMRR is high, mismatch takes much more from it, and the spread in dB is skewed. At ff and -40 degC, 84.4 dB matched, 40 samples read mean - 3 sigma of 60.3 dB, while no sample of 200 read below 76.4 dB, so mean - 3 sigma there says more about the skew than about the parts. `signoff sim signoff/miller_ota.toml cmrr --corner tt --at temp=-40,27 --samples 40`, run with the bench and layout of 6cecfed, read 81.3 to 115.3 dB at -40 degC and 77.9 to 102.8 dB at 27 degC, against 104.1 and 82.6 dB matched.
+The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch with 40 samples and are judged on every sample, so on the least. Each runs where its least sample reads least (ff and 125 degC for CMRR, ss and -40 degC for PSRR), and `make mc` checks that at all nine points and gives their tails (`doc/miller_ota/monte_carlo.md`). Where the matched CMRR is high, mismatch takes much more from it, and the spread in dB is skewed. At ff and -40 degC, 84.4 dB matched, 40 samples read mean - 3 sigma of 60.3 dB, while in `make mc` at 708691b, when the row sat there, no sample of 200 read below 76.4 dB. Mean - 3 sigma there says more about the skew than about the parts. `signoff sim signoff/miller_ota.toml cmrr --corner tt --at temp=-40,27 --samples 40`, run with the bench and layout of 6cecfed, read 81.3 to 115.3 dB at -40 degC and 77.9 to 102.8 dB at 27 degC, against 104.1 and 82.6 dB matched.
 
 ## Second methods
 
