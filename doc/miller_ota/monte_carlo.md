@@ -9,17 +9,19 @@ The Miller OTA is simulated on its extracted netlist with the kit's mismatch mod
 | Item | Value |
 |---|---|
 | Tool | `signoff 1.6c` |
-| Commit | `bdb33325a2c3`, clean tree |
-| Command | `make mc`, which runs `python -m suwen.studies.monte_carlo -j 2` |
-| Cores | 2 |
-| Wall time | 9.3 min |
+| Commit | `6771f31a7ced`, clean tree |
+| Command | `make mc`, which runs `python -m suwen.studies.monte_carlo -j 7` |
+| Cores | 7 |
+| Wall time | 5.3 min |
 
 It ran these simulations:
 
-- `signoff sim signoff/miller_ota.toml cmrr psrr --corner tt,ss,ff --at temp=-40,27,125 --samples 0 -j 2 --out build/mc/matched`
-- `signoff sim signoff/miller_ota.toml offset --corner tt --at temp=27 --samples 500 -j 2 --out build/mc/offset`
-- `signoff sim signoff/miller_ota.toml cmrr --corner ff --at temp=125 --samples 200 -j 2 --out build/mc/cmrr`
-- `signoff sim signoff/miller_ota.toml psrr --corner ss --at temp=-40 --samples 200 -j 2 --out build/mc/psrr`
+- `signoff sim signoff/miller_ota.toml cmrr psrr --corner tt,ss,ff --at temp=-40,27,125 --samples 0 -j 7 --out build/mc/matched`
+- `signoff sim signoff/miller_ota.toml cmrr psrr --corner tt,ss,ff --at temp=-40,27,125 --samples 40 -j 7 --out build/mc/tails`
+- 12 runs of `build/mc/gds/op_gds.sp` and `benches/miller_ota/cmrr.sp` through `suwen.sim.simulate` on `build/xschem/miller_ota.spice` and its copies `build/mc/gds/miller_ota_xm*.spice`
+- `signoff sim signoff/miller_ota.toml offset --corner tt --at temp=27 --samples 500 -j 7 --out build/mc/offset`
+- `signoff sim signoff/miller_ota.toml cmrr --corner ff --at temp=125 --samples 200 -j 7 --out build/mc/cmrr`
+- `signoff sim signoff/miller_ota.toml psrr --corner ss --at temp=-40 --samples 200 -j 7 --out build/mc/psrr`
 
 ## Offset
 
@@ -40,14 +42,23 @@ Three sigma is 1.378 mV over 500 samples and 1.414 mV over sign-off's 40.
 
 ## Rejection at 1 kHz
 
-The matched figures were read at the nine points first (dB below). Each rejection row under mismatch must sit where its figure reads least, and make mc fails when another point reads less.
+Both rejection benches were run with 40 samples at each of the nine points. A row under mismatch is judged on the least sample of its 40 samples, so it must run where that figure reads least, and make mc fails when another point reads less. The matched figure comes from a run without mismatch.
 
-| Row | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C |
-|---|---|---|---|---|---|---|---|---|---|
-| cmrr_1k | 104.1 | 82.6 | 69.5 | 98.6 | 88.4 | 79.8 | 84.4 | 76.8 | 63.2 |
-| psrr_1k | 84.0 | 84.3 | 85.1 | 77.6 | 78.0 | 79.0 | 88.8 | 89.2 | 89.6 |
+| Point | cmrr_1k matched (dB) | cmrr_1k least sample (dB) | cmrr_1k mean - 3 sigma (dB) | psrr_1k matched (dB) | psrr_1k least sample (dB) | psrr_1k mean - 3 sigma (dB) |
+|---|---|---|---|---|---|---|
+| tt, -40 degC | 104.14 | 81.32 | 69.87 | 83.97 | 82.12 | 81.15 |
+| tt, 27 degC | 82.65 | 77.94 | 69.10 | 84.35 | 82.52 | 81.63 |
+| tt, 125 degC | 69.52 | 66.79 | 65.62 | 85.09 | 83.43 | 82.73 |
+| ss, -40 degC | 98.63 | 80.77 | 64.26 | 77.62 | 76.11 | 75.39 |
+| ss, 27 degC | 88.36 | 81.55 | 70.72 | 78.05 | 76.60 | 75.96 |
+| ss, 125 degC | 79.79 | 74.04 | 61.31 | 79.05 | 77.77 | 77.29 |
+| ff, -40 degC | 84.42 | 77.78 | 60.28 | 88.76 | 86.47 | 85.20 |
+| ff, 27 degC | 76.75 | 73.72 | 70.45 | 89.17 | 86.87 | 85.65 |
+| ff, 125 degC | 63.23 | 61.31 | 60.91 | 89.58 | 87.48 | 86.55 |
 
-Each figure was then run under mismatch with 200 samples at its least point. At that count the sigma is known to about 5 % (one standard error, against 11 % at 40), and the least sample of a normal spread is expected 2.7 sigma below the mean, so the low tail is seen as well as inferred. The rows of 40 samples are sign-off's, seeds 1 to 40 of the same runs.
+cmrr_1k reads least at ff, 125 degC, both matched and by the least sample. psrr_1k reads least at ss, -40 degC, both matched and by the least sample.
+
+Each figure was then run under mismatch with 200 samples at the point of its row. At that count the sigma is known to about 5 % (one standard error, against 11 % at 40), and the least sample of a normal spread is expected 2.7 sigma below the mean, so the low tail is seen as well as inferred. The rows of 40 samples are sign-off's, seeds 1 to 40 of the same runs, and they must equal the nine-point run at that point sample for sample.
 
 | Row | Point | Samples | Limit (dB) | Matched (dB) | Mean (dB) | Sigma (dB) | Least sample (dB) | Mean - 3 sigma (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -56,9 +67,22 @@ Each figure was then run under mismatch with 200 samples at its least point. At 
 | psrr_1k_mismatch | ss, -40 degC | 200 | 70 | 77.62 | 77.58 | 0.701 | 75.96 | 75.47 |
 | psrr_1k_mismatch | ss, -40 degC | 40 | 70 | 77.62 | 77.48 | 0.697 | 76.11 | 75.39 |
 
-Matched devices hide what typical parts reach (second review, S2). Over 200 samples, mean - 3 sigma lies 2.4 dB below the matched figure for cmrr_1k and 2.1 dB below the matched figure for psrr_1k, and cmrr_1k_mismatch misses its 80 dB by 19.2 dB and psrr_1k_mismatch meets its 70 dB by 5.5 dB.
+Matched devices hide what typical parts reach (second review, S2). Over 200 samples, mean - 3 sigma lies 2.4 dB below the matched figure for cmrr_1k and 2.1 dB below the matched figure for psrr_1k, and cmrr_1k_mismatch, judged on the least sample of its 40, misses its 80 dB by 18.7 dB and psrr_1k_mismatch, judged on the least sample of its 40, meets its 70 dB by 6.1 dB.
 
-![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure and mean - 3 sigma](monte_carlo_rejection.png)
+![Histograms of cmrr_1k and psrr_1k under mismatch, with the matched figure, mean - 3 sigma and the least sample](monte_carlo_rejection.png)
+
+## Output conductance of the pair
+
+The kit's mismatch models (mos_ff_mismatch) draw the threshold shift (delvto), mobility factor (factuo), length (l) and width (w) of every MOS instance and nothing else, so a mismatch of the output conductance of the pair beyond what those give is not in the Monte Carlo above.
+
+What such a mismatch would cost was found on the schematic netlist, because the extracted netlist renumbers the devices. A copy of the netlist holds a resistor across drain and source of one pair device inside the subcircuit, R = 1/(0.03 gds) for +3 % and the same value negative for -3 %, with gds read at the operating point of the buffer in the CMRR bench. The runs use the kit's nominal models, at ff, 125 degC and tt, 27 degC, the first being the point of cmrr_1k_mismatch.
+
+| Point | gds XM1 (uS) | gds XM2 (uS) | Matched (dB) | XM1 +3 % (dB) | XM1 -3 % (dB) | XM2 +3 % (dB) | XM2 -3 % (dB) |
+|---|---|---|---|---|---|---|---|
+| ff, 125 degC | 3.031 | 2.825 | 63.54 | 60.86 | 67.43 | 67.09 | 61.03 |
+| tt, 27 degC | 2.560 | 2.592 | 83.07 | 72.59 | 80.53 | 80.44 | 72.57 |
+
+The least of these is 60.86 dB (XM1 +3 % at ff, 125 degC), 2.7 dB below the matched figure of the schematic there.
 
 ## Making it again
 
