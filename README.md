@@ -12,8 +12,8 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the rows `range_cm_below` and `range_buffer_below` listed in `signoff/pending` | 7.1 min on a fresh clone |
-| `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 11.2 min on a fresh clone as `.ci/run` runs it (the tests 3.7 min), 10.2 min again after `make` |
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the rows `range_cm_below` and `range_buffer_below` listed in `signoff/pending` | 14.2 min on a fresh clone |
+| `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 18.1 min on a fresh clone as `.ci/run` runs it (the tests 3.5 min), 15.9 min again after `make` |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
 
@@ -37,12 +37,12 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
 | `make prediction` | sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` | the tables, xschem, ngspice | 17 s |
 | `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |
-| `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, runs the CMRR and PSRR benches with 40 samples at all nine points and checks that each rejection row under mismatch sits where its least sample reads least, runs 200 samples there, runs a 3 % gds mismatch of each pair device on the schematic, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, ngspice, the layout (built on the way) | MCTIME |
+| `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, runs the CMRR and PSRR benches with 40 samples at all nine points and checks that each rejection row under mismatch sits where its least sample reads least, runs 200 samples there, runs a 3 % gds mismatch of each pair device on the schematic, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, ngspice, the layout (built on the way) | 16.7 min on a fresh clone |
 | `make mismatch` | checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md` | ngspice | 16 s |
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |
 
-The times of `make`, `make test` and the four check targets were measured at commit 4729136 on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with one other such clone on two more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`, and then each check target. The other ran `make` and then `make test`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
+The times of `make`, `make test` and `make mc` were measured at commit c7ffd7a on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with two other such clones on four more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`. Another ran `make` and then `make test`, and the third ran `make mc`, whose time includes the environment and the layout. The four check targets were timed at commit 4729136 in the same way, after `.ci/run`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
 
 `.ci/run` is what CI runs on a clean clone. It installs the Debian packages that it uses, runs `make test` and prints the open list. Because `make test` ends by running plain `make`, a break in either command fails CI, and sign-off runs once. Neither command runs `make views`, so a committed view that is out of date fails sign-off.
 
