@@ -3,19 +3,15 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from suwen.sim import RUNS, SimulationError, corners, simulate
+from benchruns import NETLIST, bench, case, failure, figures, start
+from suwen.sim import corners, spec_rows
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "miller_ota"
-CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = ROOT / "build" / "xschem" / "miller_ota.spice"
 
 TT = corners()["tt"]
 CLOAD = TT.params["cload"]
@@ -37,16 +33,6 @@ RING_OUT_AT_END = {"swing": 0.1, "ring": 1e6, "ring_phase": math.pi / 2}
 RING_IN_AT_END = {"swing": 0.1, "ring": 1e6, "ring_phase": 0.0}
 
 
-def bench(name):
-    return BENCHES / f"{name}.sp"
-
-
-def case(name):
-    return CASES / name
-
-
-# Every run is independent, so all are started at once on two workers and each
-# test waits for its own.
 JOBS = {
     # real block, bench and second method
     "ac": (bench("ac"), NETLIST, {}),
@@ -85,24 +71,7 @@ JOBS = {
 
 @pytest.fixture(scope="module")
 def runs():
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {
-            name: pool.submit(simulate, deck, netlist, TT, name=name, **options)
-            for name, (deck, netlist, options) in JOBS.items()
-        }
-
-
-def figures(runs, name):
-    return runs[name].result()
-
-
-def failure(runs, name):
-    with pytest.raises(SimulationError) as caught:
-        runs[name].result()
-    message = str(caught.value)
-    assert str(JOBS[name][0]) in message
-    assert str(RUNS) in message
-    return message
+    yield from start(JOBS, TT)
 
 
 # LOOP GAIN
@@ -325,3 +294,22 @@ def test_cores_are_those_the_process_may_use(count):
     done = subprocess.run(["taskset", "-c", allowed, sys.executable, "-c", "from suwen.sim import cores; print(cores())"],
                           capture_output=True, text=True, check=True)
     assert int(done.stdout) == count
+
+
+# SIGN-OFF ROWS
+def test_rows_of_the_configuration_and_its_limits(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('include = "signoff/miller_ota.limits.toml"\n\n'
+                      '[[spec]]\nname = "range_own"\nfigure = "cmr.below_mv"\nmin = 50\n')
+    rows = spec_rows(config)
+
+    assert rows["range_own"]["min"] == 50
+    assert rows["dc_gain"]["min"] == 55
+
+
+def test_a_row_named_twice_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('include = "signoff/miller_ota.limits.toml"\n\n'
+                      '[[spec]]\nname = "dc_gain"\nfigure = "ac.gain_db"\nmin = 50\n')
+    with pytest.raises(ValueError, match="two rows named dc_gain"):
+        spec_rows(config)

@@ -1,16 +1,10 @@
 import math
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from suwen.sim import LIMITS, RUNS, SimulationError, corners, simulate
+from benchruns import NETLIST, bench, case, failure, figures, start
+from suwen.sim import corners, spec_rows
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "miller_ota"
-CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = ROOT / "build" / "xschem" / "miller_ota.spice"
 
 TT = corners()["tt"]
 CLOAD = TT.params["cload"]
@@ -18,9 +12,7 @@ FREQUENCY = 1e3
 
 
 def row_min(name):
-    with open(LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    return next(row["min"] for row in rows if row["name"] == name)
+    return spec_rows()[name]["min"]
 
 
 CMRR_MIN = row_min("cmrr_1k")
@@ -46,14 +38,6 @@ PSRR_CASES = {
     f"psrr_{side}_{polarity}": stand_in("add", sign, PSRR_MIN + margin)
     for side, margin in MARGINS.items() for polarity, sign in SIGNS.items()
 }
-
-
-def bench(name):
-    return BENCHES / f"{name}.sp"
-
-
-def case(name):
-    return CASES / name
 
 
 MISSING = case("cmrr_psrr_missing.spice")
@@ -83,24 +67,7 @@ JOBS = {
 
 @pytest.fixture(scope="module")
 def runs():
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {
-            name: pool.submit(simulate, deck, netlist, TT, name=name, **options)
-            for name, (deck, netlist, options) in JOBS.items()
-        }
-
-
-def figures(runs, name):
-    return runs[name].result()
-
-
-def failure(runs, name):
-    with pytest.raises(SimulationError) as caught:
-        runs[name].result()
-    message = str(caught.value)
-    assert str(JOBS[name][0]) in message
-    assert str(RUNS) in message
-    return message
+    yield from start(JOBS, TT)
 
 
 def db(value):

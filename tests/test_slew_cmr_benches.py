@@ -1,17 +1,11 @@
 import re
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from suwen.sim import CONFIG, LIMITS, RUNS, SimulationError, corners, kit_root, simulate
+from benchruns import NETLIST, bench, case, failure, figures, start
+from suwen.sim import SimulationError, corners, kit_root, spec_rows
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches" / "miller_ota"
-CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = ROOT / "build" / "xschem" / "miller_ota.spice"
 MODELS = kit_root() / "libs.tech" / "ngspice" / "models"
 
 TT = corners()["tt"]
@@ -20,13 +14,7 @@ VDD = TT.vdd
 
 
 def row_min(name):
-    rows = []
-    for path in (LIMITS, CONFIG):
-        with open(path, "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    found = [row["min"] for row in rows if row["name"] == name]
-    assert len(found) == 1, f"{len(found)} rows named {name}"
-    return found[0]
+    return spec_rows()[name]["min"]
 
 
 SLEW_MIN = row_min("slew_rate")
@@ -104,14 +92,6 @@ RANGE_CASES = {
 }
 
 
-def bench(name):
-    return BENCHES / f"{name}.sp"
-
-
-def case(name):
-    return CASES / name
-
-
 JOBS = {
     # real block, bench and second method
     "slew": (bench("slew"), NETLIST, {}),
@@ -143,24 +123,7 @@ JOBS = {
 
 @pytest.fixture(scope="module")
 def runs():
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        yield {
-            name: pool.submit(simulate, deck, netlist, TT, name=name, **options)
-            for name, (deck, netlist, options) in JOBS.items()
-        }
-
-
-def figures(runs, name):
-    return runs[name].result()
-
-
-def failure(runs, name):
-    with pytest.raises(SimulationError) as caught:
-        runs[name].result()
-    message = str(caught.value)
-    assert str(JOBS[name][0]) in message
-    assert str(RUNS) in message
-    return message
+    yield from start(JOBS, TT)
 
 
 # SLEW RATE OF THE BLOCK

@@ -60,6 +60,23 @@ def corners(path=LIMITS):
     return found
 
 
+def spec_rows(path=CONFIG):
+    """The rows of the sign-off configuration and of the limits it includes, by name."""
+    path = Path(path)
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        with open(ROOT / data["include"], "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    found = {}
+    for row in rows:
+        if row["name"] in found:
+            raise ValueError(f"{path}: two rows named {row['name']}")
+        found[row["name"]] = row
+    return found
+
+
 def spice_settings(path=CONFIG):
     """Simulator options and .spiceinit lines of the sign-off configuration, so that our runs match its."""
     with open(path, "rb") as handle:

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 
 from scipy.stats import norm
 
-from suwen.sim import SimulationError, corners, cores, kit_root, simulate
+from suwen.sim import SimulationError, corners, cores, kit_root, simulate, spec_rows
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = Path("signoff/miller_ota.toml")
@@ -230,17 +230,6 @@ def agree(samples, theirs, path, row):
 # POINTS
 def least_point(values):
     return min(values, key=lambda value: value.value)
-
-
-def spec_rows(config=CONFIG):
-    config = Path(config)
-    with open(config, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = list(data.get("spec", []))
-    if "include" in data:
-        with open(ROOT / data["include"], "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return {row["name"]: row for row in rows}
 
 
 def field(rows, name, key, config=CONFIG):
@@ -774,7 +763,10 @@ def conductance_section(conductance):
 # STUDY
 def study(jobs, runs, doc, offset_samples, rejection_samples, command):
     started = time.monotonic()
-    rows = spec_rows()
+    try:
+        rows = spec_rows()
+    except (OSError, ValueError) as error:
+        raise MonteCarloError(str(error)) from None
     sims = []
 
     # MATCHED POINTS
