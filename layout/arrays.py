@@ -1,5 +1,7 @@
+import itertools
+
 from devices import (RING_GAP, STRAP, TAP, WELL_OVER, ZONE_GAP, Rect, Ring, Row, diffusions, draw_strap,
-                     gate_centroid, snap)
+                     gate_centroid, snap, um)
 
 RING_STRAP_GAP = 400   # a strap to the ring's active: Cont on poly 140 from Activ, Metal1 well apart
 ROW_GAP = 400          # between the straps of two rows that share none
@@ -128,15 +130,11 @@ class Block:
                 top = -(RING_STRAP_GAP + above if "top" in row.straps else max(RING_GAP, above + RING_GAP // 2))
             else:
                 prev = rows[index - 1]
-                if prev.straps.get("bottom") is not None and prev.straps.get("bottom") == row.straps.get("top"):
+                if shares_strap(prev, row):
                     # One strap serves both rows: the lower row's top strap is the upper row's bottom strap.
-                    # Dummy pads that meet there must be one pad: the same net over the same fingers.
-                    for end in (0, -1):
-                        meet = prev.ends[end] == ("pad", "bottom") and row.ends[end] == ("pad", "top")
-                        same = (prev.nets[end], prev.dummies[end].count, prev.span) == \
-                            (row.nets[end], row.dummies[end].count, row.span)
-                        if meet and not same:
-                            raise ValueError("the dummy pads of two rows meet beside the strap that they share")
+                    clash = strap_clash(prev, row)
+                    if clash:
+                        raise ValueError(clash)
                     bottoms.append(bottoms[-1] + prev.bottom_reach - STRAP - row.top_reach)
                     continue
                 if shares_rail(prev, row):
@@ -220,6 +218,43 @@ class Block:
         return {owner: (sx / area, sy / area) for owner, (sx, sy, area) in sums.items()}
 
 
+def shares_strap(upper, lower):
+    return upper.straps.get("bottom") is not None and upper.straps.get("bottom") == lower.straps.get("top")
+
+
+def pad_runs(claims):
+    """(start, stop, net) of each run of finger places that one dummy pad covers."""
+    runs, start = [], 0
+    for index in range(1, len(claims) + 1):
+        if index == len(claims) or claims[index] != claims[start]:
+            if isinstance(claims[start], tuple):
+                runs.append((start, index, claims[start][1]))
+            start = index
+    return runs
+
+
+def strap_clash(upper, lower):
+    """Why the strap that upper shares below it with lower can't be drawn, or None.
+
+    At every finger place the two rows must put the same thing at the strap's level, or one of them nothing.
+    A dummy pad under a finger that the other row straps joins the dummy's net to the gate net, and two pads of
+    one net over different fingers lay their contacts out of step.
+    """
+    above, below = upper.claims("bottom"), lower.claims("top")
+    if len(above) != len(below):
+        return f"rows of {len(above)} and {len(below)} finger places share a strap"
+    for index, (one, two) in enumerate(zip(above, below)):
+        if one and two and one != two:
+            names = [claim if claim == "strap" else f"a dummy pad on {claim[1]}" for claim in (one, two)]
+            return (f"the rows that share the {upper.straps['bottom']} strap put {names[0]} and {names[1]} "
+                    f"at finger place {index}")
+    for start, stop, net in pad_runs(above):
+        for other in pad_runs(below):
+            if other[0] < stop and start < other[1] and other != (start, stop, net):
+                return f"the dummy pads on {net} of two rows that share a strap cover different fingers"
+    return None
+
+
 def shares_rail(upper, lower):
     return bool(upper.rail and lower.rail and upper.rail == ("bottom", lower.rail[1]) and lower.rail[0] == "top")
 
@@ -285,10 +320,72 @@ def folded_rows(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, ro
 
 
 def stack(draw, kind, l, fw, patterns, pins, gate, rail, first):
-    """Rows whose rail sides alternate, starting on side first, with dummies contacted towards the rail."""
-    rows = []
-    for index, (owners, dummies) in enumerate(zip(patterns, spare(patterns))):
+    """Rows whose rail sides alternate, starting on side first, with dummies contacted towards the rail.
+
+    A row shorter than the longest takes the difference in dummy fingers. Where two rows share a strap, the
+    extra fingers go to the ends whose pads keep clear of the other row's strap.
+    """
+    longest = max(len(owners) for owners in patterns)
+
+    def row(index, left):
+        owners = patterns[index]
         side = first if index % 2 == 0 else {"top": "bottom", "bottom": "top"}[first]
         other = "bottom" if side == "top" else "top"
-        rows.append(Row(draw, kind, l, fw, owners, pins, {other: gate}, rail=(side, rail), dummies=dummies))
+        extra = longest - len(owners)
+        return Row(draw, kind, l, fw, owners, pins, {other: gate}, rail=(side, rail),
+                   dummies=(1 + left, 1 + extra - left))
+
+    def splits(index):
+        extra = longest - len(patterns[index])
+        return sorted(range(extra + 1), key=lambda left: (abs(2 * left - extra), left))
+
+    rows = [row(index, splits(index)[0]) for index in range(len(patterns))]
+    for index in range(len(rows) - 1):
+        upper, lower = rows[index], rows[index + 1]
+        if not shares_strap(upper, lower) or not strap_clash(upper, lower):
+            continue
+        for top_left, bottom_left in itertools.product(splits(index), splits(index + 1)):
+            upper, lower = row(index, top_left), row(index + 1, bottom_left)
+            if not strap_clash(upper, lower):
+                rows[index], rows[index + 1] = upper, lower
+                break
     return rows
+
+
+# CAPACITOR
+
+class CapArray:
+    """Equal cmim units in a grid of rows by columns. The bottom plates (Metal5) abut in one sheet and the top
+    plates (TopMetal1) are bridged to their neighbours, so the grid is one capacitor between two plates.
+
+    The size is known when the array is made; build places the lower left corner of the Metal5 sheet at (x, y).
+    plate is the Metal5 sheet and top_plate the TopMetal1 of the left column, unbroken from its lowest unit to
+    its highest.
+    """
+
+    def __init__(self, draw, w, l, units, rows):
+        if units % rows:
+            raise ValueError(f"{units} capacitor units do not fill {rows} rows")
+        self.draw, self.rows, self.columns = draw, rows, units // rows
+        self.unit = draw.pcell("cmim", {"w": um(w), "l": um(l)})
+        self.unit_plate = draw.shapes_of(self.unit, "Metal5")[0]
+        self.unit_top = draw.shapes_of(self.unit, "TopMetal1")[0]
+        self.w = self.columns * self.unit_plate.w
+        self.h = self.rows * self.unit_plate.h
+
+    def build(self, x, y):
+        draw, plate, top = self.draw, self.unit_plate, self.unit_top
+        tops = {}
+        for row in range(self.rows):
+            for column in range(self.columns):
+                dx, dy = x - plate.x1 + column * plate.w, y - plate.y1 + row * plate.h
+                draw.place(self.unit, dx, dy)
+                tops[row, column] = top.moved(dx, dy)
+        for (row, column), rect in tops.items():
+            if (row, column + 1) in tops:
+                draw.rect("TopMetal1", Rect(rect.x2, rect.y1, tops[row, column + 1].x1, rect.y2))
+            if (row + 1, column) in tops:
+                draw.rect("TopMetal1", Rect(rect.x1, rect.y2, rect.x2, tops[row + 1, column].y1))
+        self.plate = Rect(x, y, x + self.w, y + self.h)
+        self.top_plate = tops[0, 0].union(tops[self.rows - 1, 0])
+        return self

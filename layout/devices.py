@@ -350,6 +350,19 @@ class Row:
             return "rail", way
         return "pad", self.pad
 
+    def claims(self, side):
+        """What each finger place of the row, dummies included, puts at the level of its strap on side:
+        "strap", ("pad", net) for a dummy contacted there, or None."""
+        body = "strap" if side in self.straps else None
+        ends = []
+        for (how, end_side), net in zip(self.ends, (self.nets[0], self.nets[-1])):
+            if end_side != side or how == "rail":
+                ends.append(None)
+            else:
+                ends.append("strap" if how == "strap" else ("pad", net))
+        left, right = (dummy.count for dummy in self.dummies)
+        return [ends[0]] * left + [body] * len(self.owners) + [ends[1]] * right
+
     def extent(self):
         """(below, above): how far the row's straps reach past its active, strap included; 0 on a rail side."""
         above = self.top_reach + STRAP - self.fw if "top" in self.straps else max(0, self.zone[1] - self.fw)

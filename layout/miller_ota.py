@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from arrays import Block, folded_rows, mirror_rows, pair_block, row_block, spread  # noqa: E402
+from arrays import Block, CapArray, folded_rows, mirror_rows, pair_block, row_block, spread  # noqa: E402
 from devices import CUTS, WELL_OVER, Draw, Rect, nm, snap, um  # noqa: E402
 
 VERTICAL = 500        # Metal3 width of the vertical wires
@@ -18,6 +18,7 @@ FENCE_GAP = 2000      # between the ntap rings of two n-well blocks: nBuLay 240 
 RES_GAP = 600         # the mirror's x track to the resistor's implants
 ISLAND = 1640         # Metal5 island under the capacitor's top-plate tab (TM1.a 1.64)
 ISLAND_GAP = 600      # Metal5 island to the bottom plate (M5.b 210; M5.f 600 beside wide metal)
+RAIL_GAP = 600        # the resistor's via stack to the vdd rail (M2.b 210; M2.f 600 beside wide metal)
 TAB = 1200            # Metal5 tab from the bottom plate to the channel
 PORT = 1000           # length of a port's pin shape at the cell edge
 CENTROID_NM = 5       # how far apart the pair's gate centroids may lie
@@ -69,17 +70,18 @@ def options(make, counts):
     return found
 
 
-def choose(groups, gaps, right_w, right_h):
-    """The blocks, one from each group of options, stacked in a column beside the capacitor, that give the
-    smallest cell; of cells within 1% of it, the one whose blocks are nearest to square. The n-well of the
-    top block reaches WELL_OVER past its ring."""
+def choose(groups, gaps, caps, channel):
+    """The blocks, one from each group of options, stacked in a column, and the capacitor grid of caps beside
+    them across the channel, that give the smallest cell; of cells within 1% of it, the one whose blocks are
+    nearest to square. The n-well of the top block reaches WELL_OVER past its ring."""
     scored = []
-    for combo in itertools.product(*groups):
-        blocks = [blk for _, blk in combo]
+    for combo in itertools.product(*groups, caps):
+        blocks = [blk for _, blk in combo[:-1]]
+        cap = combo[-1][1]
         w = max(blk.w for blk in blocks)
         h = sum(blk.h for blk in blocks) + sum(gaps) + WELL_OVER
-        skew = max(max(blk.w, blk.h) / min(blk.w, blk.h) for blk in blocks)
-        scored.append(((w + right_w) * max(h, right_h), skew, combo))
+        skew = max(max(blk.w, blk.h) / min(blk.w, blk.h) for blk in blocks + [cap])
+        scored.append(((w + channel + cap.w) * max(h, cap.h), skew, combo))
     least = min(area for area, _, _ in scored)
     return min((entry for entry in scored if entry[0] <= 1.01 * least), key=lambda entry: entry[1])[2]
 
@@ -181,13 +183,12 @@ def build(record_path, out_path):
     ]
     rz, cc = devices[res], devices[cap]
     rppd = draw.pcell("rppd", {"w": um(nm(rz["w_um"])), "l": um(nm(rz["l_um"])), "b": str(rz.get("b", 0))})
-    cmim = draw.pcell("cmim", {"w": um(nm(cc["w_um"])), "l": um(nm(cc["l_um"]))})
-    plate = draw.shapes_of(cmim, "Metal5")[0]
-    right_w = 3 * CHANNEL_SPACE + 2 * VERTICAL + cmim.bbox().right - plate.x1
-    right_h = cmim.bbox().top - plate.y1
+    units = cc.get("units", 1)
+    caps = [(rows, CapArray(draw, nm(cc["w_um"]), nm(cc["l_um"]), units, rows))
+            for rows in range(1, units + 1) if units % rows == 0]
     gaps = (NWELL_GAP, FENCE_GAP)
-    chosen = choose(groups, gaps, right_w, right_h)
-    lower_blk, pair_blk, bias_blk = (blk for _, blk in chosen)
+    chosen = choose(groups, gaps, caps, 3 * CHANNEL_SPACE + 2 * VERTICAL)
+    lower_blk, pair_blk, bias_blk, cc_array = (blk for _, blk in chosen)
 
     # LEFT COLUMN, on one axis
     column = [lower_blk, pair_blk, bias_blk]
@@ -214,7 +215,8 @@ def build(record_path, out_path):
         raise ValueError("the pair's gate centroids are more than 5 nm apart")
     mirror_count, second_count = chosen[0][0]
     print(f"rows: {' '.join(mirror)} {mirror_count}, {' '.join(second)} {second_count}, "
-          f"{' '.join(pair)} {chosen[1][0]}, {' '.join(bias)} {chosen[2][0]}")
+          f"{' '.join(pair)} {chosen[1][0]}, {' '.join(bias)} {chosen[2][0]}, "
+          f"{cap} {cc_array.rows} by {cc_array.columns}")
 
     # CHANNEL: out next to the left column, x next to the capacitor
     left_x2 = max(blk.outer.x2 for blk in column)
@@ -222,27 +224,28 @@ def build(record_path, out_path):
     x_x = out_x + VERTICAL + CHANNEL_SPACE
     right_x = x_x + VERTICAL // 2 + CHANNEL_SPACE
 
-    # CAPACITOR, level with the foot of the left column
-    vss_bar = lower_blk.ring.metal_bar("bottom")
-    plate = draw.shapes_of(cmim, "Metal5")[0]
-    cc_trans = draw.place(cmim, right_x - plate.x1, lower_blk.outer.y1 - plate.y1)
-    plate = draw.shapes_of(cmim, "Metal5", cc_trans)[0]
-    top_plate = draw.shapes_of(cmim, "TopMetal1", cc_trans)[0]
-
     # RESISTOR: upright in the x wire's lane above the mirror, the x head at the bottom. Its nz head lies
     # under the right half of the island, so that the via stack keeps clear of the out wire and the plate.
+    vss_bar, vdd_bar = lower_blk.ring.metal_bar("bottom"), bias_blk.ring.metal_bar("top")
     mirror_tracks = [row.track_rects[x_net] for row in lower_blk.rows if x_net in row.track_rects]
     x_track = stretch(draw, mirror_tracks[0], x_x + STUB)
     extent = rppd.bbox()
     ends = sorted(draw.shapes_of(rppd, "Metal1"), key=lambda r: r.y1)
-    island_x2 = plate.x1 - ISLAND_GAP
+    island_x2 = right_x - ISLAND_GAP
     trans = draw.place(rppd, island_x2 - 400 - ends[-1].cx, x_track.y2 + RES_GAP - extent.bottom)
     rz_box = extent.transformed(trans)
     heads = sorted({(r.x1, r.y1): r for r in draw.shapes_of(rppd, "Metal1", trans)}.values(), key=lambda r: r.y1)
     x_head, nz_head = heads[0], heads[-1]
     island = Rect(island_x2 - ISLAND, nz_head.cy - ISLAND // 2, island_x2, nz_head.cy - ISLAND // 2 + ISLAND)
-    if island.y2 > min(top_plate.y2, bias_blk.outer.y1):
-        raise ValueError("the resistor reaches past the capacitor's top plate or the foot of the bias rows")
+    if island.cy + 400 + RAIL_GAP > vdd_bar.y1:
+        raise ValueError(f"the resistor of {rz['l_um']:g} um reaches the vdd rail above the channel")
+
+    # CAPACITOR, level with the foot of the left column, or raised until its top plate reaches the island
+    raise_by = island.y2 - (lower_blk.outer.y1 + cc_array.h - (cc_array.unit_plate.y2 - cc_array.unit_top.y2))
+    cc_array.build(right_x, lower_blk.outer.y1 + max(0, raise_by))
+    plate, top_plate = cc_array.plate, cc_array.top_plate
+    if island.y1 < top_plate.y1:
+        raise ValueError("the capacitor's top plate is shorter than the island that joins it to the resistor")
 
     # nz: top plate (TopMetal1) out over the plate's edge to the island, Metal5 down to Metal2, Via1 on the head.
     draw.rect("Metal5", island)
@@ -263,12 +266,17 @@ def build(record_path, out_path):
     # out: bias-row tracks, second-stage tracks and the capacitor's bottom plate on the channel's out wire.
     out_tracks = [stretch(draw, row.track_rects[out], out_x + STUB)
                   for blk in (bias_blk, lower_blk) for row in blk.rows if out in row.track_rects]
-    # The tab moves above the island rather than cross it or the resistor.
-    tab_y = snap(plate.cy)
-    if tab_y - TAB // 2 - ISLAND_GAP < island.y2 and rz_box.bottom < tab_y + TAB // 2 + ISLAND_GAP:
-        tab_y = island.y2 + ISLAND_GAP + TAB // 2
-    if tab_y + TAB // 2 > top_plate.y2:
-        raise ValueError("the capacitor is too short for its out tab above the resistor")
+    # The tab keeps clear of the resistor where the plate leaves room beside it, and always of the island.
+    low, high = plate.y1 + TAB, plate.y2 - TAB
+    tab_y = None
+    for keep_out in ((rz_box.bottom, island.y2), (island.y1, island.y2)):
+        clear = [(low, keep_out[0] - ISLAND_GAP - TAB // 2), (keep_out[1] + ISLAND_GAP + TAB // 2, high)]
+        places = [min(max(plate.cy, start), stop) for start, stop in clear if start <= stop]
+        if places:
+            tab_y = snap(min(places, key=lambda y: abs(y - plate.cy)))
+            break
+    if tab_y is None:
+        raise ValueError("the capacitor is too short for its out tab beside the island")
     draw.rect("Metal5", Rect(out_x - 400, tab_y - TAB // 2, plate.x1 + TAB, tab_y + TAB // 2))
     plate_stack = draw.via("Metal3", Rect(out_x - 400, tab_y - TAB // 2, out_x + 400, tab_y + TAB // 2), "Metal5")
     out_wire = vertical(draw, out_x, out_tracks, y1=vss_bar.y1, y2=plate_stack.y2)

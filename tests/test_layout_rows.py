@@ -30,7 +30,27 @@ def test_dummy_pads_of_one_net_may_meet_beside_a_shared_strap(rows):
 
 
 def test_dummy_pads_of_two_nets_must_not_meet(rows):
-    assert "dummy pads of two rows meet" in rows["other_net"]
+    assert "a dummy pad on out and a dummy pad on other at finger place 0" in rows["other_net"]
+
+
+def test_short_row_takes_its_extra_dummy_at_the_rail_end(rows):
+    assert rows["short_row"] == [2, 1]
+
+
+def test_no_split_keeps_a_pad_clear_of_the_longer_row_strap(rows):
+    assert "at finger place" in rows["no_split"]
+
+
+def test_capacitor_grid_is_one_capacitor(rows):
+    grid = rows["grid"]
+    assert (grid["MIM"], grid["Metal5"], grid["TopMetal1"]) == (4, 1, 1)
+    assert (grid["w"], grid["h"], grid["columns"]) == (2 * 21200, 2 * 21200, 2)
+    # the left column's top plate runs unbroken from the lower unit to the upper one
+    assert grid["top_plate"] == [600 + 550, 100000 + 600 + 550, 600 + 20000 - 550, 100000 + 21200 + 600 + 20000 - 550]
+
+
+def test_capacitor_units_must_fill_the_rows(rows):
+    assert "do not fill 2 rows" in rows["uneven_grid"]
 
 
 def test_bias_units_spread_with_the_odd_finger_at_an_end(rows):

@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.join(root, "layout"))  # noqa: F821 (given by klayout -rd)
 
-from arrays import Block, spread, stack  # noqa: E402
+from arrays import Block, CapArray, spread, stack  # noqa: E402
 from devices import Draw, Row  # noqa: E402
 
 layout = pya.Layout()
@@ -27,6 +27,23 @@ for name, lower in (("same_net", "a"), ("other_net", "e")):
     except ValueError as error:
         found[name] = str(error)
 
+# A row one finger short of the row that shares its strap, with a pad at one end only. Its extra dummy
+# finger must go to the end that is contacted at the rail, or that pad lies under the other row's strap.
+rows = stack(draw, "nmos", 500, 1000, [["c", "c", "a"], ["c", "c", "c", "c"]], pins, "g", "vss", "top")
+try:
+    Block(draw, "ptap1", rows)
+    found["short_row"] = [dummy.count for dummy in rows[0].dummies]
+except ValueError as error:
+    found["short_row"] = str(error)
+
+# Two fingers short, with pads at both ends: every split puts a pad under the longer row's strap.
+rows = stack(draw, "nmos", 500, 1000, [["a", "c", "c", "a"], ["c"] * 6], pins, "g", "vss", "top")
+try:
+    Block(draw, "ptap1", rows)
+    found["no_split"] = "built"
+except ValueError as error:
+    found["no_split"] = str(error)
+
 # SHARED DIFFUSION
 row = Row(draw, "nmos", 500, 1000, ["c", "c", "c", "c"], pins, {"top": "g"}, rail=("bottom", "vss"))
 row.build(0, 0, rail_y=-1000)
@@ -45,6 +62,20 @@ try:
     found["three_odd"] = "built"
 except ValueError as error:
     found["three_odd"] = str(error)
+
+# CAPACITOR GRID
+grid = CapArray(draw, 20000, 20000, 4, 2).build(0, 100000)
+found["grid"] = {"w": grid.w, "h": grid.h, "columns": grid.columns,
+                 "top_plate": [grid.top_plate.x1, grid.top_plate.y1, grid.top_plate.x2, grid.top_plate.y2]}
+for name in ("MIM", "Metal5", "TopMetal1"):
+    number = {"MIM": (36, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}[name]
+    shapes = pya.Region(draw.cell.begin_shapes_rec(layout.layer(*number))).merged()
+    found["grid"][name] = shapes.count()
+try:
+    CapArray(draw, 20000, 20000, 3, 2)
+    found["uneven_grid"] = "built"
+except ValueError as error:
+    found["uneven_grid"] = str(error)
 
 with open(out, "w") as handle:  # noqa: F821 (given by klayout -rd)
     json.dump(found, handle)
