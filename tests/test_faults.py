@@ -44,4 +44,5 @@ def test_pair_fault_quarters_each_finger(tmp_path):
 def test_cc_fault_quarters_the_capacitor(tmp_path):
     devices, sized = faulted_record(tmp_path, "cc_quarter"), committed()
     assert devices["cc"]["w_um"] * devices["cc"]["l_um"] == pytest.approx(sized["cc"]["w_um"] * sized["cc"]["l_um"] / 4)
+    assert devices["cc"]["units"] == sized["cc"].get("units", 1)
     assert devices["m1"]["w_um"] == sized["m1"]["w_um"]

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from suwen.record import MIM_UNIT_MAX_UM2
 from suwen.sim import KIT, kit_root
+from suwen.sizing.miller_ota import Parameters
 
 LAYOUT = Path(__file__).parent.parent / "layout"
 FILES = ["devices.py", "arrays.py", "miller_ota.py"]  # in import order, so later files see earlier names
@@ -82,6 +84,8 @@ GAP_ROWS = [
     Row("miller_ota.py", "ISLAND", (), AT_LEAST, "TM1_a"),
     Row("miller_ota.py", "ISLAND_GAP", (), AT_LEAST, "Mn_b"),
     Row("miller_ota.py", "ISLAND_GAP", (), AT_LEAST, "Mn_f"),
+    Row("miller_ota.py", "RAIL_GAP", (), AT_LEAST, "Mn_b"),
+    Row("miller_ota.py", "RAIL_GAP", (), AT_LEAST, "Mn_f"),
     Row("miller_ota.py", "TAB", (), AT_LEAST, "Mn_a"),
 ]
 
@@ -379,3 +383,33 @@ def test_row_of_a_vanished_constant_is_not_asserted():
     assert located(Row("arrays.py", "GONE", (), AT_LEAST, "Act_b"), found) is None
     assert located(Row("arrays.py", "KEPT", (2,), AT_LEAST, "Act_b"), found) is None
     assert located(Row("arrays.py", "KEPT", (), AT_LEAST, "Act_b"), found) == 400
+
+
+# RECORD AND SIZING NUMBERS
+def tech_file(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+def tech_um(params, name):
+    """A techParams length such as '0.50u', in um."""
+    value = params[name]
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)u", value) if isinstance(value, str) else None
+    if not match:
+        raise ValueError(f"the kit's {name} is {value!r}, not a length in um")
+    return float(match.group(1))
+
+
+def test_mim_unit_limit_is_mim_g(kit):
+    assert MIM_UNIT_MAX_UM2 == kit["Mim_g"]
+
+
+def test_least_rz_length_is_rppd_min_l():
+    path = tech_file()
+    assert path.is_file(), f"{path}: the kit's device parameters are missing"
+    assert Parameters().rz_lengths[0] == tech_um(json.loads(path.read_text())["techParams"], "rppd_minL")
+
+
+@pytest.mark.parametrize("params", [{}, {"rppd_minL": "0.50"}, {"rppd_minL": 0.5}, {"rppd_minL": "0.50n"}])
+def test_tech_length_missing_or_garbled_fails(params):
+    with pytest.raises((KeyError, ValueError)):
+        tech_um(params, "rppd_minL")

@@ -9,6 +9,7 @@ from suwen.record import RecordError, dump, load
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "tests/cases/first_cut_sizes.toml"  # the hand-sized first cut
 COMMITTED = ROOT / "design/miller_ota/sizes.toml"
+PLATE = "w_um = 55.0\nl_um = 55.0\n"  # the first cut's Miller capacitor
 
 
 def variant(tmp_path, old, new, count=1):
@@ -65,6 +66,10 @@ def test_garbled_toml(tmp_path):
      "pins must be d, g, s, b"),
     ('sized_by = "hand, first cut"', 'sized_by = "hand"\nowner = "x"', r"\[block\]: unknown field 'owner'"),
     ('pair = ["m1", "m2"]', 'pair = ["m1", "m9"]', "'m9' names no device"),
+    (PLATE, PLATE + "units = 0\n", r"\[device.cc\]: field 'units' must be at least 1, got 0"),
+    (PLATE, PLATE + 'units = "three"\n', r"\[device.cc\]: field 'units' must be int, got 'three'"),
+    (PLATE, PLATE + "units = 2.0\n", "field 'units' must be int, got 2.0"),
+    ("l_um = 1.0\n", "l_um = 1.0\nunits = 2\n", r"\[device.m1\]: unknown field 'units'"),
 ])
 def test_bad_field_names_file_and_field(tmp_path, old, new, message):
     path = variant(tmp_path, old, new)
@@ -136,3 +141,40 @@ def test_written_copy_keeps_header_notes_and_sizer(tmp_path):
 def test_sizer_must_be_text(tmp_path):
     with pytest.raises(RecordError, match="'sized_by' must be str"):
         load(variant(tmp_path, 'sized_by = "hand, first cut"', "sized_by = 3"))
+
+
+# CAPACITOR UNITS
+def test_units_missing_reads_as_one():
+    assert load(RECORD).devices["cc"].units == 1
+
+
+def test_units_round_trip(tmp_path):
+    record = load(variant(tmp_path, PLATE, PLATE + "units = 3\n"))
+    assert record.devices["cc"].units == 3
+    text = dump(record)
+    assert PLATE + "units = 3\n" in text
+    copy = tmp_path / "copy.toml"
+    copy.write_text(text)
+    assert load(copy).devices == record.devices
+
+
+def test_unit_just_past_the_mim_limit(tmp_path):
+    # 75 x 75.01 um is 5625.75 um2, past the 5625 um2 of MIM.g
+    path = variant(tmp_path, PLATE, "w_um = 75.0\nl_um = 75.01\nunits = 2\n")
+    with pytest.raises(RecordError, match=r"\[device.cc\]: one unit of 75 x 75.01 um \(fields 'w_um' and 'l_um'\) "
+                                          r"is 5625.75 um2, above the 5625 um2 of one cmim \(MIM.g\); use more units"):
+        load(path)
+    record = load(variant(tmp_path, PLATE, "w_um = 75.0\nl_um = 75.0\nunits = 2\n"))
+    assert (record.devices["cc"].w_um * record.devices["cc"].l_um, record.devices["cc"].units) == (5625.0, 2)
+
+
+@pytest.mark.parametrize("units, names", [(1, ["CC"]), (3, ["CC1", "CC2", "CC3"])])
+def test_schematic_draws_each_unit_on_the_same_nets(tmp_path, units, names):
+    from suwen.views.xschem import schematic
+
+    lines = schematic(load(variant(tmp_path, PLATE, PLATE + f"units = {units}\n"))).splitlines()
+    places = [index for index, line in enumerate(lines) if "cap_cmim.sym" in line]
+    assert [lines[index].split("name=")[1].split()[0] for index in places] == names
+    for index in places:
+        assert "w=55u l=55u m=1 model=cap_cmim" in lines[index]
+        assert [line.split("lab=")[1].rstrip("}") for line in lines[index + 1:index + 3]] == ["nz", "out"]

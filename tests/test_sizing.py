@@ -1,11 +1,14 @@
+import dataclasses
 import math
+import types
 from pathlib import Path
 
 import pytest
 
 from suwen import spec as specs
-from suwen.record import load
+from suwen.record import MIM_UNIT_MAX_UM2, load
 from suwen.sizing import miller_ota as sizing
+from suwen.sizing.passives import Capacitor
 from suwen.studies import prediction
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,14 +82,81 @@ def test_fault_fails_only_past_its_limit():
     assert fault.failing(SPEC, "ugbw") == ["a, 27 degC"]
 
 
-def test_faulted_sizes_quarter_the_pair_finger_and_cc():
+def sized(**changes):
     sizes = sizing.Sizes(well="tail", pair_l=1.0, pair_ng=8, pair_finger=2.0, mirror_l=3.0, mirror_ng=2,
                          mirror_finger=2.2, driver_l=2.0, driver_ng=4, driver_finger=2.0, bias_l=1.0,
-                         bias_finger=2.24, bias_ng=4, tail_ng=8, source_ng=16, cc_side=50.0, rz_l=9.0)
+                         bias_finger=2.24, bias_ng=4, tail_ng=8, source_ng=16, cc_side=50.0, cc_units=1, rz_l=9.0)
+    return dataclasses.replace(sizes, **changes)
+
+
+@pytest.mark.parametrize("units", [1, 3])
+def test_faulted_sizes_quarter_the_pair_finger_and_cc(units):
+    sizes = sized(cc_units=units)
     pair = sizing.faulted(sizes, "pair_w_quarter")
-    assert (pair.pair_w, pair.pair_ng, pair.cc_side) == (4.0, 8, 50.0)
+    assert (pair.pair_w, pair.pair_ng, pair.cc_side, pair.cc_units) == (4.0, 8, 50.0, units)
     cc = sizing.faulted(sizes, "cc_quarter")
-    assert (cc.cc_side, cc.pair_w) == (25.0, 16.0)
+    assert (cc.cc_side, cc.cc_units, cc.pair_w) == (25.0, units, 16.0)
+
+
+# CAPACITOR UNITS
+CMIM = Capacitor(area=1.5e-15, edge=4e-17)  # typ at 27 degC, as the passive probe finds it
+
+
+def test_capacitor_at_the_mim_limit_is_one_unit():
+    assert sizing.capacitor_units(CMIM, CMIM.farads(75.0)) == (1, 75.0)
+
+
+def test_capacitor_just_past_the_mim_limit_is_two_units():
+    units, side = sizing.capacitor_units(CMIM, CMIM.farads(75.0) * 1.0001)
+    assert units == 2 and side ** 2 <= MIM_UNIT_MAX_UM2
+    assert units * CMIM.farads(side) == pytest.approx(CMIM.farads(75.0), rel=0.01)
+
+
+@pytest.mark.parametrize("square", [1, 3, 7])
+def test_units_give_the_capacitance_and_keep_the_limit(square):
+    farads = square * CMIM.farads(70.04)
+    units, side = sizing.capacitor_units(CMIM, farads)
+    assert units == square and side ** 2 <= MIM_UNIT_MAX_UM2
+    assert sizing.capacitance(CMIM, sized(cc_side=side, cc_units=units)) == pytest.approx(farads, rel=0.01)
+
+
+def test_unit_side_rounds_down_where_rounding_up_breaks_the_limit(monkeypatch):
+    # The limit moved off the 0.1 um grid, to just under a side of 75 um.
+    monkeypatch.setattr(sizing, "MIM_UNIT_MAX_UM2", 74.96 ** 2)
+    assert sizing.capacitor_units(CMIM, CMIM.farads(74.96)) == (1, 74.9)
+
+
+def test_area_counts_every_unit():
+    context = types.SimpleNamespace(parameters=sizing.Parameters())
+    one, three = sized(cc_units=1), sized(cc_units=3)
+    overhead = context.parameters.layout_overhead
+    assert sizing.area(context, three) - sizing.area(context, one) == pytest.approx(2 * 50.0 ** 2 * overhead)
+
+
+def test_record_of_a_capacitor_in_units():
+    cc = next(device for device in sizing.devices(sized(cc_side=70.0, cc_units=3)) if device.name == "cc")
+    assert (cc.w_um, cc.l_um, cc.units, cc.pins) == (70.0, 70.0, 3, {"plus": "nz", "minus": "out"})
+
+
+# RZ LENGTH BOUNDS
+@pytest.mark.parametrize("length, bounded", [
+    (0.4, (0.5, "least")),
+    (0.5, (0.5, "")),
+    (40.0, (40.0, "")),
+    (40.1, (40.0, "greatest")),
+])
+def test_rz_length_is_held_within_its_bounds(length, bounded):
+    assert sizing.rz_bounded(length, sizing.Parameters().rz_lengths) == bounded
+
+
+@pytest.mark.parametrize("bound, named", [
+    ("least", "the least rppd length, 0.5 um, in place of 2 times"),
+    ("greatest", "the greatest rppd length that the layout draws upright in its channel, 40 um, in place of 2 times"),
+    ("", "2 times the Rz that cancels the second pole, for the greatest least phase margin"),
+])
+def test_rz_reason_names_the_bound_that_binds(bound, named):
+    state = sizing.State(pair_current=1e-5, rz_choice=2.0, rz_bound=bound)
+    assert sizing.rz_reason(state, sizing.Parameters()).startswith(named)
 
 
 # STUDY FIGURES

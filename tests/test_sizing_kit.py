@@ -198,6 +198,49 @@ def test_record_of_the_run_is_the_committed_one(sized):
     assert text == VIEWS[0].read_text()
 
 
+# CAPACITOR UNITS AND RZ BOUNDS
+@pytest.fixture(scope="module")
+def heavy():
+    context = sizing.context_for(specs.load(CASES / "heavy_slow.toml"), Tables())
+    return context, sizing.size(context)
+
+
+def test_heavy_load_sizes_cc_in_units_within_mim_g(heavy, tmp_path):
+    from suwen.record import MIM_UNIT_MAX_UM2, load
+    from suwen.views import xschem
+
+    context, result = heavy
+    sizes = result.sizes
+    assert sizes.cc_units > 1 and sizes.cc_side ** 2 <= MIM_UNIT_MAX_UM2
+    capacitor = context.passives.capacitors["typ", 27.0]
+    total = sizing.capacitance(capacitor, sizes)
+    assert total == pytest.approx(result.state.cc, rel=0.01)
+    assert total == pytest.approx(capacitor.farads(sizes.cc_side * sizes.cc_units ** 0.5), rel=0.01)
+
+    path = tmp_path / "sizes.toml"
+    path.write_text(sizing.record_text(sizes, context, "heavy_slow.toml", sizing.reasons(result)))
+    record = load(path)
+    assert (record.devices["cc"].units, record.devices["cc"].w_um) == (sizes.cc_units, sizes.cc_side)
+    lines = [line for line in xschem.schematic(record).splitlines() if "cap_cmim.sym" in line]
+    assert [line.split("name=")[1].split()[0] for line in lines] == [f"CC{n}" for n in range(1, sizes.cc_units + 1)]
+
+
+def test_rz_floor_past_the_greatest_length_fails():
+    context = sizing.context_for(specs.load(CASES / "heavy_slow.toml"), Tables(),
+                                 sizing.Parameters(rz_lengths=(0.5, 2.0)))
+    with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: Rz must stay above 1\.1/gm6, "
+                                                 r"[\d,]+ ohm with rppd at bcs .* more than the greatest rppd length "
+                                                 r"of 2 um; binding constraint: the greatest rppd length, 2 um"):
+        sizing.size(context)
+
+
+def test_rz_held_at_the_greatest_length_is_named_where_the_phase_margin_misses():
+    context = sizing.context_for(specs.load(SPEC), Tables(), sizing.Parameters(rz_lengths=(0.5, 3.0)))
+    with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: .*; in its last pass, Rz was held "
+                                                 r"at the greatest rppd length of 3 um$"):
+        sizing.size(context)
+
+
 # NETLIST
 def test_netlist_without_schematic_names_it(tmp_path):
     from suwen.views import netlist

@@ -26,10 +26,12 @@ LAST_INTERVAL_MV = 50 / 2**5  # the bench's 50 mV step halved five times
 
 
 def miller_cap_size():
+    """(w, l, count) of the Miller capacitor's units, xcc or xcc1 to xccN."""
     text = NETLIST.read_text()
-    found = re.search(r"^xcc\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    found = re.findall(r"^xcc\d*\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.IGNORECASE | re.MULTILINE)
     assert found, f"no cap_cmim instance xcc in {NETLIST}"
-    return found.group(1), found.group(2)
+    assert len(set(found)) == 1, f"the Miller capacitor's units in {NETLIST} differ: {sorted(set(found))}"
+    return (*found[0], len(found))
 
 
 def micrometres(text):
@@ -37,7 +39,7 @@ def micrometres(text):
     return float(text[:-1])
 
 
-CC_W, CC_L = miller_cap_size()
+CC_W, CC_L, CC_UNITS = miller_cap_size()
 
 # SLEW STAND-INS
 CHOLD = 1e-12
@@ -141,7 +143,7 @@ def kit_cmim_pf(width_um, length_um):
 
 def tail_over_cc_vus(runs):
     tail = figures(runs, "op_branches")["tail_ua"] * 1e-6
-    cc = figures(runs, "slew_cmim")["cc_pf"] * 1e-12
+    cc = CC_UNITS * figures(runs, "slew_cmim")["cc_pf"] * 1e-12
     return tail / cc / 1e6
 
 

@@ -12,6 +12,7 @@ MODELS = {
 # The drawing grid of a finger. The sizing keeps its own fingers on 40 nm, so that a record
 # whose pair fingers are quartered, as a size fault makes it, still builds.
 GRID_UM = 0.01
+MIM_UNIT_MAX_UM2 = 5625.0  # MIM.g, the most MIM area of one device
 BLOCK_KEYS = {"name", "ports", "ibias_ua", "pair", "mirror", "sized_by"}
 DEVICE_KEYS = {"model", "role", "pins", "w_um", "l_um", "ng", "b"}
 
@@ -30,6 +31,7 @@ class Device:
     l_um: float
     ng: int = 1
     bends: int = 0
+    units: int = 1
 
     @property
     def finger_um(self):
@@ -94,7 +96,8 @@ def load(path):
         where = f"{path} [device.{key}]"
         if not isinstance(table, dict):
             raise RecordError(f"{where}: not a table")
-        unknown = sorted(set(table) - DEVICE_KEYS)
+        allowed = DEVICE_KEYS | ({"units"} if table.get("model") == "cap_cmim" else set())
+        unknown = sorted(set(table) - allowed)
         if unknown:
             raise RecordError(f"{where}: unknown field '{unknown[0]}'")
         model = _field(table, "model", str, where)
@@ -112,9 +115,18 @@ def load(path):
             l_um=_field(table, "l_um", float, where),
             ng=_field(table, "ng", int, where) if model.startswith("sg13") else 1,
             bends=table.get("b", 0),
+            units=_field(table, "units", int, where) if "units" in table else 1,
         )
         if device.ng < 1:
             raise RecordError(f"{where}: field 'ng' must be at least 1")
+        if device.units < 1:
+            raise RecordError(f"{where}: field 'units' must be at least 1, got {device.units}")
+        if model == "cap_cmim":
+            plate = device.w_um * device.l_um
+            if plate > MIM_UNIT_MAX_UM2 * (1 + 1e-9):
+                raise RecordError(f"{where}: one unit of {device.w_um:g} x {device.l_um:g} um (fields 'w_um' and "
+                                  f"'l_um') is {plate:.6g} um2, above the {MIM_UNIT_MAX_UM2:g} um2 of one cmim "
+                                  "(MIM.g); use more units")
         if model.startswith("sg13"):
             steps = device.finger_um / GRID_UM
             if abs(steps - round(steps)) > 1e-6:
@@ -182,6 +194,8 @@ def dump(record, header=None, notes=None):
             lines.append(f"ng = {device.ng}")
         if device.model == "rppd":
             lines.append(f"b = {device.bends}")
+        if device.model == "cap_cmim":
+            lines.append(f"units = {device.units}")
 
     # NOTES
     notes = notes or {}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from suwen.engine import mismatch, noise, two_stage
 from suwen.engine.two_stage import TwoStage
-from suwen.record import Device, Record, dump
+from suwen.record import MIM_UNIT_MAX_UM2, Device, Record, dump
 from suwen.sim import corners as sim_corners
 from suwen.sizing import passives as passive_probe
 from suwen.tables.lookup import Tables
@@ -49,6 +49,8 @@ class Parameters:
     layout_overhead: float = 1.7  # layout area over drawn device area, from the first cut (6,603 / 3,915 um2)
     tail_fingers: int = 8  # at least, so that one finger of m8 moves the tail current by no more than 1/8
     mirror_pole_ratio: float = 2.0  # mirror fT / 3 over the UGBW, at the point where the UGBW is highest
+    # rppd lengths at the 1 um width, from the kit's least to the longest that the layout draws upright in its channel
+    rz_lengths: tuple = (0.5, 40.0)
 
 
 # SIZES
@@ -72,7 +74,8 @@ class Sizes:
     bias_ng: int  # M8
     tail_ng: int  # M5
     source_ng: int  # M7
-    cc_side: float  # um, square
+    cc_side: float  # um, square, of one unit
+    cc_units: int  # equal units in parallel
     rz_l: float  # um at passive_probe.RZ_WIDTH_UM
 
     @property
@@ -220,10 +223,14 @@ def operating_point(context, sizes, where):
 
 # PREDICTION
 
+def capacitance(capacitor, sizes):
+    return sizes.cc_units * capacitor.farads(sizes.cc_side)
+
+
 def amplifier(context, sizes, bias, res="typ", cap="typ"):
     passives = context.passives
     rz = passives.resistors[res, bias.where.temperature].ohms(sizes.rz_l)
-    cc = passives.capacitors[cap, bias.where.temperature].farads(sizes.cc_side)
+    cc = capacitance(passives.capacitors[cap, bias.where.temperature], sizes)
     return TwoStage(pair=bias.device("m2"), mirror=bias.device("m4"), tail=bias.device("m5"),
                     driver=bias.device("m6"), source=bias.device("m7"), cc=cc, cl=context.load, rz=rz,
                     pair_bulk_at_tail=sizes.well == "tail")
@@ -299,7 +306,7 @@ def predict(context, sizes, where, bias=None, exact=False):
 
 def area(context, sizes):
     """Layout area estimate (um2): gates, Cc and Rz times the layout's overhead."""
-    cc = sizes.cc_side ** 2
+    cc = sizes.cc_units * sizes.cc_side ** 2
     rz = sizes.rz_l * passive_probe.RZ_WIDTH_UM
     return (sizes.gate_area() + cc + rz) * context.parameters.layout_overhead
 
@@ -467,6 +474,7 @@ class State:
     cc: float = 1e-12  # F at typ, 27 degC
     source_current: float = 0.0  # M7 (A)
     rz_choice: float = 1.0
+    rz_bound: str = ""  # the rppd length bound that holds Rz, where one binds
     reasons: dict = field(default_factory=dict)
     source_raised: bool = False  # M7's current was raised for the phase margin
 
@@ -500,26 +508,58 @@ def build(context, style, state):
     driver_w = source / nmos.at(mirror_vgs, style.driver_l, context.common_mode, 0.0).id
     driver_ng, driver_finger = fingers_of(driver_w, parameters.finger_um, 1)
 
-    capacitor = context.passives.capacitors["typ", where.temperature]
-    cc_side = max(CAP_STEP_UM, round(capacitor.side_um(state.cc) / CAP_STEP_UM) * CAP_STEP_UM)
+    cc_units, cc_side = capacitor_units(context.passives.capacitors["typ", where.temperature], state.cc)
     return Sizes(well=parameters.well, pair_l=style.pair_l, pair_ng=pair_ng, pair_finger=pair_finger,
                  mirror_l=style.mirror_l, mirror_ng=mirror_ng, mirror_finger=mirror_finger,
                  driver_l=style.driver_l, driver_ng=driver_ng, driver_finger=driver_finger,
                  bias_l=style.bias_l, bias_finger=bias_finger, bias_ng=bias_ng, tail_ng=tail_ng,
-                 source_ng=source_ng, cc_side=round(cc_side, 3), rz_l=1.0)
+                 source_ng=source_ng, cc_side=cc_side, cc_units=cc_units, rz_l=1.0)
+
+
+def capacitor_units(capacitor, farads):
+    """(count, side in um) of the fewest equal square units of cap_cmim that give farads, each within MIM.g."""
+    units = 1
+    while capacitor.side_um(farads / units) ** 2 > MIM_UNIT_MAX_UM2:
+        units += 1
+    steps = capacitor.side_um(farads / units) / CAP_STEP_UM
+    side = round(max(1, round(steps)) * CAP_STEP_UM, 3)
+    if side ** 2 > MIM_UNIT_MAX_UM2:
+        side = round(math.floor(steps) * CAP_STEP_UM, 3)
+    return units, side
+
+
+def rz_bounded(length, bounds):
+    """(length, bound) of an rppd length held within bounds, the bound "least" or "greatest" where it binds."""
+    least, greatest = bounds
+    if length < least:
+        return least, "least"
+    if length > greatest:
+        return greatest, "greatest"
+    return length, ""
 
 
 def with_rz(context, sizes, biases, choices, previous=None):
     """Sizes with the Rz of the choices that gives the greatest least phase margin, kept above
-    1/gm6 with rppd at its low corner at every point. Returns (sizes, margin, choice)."""
+    1/gm6 with rppd at its low corner at every point and within the rppd lengths of the parameters.
+    Returns (sizes, margin, choice, the bound that binds or "", and where the floor needs more than the
+    greatest length, (ohms at bcs, point, length), else None)."""
     resistors = context.passives.resistors
     where = nominal(context)
-    floor = 0.0
+    bounds = context.parameters.rz_lengths
+    floor, needed = 0.0, None
     for bias in biases:
         driver = amplifier(context, sizes, bias).driver.gm
         low = resistors["bcs", bias.where.temperature]
         typ = resistors["typ", bias.where.temperature]
-        floor = max(floor, typ.ohms(low.length_um(1.1 / driver)))
+        ohms = typ.ohms(low.length_um(1.1 / driver))
+        if ohms > floor:
+            floor, needed = ohms, (1.1 / driver, bias.where)
+
+    # FLOOR AGAINST THE GREATEST LENGTH
+    # Rz is held at the greatest length and the loop goes on, because the first passes run M6 at far
+    # less current than the settled circuit does. Only a settled circuit fails on it.
+    floor_length = resistors["typ", where.temperature].length_um(floor)
+    short = (*needed, floor_length) if floor_length > bounds[1] else None
 
     # The Rz that cancels the second pole is taken at the nominal corner and temperature, or at
     # the first point in name order, so that the order of the specification does not matter.
@@ -528,10 +568,13 @@ def with_rz(context, sizes, biases, choices, previous=None):
     amp = amplifier(context, sizes, reference)
     cancel = (1 + two_stage.output_capacitance(amp) / amp.cc) / amp.driver.gm
 
-    def trial(choice):
+    def length_of(choice):
         ohms = max(floor, choice * cancel)
-        length = max(RZ_STEP_UM, round(resistors["typ", where.temperature].length_um(ohms) / RZ_STEP_UM) * RZ_STEP_UM)
-        return replace(sizes, rz_l=round(length, 3))
+        steps = round(resistors["typ", where.temperature].length_um(ohms) / RZ_STEP_UM)
+        return rz_bounded(steps * RZ_STEP_UM, bounds)
+
+    def trial(choice):
+        return replace(sizes, rz_l=round(length_of(choice)[0], 3))
 
     found = {}
 
@@ -566,8 +609,15 @@ def with_rz(context, sizes, biases, choices, previous=None):
             best = max(choices, key=lambda choice: least(choice, critical))
         margin, index = min((margin_at(best, index), index) for index in range(len(biases)))
         if margin >= least(best, critical) or index in critical:
-            return trial(best), margin, best
+            return trial(best), margin, best, length_of(best)[1], short
         critical.append(index)
+
+
+def rz_short_text(short, parameters):
+    ohms, where, length = short
+    return (f"Rz must stay above 1.1/gm6, {ohms:,.0f} ohm with rppd at bcs at {where.label}, which takes "
+            f"{length:.2f} um of rppd {passive_probe.RZ_WIDTH_UM:g} um wide, more than the greatest rppd length "
+            f"of {parameters.rz_lengths[1]:g} um")
 
 
 def least_margin(context, sizes, bias):
@@ -609,12 +659,12 @@ def run_style(context, style, log, start=None, stretch=False):
     for number in range(1, parameters.passes + 1):
         sizes = build(context, style, state)
         biases = evaluate(context, sizes)
-        sizes, pm, state.rz_choice = with_rz(context, sizes, biases, parameters.rz_choices,
-                                             state.rz_choice if number > 1 else None)
+        sizes, pm, state.rz_choice, state.rz_bound, short = with_rz(context, sizes, biases, parameters.rz_choices,
+                                                                    state.rz_choice if number > 1 else None)
         predictions = [predict(context, sizes, bias.where, bias) for bias in biases]
         misses = [name for name in ROWS if not met(spec, name, worst(spec, name, predictions).figures[name], margin)]
         log.append((number, style, sizes, {name: worst(spec, name, predictions).figures[name] for name in ROWS},
-                    misses))
+                    misses, state.rz_bound, short))
 
         for name, part in (("dc_gain", None), ("pair_headroom", "pair"), ("tail_headroom", "tail")):
             if name == "dc_gain" and "dc_gain" in misses:
@@ -713,6 +763,9 @@ def run_style(context, style, log, start=None, stretch=False):
                        "no step of the sizing but M7's current moves the start-up bound, which follows the slew "
                        "rate and the UGBW")
         if not misses and tight and (noise_done or not stretch):
+            if short:
+                raise SizingError(f"{spec.path}: row phase_margin can't be met: {rz_short_text(short, parameters)}; "
+                                  f"binding constraint: the greatest rppd length, {parameters.rz_lengths[1]:g} um")
             return sizes, predictions, state
         state = replace(proposal, source_current=source, source_raised=raised)
     raise Miss(misses[0] if misses else "loop", None, None,
@@ -727,6 +780,8 @@ def devices(sizes):
     bias = lambda count: round(count * sizes.bias_finger, 6)
     mos = lambda name, model, role, pins, width, length, count: Device(
         name, model, role, pins, round(width, 6), length, count)
+    cc_role = ("Miller capacitor, top plate on nz" if sizes.cc_units == 1 else
+               f"Miller capacitor, {sizes.cc_units} equal units in parallel, top plates on nz")
     return [
         mos("m1", "sg13_lv_pmos", "input pair, diode side", {"d": "n1", "g": "inn", "s": "tail", "b": well},
             sizes.pair_w, sizes.pair_l, sizes.pair_ng),
@@ -746,8 +801,8 @@ def devices(sizes):
             bias(sizes.bias_ng), sizes.bias_l, sizes.bias_ng),
         Device("rz", "rppd", "nulling resistor", {"p": "x", "m": "nz", "body": "vss"}, passive_probe.RZ_WIDTH_UM,
                sizes.rz_l),
-        Device("cc", "cap_cmim", "Miller capacitor, top plate on nz", {"plus": "nz", "minus": "out"}, sizes.cc_side,
-               sizes.cc_side),
+        Device("cc", "cap_cmim", cc_role, {"plus": "nz", "minus": "out"}, sizes.cc_side, sizes.cc_side,
+               units=sizes.cc_units),
     ]
 
 
@@ -876,6 +931,8 @@ def size(context):
             sizes, predictions, state = run_style(context, style, log)
             settled_style = style
             break
+        except SizingError:
+            raise
         except (ValueError, ArithmeticError) as error:
             raise SizingError(f"{spec.path}: the prediction failed for the length set of pair {style.pair_l:g}, "
                               f"mirror {style.mirror_l:g} um ({error}); the targets may lie outside what the "
@@ -886,10 +943,16 @@ def size(context):
             full += not (miss.args[0] == "dc_gain" and len(log) <= 2)
     style = settled_style
     if style is None:
-        settled = [miss for _, miss, _ in tried if miss.args[1] is not None]
-        miss = settled[0] if settled else tried[0][1]
+        settled = [(miss, log) for _, miss, log in tried if miss.args[1] is not None]
+        miss, log = settled[0] if settled else tried[0][1:]
+        bound, short = log[-1][5:] if log and miss.args[0] == "phase_margin" else ("", None)
+        held = ""
+        if short:
+            held = f"; in its last pass, {rz_short_text(short, parameters)}"
+        elif bound == "greatest":
+            held = f"; in its last pass, Rz was held at the greatest rppd length of {parameters.rz_lengths[1]:g} um"
         raise SizingError(f"{spec.path}: {_miss_text(spec, miss, parameters.margin)} (after {len(tried)} length "
-                          f"sets{crowding})")
+                          f"sets{crowding}){held}")
 
     # STRETCH: the integrated noise by pair area, from the settled state
     note = ""
@@ -901,6 +964,8 @@ def size(context):
             if wider != sizes:
                 sizes, predictions, state = wider, stretched, wider_state
                 log += more
+        except SizingError as error:
+            note = f"the pair-area pass for noise_integrated was dropped ({error})"
         except (ValueError, ArithmeticError) as error:
             note = f"the pair-area pass for noise_integrated was dropped: the prediction failed ({error})"
         except Miss as miss:
@@ -932,10 +997,23 @@ def reasons(result):
               f"{gain}",
         "m7": f"current: {source}; fingers of m8",
         "m8": f"ibias at gm/ID {parameters.bias_gm_id:g}",
-        "cc": "ugbw at its worst point",
-        "rz": f"{state.rz_choice:g} times the Rz that cancels the second pole, for the greatest least phase "
-              "margin over the passive spread, and above 1.1/gm6 with rppd at bcs",
+        "cc": "ugbw at its worst point" + ("" if result.sizes.cc_units == 1 else
+                                           f"; {result.sizes.cc_units} units, as one cmim holds at most "
+                                           f"{MIM_UNIT_MAX_UM2:g} um2 (MIM.g)"),
+        "rz": rz_reason(state, parameters),
     }
+
+
+def rz_reason(state, parameters):
+    least, greatest = parameters.rz_lengths
+    cancel = f"{state.rz_choice:g} times the Rz that cancels the second pole"
+    floor = "above 1.1/gm6 with rppd at bcs"
+    if state.rz_bound == "least":
+        return f"the least rppd length, {least:g} um, in place of {cancel}; {floor}"
+    if state.rz_bound == "greatest":
+        return (f"the greatest rppd length that the layout draws upright in its channel, {greatest:g} um, in place "
+                f"of {cancel}; {floor}")
+    return f"{cancel}, for the greatest least phase margin over the passive spread, and {floor}"
 
 
 def context_for(spec, tables, parameters=None):

@@ -139,13 +139,16 @@ def write(result, source, record_text):
         lines.append(f"| {device.name} | {device.role} | {point.gm_id:.1f} | {device.l_um:g} | {device.w_um:g} | "
                      f"{device.ng} | {device.finger_um:g} | {bias.currents[device.name] * 1e6:.2f} | "
                      f"{why[device.name]} |")
-    cc = context.passives.capacitors["typ", where.temperature].farads(sizes.cc_side)
+    cc = sizing.capacitance(context.passives.capacitors["typ", where.temperature], sizes)
+    plates = f"{sizes.cc_side:g} by {sizes.cc_side:g}"
+    if sizes.cc_units > 1:
+        plates = f"{sizes.cc_units} units of {plates}"
     rz = context.passives.resistors["typ", where.temperature].ohms(sizes.rz_l)
     lines += [
         "",
         "| Passive | Kind | Size (um) | Value at typ, 27 degC | Set by |",
         "|---|---|---|---|---|",
-        f"| cc | cap_cmim | {sizes.cc_side:g} by {sizes.cc_side:g} | {cc * 1e12:.3f} pF | {why['cc']} |",
+        f"| cc | cap_cmim | {plates} | {cc * 1e12:.3f} pF | {why['cc']} |",
         f"| rz | rppd | {sizing.passive_probe.RZ_WIDTH_UM:g} by {sizes.rz_l:g} | {rz:,.0f} ohm | {why['rz']} |",
         "",
         f"1/gm6 is {1 / amp.driver.gm:,.0f} ohm at this point. The pair's n-well is tied to "

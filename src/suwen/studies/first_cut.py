@@ -29,7 +29,8 @@ def probe_deck(record):
         "* PASSIVE REPLICAS",
         f"xrtest rt 0 0 rppd w={rz.w_um:g}u l={rz.l_um:g}u b={rz.bends}",
         "irtest 0 rt 1u",
-        f"xctest ct 0 cap_cmim w={cc.w_um:g}u l={cc.l_um:g}u",
+        *(f"xctest{number if cc.units > 1 else ''} ct 0 cap_cmim w={cc.w_um:g}u l={cc.l_um:g}u"
+          for number in range(1, cc.units + 1)),
         "vctest ct 0 dc 0 ac 1",
         "",
         ".control",

@@ -1,4 +1,5 @@
 import argparse
+from dataclasses import replace
 from pathlib import Path
 
 from suwen.record import load
@@ -15,6 +16,17 @@ PITCH = 200
 
 def um(value):
     return f"{value:g}u"
+
+
+def instances(record):
+    """Every drawn device, a capacitor of several units as that many equal instances on its nets."""
+    found = []
+    for device in record.devices.values():
+        if device.units == 1:
+            found.append(device)
+            continue
+        found += [replace(device, name=f"{device.name}{number}", units=1) for number in range(1, device.units + 1)]
+    return found
 
 
 def attributes(device):
@@ -41,7 +53,7 @@ def schematic(record):
         lines.append(f"C {{iopin.sym}} {column * 120} -200 0 0 {{name=p{column + 1} lab={port}}}")
 
     # DEVICES
-    for number, device in enumerate(record.devices.values()):
+    for number, device in enumerate(instances(record)):
         symbol, pins = SYMBOLS[device.model]
         x, y = (number % 5) * PITCH, (number // 5) * PITCH
         lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes(device)}}}")

@@ -6,7 +6,7 @@ Each specification is sized by `suwen size`, its record is drawn as an xschem sc
 
 ## specs/miller_ota.toml
 
-Record ace86e9886ccf0df.
+Record 0b5a71f72785f909.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
@@ -35,13 +35,13 @@ Not sized: tests/cases/specs/light_fast.toml: row dc_gain can't be met: best pre
 
 ## tests/cases/specs/heavy_slow.toml
 
-Record 7791826a792538c1.
+Record d0d3fef736dbab50.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
 | DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.4326 | 9.3259 | +1.1 % | yes | yes |
-| Phase margin (deg) | 93.475 | 94.692 | -1.3 % | yes | yes |
+| UGBW (MHz) | 9.425 | 9.3183 | +1.1 % | yes | yes |
+| Phase margin (deg) | 93.494 | 94.708 | -1.3 % | yes | yes |
 | Noise at 100 kHz (nV/rtHz) | 9.4574 | 9.4601 | -0.0 % | yes | yes |
 | Supply current (uA) | 314.07 | 314.07 | +0.0 % | yes | yes |
 | Offset, mean + 3 sigma (mV) | 1.0743 | 0.88614 | +21.2 % | yes | no |
@@ -49,8 +49,8 @@ Record 7791826a792538c1.
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
 | dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.326 | at least 5 | yes |
-| phase_margin | 94.69 | at least 60 | yes |
+| ugbw | 9.318 | at least 5 | yes |
+| phase_margin | 94.71 | at least 60 | yes |
 | noise_100k | 9.46 | at most 15 | yes |
 | supply_current | 314.1 | at most 800 | yes |
 | offset_3sigma | 0.8861 | within 5 | yes |
@@ -60,21 +60,21 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_slow_quiet.toml
 
-Record a4664c931db4ba9e.
+Record 997309bd1fa23aab.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
 | DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.6228 | 9.5131 | +1.2 % | yes | yes |
-| Phase margin (deg) | 102.77 | 103.86 | -1.0 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4576 | 9.4604 | -0.0 % | yes | yes |
+| UGBW (MHz) | 9.5981 | 9.4876 | +1.2 % | yes | yes |
+| Phase margin (deg) | 102.81 | 103.89 | -1.0 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4576 | 9.4605 | -0.0 % | yes | yes |
 | Supply current (uA) | 306.38 | 306.38 | +0.0 % | yes | yes |
 | Offset, mean + 3 sigma (mV) | 1.0743 | 0.8824 | +21.7 % | yes | no |
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
 | dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.513 | at least 5 | yes |
+| ugbw | 9.488 | at least 5 | yes |
 | phase_margin | 103.9 | at least 60 | yes |
 | noise_100k | 9.46 | at most 15 | yes |
 | supply_current | 306.4 | at most 800 | yes |
