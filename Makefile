@@ -7,11 +7,14 @@ export PYTHONPATH := $(CURDIR)/src
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 BLOCK := miller_ota
+# The built views of one record go under BUILD, so that other records can be drawn beside the block's.
+BUILD ?= build
 SOURCE_RECORD := design/$(BLOCK)/sizes.toml
-RECORD := build/record/$(BLOCK).toml
+RECORD := $(BUILD)/record/$(BLOCK).toml
+GDS := $(BUILD)/gds/$(BLOCK).gds
 SPEC := specs/$(BLOCK).toml
 
-.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut mc extracted layout-check rules antenna check signoff test clean
+.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut mc extracted layout-check rules antenna check drawn records load-area signoff test clean
 
 all: signoff
 
@@ -38,24 +41,24 @@ size: tables
 	$(PYTHON) -m suwen.cli size $(SPEC)
 
 # SCHEMATIC
-build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym &: $(RECORD) src/suwen/views/xschem.py
-	$(PYTHON) -m suwen.views.xschem $(RECORD) build/design/$(BLOCK)
-schematic: build/design/$(BLOCK)/$(BLOCK).sch
+$(BUILD)/design/$(BLOCK)/$(BLOCK).sch $(BUILD)/design/$(BLOCK)/$(BLOCK).sym &: $(RECORD) src/suwen/views/xschem.py
+	$(PYTHON) -m suwen.views.xschem $(RECORD) $(BUILD)/design/$(BLOCK)
+schematic: $(BUILD)/design/$(BLOCK)/$(BLOCK).sch
 
 # NETLIST
-build/xschem/$(BLOCK).spice: build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym src/suwen/views/netlist.py
-	$(PYTHON) -m suwen.views.netlist build/design/$(BLOCK) $@ --source design/$(BLOCK)/$(BLOCK).sch
-netlist: build/xschem/$(BLOCK).spice
+$(BUILD)/xschem/$(BLOCK).spice: $(BUILD)/design/$(BLOCK)/$(BLOCK).sch $(BUILD)/design/$(BLOCK)/$(BLOCK).sym src/suwen/views/netlist.py
+	$(PYTHON) -m suwen.views.netlist $(BUILD)/design/$(BLOCK) $@ --source design/$(BLOCK)/$(BLOCK).sch
+netlist: $(BUILD)/xschem/$(BLOCK).spice
 
 # LAYOUT
 # The kit's PCell library writes its preprocessed modules to the temporary folder and
 # deletes them, so two KLayout runs at once need folders of their own.
-build/gds/$(BLOCK).gds: $(RECORD) $(wildcard layout/*.py)
-	mkdir -p build/gds
+$(GDS): $(RECORD) $(wildcard layout/*.py)
+	mkdir -p $(BUILD)/gds
 	rm -f $@
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -rd record=$(RECORD) -rd out=$@ -r layout/$(BLOCK).py; \
 	  status=$$?; rm -rf $$scratch; exit $$status
-gds: build/gds/$(BLOCK).gds
+gds: $(GDS)
 
 built: schematic netlist gds
 
@@ -66,8 +69,8 @@ views: size
 	cp build/design/$(BLOCK)/sizes.toml design/$(BLOCK)/sizes.toml
 	cp build/doc/$(BLOCK)/sizing.md doc/$(BLOCK)/sizing.md
 	$(MAKE) built
-	cp build/design/$(BLOCK)/$(BLOCK).sch build/design/$(BLOCK)/$(BLOCK).sym design/$(BLOCK)/
-	cp build/xschem/$(BLOCK).spice design/$(BLOCK)/$(BLOCK).spice
+	cp $(BUILD)/design/$(BLOCK)/$(BLOCK).sch $(BUILD)/design/$(BLOCK)/$(BLOCK).sym design/$(BLOCK)/
+	cp $(BUILD)/xschem/$(BLOCK).spice design/$(BLOCK)/$(BLOCK).spice
 
 # REFERENCE EXAMPLES
 # The engine's square-law mode against the textbook examples, which a planted fault runs too.
@@ -110,26 +113,40 @@ first-cut: netlist
 mc: built | $(PYTHON)
 	$(PYTHON) -m suwen.studies.monte_carlo $(if $(CORES),-j $(CORES))
 
+# The records under tests/cases/records, sized from two specifications or derived from the default.
+records: tables
+	$(PYTHON) -m suwen.studies.records
+
+# The block sized and drawn for loads of 0.5 to 5 pF, written to build/load_area/table.md.
+load-area: tables
+	$(PYTHON) -m suwen.studies.load_area $(if $(CORES),-j $(CORES))
+
 # OWN CHECKS
 # Sign-off neither holds the matching of the layout nor runs LU.b, the wide-metal spacings or the antenna rules
 # on their own, so these run on the block in make test. signoff extract takes seconds, so it runs every time.
 extracted: gds netlist
-	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+	signoff extract signoff/$(BLOCK).toml $(BLOCK) -D build=$(BUILD) --to $(BUILD)/extracted --out $(BUILD)/signoff/extract
 
 layout-check: extracted | $(PYTHON)
-	$(PYTHON) -m suwen.checks.layout --gds build/gds/$(BLOCK).gds --extracted build/extracted/$(BLOCK).spice
+	$(PYTHON) -m suwen.checks.layout --gds $(GDS) --extracted $(BUILD)/extracted/$(BLOCK).spice
 
 # Both measurements run, so that one failing does not hide the other's count.
 rules: gds
 	scratch=$$(mktemp -d) && export TMPDIR=$$scratch; \
-	  klayout -zz -rd gds=build/gds/$(BLOCK).gds -r rules/lu_b.py; lu_b=$$?; \
-	  klayout -zz -rd gds=build/gds/$(BLOCK).gds -r rules/wide_metal.py; wide=$$?; \
+	  klayout -zz -rd gds=$(GDS) -r rules/lu_b.py; lu_b=$$?; \
+	  klayout -zz -rd gds=$(GDS) -r rules/wide_metal.py; wide=$$?; \
 	  rm -rf $$scratch; test $$lu_b -eq 0 && test $$wide -eq 0
 
 antenna: gds | $(PYTHON)
-	$(PYTHON) -m suwen.checks.antenna --gds build/gds/$(BLOCK).gds --run-dir build/antenna
+	$(PYTHON) -m suwen.checks.antenna --gds $(GDS) --run-dir $(BUILD)/antenna
 
 check: layout-check rules antenna
+
+# DRAWN RECORDS
+# The default record and those in tests/cases/records, each built in build/drawn/NAME and judged by
+# sign-off's DRC and LVS and the three checks above, on every core that the process may use or on CORES.
+drawn: | $(PYTHON)
+	$(PYTHON) -m suwen.checks.drawn $(if $(CORES),-j $(CORES))
 
 # SIGN-OFF
 # [[rebuilt]] holds the committed record and report equal to a fresh sizing, so sign-off sizes first.
@@ -137,11 +154,12 @@ signoff: built size
 	signoff run signoff/$(BLOCK).toml
 
 # TESTS
-# The tests and the own checks run first and then plain make, so the one sign-off run of make test
-# is the run that a new user gets from make, and a break in either command fails CI.
+# The tests, the own checks and the drawn records run first and then plain make, so the one sign-off run
+# of make test is the run that a new user gets from make, and a break in either command fails CI.
 test: built tables
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) check
+	$(MAKE) drawn
 	$(MAKE)
 
 clean:
