@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four and a review of the sized block four more. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
+The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four, a review of the sized block four more and a review of the layout check and the benches two. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
 
 First review
 ------------
@@ -255,7 +255,7 @@ A review of the tool-sized block, with the sizing run on further specifications 
      - Serious
      - The sizing holds its 20 % margin as if it were a limit, so ``light_fast.toml`` is refused at 56.51 dB of gain against 55 dB, and ``noise_loose.toml`` near 71 deg of phase margin against 60 deg.
      - The margin is a preference in the unit of its row, lowered towards the limit where it can't be held, and only a limit that can't be met refuses a specification.
-     - Not built. Open as ``suwen:fast_specs`` and ``suwen:noise_loose``, with the refused cases kept as listed misses in ``tests/test_sizing_kit.py``.
+     - Not built. Open as ``suwen:fast_specs`` and ``suwen:noise_loose``, with the refused cases kept as listed misses in ``tests/test_sizing_kit.py``. ``make load-area`` found one more: the default specification with a 5 pF load is refused at a best phase margin of 70.43 deg, kept as ``tests/cases/specs/load_5pf.toml`` and open as ``suwen:load_5pf``.
    * - D2
      - Serious
      - The sizing report predicts 78.0 dB of CMRR at ff and 125 degC, where a series common-mode source on the extracted netlist reads 63.5 dB, and ss reads higher than ff.
@@ -321,6 +321,31 @@ A fresh reviewer, given the requirements and the plan, hunted faults in the cmrr
      - The kit's mismatch cards vary only the threshold, the mobility factor, W and L of each device, so the Monte Carlo holds no separate gds mismatch. A 3 % gds mismatch across M1 takes CMRR at tt and 27 degC from 83.07 to 72.59 dB on the schematic, below the least Monte Carlo sample there (77.9 dB).
      - ``make mc`` runs +-3 % of the gds of M1 and of M2 on the schematic beside the Monte Carlo tail and the note says what the cards leave out.
      - ``doc/miller_ota/monte_carlo.md`` and the netlist edit's tests in ``tests/test_monte_carlo.py``.
+
+Review of the layout check and the benches
+------------------------------------------
+
+A review after the layout check and the rejection, slew and common-mode benches landed, with the sizing's own case records drawn by the layout generator and simulations of the extracted netlist, added these. They came without severities, so those are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - Serious
+     - The records that ``suwen size`` writes for ``heavy_slow.toml`` and ``light_slow_quiet.toml``, drawn at 37e564d, fail sign-off's LVS (out shorted to ibias, and to x) and DRC (CntB.a1, CntB.b and CntB.b2 on a row of contacts, and MIM.g on one cmim over 5,625 um2). Only the default record was ever drawn.
+     - Two rows that share a gate strap may not put a strap and a dummy pad, or pads of two nets, at one finger place, and a short row's extra dummies go to the end contacted at its rail. Cc is a record field of equal units, each within MIM.g, drawn as a grid with one bottom plate sheet and bridged top plates and repeated in the schematic. ``make test`` draws a fixed list of records of other sizes and judges each with sign-off's DRC and LVS and the own checks.
+     - ``make drawn`` in ``make test``: the default and nine records in ``tests/cases/records/`` (both case records, fingers halved and doubled, the pair at four times, Cc at 0.5 pF and at three units, Rz at its least and greatest), all clean at 55f3932 (``doc/miller_ota/layout.md``). ``tests/test_layout_rows.py`` (a short row whose split must move, one that no split mends, and the capacitor grid as one capacitor), ``tests/test_record.py`` (units just past MIM.g) and ``tests/test_drawn.py`` (the verdict on stand-in reports).
+   * - F2
+     - Serious
+     - On the extracted netlist at ff the cmrr bench reads 55.2 to 71.0 dB at 125 degC and 97.4 to 77.2 dB at -40 degC for vcm 0.25 to 0.45 V. When hot, a low vcm leaves the pair little headroom, and when cold, a high vcm does the same to the tail. Even at 0.45 V the hot figure stays 9 dB under 80 dB.
+     - The engine's CMRR prediction models both headrooms and the tail's output resistance, and the operating-range rows measure CMRR at both ends of the common-mode range.
+     - Not built. The prediction belongs to the sizing issue and stays open as ``suwen:rejection_prediction`` and ``suwen:cmrr_1k``. The range rows wait for the operating-ranges work.
 
 Found in use
 ------------

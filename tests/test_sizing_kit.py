@@ -248,3 +248,10 @@ def test_netlist_without_schematic_names_it(tmp_path):
     with pytest.raises(netlist.NetlistError, match="miller_ota.sch: xschem wrote no miller_ota subcircuit"):
         netlist.netlist(tmp_path, tmp_path / "out.spice", source="none")
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_default_at_5pf_is_sized(tmp_path):
+    done, record, _ = size_command(CASES / "load_5pf.toml", tmp_path)
+    if done.returncode:
+        pytest.xfail("listed miss: at 5 pF the phase margin's best of about 70 deg meets its 60 deg limit but not "
+                     f"its 72 deg goal within the supply current's goal ({done.stderr.strip()[:200]})")

@@ -2,7 +2,7 @@
 
 Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, `doc/miller_ota/benches.md` its rejection, slew rate and input common-mode range at every corner, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
 
-The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it.
+The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it. The generator draws any record that the sizing writes, and `make drawn` holds that on nine records of other sizes in `tests/cases/records/`.
 
 The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`.
 
@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 | Command | What it does | Time on 2 cores |
 |---|---|---|
 | `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the rows `range_cm_below` and `range_buffer_below` listed in `signoff/pending` | 14.2 min on a fresh clone |
-| `make test` | builds the tables and views, runs the unit tests and `make check`, and then runs `make` | 18.1 min on a fresh clone as `.ci/run` runs it (the tests 3.5 min), 15.9 min again after `make` |
+| `make test` | builds the tables and views, runs the unit tests, `make check` and `make drawn`, and then runs `make` | 25.3 min on a fresh clone as `.ci/run` runs it (the tests 4.7 min, `make drawn` 3.1 min), 15.9 min again after `make` at c7ffd7a, before `make drawn` |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
 
@@ -29,6 +29,9 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem, KLayout | 7 s |
 | `make signoff` | the same as `make` | as `make` | as `make` |
 | `make check` | runs the three checks of our own on the layout below, which `make test` runs too | signoff, KLayout | 10 s |
+| `make drawn` | draws the default record and the nine in `tests/cases/records/`, each under `build/drawn/NAME`, and judges each with `signoff run ... --only drc,lvs` and `make check`; `make test` runs it (`make drawn CORES=1` to use fewer cores) | signoff, xschem, KLayout | 186 s (3.1 min) in `.ci/run` |
+| `make records` | makes the records of `tests/cases/records/` again, two sized from specifications in `tests/cases/specs/` and seven derived from the default record | the tables | 8 s |
+| `make load-area` | sizes the default specification for loads of 0.5 to 5 pF, draws each and writes `build/load_area/table.md` | the tables, KLayout | 44 s on 8 cores |
 | `make layout-check` | extracts the layout with `signoff extract` and checks the pair's centroids, the end dummies, the tap rings and the wiring capacitance of both inputs (`doc/miller_ota/layout.md`) | signoff | 4 s |
 | `make rules` | measures LU.b and the wide-metal spacings on the layout (`rules/`) | KLayout | 5 s |
 | `make antenna` | runs the kit's antenna deck on the layout and fails on any violation | KLayout | 3 s |
@@ -42,7 +45,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |
 
-The times of `make`, `make test` and `make mc` were measured at commit c7ffd7a on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with two other such clones on four more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`. Another ran `make` and then `make test`, and the third ran `make mc`, whose time includes the environment and the layout. The four check targets were timed at commit 4729136 in the same way, after `.ci/run`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
+The time of `.ci/run` (`make test` on a fresh clone) was measured at commit 55f3932 in a fresh clone with an empty HOME held to two cores by `taskset`, and `make drawn` within it. `make records` was timed at 55f3932 in the same way after `make venv tables`, and `make load-area` in the working clone on eight cores. The other times of `make`, `make test` and `make mc` were measured at commit c7ffd7a on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with two other such clones on four more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`. Another ran `make` and then `make test`, and the third ran `make mc`, whose time includes the environment and the layout. The four check targets were timed at commit 4729136 in the same way, after `.ci/run`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
 
 `.ci/run` is what CI runs on a clean clone. It installs the Debian packages that it uses, runs `make test` and prints the open list. Because `make test` ends by running plain `make`, a break in either command fails CI, and sign-off runs once. Neither command runs `make views`, so a committed view that is out of date fails sign-off.
 
