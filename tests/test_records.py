@@ -55,7 +55,7 @@ def test_halved_fingers_keep_each_multiple():
     for name, device in halved.devices.items():
         if not device.model.startswith("sg13"):
             continue
-        step = records.multiple(default, name)
+        step = default.finger_step(name)
         assert device.ng % step == 0 and device.ng >= step
         assert abs(device.ng - default.devices[name].ng / 2) <= step / 2
         assert device.finger_um == pytest.approx(default.devices[name].finger_um)

@@ -13,6 +13,8 @@ MODELS = {
 # whose pair fingers are quartered, as a size fault makes it, still builds.
 GRID_UM = 0.01
 MIM_UNIT_MAX_UM2 = 5625.0  # MIM.g, the most MIM area of one device
+PAIR_STEP = 4
+MIRROR_STEP = 2
 BLOCK_KEYS = {"name", "ports", "ibias_ua", "pair", "mirror", "sized_by"}
 DEVICE_KEYS = {"model", "role", "pins", "w_um", "l_um", "ng", "b"}
 
@@ -48,6 +50,10 @@ class Record:
     pair: tuple = ()
     mirror: tuple = ()
     sized_by: str = ""
+
+    def finger_step(self, name):
+        """The step of a device's finger count: fours in the pair's array, pairs in the mirror's."""
+        return PAIR_STEP if name in self.pair else MIRROR_STEP if name in self.mirror else 1
 
     def nets(self):
         found = set(self.ports)
@@ -138,7 +144,7 @@ def load(path):
     # and the interdigitated mirror alternates pairs of fingers.
     pair = tuple(block.get("pair", ()))
     mirror = tuple(block.get("mirror", ()))
-    for group, step in ((pair, 4), (mirror, 2)):
+    for group, step in ((pair, PAIR_STEP), (mirror, MIRROR_STEP)):
         for key in group:
             if key not in devices:
                 raise RecordError(f"{path} [block]: '{key}' names no device")

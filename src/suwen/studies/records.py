@@ -30,11 +30,6 @@ class RecordsError(RuntimeError):
 
 # FINGERS
 
-def multiple(record, name):
-    """The step of a device's finger count: the pair's array takes fours, the mirror's pairs."""
-    return 4 if name in record.pair else 2 if name in record.mirror else 1
-
-
 def rounded(count, step):
     """count to the nearest multiple of step, halves up, at least step."""
     return max(step, step * math.floor(count / step + 0.5))
@@ -56,7 +51,7 @@ def with_fingers(record, counts):
 
 def scaled(record, factor, names=None):
     names = names or [name for name, device in record.devices.items() if device.model.startswith("sg13")]
-    return with_fingers(record, {name: rounded(record.devices[name].ng * factor, multiple(record, name))
+    return with_fingers(record, {name: rounded(record.devices[name].ng * factor, record.finger_step(name))
                                  for name in names})
 
 
