@@ -14,7 +14,7 @@ RECORD := $(BUILD)/record/$(BLOCK).toml
 GDS := $(BUILD)/gds/$(BLOCK).gds
 SPEC := specs/$(BLOCK).toml
 
-.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut mc extracted layout-check rules antenna check drawn records load-area signoff test clean
+.PHONY: all venv record size schematic netlist gds built views examples tables table-point bench-tables bench-size prediction mismatch first-cut mc extracted layout-check rules antenna check drawn records load-area rejection case signoff test clean
 
 all: signoff
 
@@ -112,6 +112,28 @@ first-cut: netlist
 # points. It runs on every core that the process may use, or on CORES of them (make mc CORES=3).
 mc: built | $(PYTHON)
 	$(PYTHON) -m suwen.studies.monte_carlo $(if $(CORES),-j $(CORES))
+
+# CASES
+# A specification of tests/cases/specs is sized into build/cases/NAME, drawn there and judged by sign-off
+# against limits written from it, in a configuration named as the case (make case NAME=load_5pf).
+CASE := build/cases/$(NAME)
+CASE_SPEC := tests/cases/specs/$(NAME).toml
+ifneq ($(filter case,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(CASE_SPEC)),)
+$(error make case NAME=...: '$(CASE_SPEC)' is no specification in tests/cases/specs)
+endif
+endif
+
+case: tables
+	$(PYTHON) -m suwen.cli size $(CASE_SPEC) --record $(CASE)/sizes.toml --report $(CASE)/sizing.md
+	$(PYTHON) -m suwen.cli limits $(CASE_SPEC) $(CASE)/miller_ota.limits.toml
+	$(MAKE) BUILD=$(CASE) SOURCE_RECORD=$(CASE)/sizes.toml built
+	signoff run $(CASE)/$(NAME).toml -j $(or $(CORES),3) --out $(CASE)/signoff
+
+# The engine's CMRR, PSRR and slew rate against the last sign-off run of the block, at every point.
+rejection: tables
+	$(PYTHON) -m suwen.studies.rejection --report $(BUILD)/signoff/$(BLOCK) --record $(SOURCE_RECORD) \
+	  --spec $(SPEC) --out doc/$(BLOCK)/rejection.md
 
 # The records under tests/cases/records, sized from two specifications or derived from the default.
 records: tables

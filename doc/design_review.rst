@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four, a review of the sized block four more and a review of the layout check and the benches two. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
+The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four, a review of the sized block four more, a review of the layout check and the benches two and a review of the sizing at margins of preference ten. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - Serious
      - With the second stage at 150 to 200 uA, cutting Cc to a quarter may still leave 61 to 73 deg of phase margin.
      - gm6 is sized from the phase-margin target and no larger, and the Cc/4 circuit is predicted.
-     - Fault ``cc_quarter`` (row ``phase_margin``) in ``signoff run``, predicted and caught at 9 of 9 points for the sized block. M7's current is raised only until the phase margin holds, but that it is the least is open as ``suwen:least_current``.
+     - Fault ``cc_quarter`` (row ``phase_margin``) in ``signoff run``, predicted and caught at 9 of 9 points for the sized block. M7's current is raised until the phase margin holds and then lowered by bisection to the least that holds it (D4).
    * - R9
      - Serious
      - An opened compensation net leaves a plate without a DC path, so the operating point is singular, and a wrapped phase can read as 350 deg of margin.
@@ -175,7 +175,7 @@ A fresh reviewer, given only the requirements and the plan, hunted faults in the
      - Serious
      - Each Rz choice was compared at three points only, and a choice with 42 deg at another point raised M7's current for good. A restart of the default at 0.9 times M7's current ended at 363 uA.
      - The chosen Rz is checked at every point, and a point where it has less margin joins the compared set until the choice holds. M7's current still only rises in the loop, so the report says it was raised until the phase margin held, not that it is the least.
-     - ``with_rz`` in ``src/suwen/sizing/miller_ota.py``. That the current is the least is not shown, and is open as ``suwen:least_current``.
+     - ``with_rz`` in ``src/suwen/sizing/miller_ota.py``. M7's current is now lowered again by bisection, and that it is the least is shown by ``test_m7_holds_the_least_current`` (D4).
    * - V3
      - Serious
      - The W/4 circuit was predicted at 1.08 V with the worst passives, and the report gave 6 of 9 failing points for the UGBW where the sign-off run failed 3 of 9.
@@ -195,7 +195,7 @@ A fresh reviewer, given only the requirements and the plan, hunted faults in the
      - Serious
      - A 60 nV/rtHz specification ends at 525 uA without meeting the phase margin. The tail swings between 3 and 4 fingers of m8 and only M7's current is raised.
      - The tail is held to at least 8 fingers of m8, and the pair and mirror are sized for that current, so the loop no longer swings. The phase margin then stays near 71 deg against its goal of 72 deg while only M7's current rises, so the case still fails.
-     - Listed miss ``test_loose_noise_is_sized`` (``noise_loose.toml``) and the open row ``suwen:noise_loose``.
+     - ``test_loose_noise_is_sized`` (``noise_loose.toml``). With the quiet-tail floor taken as settled for the noise and M7 lowered by bisection, the case is sized at every margin asked for (D1).
    * - V7
      - Serious
      - An offset of 0.5 mV was reported as a dc_gain miss, a start-up of 0.01 us as a noise miss, a UGBW of 200 MHz as a gain miss, and a bias current of 1 mA as a noise miss with a negative current left.
@@ -255,12 +255,12 @@ A review of the tool-sized block, with the sizing run on further specifications 
      - Serious
      - The sizing holds its 20 % margin as if it were a limit, so ``light_fast.toml`` is refused at 56.51 dB of gain against 55 dB, and ``noise_loose.toml`` near 71 deg of phase margin against 60 deg.
      - The margin is a preference in the unit of its row, lowered towards the limit where it can't be held, and only a limit that can't be met refuses a specification.
-     - Not built. Open as ``suwen:fast_specs`` and ``suwen:noise_loose``, with the refused cases kept as listed misses in ``tests/test_sizing_kit.py``. ``make load-area`` found one more: the default specification with a 5 pF load is refused at a best phase margin of 70.43 deg, kept as ``tests/cases/specs/load_5pf.toml`` and open as ``suwen:load_5pf``.
+     - Each row's margin is a named parameter in its own unit (``MARGINS`` in ``src/suwen/sizing/miller_ota.py``, 1.6 dB, 12 deg and 20 %). Where the full margins fail, the rows that the misses name go to their limits, and a bisection gives them back the largest share of their margins that settles. Only a miss at every limit, after the length sets and four gm/ID choices, refuses a specification. ``light_fast``, ``heavy_fast``, ``noise_loose`` and ``load_5pf`` are now sized, each row at its worst point on or inside its limit, and the record and report give every margin asked for, sized to and reached. Covered by ``test_case_sized_below_its_margins_names_the_row``, ``test_loose_noise_is_sized``, ``test_default_holds_every_margin_asked_for`` and ``test_infeasible_cases_name_their_row`` in ``tests/test_sizing_kit.py``, ``tests/test_sizing_common.py``, and ``make prediction`` (``doc/miller_ota/prediction.md``), which checks each sized case at tt on its schematic.
    * - D2
      - Serious
      - The sizing report predicts 78.0 dB of CMRR at ff and 125 degC, where a series common-mode source on the extracted netlist reads 63.5 dB, and ss reads higher than ff.
      - The engine's CMRR, PSRR and slew predictions are compared with the benches at every sign-off point, and a difference above 3 dB (20 % for the slew rate) is explained and mended or listed.
-     - The comparison is in ``doc/miller_ota/benches.md`` from the sign-off run at 6cecfed. The cmrr bench reads 63.2 dB at ff and 125 degC. PSRR holds within 0.5 dB, while CMRR differs by up to 26.6 dB and slew by up to 8.8 V/us. The engine is not mended yet, so both are open as ``suwen:rejection_prediction``.
+     - ``make rejection`` (``src/suwen/studies/rejection.py``) compares the three predictions with a sign-off run at every point (``doc/miller_ota/rejection.md``). The engine now solves the two halves of the pair and the mirror at their own bias, because the drain of M1 sits at the mirror's VGS and that of M2 at M6's, and that difference sets the CMRR when hot. The slew rate's rising edge adds the cut-off half's gate-to-well capacitance on the tail, and the slew bench reads the mean rate from 25 to 75 % of a 0.4 V step in place of the largest rate after a 1 ns edge. On the sign-off run of the re-sized block, CMRR is within 3 dB at 5 of 9 points (62.0 against 62.2 dB at ff and 125 degC) and PSRR at 9 of 9, and the slew rate is within 20 % at 8 of 9. The CMRR at the cold and ss points (up to 25.2 dB under the bench) and the slew rate at ss and -40 degC (28.5 % over) stay open as ``suwen:rejection_prediction``. ``tests/test_rejection_study.py``, ``tests/test_engine.py`` (the two halves against ngspice's own values at tt, -40 degC and ff, 125 degC, and the rising edge by hand), ``tests/test_slew_cmr_benches.py``.
    * - D3
      - Serious
      - After extraction the loop gain is 54.5 dB at vcm 0.25 V at ff and 125 degC, and 40 to 42 dB at 0.2 V at every corner at 125 degC.
@@ -270,7 +270,7 @@ A review of the tool-sized block, with the sizing run on further specifications 
      - Serious
      - The sizing raises M7's current until the phase margin holds and never lowers it, so the supply current is not the least.
      - The raised current is lowered again by bisection, and a test shows that 5 % less misses the phase-margin goal.
-     - Not built. Open as ``suwen:least_current``.
+     - ``least_source`` lowers M7 by bisection on its fingers, once the stretch steps have run, to the fewest that hold every binding row's goal and every stretch row that was met. The default went from 55 to 50 fingers and from 194 to 181 uA. ``test_m7_holds_the_least_current`` (5 % less M7 current misses the phase margin's goal at its worst point) and ``test_one_finger_less_of_m7_misses_a_goal`` in ``tests/test_sizing_kit.py``.
 
 Review of the benches
 ---------------------
@@ -345,7 +345,72 @@ A review after the layout check and the rejection, slew and common-mode benches 
      - Serious
      - On the extracted netlist at ff the cmrr bench reads 55.2 to 71.0 dB at 125 degC and 97.4 to 77.2 dB at -40 degC for vcm 0.25 to 0.45 V. When hot, a low vcm leaves the pair little headroom, and when cold, a high vcm does the same to the tail. Even at 0.45 V the hot figure stays 9 dB under 80 dB.
      - The engine's CMRR prediction models both headrooms and the tail's output resistance, and the operating-range rows measure CMRR at both ends of the common-mode range.
-     - Not built. The prediction belongs to the sizing issue and stays open as ``suwen:rejection_prediction`` and ``suwen:cmrr_1k``. The range rows wait for the operating-ranges work.
+     - The engine's CMRR now takes M1 and M3 at their own bias and follows the bench at ff and 125 degC within 0.2 dB (D2). The sizing's CMRR step lengthens the tail where that raises the worst point by 3 dB or more, which it does not for the default. The range rows wait for the operating-ranges work, and the row stays open as ``suwen:cmrr_1k``.
+
+Review of the sizing at margins of preference
+---------------------------------------------
+
+A fresh reviewer, given the requirements and the plan, hunted faults in the sizing that holds margins as preferences, with 26 sizings of specifications of its own. Its cases are kept in ``tests/cases/specs/`` under the names below, and the severities are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18-1
+     - Serious
+     - Without tt or 27 degC the nominal point was the first corner and the middle temperature as listed, so ``temps_hot_first.toml`` and ``temps_hot_last.toml`` (-40 and 125 degC in either order) gave 285 against 135 uA, and ``corners_ff_ss.toml`` against ``corners_ss_ff.toml`` 218 against 182 uA.
+     - The nominal point is tt or the first of the specification's corners in the kit's order, at the temperature nearest 27 degC, the cooler of two.
+     - ``test_order_without_tt_or_27_degc_does_not_matter`` in ``tests/test_sizing_kit.py``.
+   * - R18-2
+     - Serious
+     - ``noise_16_i140.toml`` (16 nV/rtHz within 140 uA) was refused, although a larger thermal share of the noise or a longer length search sizes it at 127 uA.
+     - The choices tried where the first can't hold the rows include a thermal share of 0.75 beside four of gm/ID. The length search still counts at most four sets that fail in full at one set of margins.
+     - ``test_quiet_block_on_little_current_is_sized``. The count of length sets stays a weakness: a specification that only a fifth set meets is refused.
+   * - R18-3
+     - Serious
+     - ``gain_61.toml`` (61 dB) was refused with no best prediction, although a pair at gm/ID 24 reaches 61.7 dB.
+     - A pair at gm/ID 24 is one of the choices, and a screen that passes no length set raises the row with its best screened gain, or the headroom row with the roomiest set.
+     - ``test_gain_reached_by_another_pair_gm_id_is_sized``, and ``beyond_reach_gain.toml`` at 61.5 dB, refused with its best of 61.35 dB, in ``test_infeasible_cases_name_their_row``. The gm/ID of each role is chosen from a list, not searched over the tables' range.
+   * - R18-4
+     - Serious
+     - ``gain_60_5.toml`` (60.5 dB) lowered every row's margin, and the report named all seven, where only the gain missed.
+     - The other choices are tried with the named rows at their limits and the others at their margins before every row goes to its limit, and after the bisection each named row gets its whole margin back where that still settles.
+     - ``test_rows_that_hold_their_margins_keep_them``. The gain's miss there also names the UGBW and the phase margin, which lose part of their margins.
+   * - R18-5
+     - Minor
+     - The report named rows sized to less than their margins that reached more than it anyway.
+     - The rows named are those whose margin at their worst point is under the margin asked for.
+     - ``test_short_of_names_only_rows_below_their_asked_margin`` in ``tests/test_sizing_common.py``.
+   * - R18-6
+     - Minor
+     - ``vcm_05.toml`` (0.5 V common mode) was refused on the gain, where the tail's headroom binds, and a sizing that settled on the supply current named the noise.
+     - The screen names the headroom row with the roomiest length set where no set keeps its headroom. The miss after three passes over the supply current names the supply current where it is the only row missed.
+     - ``test_tail_headroom_that_no_length_keeps_is_named``. The second case was mended in the code and has no test of its own.
+   * - R18-7
+     - Serious
+     - In ``cmrr_63_quiet.toml`` a tail of 1.4 um meets the 63 dB CMRR row but was left out by the 3 dB rule, and settling a longer tail dropped the slew rate and the integrated noise that earlier stretch steps had met.
+     - A longer tail that meets the row is taken whatever its rise, and it is settled with the pair area, the currents and the held Cc of the earlier steps as floors. A step that is dropped says why in the report.
+     - ``test_longer_tail_that_meets_cmrr_is_taken_and_keeps_the_slew_rate``.
+   * - R18-8
+     - Minor
+     - The default's slew step was dropped by the 20 % that the stretch steps may add to the supply current, not by a binding row, while the report blamed the binding rows.
+     - The note names the ``stretch_current`` parameter and quotes the current before M7 is lowered. The parameter is kept as a departure from the issue, which allows the step wherever the binding rows do. Without it the default would draw 290 uA against 181 uA for a slew rate that the engine over-reads by 28.5 % at ss and -40 degC, and the W/4 fault's UGBW would be predicted to fail at no point.
+     - The report's stretch notes (``doc/miller_ota/sizing.md``). The departure is open as ``suwen:slew_rate``.
+   * - R18-9
+     - Minor
+     - With the phase margin held at ss only (``pm_ss_only.toml``), the Rz choice maximised the phase margin over every point, and M7 stopped one or two fingers above the least.
+     - The Rz choice is judged at the points that the phase-margin row covers.
+     - ``test_m7_is_least_where_the_phase_margin_covers_one_corner``.
+   * - R18-10
+     - Minor
+     - The default took 9.8 to 10.1 s under load, at the 10 s budget, and cases that lower their margins 26 to 38 s.
+     - The slew pass ends once it passes what the stretch steps may spend, the pole-zero factors are taken once for each unity-gain search, and M2's cut-off point is looked up once for each operating point.
+     - ``make bench-size`` (``doc/miller_ota/sizing_bench.md``). Cases that lower their margins still take 20 to 50 s.
 
 Found in use
 ------------

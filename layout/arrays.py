@@ -55,18 +55,29 @@ def common_centroid(a, b, ng, rows=2):
     return result
 
 
-def fold(owners, pins, rows):
-    """owners cut into rows of nearly equal finger count, each of which keeps a valid source and drain order."""
+def fold(owners, pins, rows, rail=None):
+    """owners cut into rows of nearly equal finger count, each of which keeps a valid source and drain order.
+
+    Given the rail net, a cut that leaves fewer of the row's end diffusions off the rail is taken before a
+    nearer one. The dummy at an end on the rail is contacted there, so it puts nothing beside a strap that the
+    row shares with the next.
+    """
     if not 0 < rows <= len(owners) // 2:
         raise ValueError(f"{len(owners)} fingers do not fold into {rows} rows")
+
+    def off_rail(start, cut):
+        if rail is None:
+            return 0
+        nets = diffusions(owners[start:cut], pins)
+        return (nets[0] != rail) + (nets[-1] != rail)
+
     chunks, start = [], 0
     for index in range(1, rows):
         ideal = round(index * len(owners) / rows)
-        for cut in sorted(range(ideal - 2, ideal + 3), key=lambda at: (abs(at - ideal), at)):
-            if start < cut < len(owners) and valid(owners[start:cut], pins):
-                break
-        else:
+        cuts = [at for at in range(ideal - 2, ideal + 3) if start < at < len(owners) and valid(owners[start:at], pins)]
+        if not cuts:
             raise ValueError(f"the fingers {''.join(owners)} do not fold into {rows} rows")
+        cut = min(cuts, key=lambda at: (off_rail(start, at), abs(at - ideal), at))
         chunks.append(owners[start:cut])
         start = cut
     if not valid(owners[start:], pins):
@@ -315,8 +326,16 @@ def folded_rows(draw, kind, l, fw, owners, pins, strap_side, rail, rail_side, ro
         raise ValueError(f"the row {sorted(set(owners))} has gate nets {sorted(gates)}")
     if strap_side == rail_side:
         raise ValueError(f"the strap and the rail are both on the {rail_side} side")
-    first = "top" if rows % 2 == 0 else rail_side
-    return stack(draw, kind, l, fw, fold(owners, pins, rows), pins, gates.pop(), rail, first)
+    gate, first = gates.pop(), "top" if rows % 2 == 0 else rail_side
+
+    # The nearest cuts can leave ends on signal nets on both sides of a shared strap, with pads that clash. The
+    # cuts that end rows on the rail come next.
+    for ends in (None, rail):
+        built = stack(draw, kind, l, fw, fold(owners, pins, rows, ends), pins, gate, rail, first)
+        if not any(shares_strap(upper, lower) and strap_clash(upper, lower)
+                   for upper, lower in zip(built, built[1:])):
+            break
+    return built
 
 
 def stack(draw, kind, l, fw, patterns, pins, gate, rail, first):

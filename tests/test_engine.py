@@ -8,6 +8,7 @@ from suwen.engine import folded_cascode, mismatch, noise, two_stage
 from suwen.engine.device import Device, aspect_ratio, parallel, square_law
 from suwen.engine.folded_cascode import FoldedCascode
 from suwen.engine.two_stage import TwoStage
+from suwen.tables.lookup import Point
 
 REFERENCE = 0.01
 
@@ -169,6 +170,109 @@ def test_slew_rate_takes_the_slower_edge(tail_current, falling):
     edges = (tail_current / 4.5e-12, (160e-6 - tail_current) / 2e-12)
     assert two_stage.slew_rate(amp) == pytest.approx(min(edges))
     assert (edges[0] < edges[1]) == falling
+
+
+def test_rising_edge_by_hand():
+    # 80 uA into 4.5 pF of Cc and 1.5 pF on the tail, against 80 uA left by M7 for 2 pF
+    amp = replace(POINT, c_tail_rising=1.5e-12)
+    assert two_stage.rising_slew_rate(amp) == pytest.approx(80e-6 / 6e-12)
+    assert two_stage.falling_slew_rate(amp) == pytest.approx(80e-6 / 4.5e-12)
+    assert two_stage.slew_rate(amp) == pytest.approx(13.33e6, rel=1e-3)
+
+
+def test_rising_edge_without_tail_capacitance_is_as_before():
+    assert two_stage.slew_rate(POINT) == pytest.approx(min(80e-6 / 4.5e-12, 80e-6 / 2e-12))
+
+
+@pytest.mark.parametrize("c_tail, source_current, expected", [
+    (1.5e-12, 160e-6, 80e-6 / 6e-12),  # tail 13.3 V/us, load 40 V/us
+    (1.5e-12, 100e-6, 20e-6 / 2e-12),  # tail 13.3 V/us, load 10 V/us
+    (0.2e-12, 115e-6, 80e-6 / 4.7e-12),  # tail 17.0 V/us, load 17.5 V/us
+    (0.2e-12, 113e-6, 33e-6 / 2e-12),  # tail 17.0 V/us, load 16.5 V/us
+])
+def test_rising_edge_takes_the_lower_limit(c_tail, source_current, expected):
+    amp = replace(POINT, c_tail_rising=c_tail, source=replace(SOURCE, current=source_current))
+    assert two_stage.rising_slew_rate(amp) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("value", [-1e-15, math.nan, math.inf])
+def test_garbled_tail_capacitance_fails(value):
+    with pytest.raises(ValueError, match="c_tail_rising"):
+        replace(POINT, c_tail_rising=value)
+
+
+# M2 cut off, per um, of the order of the pmos table at L = 1 um, tt, 27 degC, VSG = 0
+CUT_OFF = Point("pmos", "tt", 27.0, 1.0, 0.3, 0.0, 0.0, 0.4,
+                {"cgg": 3.09e-15, "cgd": 0.459e-15, "cgs": 0.485e-15, "cdd": 0.791e-15, "csb": 0.373e-15})
+
+
+@pytest.mark.parametrize("bulk_at_tail, expected", [
+    # (cgg + cdd - 2 cgd) 184 um of M2, cdd - cgd of M1 and cdd of M5
+    (True, (3.09e-15 + 0.791e-15 - 2 * 0.459e-15) * 184 + 40e-15 + 80e-15),
+    # (cgs + csb) 184 um of M2, csb of M1 and cdd of M5
+    (False, (0.485e-15 + 0.373e-15) * 184 + 30e-15 + 80e-15),
+])
+def test_tail_capacitance_by_hand(bulk_at_tail, expected):
+    amp = replace(POINT, pair_bulk_at_tail=bulk_at_tail)
+    assert two_stage.rising_tail_capacitance(amp, CUT_OFF, 184.0) == pytest.approx(expected)
+
+
+def test_tail_capacitance_takes_the_diode_side_of_the_pair():
+    amp = replace(POINT, pair_bulk_at_tail=True, pair_diode_side=replace(PAIR, cdd=90e-15))
+    more = two_stage.rising_tail_capacitance(amp, CUT_OFF, 184.0) - two_stage.rising_tail_capacitance(
+        replace(amp, pair_diode_side=None), CUT_OFF, 184.0)
+    assert more == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("width_um", [0.0, -184.0, math.nan])
+def test_tail_capacitance_of_no_width_fails(width_um):
+    with pytest.raises(ValueError, match="width"):
+        two_stage.rising_tail_capacitance(POINT, CUT_OFF, width_um)
+
+
+def test_tail_capacitance_of_a_garbled_point_fails():
+    garbled = Point("pmos", "tt", 27.0, 1.0, 0.3, 0.0, 0.0, 0.4, {**CUT_OFF.values, "cgg": math.nan})
+    with pytest.raises(ValueError, match="rising edge"):
+        two_stage.rising_tail_capacitance(replace(POINT, pair_bulk_at_tail=True), garbled, 184.0)
+
+
+def test_tail_capacitance_of_a_point_without_cgg_fails():
+    bare = Point("pmos", "tt", 27.0, 1.0, 0.3, 0.0, 0.0, 0.4, {"cgd": 0.459e-15, "cdd": 0.791e-15})
+    with pytest.raises(AttributeError, match="cgg"):
+        two_stage.rising_tail_capacitance(replace(POINT, pair_bulk_at_tail=True), bare, 184.0)
+
+
+
+def test_halves_given_as_matched_change_nothing():
+    amp = replace(POINT, pair_diode_side=PAIR, mirror_diode=MIRROR)
+    omega = 2 * math.pi * 1e3
+    assert two_stage.solved_cmrr(amp, omega) == pytest.approx(two_stage.solved_cmrr(POINT, omega), rel=1e-12)
+    assert two_stage.psrr(amp, omega) == pytest.approx(two_stage.psrr(POINT, omega), rel=1e-12)
+
+
+# ngspice operating points of the committed block's schematic in the CMRR bench (gm, gds and
+# current of M1 to M7), and the bench's CMRR at 1 kHz, 109.45 dB at tt -40 degC and 63.54 dB at
+# ff 125 degC. The matched halves read 77.5 and 78.0 dB from the same points.
+UNMATCHED = {
+    "tt -40": ([(5.678e-4, 3.132e-6, 19.95e-6), (5.685e-4, 3.21e-6, 19.99e-6), (2.721e-4, 7.02e-6, 19.95e-6),
+                (2.725e-4, 6.975e-6, 19.99e-6), (5.077e-4, 4.164e-6, 39.94e-6), (1.992e-3, 6.425e-5, 141.4e-6),
+                (1.789e-3, 7.761e-6, 141.4e-6)], 109.45),
+    "ff 125": ([(3.724e-4, 3.031e-6, 20.51e-6), (3.719e-4, 2.825e-6, 20.47e-6), (1.698e-4, 6.14e-6, 20.52e-6),
+                (1.695e-4, 6.277e-6, 20.47e-6), (3.818e-4, 1.791e-6, 40.98e-6), (1.238e-3, 5.042e-5, 142.1e-6),
+                (1.323e-3, 4.699e-6, 142.1e-6)], 63.54),
+}
+
+
+@pytest.mark.parametrize("point", sorted(UNMATCHED))
+def test_unmatched_halves_follow_the_cmrr_bench(point):
+    values, bench = UNMATCHED[point]
+    m1, m2, m3, m4, m5, m6, m7 = (Device(gm=gm, gds=gds, current=current) for gm, gds, current in values)
+    amp = TwoStage(m2, m4, m5, m6, m7, cc=2.6e-12, cl=2e-12, rz=8e3, pair_bulk_at_tail=True,
+                   pair_diode_side=m1, mirror_diode=m3)
+    omega = 2 * math.pi * 1e3
+    assert two_stage.decibels(two_stage.solved_cmrr(amp, omega)) == pytest.approx(bench, abs=1.0)
+    matched = replace(amp, pair_diode_side=None, mirror_diode=None)
+    assert abs(two_stage.decibels(two_stage.solved_cmrr(matched, omega)) - bench) > 10
 
 
 # NOISE

@@ -41,6 +41,20 @@ def test_no_split_keeps_a_pad_clear_of_the_longer_row_strap(rows):
     assert "at finger place" in rows["no_split"]
 
 
+def test_bias_block_folds_into_rows_that_share_a_strap(rows):
+    folds = rows["bias_folds"]
+    assert sorted(folds, key=int) == [str(count) for count in range(2, 17)]
+    refused = {count: text for count, text in folds.items() if isinstance(text, str)}
+    assert not refused
+    assert folds["2"] == [["out", "vdd", 39], ["vdd", "vdd", 40]]
+    for count, built in folds.items():
+        assert sum(length for _, _, length in built) == 79, count
+
+
+def test_nearest_cuts_of_the_bias_block_still_clash(rows):
+    assert "a dummy pad on out and a dummy pad on tail at finger place 0" in rows["bias_nearest"]
+
+
 def test_capacitor_grid_is_one_capacitor(rows):
     grid = rows["grid"]
     assert (grid["MIM"], grid["Metal5"], grid["TopMetal1"]) == (4, 1, 1)

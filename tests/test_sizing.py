@@ -53,12 +53,24 @@ def test_just_past_each_limit(name, inside, outside):
     assert not sizing.met(SPEC, name, outside)
 
 
-def test_goal_moves_each_kind_of_row_by_the_margin():
+def test_goal_moves_each_kind_of_row_by_its_own_unit():
     assert sizing.goal(SPEC, "ugbw", 0.2) == pytest.approx(12.0)
     assert sizing.goal(SPEC, "noise_100k", 0.2) == pytest.approx(20.0)
-    assert sizing.goal(SPEC, "dc_gain", 0.2) == pytest.approx(55 + 20 * math.log10(1.2))
+    assert sizing.goal(SPEC, "dc_gain", 1.6) == pytest.approx(56.6)
+    assert sizing.goal(SPEC, "phase_margin", 12.0) == pytest.approx(72.0)
     assert not sizing.met(SPEC, "ugbw", 11.9, 0.2)
     assert sizing.met(SPEC, "noise_100k", 19.9, 0.2)
+    assert sizing.met(SPEC, "phase_margin", 72.001, 12.0)
+    assert not sizing.met(SPEC, "phase_margin", 71.999, 12.0)
+    assert sizing.met(SPEC, "dc_gain", 56.601, 1.6)
+    assert not sizing.met(SPEC, "dc_gain", 56.599, 1.6)
+
+
+def test_default_margins_keep_the_goals_of_the_twenty_percent_margin():
+    margins = sizing.Parameters().margins
+    assert sizing.goal(SPEC, "phase_margin", margins["phase_margin"]) == pytest.approx(60 * 1.2)
+    assert sizing.goal(SPEC, "dc_gain", margins["dc_gain"]) == pytest.approx(55 + 20 * math.log10(1.2), abs=0.02)
+    assert set(margins) == set(sizing.ROWS)
 
 
 def guess(label, **figures):

@@ -1,3 +1,4 @@
+import functools
 import json
 import shutil
 import subprocess
@@ -18,10 +19,7 @@ SPEC = ROOT / "specs/miller_ota.toml"
 CASES = ROOT / "tests/cases/specs"
 VIEWS = (ROOT / "design/miller_ota/sizes.toml", ROOT / "doc/miller_ota/sizing.md")
 # Cases that miss, with what was found. They stay in and are listed in doc/miller_ota/prediction.md.
-MISSES = {
-    "light_fast": "20 MHz: the mirror-pole screen leaves four length sets, and each falls short of the gain goal",
-    "heavy_fast": "20 MHz: the mirror-pole screen leaves four length sets, and each falls short of the gain goal",
-}
+MISSES = {}
 
 
 def size_command(spec, tmp_path, *extra):
@@ -47,9 +45,15 @@ def test_default_binding_rows_at_tt(default_outcome):
     assert all(met for _, _, met in default_outcome.rows.values()), default_outcome.rows
 
 
-@pytest.mark.parametrize("case", ["light_fast", "heavy_slow", "light_slow_quiet", "heavy_fast"])
+@functools.lru_cache(maxsize=None)
+def checked(case):
+    return prediction.check(f"tests/cases/specs/{case}.toml")
+
+
+@pytest.mark.parametrize("case", ["light_fast", "heavy_slow", "light_slow_quiet", "heavy_fast", "light_fast_load",
+                                  "tight_phase_quiet", "heavy_slow_low_current"])
 def test_case_sized_and_met_at_tt(case):
-    outcome = prediction.check(f"tests/cases/specs/{case}.toml")
+    outcome = checked(case)
     failures = [outcome.error] if outcome.error else []
     failures += [figure for figure, _ in prediction.COMPARED if not outcome.within_factor(figure)] if not failures else []
     failures += [row for row, (_, _, met) in outcome.rows.items() if not met]
@@ -89,7 +93,10 @@ def test_failed_run_leaves_views_untouched(tmp_path):
 @pytest.mark.parametrize("case, named", [
     ("offset_tight", "row offset_3sigma"),
     ("startup_fast", "row startup"),
-    ("ugbw_200m", "row ugbw"),
+    # The mirror pole is traded rather than screened, so the phase margin that 200 MHz can't hold within
+    # the supply current is the row named.
+    ("ugbw_200m", "row phase_margin"),
+    ("beyond_reach_gain", "row dc_gain"),
     ("bias_1m", "conditions.bias_current"),
     ("ugbw_1k", "the prediction failed"),
 ])
@@ -113,9 +120,42 @@ def test_order_of_corners_and_temperatures_does_not_matter(tmp_path):
 
 def test_loose_noise_is_sized(tmp_path):
     done, record, _ = size_command(CASES / "noise_loose.toml", tmp_path)
-    if done.returncode:
-        pytest.xfail("listed miss: at 60 nV/rtHz only M7's current is raised for the phase margin, which stays "
-                     f"near 71 deg against its goal of 72 deg ({done.stderr.strip()[:200]})")
+    assert done.returncode == 0, done.stderr
+
+
+# MARGINS AS PREFERENCES
+def margins_of(record):
+    from suwen.record import load
+
+    return dict(load(record).margins)
+
+
+def test_case_sized_below_its_margins_names_the_row(tmp_path):
+    done, record, report = size_command(CASES / "load_5pf.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    margins = margins_of(record)
+    assert margins["phase_margin"]["sized_to"] < margins["phase_margin"]["asked"]
+    assert all(row["reached"] >= 0 for row in margins.values()), margins
+    text = report.read_text()
+    assert "The margins asked for could not all be held. Below them at their worst points: " in text
+    assert "phase_margin" in text.split("Below them at their worst points: ")[1].split("\n")[0]
+
+
+@pytest.mark.parametrize("case", ["light_fast", "heavy_fast"])
+def test_fast_case_lowers_the_gain_margin_and_meets_every_limit(case):
+    outcome = checked(case)
+    assert not outcome.error, outcome.error
+    lowered = [row for row, *_, short in outcome.margins if short]
+    assert "dc_gain" in lowered
+    assert all(not reached.startswith("-") for _, _, _, reached, _, _ in outcome.margins), outcome.margins
+
+
+def test_default_holds_every_margin_asked_for():
+    margins = margins_of(VIEWS[0])
+    assert set(margins) == set(sizing.ROWS)
+    for name, row in margins.items():
+        assert row["sized_to"] == row["asked"] == sizing.Parameters().margins[name]
+        assert row["reached"] >= row["asked"] - 1e-9, name
 
 
 def test_missing_table_names_the_file(tmp_path):
@@ -179,9 +219,34 @@ def sized():
 
 def test_every_binding_row_holds_its_margin(sized):
     context, result = sized
+    assert result.margins == context.parameters.margins
     for name in sizing.ROWS:
         low = sizing.worst(context.spec, name, result.predictions)
-        assert sizing.met(context.spec, name, low.figures[name], context.parameters.margin), (name, low.where)
+        assert sizing.met(context.spec, name, low.figures[name], result.margins[name]), (name, low.where)
+
+
+def test_m7_holds_the_least_current(sized):
+    # Five per cent less M7 current, with every other size kept, misses the phase margin's goal.
+    from dataclasses import replace
+
+    context, result = sized
+    assert result.state.source_least
+    state = replace(result.state, source_current=result.state.source_current * 0.95)
+    sizes, predictions, missed, *_ = sizing.check(context, result.style, state, result.margins)
+    assert sizes.source_ng < result.sizes.source_ng
+    low = sizing.worst(context.spec, "phase_margin", predictions)
+    assert low.figures["phase_margin"] < sizing.goal(context.spec, "phase_margin", result.margins["phase_margin"])
+    assert "phase_margin" in missed
+
+
+def test_one_finger_less_of_m7_misses_a_goal(sized):
+    from dataclasses import replace
+
+    context, result = sized
+    unit = context.bias_current / result.sizes.bias_ng
+    state = replace(result.state, source_current=(result.sizes.source_ng - 1) * unit)
+    *_, missed, _, _, _ = sizing.check(context, result.style, state, result.margins)
+    assert missed
 
 
 def test_rz_stays_above_one_over_gm6_with_rppd_low(sized):
@@ -194,8 +259,7 @@ def test_rz_stays_above_one_over_gm6_with_rppd_low(sized):
 
 def test_record_of_the_run_is_the_committed_one(sized):
     context, result = sized
-    text = sizing.record_text(result.sizes, context, "specs/miller_ota.toml", sizing.reasons(result))
-    assert text == VIEWS[0].read_text()
+    assert sizing.record_of(result, "specs/miller_ota.toml") == VIEWS[0].read_text()
 
 
 # CAPACITOR UNITS AND RZ BOUNDS
@@ -228,17 +292,21 @@ def test_heavy_load_sizes_cc_in_units_within_mim_g(heavy, tmp_path):
 def test_rz_floor_past_the_greatest_length_fails():
     context = sizing.context_for(specs.load(CASES / "heavy_slow.toml"), Tables(),
                                  sizing.Parameters(rz_lengths=(0.5, 2.0)))
-    with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: Rz must stay above 1\.1/gm6, "
-                                                 r"[\d,]+ ohm with rppd at bcs .* more than the greatest rppd length "
-                                                 r"of 2 um; binding constraint: the greatest rppd length, 2 um"):
+    with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: .*binding constraint: Rz must stay "
+                                                 r"above 1\.1/gm6, [\d,]+ ohm with rppd at bcs .* more than the "
+                                                 r"greatest rppd length of 2 um"):
         sizing.size(context)
 
 
-def test_rz_held_at_the_greatest_length_is_named_where_the_phase_margin_misses():
+def test_rz_held_at_the_greatest_length_lowers_the_phase_margin_and_names_it():
+    # With Rz held at 3 um the phase margin can't reach its goal, but its limit can be met.
     context = sizing.context_for(specs.load(SPEC), Tables(), sizing.Parameters(rz_lengths=(0.5, 3.0)))
-    with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: .*; in its last pass, Rz was held "
-                                                 r"at the greatest rppd length of 3 um$"):
-        sizing.size(context)
+    result = sizing.size(context)
+    assert result.sizes.rz_l == 3.0 and result.state.rz_bound == "greatest"
+    assert result.margins["phase_margin"] < context.parameters.margins["phase_margin"]
+    low = sizing.worst(context.spec, "phase_margin", result.predictions)
+    assert sizing.met(context.spec, "phase_margin", low.figures["phase_margin"])
+    assert sizing.reasons(result)["rz"].startswith("the greatest rppd length")
 
 
 # NETLIST
@@ -250,8 +318,63 @@ def test_netlist_without_schematic_names_it(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
-def test_default_at_5pf_is_sized(tmp_path):
-    done, record, _ = size_command(CASES / "load_5pf.toml", tmp_path)
-    if done.returncode:
-        pytest.xfail("listed miss: at 5 pF the phase margin's best of about 70 deg meets its 60 deg limit but not "
-                     f"its 72 deg goal within the supply current's goal ({done.stderr.strip()[:200]})")
+
+
+# REVIEW R18 CASES
+@pytest.mark.parametrize("first, second", [("temps_hot_first", "temps_hot_last"), ("corners_ff_ss", "corners_ss_ff")])
+def test_order_without_tt_or_27_degc_does_not_matter(tmp_path, first, second):
+    sized = {}
+    for case in (first, second):
+        done, record, _ = size_command(CASES / f"{case}.toml", tmp_path / case)
+        assert done.returncode == 0, done.stderr
+        sized[case] = record.read_text().split("\n", 1)[1]
+    assert sized[first] == sized[second]
+
+
+def test_quiet_block_on_little_current_is_sized(tmp_path):
+    done, record, _ = size_command(CASES / "noise_16_i140.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert all(row["reached"] >= 0 for row in margins_of(record).values())
+
+
+def test_gain_reached_by_another_pair_gm_id_is_sized(tmp_path):
+    done, record, report = size_command(CASES / "gain_61.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert margins_of(record)["dc_gain"]["reached"] >= 0
+    assert "width: gm/ID 24 at tt, 27 degC" in report.read_text()
+
+
+def test_rows_that_hold_their_margins_keep_them(tmp_path):
+    # Only the gain, and the rows its miss names, may lose their margins.
+    done, record, _ = size_command(CASES / "gain_60_5.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    margins = margins_of(record)
+    assert margins["dc_gain"]["sized_to"] < margins["dc_gain"]["asked"]
+    for name in ("noise_100k", "supply_current", "offset_3sigma", "startup"):
+        assert margins[name]["sized_to"] == margins[name]["asked"], name
+
+
+def test_tail_headroom_that_no_length_keeps_is_named(tmp_path):
+    done, record, report = size_command(CASES / "vcm_05.toml", tmp_path)
+    assert done.returncode == 1
+    assert "row tail headroom can't be met: best prediction -" in done.stderr
+    assert not record.exists() and not report.exists()
+
+
+def test_longer_tail_that_meets_cmrr_is_taken_and_keeps_the_slew_rate(tmp_path):
+    done, record, report = size_command(CASES / "cmrr_63_quiet.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    text = report.read_text()
+    assert "cmrr_1k: the bias devices at" in text
+    assert "Stretch rows missed" not in text
+
+
+def test_m7_is_least_where_the_phase_margin_covers_one_corner():
+    from dataclasses import replace
+
+    context = sizing.context_for(specs.load(CASES / "pm_ss_only.toml"), Tables())
+    result = sizing.size(context)
+    unit = context.bias_current / result.sizes.bias_ng
+    state = replace(result.state, source_current=(result.sizes.source_ng - 1) * unit)
+    *_, missed, _, _, _ = sizing.check(context, result.style, state, result.margins, result.state.rz_choice)
+    assert missed

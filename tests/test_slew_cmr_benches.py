@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benchruns import NETLIST, bench, case, failure, figures, start
-from suwen.sim import SimulationError, corners, kit_root, spec_rows
+from suwen.sim import corners, kit_root, spec_rows
 
 MODELS = kit_root() / "libs.tech" / "ngspice" / "models"
 
@@ -40,6 +40,21 @@ def micrometres(text):
 
 
 CC_W, CC_L, CC_UNITS = miller_cap_size()
+
+
+def pair_size():
+    """(w, l) of M2, the half of the pair that is cut off while the output rises."""
+    found = re.search(r"^xm2\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+w=(\S+)\s+l=(\S+)", NETLIST.read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    assert found, f"no sg13_lv_pmos instance xm2 in {NETLIST}"
+    return found.groups()
+
+
+PAIR_W, PAIR_L = pair_size()
+# M2 cut off, VSD about the tail less x while the output rises through mid-swing (0.886 V and
+# 0.323 V at tt, 27 degC). Its gate capacitance barely moves with VSD there.
+CUT_OFF_VSD = 0.55
+TABLE_POINT_W_UM = 2.0  # the device in the table-point deck
 
 # SLEW STAND-INS
 CHOLD = 1e-12
@@ -100,6 +115,8 @@ JOBS = {
     "slew_half_volt": (case("slew_half_volt.sp"), NETLIST, {}),
     "op_branches": (case("op_branches.sp"), NETLIST, {}),
     "slew_cmim": (case("slew_cmim.sp"), [], {"params": {"cc_w": CC_W, "cc_l": CC_L}}),
+    "cut_off_pair": (case("table_point.sp"), [], {"params": {"vgs": 0.0, "vds": CUT_OFF_VSD, "vsb": 0.0,
+                                                             "length": PAIR_L}}),
     "cmr": (bench("cmr"), NETLIST, {}),
     "cmr_sweep": (case("cmr_sweep.sp"), NETLIST, {"params": {"held": 1}}),
     "cmr_sweep_buffer": (case("cmr_sweep.sp"), NETLIST, {"params": {"held": 0}}),
@@ -109,6 +126,7 @@ JOBS = {
     # garbled or missing input
     "slew_open_output": (bench("slew"), case("slew_open_output.spice"), {}),
     "slew_garbled": (bench("slew"), case("slew_garbled.spice"), {"params": clamp(20.0, 20.0)}),
+    "slew_no_fall": (bench("slew"), case("slew_clamp.spice"), {"params": clamp(15.0, 0.0)}),
     "cmr_open_output": (bench("cmr"), case("cmr_open_output.spice"), {}),
     "cmr_garbled": (bench("cmr"), case("cmr_garbled.spice"), {"params": shelf(0.0, VDD)}),
     # A search that hung would be stopped after 10 s. The bench fails by itself well inside a second.
@@ -141,10 +159,19 @@ def kit_cmim_pf(width_um, length_um):
     return total * 1e12
 
 
-def tail_over_cc_vus(runs):
+def tail_over_cc_vus(runs, extra_pf=0.0):
     tail = figures(runs, "op_branches")["tail_ua"] * 1e-6
-    cc = CC_UNITS * figures(runs, "slew_cmim")["cc_pf"] * 1e-12
+    cc = (CC_UNITS * figures(runs, "slew_cmim")["cc_pf"] + extra_pf) * 1e-12
     return tail / cc / 1e6
+
+
+def cut_off_gate_pf(runs):
+    return figures(runs, "cut_off_pair")["p_cgg"] * micrometres(PAIR_W) / TABLE_POINT_W_UM * 1e12
+
+
+def off_by(predicted, read):
+    """Difference as a fraction of the bench's figure."""
+    return predicted / read - 1
 
 
 def test_miller_cap_matches_kit_area_and_edge(runs):
@@ -153,19 +180,30 @@ def test_miller_cap_matches_kit_area_and_edge(runs):
     assert figures(runs, "slew_cmim")["cc_pf"] == pytest.approx(expected_pf, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "At tt, 27 degC the bench reads 14.3 V/us on the falling edge and 15.8 V/us on the rising "
-    "edge, against a tail current over Cc of 10.1 V/us. The 1 ns input edge pushes a burst of "
-    "current through the pair's gate capacitance into the tail node, and the largest rate of a "
-    "0.2 V step follows it."))
 def test_slew_rate_is_tail_current_over_cc(runs):
     assert figures(runs, "slew")["sr_vus"] == pytest.approx(tail_over_cc_vus(runs), rel=0.2)
 
 
+def test_falling_edge_is_tail_current_over_cc(runs):
+    assert abs(off_by(tail_over_cc_vus(runs), figures(runs, "slew")["sr_fall_vus"])) <= 0.2
+
+
+def test_rising_edge_is_tail_current_over_cc_and_cut_off_gate(runs):
+    predicted = tail_over_cc_vus(runs, cut_off_gate_pf(runs))
+    assert abs(off_by(predicted, figures(runs, "slew")["sr_rise_vus"])) <= 0.2
+
+
 def test_mid_swing_fall_rate_is_tail_current_over_cc(runs):
-    # The rising edge at mid-swing reads about 7.9 V/us here, 22 % under the tail current
-    # over Cc, so only the falling edge is held to it.
+    # The rising edge of this step at mid-swing reads about 9.0 V/us here, 22 % under the
+    # tail current over Cc, so only the falling edge is held to it.
     assert figures(runs, "slew_half_volt")["fall_mid_vus"] == pytest.approx(tail_over_cc_vus(runs), rel=0.2)
+
+
+@pytest.mark.parametrize("edge, larger_step", [("sr_rise_vus", "rise_mid_vus"), ("sr_fall_vus", "fall_mid_vus")])
+def test_mid_swing_rate_follows_a_larger_step(runs, edge, larger_step):
+    # The 0.5 V step with 1 ns edges is read at its own middle. Its edges and ringing differ,
+    # so the two agree only within the row's 20 %.
+    assert abs(off_by(figures(runs, "slew_half_volt")[larger_step], figures(runs, "slew")[edge])) <= 0.2
 
 
 # SLEW STAND-INS
@@ -193,12 +231,13 @@ def test_slew_row_at_its_limit(runs, job, passes):
     assert (figures(runs, job)["sr_vus"] >= SLEW_MIN) == passes
 
 
-def test_undriven_output_fails_slew_row(runs):
-    try:
-        slew = figures(runs, "slew_open_output")
-    except SimulationError:
-        return
-    assert slew["sr_vus"] < SLEW_MIN
+def test_undriven_output_fails_slew_bench(runs):
+    assert "measure" in failure(runs, "slew_open_output")
+
+
+def test_output_that_never_falls_fails_slew_bench(runs):
+    # The rising edge alone is read, and no figure may be printed from it.
+    assert "fall_time" in failure(runs, "slew_no_fall")
 
 
 def test_garbled_slew_stand_in_fails(runs):

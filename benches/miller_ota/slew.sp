@@ -1,21 +1,21 @@
-* miller_ota slew rate of the buffer, a step from vcm - 0.1 V to vcm + 0.1 V and back
+* miller_ota slew rate of the buffer, the mean rate from 25 to 75 % of a step from vcm to vcm + 0.4 V and back
 vdd vdd 0 {vdd}
-vin inp 0 pulse({vcm - 0.1} {vcm + 0.1} 0.2u 1n 1n 0.5u 1u)
+vin inp 0 pulse({vcm} {vcm + 0.4} 0.2u 10n 10n 0.5u 1u)
 ibias ibias 0 10u
 cload out 0 {cload}
 xdut vdd 0 inp out out ibias miller_ota
 
 .control
-* A 1 ns step limit reads the largest rate up to 8 % low on the fastest edges, and 0.1 ns
-* reads within 0.2 % of 0.05 ns.
 tran 0.1n 1.2u 0 0.1n
-let rate = deriv(v(out))
-* Each edge is read from the end of the input's 1 ns edge, so the charge that the moving
-* input couples straight to the output does not count as slewing.
-meas tran rise_max max rate from=0.201u to=0.701u
-meas tran fall_min min rate from=0.702u to=1.2u
-let sr_rise_vus = rise_max/1e6
-let sr_fall_vus = -fall_min/1e6
+let swing = v(out) - v(inp)[0]
+* Each edge is timed from vcm + 0.1 V to vcm + 0.3 V, after the charge that the input edge pushes
+* through the pair's gates has passed, and over the ringing of the Cc and Rz branch, which a rate
+* read at one level follows. An edge that the output never completes fails its measure, and the
+* error voids the run.
+meas tran rise_time trig swing val=0.1 rise=1 targ swing val=0.3 rise=1
+meas tran fall_time trig swing val=0.3 fall=1 targ swing val=0.1 fall=1
+let sr_rise_vus = 0.2/rise_time/1e6
+let sr_fall_vus = 0.2/fall_time/1e6
 let sr_vus = min(sr_rise_vus, sr_fall_vus)
 print sr_rise_vus sr_fall_vus sr_vus
 .endc

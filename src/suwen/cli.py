@@ -136,7 +136,7 @@ def _size(args):
         tables = Tables(args.folder)
         context = sizing.context_for(spec, tables)
         result = sizing.size(context)
-        record = sizing.record_text(result.sizes, context, args.path, sizing.reasons(result))
+        record = sizing.record_of(result, args.path)
         text = report.write(result, args.path, record)
     except (specs.SpecError, sizing.SizingError, store.TableError) as error:
         sys.exit(f"error: {error}")
@@ -148,6 +148,17 @@ def _size(args):
         path.with_name(path.name + ".part").write_text(content)
     for path, _ in outputs:
         path.with_name(path.name + ".part").replace(path)
+        print(path)
+
+
+def _limits(args):
+    from suwen import limits
+
+    try:
+        written = limits.write(args.path, args.out)
+    except specs.SpecError as error:
+        sys.exit(f"error: {error}")
+    for path in written:
         print(path)
 
 
@@ -186,6 +197,13 @@ def main(argv=None):
     command.add_argument("--record", default="build/design/miller_ota/sizes.toml", help="sizing record to write")
     command.add_argument("--report", default="build/doc/miller_ota/sizing.md", help="sizing report to write")
     command.set_defaults(run=_size)
+
+    command = commands.add_parser("limits", help="write the sign-off limits file of a specification, and beside it "
+                                                 "the configuration that judges a build against it")
+    command.add_argument("path", help="specification file")
+    command.add_argument("out", help="limits file to write; the configuration, named as the specification, is "
+                                     "written in its folder, whose views it judges")
+    command.set_defaults(run=_limits)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -17,6 +17,7 @@ PAIR_STEP = 4
 MIRROR_STEP = 2
 BLOCK_KEYS = {"name", "ports", "ibias_ua", "pair", "mirror", "sized_by"}
 DEVICE_KEYS = {"model", "role", "pins", "w_um", "l_um", "ng", "b"}
+MARGIN_KEYS = {"unit": str, "asked": float, "sized_to": float, "reached": float, "at": str}
 
 
 class RecordError(ValueError):
@@ -50,6 +51,7 @@ class Record:
     pair: tuple = ()
     mirror: tuple = ()
     sized_by: str = ""
+    margins: tuple = ()  # (row, {field: value}) of the sizing's margins, in the rows' order
 
     def finger_step(self, name):
         """The step of a device's finger count: fours in the pair's array, pairs in the mirror's."""
@@ -157,7 +159,31 @@ def load(path):
     sized_by = block.get("sized_by", "")
     if not isinstance(sized_by, str):
         raise RecordError(f"{path} [block]: field 'sized_by' must be str, got {sized_by!r}")
-    record = Record(path, name, ports, ibias_ua, devices, pair, mirror, sized_by)
+    # MARGINS
+    margins = data.get("margin", {})
+    if not isinstance(margins, dict):
+        raise RecordError(f"{path}: [margin] must hold one table a row")
+    found = []
+    for row, table in margins.items():
+        where = f"{path} [margin.{row}]"
+        if not isinstance(table, dict):
+            raise RecordError(f"{where}: not a table")
+        unknown = sorted(set(table) - set(MARGIN_KEYS))
+        if unknown:
+            raise RecordError(f"{where}: unknown field '{unknown[0]}'")
+        values = {}
+        for key, kind in MARGIN_KEYS.items():
+            if key not in table:
+                raise RecordError(f"{where}: missing field '{key}'")
+            value = table[key]
+            if kind is float and isinstance(value, int) and not isinstance(value, bool):
+                value = float(value)
+            if not isinstance(value, kind) or isinstance(value, bool) or (kind is float and not math.isfinite(value)):
+                raise RecordError(f"{where}: field '{key}' must be {kind.__name__}, got {value!r}")
+            values[key] = value
+        found.append((row, values))
+
+    record = Record(path, name, ports, ibias_ua, devices, pair, mirror, sized_by, tuple(found))
     unused = set(ports) - {net for d in devices.values() for net in d.pins.values()}
     if unused:
         raise RecordError(f"{path} [block]: ports {', '.join(sorted(unused))} reach no device")
@@ -202,6 +228,9 @@ def dump(record, header=None, notes=None):
             lines.append(f"b = {device.bends}")
         if device.model == "cap_cmim":
             lines.append(f"units = {device.units}")
+
+    for row, values in record.margins:
+        lines += ["", f"[margin.{row}]", *(f"{key} = {_value(values[key])}" for key in MARGIN_KEYS)]
 
     # NOTES
     notes = notes or {}

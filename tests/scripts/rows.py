@@ -6,7 +6,7 @@ import pya
 
 sys.path.insert(0, os.path.join(root, "layout"))  # noqa: F821 (given by klayout -rd)
 
-from arrays import Block, CapArray, spread, stack  # noqa: E402
+from arrays import Block, CapArray, fold, folded_rows, spread, stack  # noqa: E402
 from devices import Draw, Row  # noqa: E402
 
 layout = pya.Layout()
@@ -43,6 +43,27 @@ try:
     found["no_split"] = "built"
 except ValueError as error:
     found["no_split"] = str(error)
+
+# BIAS BLOCK
+# m5, m7 and m8 of the default record on one gate strap. The nearest cuts end the two rows on out and on tail
+# at the strap, so the block folds only with cuts that end its rows on vdd.
+bias = {"m5": {"d": "tail", "g": "ibias", "s": "vdd"}, "m7": {"d": "out", "g": "ibias", "s": "vdd"},
+        "m8": {"d": "ibias", "g": "ibias", "s": "vdd"}}
+owners = spread({"m5": 18, "m7": 57, "m8": 4})
+found["bias_folds"] = {}
+for count in range(2, 17):
+    try:
+        rows = folded_rows(draw, "pmos", 1000, 2240, owners, bias, "bottom", "vdd", "top", count)
+        Block(draw, "ntap1", rows)
+        found["bias_folds"][count] = [[row.nets[0], row.nets[-1], len(row.owners)] for row in rows]
+    except ValueError as error:
+        found["bias_folds"][count] = str(error)
+rows = stack(draw, "pmos", 1000, 2240, fold(owners, bias, 2), bias, "ibias", "vdd", "top")
+try:
+    Block(draw, "ntap1", rows)
+    found["bias_nearest"] = "built"
+except ValueError as error:
+    found["bias_nearest"] = str(error)
 
 # SHARED DIFFUSION
 row = Row(draw, "nmos", 500, 1000, ["c", "c", "c", "c"], pins, {"top": "g"}, rail=("bottom", "vss"))

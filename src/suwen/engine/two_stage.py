@@ -16,10 +16,14 @@ class TwoStage:
 
     The pair's gate on the mirror's diode side is the inverting input. Capacitances
     are in farads and include each device's own; the wiring terms add the layout's.
+
+    The closed forms take the two halves as matched. The full small-signal solution takes
+    M1 and M3 at their own bias where they are given, because the drain of M1 sits at the
+    mirror's VGS and that of M2 at the driver's, and the difference sets the rejection.
     """
 
-    pair: Device  # M1 = M2
-    mirror: Device  # M3 = M4
+    pair: Device  # M2, and M1 where pair_diode_side is not given
+    mirror: Device  # M4, and M3 where mirror_diode is not given
     tail: Device  # M5
     driver: Device  # M6
     source: Device  # M7
@@ -30,13 +34,16 @@ class TwoStage:
     c2_wiring: float = 0.0  # output
     pair_bulk_at_tail: bool = False
     buffer: bool = True  # the output drives the inverting input, as in unity feedback
+    pair_diode_side: Device | None = None  # M1
+    mirror_diode: Device | None = None  # M3
+    c_tail_rising: float = 0.0  # tail node while the output slews up, beyond Cc
 
     def __post_init__(self):
         for name in ("cc", "cl"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"field '{name}' must be positive and finite, got {value!r}")
-        for name in ("rz", "c1_wiring", "c2_wiring"):
+        for name in ("rz", "c1_wiring", "c2_wiring", "c_tail_rising"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"field '{name}' must be finite and not negative, got {value!r}")
@@ -199,12 +206,13 @@ def _factors(amp):
     return complex(gain), tuple(complex(pole) for pole in poles), tuple(complex(zero_) for zero_ in zeros)
 
 
-def _model(amp, omega):
+def _model(amp, omega, factors=None):
     """Open-loop gain (complex) and its phase (rad) unwrapped from 0 at DC.
 
-    Each pole and zero is a factor of its own, so that the phase sums without wrapping.
+    Each pole and zero is a factor of its own, so that the phase sums without wrapping. A caller that
+    sweeps omega passes the factors, which saves hashing the circuit at every step.
     """
-    gain, poles, zeros = _factors(amp)
+    gain, poles, zeros = factors or _factors(amp)
     phase = 0.0
     for pole in poles:
         term = 1 / (1 + 1j * omega / pole)
@@ -225,11 +233,12 @@ def unity_gain_estimate(amp):
 def unity_gain_frequency(amp):
     """Frequency (rad/s) where the pole-zero model falls to unity gain."""
     low, high = dominant_pole(amp), 1e3 * unity_gain_estimate(amp)
-    if abs(_model(amp, low)[0]) <= 1:
+    factors = _factors(amp)
+    if abs(_model(amp, low, factors)[0]) <= 1:
         raise ValueError("the open-loop gain is below unity at the dominant pole")
 
     def excess(log_omega):
-        return math.log(abs(_model(amp, math.exp(log_omega))[0]))
+        return math.log(abs(_model(amp, math.exp(log_omega), factors)[0]))
 
     # Near gm1/Cc first, because the wide bracket costs three times the steps.
     estimate = unity_gain_estimate(amp)
@@ -263,17 +272,51 @@ def cmrr(amp):
     """Low-frequency common-mode rejection of matched devices, set by the tail's output conductance.
 
     Both stages see the common mode of the first-stage output alike, so the first stage sets it.
+    The halves of a real buffer are not matched (see solved_cmrr), and this is no bound on it.
     """
     pair, mirror = amp.pair, amp.mirror
     source_conductance = pair.gm + pair.gds + (0.0 if amp.pair_bulk_at_tail else pair.gmb)
     return 2 * mirror.gm * source_conductance * first_stage_resistance(pair, mirror) / amp.tail.gds
 
 
+def falling_slew_rate(amp):
+    """The tail current into Cc. The tail node holds still, because M2's gate does."""
+    return amp.tail.current / amp.cc
+
+
+def rising_slew_rate(amp):
+    """The tail current into Cc and the tail node, which follows the output, or what M7 has left
+    for the load, whichever is less."""
+    return min(amp.tail.current / (amp.cc + amp.c_tail_rising), (amp.source.current - amp.tail.current) / amp.cl)
+
+
 def slew_rate(amp):
-    """The slower edge: the tail current into Cc, or what M7 has left for the load."""
-    falling = amp.tail.current / amp.cc
-    rising = (amp.source.current - amp.tail.current) / amp.cl
-    return min(falling, rising)
+    return min(falling_slew_rate(amp), rising_slew_rate(amp))
+
+
+def rising_tail_capacitance(amp, off_pair, width_um):
+    """Capacitance (F) that the tail node charges while the output slews up, Cc left out.
+
+    off_pair is the table point, per um of width, of M2 cut off (VSG = 0 at its VSD and VSB),
+    and width_um its width. M2's gate and drain hold still while its source moves with the
+    output. With the well on the tail that charges all of M2's gate but the part to the drain
+    and M2's drain junction, and M1's drain junction as well, because M1's gate moves along.
+    With the well on vdd it charges M2's gate-source and the source junctions of both halves.
+    Cut off, the intrinsic gate-drain terms vanish, so cgd stands for the overlap.
+    """
+    if not (math.isfinite(width_um) and width_um > 0):
+        raise ValueError(f"the cut-off half's width must be positive and finite, got {width_um!r} um")
+    on_pair = amp.pair_diode_side or amp.pair
+    if amp.pair_bulk_at_tail:
+        off = off_pair.cgg + off_pair.cdd - 2 * off_pair.cgd
+        on = on_pair.cdd - on_pair.cgd
+    else:
+        off = off_pair.cgs + off_pair.csb
+        on = on_pair.csb
+    found = off * width_um + on + amp.tail.cdd
+    if not (math.isfinite(found) and found >= 0):
+        raise ValueError(f"the tail's capacitance on a rising edge comes out {found!r} F")
+    return found
 
 
 # FULL SMALL-SIGNAL SOLUTION
@@ -315,9 +358,9 @@ def node_voltages(amp, omega, inp, inn, injected=None, supply=0.0):
         _stamp(matrix, rhs, known, node_a, node_b, node_a, node_b, value)
 
     bulk = "tail" if amp.pair_bulk_at_tail else "vdd"
-    device(amp.pair, "mirror", "inn", "tail", bulk)
+    device(amp.pair_diode_side or amp.pair, "mirror", "inn", "tail", bulk)
     device(amp.pair, "first", "inp", "tail", bulk)
-    device(amp.mirror, "mirror", "mirror", "ground", "ground")
+    device(amp.mirror_diode or amp.mirror, "mirror", "mirror", "ground", "ground")
     device(amp.mirror, "first", "mirror", "ground", "ground")
     device(amp.tail, "tail", "vdd", "vdd", "vdd")
     device(amp.driver, "out", "first", "ground", "ground")
@@ -377,6 +420,13 @@ def solved_phase_margin(amp, points_per_decade=200):
 
 
 def solved_cmrr(amp, omega=2 * math.pi):
+    """Common-mode rejection of the full solution, with M1 and M3 at their own bias where given.
+
+    The mirror cancels the tail's part down to its error (gds3 + gds1)/gm3, which leaves it of
+    the order of the difference of the two halves' output conductances times the tail's swing.
+    That difference follows the systematic drain-voltage step between n1 and x, and it can cancel
+    the tail's part or add to it, so the result moves by tens of dB over temperature.
+    """
     return abs(differential_gain(amp, omega) / common_mode_gain(amp, omega))
 
 

@@ -6,8 +6,11 @@ from pathlib import Path
 from suwen.engine import mismatch, noise, two_stage
 from suwen.engine.two_stage import TwoStage
 from suwen.record import MIM_UNIT_MAX_UM2, Device, Record, dump
+from suwen.sizing.common import (Fault, Miss, SizingError, covers, goal, limit_of, margin_unit, met, misses_of,
+                                 predict_faults as faults_of, reached, settle, worst)
 from suwen.sim import corners as sim_corners
 from suwen.sizing import passives as passive_probe
+from suwen.tables.grid import CORNERS as KIT_ORDER
 from suwen.tables.lookup import Tables
 from suwen.tables import store
 from suwen.tables.store import TableError
@@ -20,18 +23,22 @@ CAP_STEP_UM = 0.1
 RZ_STEP_UM = 0.1
 HEADROOM = 0.05  # VSD above VDsat of the pair and the tail (V)
 AIM = 0.01  # the loop aims this far inside a goal, so that rounding to fingers keeps it met
+CMRR_STEP = 3.0  # dB, the least rise of the worst cmrr_1k that a longer tail must give, as the prediction is held to 3 dB
 SPREAD = (("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs"), ("typ", "typ"))
 
-
-class SizingError(ValueError):
-    pass
+# MARGINS
+# The phase margin is held 12 deg above its limit, and the gain 1.6 dB, which are the 20 % of a 60 deg
+# limit and of a gain ratio. The sized block lost 2.6 deg and 0.3 dB from the prediction to the
+# extracted netlist at ff and 125 degC. The other rows are held a fifth inside their limits.
+MARGINS = {"dc_gain": 1.6, "ugbw": 0.2, "phase_margin": 12.0, "noise_100k": 0.2, "supply_current": 0.2,
+           "offset_3sigma": 0.2, "startup": 0.2}
 
 
 @dataclass(frozen=True)
 class Parameters:
     """Every choice of the sizing that is not computed."""
 
-    margin: float = 0.2  # each binding row beats its limit by this fraction at its worst point
+    margins: dict = field(default_factory=lambda: dict(MARGINS))  # preferences, lowered where they can't be held
     finger_um: float = 2.0  # the tables' finger width; fingers are drawn near it
     pair_gm_id: float = 17.0  # 1/V at tt, 27 degC: moderate inversion for noise
     mirror_gm_id: float = 11.0  # nearer strong inversion for matching and a low noise gain
@@ -42,7 +49,19 @@ class Parameters:
     mirror_lengths: tuple = (1.0, 1.4, 2.0, 3.0, 5.0)
     driver_lengths: tuple = (0.5, 0.7, 1.0, 1.4, 2.0)
     bias_lengths: tuple = (0.5, 0.7, 1.0, 1.4, 2.0, 3.0)
-    styles: int = 4  # length sets tried in full, in order of area, until one meets every binding row
+    styles: int = 4  # length sets tried in full at one set of margins; a set that misses its gain is not counted
+    tries: int = 24  # length sets tried at one set of margins, counted or not
+    # The stretch steps may raise the supply current at its worst point by this fraction of what the binding
+    # rows need, because a stretch row is worth less to the group's sensor chips than their current budget.
+    stretch_current: float = 0.2
+    margin_tries: int = 4  # sizings with more rows at their limits before every row is
+    margin_halvings: int = 3  # bisection steps on the share of their margins that the rows at their limits get back
+    # gm/ID of the pair, the mirror and the bias devices and the thermal share of the noise, tried in turn where
+    # the first choice can't hold the rows: more gain and less noise current, more bandwidth a current, faster
+    # mirrors and a looser tail, and the noise's current traded for less flicker area
+    choices: tuple = ((21.0, 11.0, 11.0, 0.5), (24.0, 11.0, 11.0, 0.5), (13.0, 11.0, 11.0, 0.5),
+                      (17.0, 8.0, 8.0, 0.5), (17.0, 11.0, 11.0, 0.75))
+    mirror_gm_ids: tuple = (8.0, 6.0)  # lower mirror gm/ID that a set crowding its mirror pole may trade for
     passes: int = 20
     well: str = "tail"  # the pair's n-well on its sources
     rz_choices: tuple = (1.0, 1.25, 1.6, 2.0, 2.5, 3.2, 4.0, 5.0)  # multiples of the Rz that cancels the second pole
@@ -166,6 +185,7 @@ class Bias:
     currents: dict  # name -> A
     nodes: dict  # name -> V
     supply_current_max: float  # A, at the highest supply
+    off_pair: object = None  # M2's table point cut off (VSG = 0) at its VSD and VSB, for the rising edge
 
     def device(self, name):
         return self.devices[name].device_at(self.currents[name])
@@ -218,7 +238,8 @@ def operating_point(context, sizes, where):
     devices = {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8}
     currents = {name: point.id * widths[name] for name, point in devices.items()}
     nodes = {"tail": vtail, "x": vx, "n1": n1, "bias": vdd - vsg, "out": vcm}
-    return Bias(where, devices, widths, currents, nodes, highest)
+    off = pmos.at(0.0, sizes.pair_l, m2.vds, m2.vsb)
+    return Bias(where, devices, widths, currents, nodes, highest, off)
 
 
 # PREDICTION
@@ -231,9 +252,12 @@ def amplifier(context, sizes, bias, res="typ", cap="typ"):
     passives = context.passives
     rz = passives.resistors[res, bias.where.temperature].ohms(sizes.rz_l)
     cc = capacitance(passives.capacitors[cap, bias.where.temperature], sizes)
-    return TwoStage(pair=bias.device("m2"), mirror=bias.device("m4"), tail=bias.device("m5"),
-                    driver=bias.device("m6"), source=bias.device("m7"), cc=cc, cl=context.load, rz=rz,
-                    pair_bulk_at_tail=sizes.well == "tail")
+    amp = TwoStage(pair=bias.device("m2"), mirror=bias.device("m4"), tail=bias.device("m5"),
+                   driver=bias.device("m6"), source=bias.device("m7"), cc=cc, cl=context.load, rz=rz,
+                   pair_bulk_at_tail=sizes.well == "tail", pair_diode_side=bias.device("m1"),
+                   mirror_diode=bias.device("m3"))
+    # On the rising edge M2 is cut off and its gate-to-well capacitance rides on the tail.
+    return replace(amp, c_tail_rising=two_stage.rising_tail_capacitance(amp, bias.off_pair, bias.widths["m2"]))
 
 
 def offset_parts(context, sizes, bias, amp):
@@ -315,49 +339,7 @@ def area(context, sizes):
 
 ROWS = ("dc_gain", "ugbw", "phase_margin", "noise_100k", "supply_current", "offset_3sigma", "startup")
 STRETCH = ("cmrr_1k", "psrr_1k", "slew_rate", "noise_integrated", "area")
-
-
-def limit_of(spec, name):
-    target = getattr(spec, name)
-    if target.unit == "dB":
-        return float(target.limit.magnitude)
-    return float(target.limit.to({"deg": "degree"}.get(target.unit, target.unit)).magnitude)
-
-
-def goal(spec, name, margin):
-    """The value a row is sized to: the limit moved by the margin, a gain in dB by its ratio."""
-    target = getattr(spec, name)
-    limit = limit_of(spec, name)
-    if target.unit == "dB":
-        return limit + 20 * math.log10(1 + margin)
-    if target.bound == "min":
-        return limit * (1 + margin)
-    return limit * (1 - margin)
-
-
-def met(spec, name, value, margin=0.0):
-    target = getattr(spec, name)
-    wanted = goal(spec, name, margin)
-    if target.bound == "min":
-        return value >= wanted
-    return (abs(value) if target.bound == "magnitude" else value) <= wanted
-
-
-def covers(target, where):
-    temperatures = [float(value.to("degC").magnitude) for value in target.temperatures]
-    return where.corner in target.corners and where.temperature in temperatures
-
-
-def worst(spec, name, predictions):
-    """The prediction whose figure is worst for the row among the points it covers, the first of
-    equal ones."""
-    target = getattr(spec, name)
-    predictions = [prediction for prediction in predictions if covers(target, prediction.where)] or predictions
-    if target.bound == "min":
-        return min(predictions, key=lambda prediction: prediction.figures[name])
-    if target.bound == "magnitude":
-        return max(predictions, key=lambda prediction: abs(prediction.figures[name]))
-    return max(predictions, key=lambda prediction: prediction.figures[name])
+STEPS = ("noise_integrated", "slew_rate", "cmrr_1k")  # the stretch rows with sizing steps, in the order they run
 
 
 # STEP 3: LENGTHS
@@ -369,13 +351,21 @@ class Style:
     driver_l: float
     bias_l: float
     cost: float  # gate area per unit of pair current, um2 per A
+    pair_gm_id: float = 17.0
+    mirror_gm_id: float = 11.0
+    bias_gm_id: float = 11.0
+    thermal_share: float = 0.5
+    gain: float = math.inf  # the screen's least gain over the points (dB)
+    crowded: bool = False  # the mirror pole lies within the ratio of the parameters to the UGBW goal
 
 
 def nominal(context):
+    """tt, or the first of the specification's corners in the kit's order, at the temperature nearest
+    27 degC, the cooler of two, so that the order of the specification does not matter."""
     spec = context.spec
-    corner = "tt" if "tt" in spec.corners else spec.corners[0]
+    corner = min(spec.corners, key=lambda name: (KIT_ORDER.index(name) if name in KIT_ORDER else len(KIT_ORDER), name))
     temperatures = [float(value.to("degC").magnitude) for value in spec.temperatures]
-    temperature = 27.0 if 27.0 in temperatures else temperatures[len(temperatures) // 2]
+    temperature = min(temperatures, key=lambda value: (abs(value - 27.0), value))
     return Where(corner, temperature, spec.supply.to("V").magnitude)
 
 
@@ -386,82 +376,127 @@ class Densities:
     bias: float
 
 
-def densities(context, pair_l, mirror_l, bias_l):
+def densities(context, pair_l, mirror_l, bias_l, gm_ids=None):
     """Drain current per um (A/um) of each role at its gm/ID, at the nominal point."""
     where, parameters = nominal(context), context.parameters
+    pair_gm_id, mirror_gm_id, bias_gm_id = gm_ids or (parameters.pair_gm_id, parameters.mirror_gm_id,
+                                                      parameters.bias_gm_id)
     tables = context.tables
     pmos = tables.device("pmos", where.corner, where.temperature)
     nmos = tables.device("nmos", where.corner, where.temperature)
-    mirror = nmos.lookup(parameters.mirror_gm_id, mirror_l, 0.5)
-    mirror = nmos.lookup(parameters.mirror_gm_id, mirror_l, mirror.vgs)
-    return Densities(pmos.lookup(parameters.pair_gm_id, pair_l, 0.3).id_w, mirror.id_w,
-                     pmos.lookup(parameters.bias_gm_id, bias_l, 0.5).id_w)
+    mirror = nmos.lookup(mirror_gm_id, mirror_l, 0.5)
+    mirror = nmos.lookup(mirror_gm_id, mirror_l, mirror.vgs)
+    return Densities(pmos.lookup(pair_gm_id, pair_l, 0.3).id_w, mirror.id_w,
+                     pmos.lookup(bias_gm_id, bias_l, 0.5).id_w)
 
 
-def styles(context):
-    """Length sets whose least gain over the points reaches the gain row with its margin and whose
-    pair and tail keep their headroom, cheapest in gate area first."""
+def style_densities(context, style):
+    return densities(context, style.pair_l, style.mirror_l, style.bias_l,
+                     (style.pair_gm_id, style.mirror_gm_id, style.bias_gm_id))
+
+
+def styles(context, margins, gm_ids=None):
+    """Length sets whose least gain over the points reaches the gain goal and whose pair and tail
+    keep their headroom, cheapest in gate area first.
+
+    The mirror pole is traded rather than screened. A set that puts it within the ratio of the
+    parameters to the UGBW goal takes the first lower mirror gm/ID that clears it, and a set that
+    none clears comes after every set that is clear, for the loop's phase margin to judge."""
     parameters, spec = context.parameters, context.spec
-    wanted = 10 ** (goal(spec, "dc_gain", parameters.margin) / 20)
-    ugbw = goal(spec, "ugbw", parameters.margin) * 1e6
+    pair_gm_id, mirror_gm_id, bias_gm_id, thermal_share = gm_ids or choice_of(parameters)
+    wanted = 10 ** (goal(spec, "dc_gain", margins["dc_gain"]) / 20)
+    ugbw = goal(spec, "ugbw", margins["ugbw"]) * 1e6
     vcm = context.common_mode
     points = context.points()
-    pair_density = {length: densities(context, length, length, length).pair for length in parameters.pair_lengths}
-    mirror_density = {length: densities(context, length, length, length).mirror for length in parameters.mirror_lengths}
-    bias_density = {length: densities(context, length, length, length).bias for length in parameters.bias_lengths}
+    mirror_choices = (mirror_gm_id, *[value for value in parameters.mirror_gm_ids if value < mirror_gm_id])
+    density = {}
+    for length in set(parameters.pair_lengths + parameters.mirror_lengths + parameters.bias_lengths):
+        for mirror_choice in mirror_choices:
+            density[length, mirror_choice] = densities(context, length, length, length,
+                                                       (pair_gm_id, mirror_choice, bias_gm_id))
+    pair_density = {length: density[length, mirror_gm_id].pair for length in parameters.pair_lengths}
+    mirror_density = {(length, choice): density[length, choice].mirror
+                      for length in parameters.mirror_lengths for choice in mirror_choices}
+    bias_density = {length: density[length, mirror_gm_id].bias for length in parameters.bias_lengths}
 
     first, seconds, pair_room, tail_room, pole_room, slowest = {}, {}, {}, {}, {}, {}
     for where in points:
         pmos = context.tables.device("pmos", where.corner, where.temperature)
         nmos = context.tables.device("nmos", where.corner, where.temperature)
-        mirrors = {length: nmos.at_current(density, length, 0.5, diode=True) for length, density in mirror_density.items()}
-        sources = {length: pmos.at_current(density, length, where.supply - vcm) for length, density in bias_density.items()}
-        for pair_l, density in pair_density.items():
-            guess = pmos.at_current(density, pair_l, 0.3)
-            for mirror_l, mirror in mirrors.items():
+        mirrors = {key: nmos.at_current(value, key[0], 0.5, diode=True) for key, value in mirror_density.items()}
+        sources = {length: pmos.at_current(value, length, where.supply - vcm) for length, value in bias_density.items()}
+        for pair_l, value in pair_density.items():
+            guess = pmos.at_current(value, pair_l, 0.3)
+            for key, mirror in mirrors.items():
                 vds = min(max(vcm + guess.vgs - mirror.vgs, 0.025), 1.3)
-                pair = pmos.at_current(density, pair_l, vds)
-                key = (pair_l, mirror_l)
+                pair = pmos.at_current(value, pair_l, vds)
+                index = (pair_l, *key)
                 a1 = pair.gm_id / (pair.gm_id / pair.gm_gds + mirror.gm_id / mirror.gm_gds)
-                first[key] = min(first.get(key, math.inf), a1)
+                first[index] = min(first.get(index, math.inf), a1)
                 # At a fixed pair current and Cc the UGBW follows the pair's gm/ID over the points.
-                pole_room[key] = min(pole_room.get(key, math.inf), mirror.ft / 3 / pair.gm_id)
-                slowest[pair_l] = min(slowest.get(pair_l, math.inf), pair.gm_id)
-                pair_room[key] = min(pair_room.get(key, math.inf), vds - pair.vdsat)
-            for bias_l, density_b in bias_density.items():
+                pole_room[index] = min(pole_room.get(index, math.inf), mirror.ft / 3 / pair.gm_id)
+                slowest[pair_l, key[1]] = min(slowest.get((pair_l, key[1]), math.inf), pair.gm_id)
+                pair_room[index] = min(pair_room.get(index, math.inf), vds - pair.vdsat)
+            for bias_l, value_b in bias_density.items():
                 room = where.supply - vcm - guess.vgs
-                tail = pmos.at_current(density_b, bias_l, max(room, 0.025))
-                key = (pair_l, bias_l)
-                tail_room[key] = min(tail_room.get(key, math.inf), room - tail.vdsat)
-        for mirror_l, mirror in mirrors.items():
+                tail = pmos.at_current(value_b, bias_l, max(room, 0.025))
+                tail_room[pair_l, bias_l] = min(tail_room.get((pair_l, bias_l), math.inf), room - tail.vdsat)
+        for key, mirror in mirrors.items():
             for driver_l in parameters.driver_lengths:
                 driver = nmos.at(mirror.vgs, driver_l, vcm, 0.0)
                 for bias_l, source in sources.items():
                     a2 = driver.gm_id / (driver.gm_id / driver.gm_gds + source.gm_id / source.gm_gds)
-                    key = (mirror_l, driver_l, bias_l)
-                    seconds[key] = min(seconds.get(key, math.inf), a2)
+                    index = (*key, driver_l, bias_l)
+                    seconds[index] = min(seconds.get(index, math.inf), a2)
 
     where = nominal(context)
     nmos = context.tables.device("nmos", where.corner, where.temperature)
-    found, crowded = [], 0
+    clear, crowded = [], []
+    best_gain, best_room = -math.inf, None  # over the sets with headroom; the roomiest set where none has it
     for pair_l in parameters.pair_lengths:
         for mirror_l in parameters.mirror_lengths:
-            mirror_vgs = nmos.at_current(mirror_density[mirror_l], mirror_l, 0.5, diode=True).vgs
             for driver_l in parameters.driver_lengths:
-                driver = nmos.at(mirror_vgs, driver_l, vcm, 0.0).id
                 for bias_l in parameters.bias_lengths:
-                    gain = first[pair_l, mirror_l] * seconds[mirror_l, driver_l, bias_l]
-                    rooms = (pair_room[pair_l, mirror_l], tail_room[pair_l, bias_l])
-                    if gain < wanted or min(rooms) < HEADROOM:
-                        continue
-                    if pole_room[pair_l, mirror_l] * slowest[pair_l] < parameters.mirror_pole_ratio * ugbw:
-                        crowded += 1
-                        continue
-                    # pair and mirror at one unit each side, the second stage at three, the bias at six
-                    cost = (2 * pair_l / pair_density[pair_l] + 2 * mirror_l / mirror_density[mirror_l]
-                            + 3 * driver_l / driver + 6 * bias_l / bias_density[bias_l])
-                    found.append(Style(pair_l, mirror_l, driver_l, bias_l, cost))
-    return sorted(found, key=lambda style: style.cost), crowded
+                    found = None
+                    for choice in mirror_choices:
+                        key = (mirror_l, choice)
+                        gain = first[pair_l, *key] * seconds[*key, driver_l, bias_l]
+                        rooms = (pair_room[pair_l, *key], tail_room[pair_l, bias_l])
+                        if min(rooms) >= HEADROOM:
+                            best_gain = max(best_gain, 20 * math.log10(gain))
+                        elif best_room is None or min(rooms) > min(best_room[1]):
+                            best_room = ((pair_l, mirror_l, driver_l, bias_l), rooms)
+                        if gain < wanted or min(rooms) < HEADROOM:
+                            continue
+                        mirror_vgs = nmos.at_current(mirror_density[key], mirror_l, 0.5, diode=True).vgs
+                        driver = nmos.at(mirror_vgs, driver_l, vcm, 0.0).id
+                        # pair and mirror at one unit each side, the second stage at three, the bias at six
+                        cost = (2 * pair_l / pair_density[pair_l] + 2 * mirror_l / mirror_density[key]
+                                + 3 * driver_l / driver + 6 * bias_l / bias_density[bias_l])
+                        near = pole_room[pair_l, *key] * slowest[pair_l, choice] < parameters.mirror_pole_ratio * ugbw
+                        style = Style(pair_l, mirror_l, driver_l, bias_l, cost, pair_gm_id, choice, bias_gm_id,
+                                      thermal_share, 20 * math.log10(gain), near)
+                        if not near:
+                            found = style
+                            break
+                        found = found or style
+                    if found is not None:
+                        (crowded if found.crowded else clear).append(found)
+    order = lambda style: style.cost
+    found = sorted(clear, key=order) + sorted(crowded, key=order)
+    if found:
+        return found, len(crowded)
+    if best_gain > -math.inf:
+        raise Miss("dc_gain", best_gain, None, f"the screen's best length set reaches {best_gain:.2f} dB at its "
+                   f"worst point with the pair and tail {HEADROOM * 1e3:.0f} mV above VDsat; the longest lengths bind",
+                   lengths=False)
+    lengths, rooms = best_room
+    part = "pair" if rooms[0] < rooms[1] else "tail"
+    raise Miss(f"{part} headroom", min(rooms) * 1e3, None,
+               f"no length set keeps the pair and the tail {HEADROOM * 1e3:.0f} mV above VDsat at every point; "
+               f"the roomiest (pair {lengths[0]:g}, mirror {lengths[1]:g}, second stage {lengths[2]:g}, bias "
+               f"{lengths[3]:g} um) leaves the {part} "
+               f"{min(rooms) * 1e3:.0f} mV", lower=(), lengths=False)
 
 
 # STEPS 1, 2, 4, 5 AND 7: THE LOOP
@@ -477,13 +512,15 @@ class State:
     rz_bound: str = ""  # the rppd length bound that holds Rz, where one binds
     reasons: dict = field(default_factory=dict)
     source_raised: bool = False  # M7's current was raised for the phase margin
+    source_least: bool = False  # M7's current was lowered again to the least that holds every row
+    cc_held: float = 0.0  # F, the most Cc may reach while the slew rate is stretched
 
 
 def build(context, style, state):
     """The drawable circuit of a state, every count and width rounded as the layout needs."""
     parameters, tables = context.parameters, context.tables
     where = nominal(context)
-    density = densities(context, style.pair_l, style.mirror_l, style.bias_l)
+    density = style_densities(context, style)
     pmos = tables.device("pmos", where.corner, where.temperature)
     nmos = tables.device("nmos", where.corner, where.temperature)
     reference = context.bias_current
@@ -590,8 +627,11 @@ def with_rz(context, sizes, biases, choices, previous=None):
     # the chosen one has less margin at another point, that point joins them and the choice is
     # made again.
     # After the first pass the search climbs from the previous choice through its neighbours.
+    # Only the points that the phase-margin row covers judge the choice.
+    covered = [index for index, bias in enumerate(biases) if covers(context.spec.phase_margin, bias.where)]
+    covered = covered or list(range(len(biases)))
     middle = previous if previous in choices else choices[len(choices) // 2]
-    critical = sorted(range(len(biases)), key=lambda index: margin_at(middle, index))[:3]
+    critical = sorted(covered, key=lambda index: margin_at(middle, index))[:3]
     while True:
         if previous in choices:
             position = choices.index(previous)
@@ -607,7 +647,7 @@ def with_rz(context, sizes, biases, choices, previous=None):
                     break
         else:
             best = max(choices, key=lambda choice: least(choice, critical))
-        margin, index = min((margin_at(best, index), index) for index in range(len(biases)))
+        margin, index = min((margin_at(best, index), index) for index in covered)
         if margin >= least(best, critical) or index in critical:
             return trial(best), margin, best, length_of(best)[1], short
         critical.append(index)
@@ -624,45 +664,58 @@ def least_margin(context, sizes, bias):
     return min(two_stage.phase_margin(amplifier(context, sizes, bias, res, cap)) for res, cap in SPREAD)
 
 
-class Miss(Exception):
-    """A style that can't meet a row: (row, best figure, where, why)."""
-
-
 def evaluate(context, sizes):
     biases = []
     for where in context.points():
         try:
             biases.append(operating_point(context, sizes, where))
         except TableError as error:
-            raise Miss("headroom", None, where, f"the operating point leaves the tables ({error})") from None
+            raise Miss("headroom", None, where, f"the operating point leaves the tables ({error})", lower=()) from None
     return biases
 
 
-def run_style(context, style, log, start=None, stretch=False):
+def first_state(context, margins, style=None):
     parameters, spec = context.parameters, context.spec
-    margin = parameters.margin
-    noise_goal = (goal(spec, "noise_100k", margin) * 1e-9) ** 2
-    ugbw_goal = goal(spec, "ugbw", margin) * 1e6
-    pm_goal = goal(spec, "phase_margin", margin)
-    offset_goal = goal(spec, "offset_3sigma", margin) * 1e-3
-    thermal_goal = parameters.thermal_share * noise_goal
-
-    gm_id = parameters.pair_gm_id
+    noise_goal = (goal(spec, "noise_100k", margins["noise_100k"]) * 1e-9) ** 2
+    ugbw_goal = goal(spec, "ugbw", margins["ugbw"]) * 1e6
+    gm_id, share = (style.pair_gm_id, style.thermal_share) if style else (parameters.pair_gm_id,
+                                                                          parameters.thermal_share)
     boltzmann = 4 * noise.BOLTZMANN * 398 * 2 / 3  # at 125 degC, for the first guess only
-    pair_current = 2 * boltzmann * 2 / (parameters.thermal_share * noise_goal) / gm_id
-    first = State(pair_current=pair_current, cc=pair_current * gm_id / (2 * math.pi * ugbw_goal),
-                  source_current=2 * pair_current)
-    state = replace(start) if start else first
+    pair_current = 2 * boltzmann * 2 / (share * noise_goal) / gm_id
+    return State(pair_current=pair_current, cc=pair_current * gm_id / (2 * math.pi * ugbw_goal),
+                 source_current=2 * pair_current)
+
+
+def check(context, style, state, margins, previous=None):
+    """(sizes, predictions, missed rows, Rz bound, Rz short) of a state."""
+    sizes = build(context, style, state)
+    biases = evaluate(context, sizes)
+    sizes, _, choice, bound, short = with_rz(context, sizes, biases, context.parameters.rz_choices, previous)
+    predictions = [predict(context, sizes, bias.where, bias) for bias in biases]
+    return sizes, predictions, misses_of(context.spec, ROWS, predictions, margins), choice, bound, short
+
+
+def run_style(context, style, margins, log, start=None, stretch=None, ceiling=math.inf):
+    """Settle the loop for a length set at the margins. stretch names the stretch row that a pass
+    from a settled start works on: "noise_integrated" by pair area, "slew_rate" by the tail's and
+    M7's currents with Cc held."""
+    parameters, spec = context.parameters, context.spec
+    noise_goal = (goal(spec, "noise_100k", margins["noise_100k"]) * 1e-9) ** 2
+    ugbw_goal = goal(spec, "ugbw", margins["ugbw"]) * 1e6
+    pm_goal = goal(spec, "phase_margin", margins["phase_margin"])
+    offset_goal = goal(spec, "offset_3sigma", margins["offset_3sigma"]) * 1e-3
+    thermal_goal = style.thermal_share * noise_goal
     band_low, band_high = (value.to("Hz").magnitude for value in spec.noise_integrated.band)
     integrated_limit = (limit_of(spec, "noise_integrated") * 1e-6) ** 2
-    over_current = 0
-    for number in range(1, parameters.passes + 1):
-        sizes = build(context, style, state)
-        biases = evaluate(context, sizes)
-        sizes, pm, state.rz_choice, state.rz_bound, short = with_rz(context, sizes, biases, parameters.rz_choices,
-                                                                    state.rz_choice if number > 1 else None)
-        predictions = [predict(context, sizes, bias.where, bias) for bias in biases]
-        misses = [name for name in ROWS if not met(spec, name, worst(spec, name, predictions).figures[name], margin)]
+    slew_limit = limit_of(spec, "slew_rate") * 1e6
+    over_current = [0]
+    last = {}
+
+    def step(number, state):
+        sizes, predictions, misses, state.rz_choice, state.rz_bound, short = check(
+            context, style, state, margins, state.rz_choice if number > 1 else None)
+        pm = worst(spec, "phase_margin", predictions).figures["phase_margin"]
+        last.update(misses=misses, predictions=predictions)
         log.append((number, style, sizes, {name: worst(spec, name, predictions).figures[name] for name in ROWS},
                     misses, state.rz_bound, short))
 
@@ -674,28 +727,39 @@ def run_style(context, style, log, start=None, stretch=False):
                 low = min(predictions, key=lambda prediction: prediction.parts[name])
                 if low.parts[name] < HEADROOM:
                     raise Miss(f"{part} headroom", low.parts[name] * 1e3, low.where,
-                               f"VSD of the {part} is {low.parts[name] * 1e3:.0f} mV above VDsat")
+                               f"VSD of the {part} is {low.parts[name] * 1e3:.0f} mV above VDsat", lower=())
 
         # The current that noise or the phase margin asks for must fit the supply-current row. Where
         # the tail alone needs more than the row allows, the best noise is the one with the whole
         # supply current in the tail.
-        allowed = goal(spec, "supply_current", margin) * 1e-6 - context.bias_current
-        if 2 * state.pair_current > allowed:
+        allowed = goal(spec, "supply_current", margins["supply_current"]) * 1e-6 - context.bias_current
+        if 2 * state.pair_current > allowed and stretch != "slew_rate":
             loud = worst(spec, "noise_100k", predictions)
             white = loud.parts["white"] * 2 * state.pair_current / max(allowed, 1e-12)
             best = math.sqrt(noise.density(white, loud.parts["flicker"], loud.parts["frequency"])) * 1e9
             raise Miss("noise_100k", best, loud.where,
                        f"supply_current: the tail needs {2 * state.pair_current * 1e6:.0f} uA for the thermal "
-                       f"noise, and the row's goal leaves {allowed * 1e6:.0f} uA beside ibias")
-        over_current = over_current + 1 if "supply_current" in misses else 0
-        if over_current == 3:
+                       f"noise, and the row's goal leaves {allowed * 1e6:.0f} uA beside ibias",
+                       lower=("noise_100k", "supply_current"), lengths=False)
+        # The slew pass only raises currents, so it ends as soon as it passes what the stretch steps may spend.
+        spending = worst(spec, "supply_current", predictions)
+        if stretch == "slew_rate" and spending.figures["supply_current"] > ceiling:
+            spent = Miss("supply_current", spending.figures["supply_current"], spending.where,
+                         f"the stretch steps may raise it to {ceiling:.0f} uA", lower=())
+            spent.over_budget = True
+            raise spent
+        over_current[0] = over_current[0] + 1 if "supply_current" in misses else 0
+        if over_current[0] == 3:
             high_current = worst(spec, "supply_current", predictions)
-            row = next((name for name in ("startup", "noise_100k", "phase_margin", "ugbw") if name in misses),
-                       "noise_100k")
+            row = next((name for name in ("startup", "noise_100k", "phase_margin", "ugbw") if name in misses), None)
+            if row is None:
+                raise Miss("supply_current", high_current.figures["supply_current"], high_current.where,
+                           "the current that the other rows hold at their goals", lower=("supply_current",))
             best = worst(spec, row, predictions)
             raise Miss(row, best.figures[row], best.where,
                        f"supply_current: {high_current.figures['supply_current']:.0f} uA against a goal of "
-                       f"{goal(spec, 'supply_current', margin):.0f} uA at {high_current.where.label}")
+                       f"{goal(spec, 'supply_current', margins['supply_current']):.0f} uA at "
+                       f"{high_current.where.label}", lower=(row, "supply_current"))
 
         # THERMAL NOISE AND CURRENT
         white = max(prediction.parts["white"] for prediction in predictions)
@@ -704,7 +768,7 @@ def run_style(context, style, log, start=None, stretch=False):
         # FLICKER NOISE AND OFFSET: least total area for the flicker share
         noisiest = max(predictions, key=lambda prediction: prediction.parts["flicker"])
         frequency = noisiest.parts["frequency"]
-        flicker_goal = (1 - parameters.thermal_share) * noise_goal * frequency
+        flicker_goal = (1 - style.thermal_share) * noise_goal * frequency
         pair_area, mirror_area = sizes.pair_w * sizes.pair_l, sizes.mirror_w * sizes.mirror_l
         a = noisiest.parts["pair_flicker"] * pair_area
         b = noisiest.parts["mirror_flicker"] * mirror_area
@@ -718,11 +782,11 @@ def run_style(context, style, log, start=None, stretch=False):
         loudest = worst(spec, "noise_integrated", predictions)
         room = (integrated_limit - loudest.parts["white"] * (band_high - band_low)) / math.log(band_high / band_low)
         room -= b / mirror_need
-        noise_done = met(spec, "noise_integrated", loudest.figures["noise_integrated"])
-        if stretch:
+        stretched = True
+        if stretch == "noise_integrated":
             # The pair area only grows in this pass, so that the loop does not swing about the row.
             wanted = a / room if room > 0 else math.inf
-            noise_done = noise_done or wanted > 4 * pair_need
+            stretched = met(spec, "noise_integrated", loudest.figures["noise_integrated"]) or wanted > 4 * pair_need
             pair_need, reasons["pair"] = max(min(wanted, 4 * pair_need), pair_need, state.pair_area), \
                 "noise_integrated (stretch)"
         offsets = max(predictions, key=lambda prediction: prediction.figures["offset_3sigma"])
@@ -739,14 +803,53 @@ def run_style(context, style, log, start=None, stretch=False):
         if mirror_area * scale > mirror_need:
             mirror_need, reasons["mirror"] = mirror_area * scale, "offset_3sigma"
 
+        # HELD FLOORS: a length set changed after the stretch steps keeps what they gave
+        held = False
+        if stretch == "cmrr_1k":
+            if floors.pair_area >= pair_need:
+                pair_need, reasons["pair"] = floors.pair_area, floors.reasons.get("pair", reasons["pair"])
+            if floors.pair_current >= pair_current:
+                pair_current, held = floors.pair_current, True
+                if "current" in floors.reasons:
+                    reasons["current"] = floors.reasons["current"]
+
         # UNITY-GAIN FREQUENCY
         slow = worst(spec, "ugbw", predictions)
         cc = state.cc * slow.figures["ugbw"] * 1e6 / (ugbw_goal * (1 + AIM))
+        tight = slow.figures["ugbw"] * 1e6 <= ugbw_goal * (1 + 2 * AIM)
+        if stretch == "cmrr_1k" and floors.cc_held and cc > floors.cc_held:
+            cc, tight = floors.cc_held, True
+
+        # SLEW RATE: the tail's current into Cc held, and M7's beyond the tail's into the load
+        source_floor = 0.0
+        if stretch == "slew_rate":
+            if state.pair_area >= pair_need:
+                pair_need, reasons["pair"] = state.pair_area, state.reasons.get("pair", reasons["pair"])
+            cc = min(cc, state.cc_held)
+            slewing = worst(spec, "slew_rate", predictions)
+            amp = slewing.parts["amp"]
+            # The tail current charges Cc, and on the rising edge the tail node too. M7's current beyond
+            # the tail's into the load bounds the rising edge as well.
+            tail_edge = min(two_stage.falling_slew_rate(amp), amp.tail.current / (amp.cc + amp.c_tail_rising))
+            load_edge = (amp.source.current - amp.tail.current) / amp.cl
+            # The currents only grow in this pass, so that the loop does not swing about the row.
+            pair_current = max(pair_current, state.pair_current)
+            if tail_edge < slew_limit:
+                pair_current = max(pair_current, state.pair_current * slew_limit / tail_edge * (1 + AIM))
+                reasons["current"] = "slew_rate (stretch)"
+            elif "current" in state.reasons:
+                reasons["current"] = state.reasons["current"]
+            if load_edge < slew_limit:
+                source_floor = state.source_current + (slew_limit - load_edge) * amp.cl * (1 + AIM)
+            stretched = met(spec, "slew_rate", slewing.figures["slew_rate"])
 
         # PHASE MARGIN: M7's current raised until it holds
         proposal = State(pair_current=pair_current, pair_area=pair_need, mirror_area=mirror_need, cc=cc,
-                         source_current=state.source_current, reasons=reasons, source_raised=state.source_raised)
-        source, raised = state.source_current, state.source_raised
+                         source_current=state.source_current, reasons=reasons, source_raised=state.source_raised,
+                         cc_held=state.cc_held)
+        if stretch == "cmrr_1k":
+            source_floor = max(source_floor, floors.source_current)
+        source, raised = max(state.source_current, source_floor), state.source_raised
         if pm < pm_goal:
             source *= min(1.3, max(1.03, 1 + (pm_goal - pm) / 40))
             raised = True
@@ -756,20 +859,72 @@ def run_style(context, style, log, start=None, stretch=False):
             raised = True
 
         # Settled once every row is met and the two rows that set the current and Cc sit near their goals.
-        tight = slow.figures["ugbw"] * 1e6 <= ugbw_goal * (1 + 2 * AIM) and white >= thermal_goal * (1 - 4 * AIM)
+        # With Cc held for the slew rate, the current sets the UGBW and the noise above their goals.
+        # A tail at its least fingers carries more than the noise asks for.
+        quiet = white >= thermal_goal * (1 - 4 * AIM) or sizes.tail_ng <= parameters.tail_fingers or held
+        tight = (tight and quiet) or stretch == "slew_rate"
         if misses == ["startup"] and tight and source > 4 * 2 * state.pair_current:  # M7 at four tails
             late = worst(spec, "startup", predictions)
             raise Miss("startup", late.figures["startup"], late.where,
                        "no step of the sizing but M7's current moves the start-up bound, which follows the slew "
                        "rate and the UGBW")
-        if not misses and tight and (noise_done or not stretch):
+        if not misses and tight and stretched:
             if short:
-                raise SizingError(f"{spec.path}: row phase_margin can't be met: {rz_short_text(short, parameters)}; "
-                                  f"binding constraint: the greatest rppd length, {parameters.rz_lengths[1]:g} um")
-            return sizes, predictions, state
-        state = replace(proposal, source_current=source, source_raised=raised)
-    raise Miss(misses[0] if misses else "loop", None, None,
-               f"the loop has not settled after {parameters.passes} passes")
+                low = worst(spec, "phase_margin", predictions)
+                raise Miss("phase_margin", low.figures["phase_margin"], low.where, rz_short_text(short, parameters),
+                           lower=())
+            return (sizes, predictions, state), state
+        return None, replace(proposal, source_current=source, source_raised=raised)
+
+    def unsettled(state):
+        missed = last.get("misses") or []
+        return Miss(missed[0] if missed else "loop", None, None,
+                    f"the loop has not settled after {parameters.passes} passes", lower=tuple(missed))
+
+    floors = start
+    state = replace(start) if start else first_state(context, margins, style)
+    try:
+        return settle(step, state, parameters.passes, unsettled)
+    except Miss as miss:
+        miss.rz = log[-1][5:7] if log else ("", None)
+        raise
+
+
+def least_source(context, style, state, margins, keep=()):
+    """M7's current lowered by bisection on its fingers to the least that holds every binding row at
+    its goal and every stretch row of keep. Returns (sizes, predictions, state)."""
+    spec = context.spec
+    unit = context.bias_current / build(context, style, state).bias_ng
+
+    def holding(fingers):
+        trial = replace(state, source_current=fingers * unit)
+        sizes, predictions, missed, choice, bound, short = check(context, style, trial, margins, state.rz_choice)
+        kept = all(met(spec, name, worst(spec, name, predictions).figures[name]) for name in keep)
+        if missed or not kept or short:
+            return None
+        return sizes, predictions, replace(trial, rz_choice=choice, rz_bound=bound)
+
+    high = build(context, style, state).source_ng
+    found = holding(high)
+    if found is None:
+        return None
+    low = high
+    while low > 1:
+        low = max(1, low * 7 // 10)
+        lower = holding(low)
+        if lower is None:
+            break
+        high, found = low, lower
+    else:
+        return (*found[:2], replace(found[2], source_least=True))
+    while high - low > 1:
+        middle = (high + low) // 2
+        middle_found = holding(middle)
+        if middle_found is None:
+            low = middle
+        else:
+            high, found = middle, middle_found
+    return (*found[:2], replace(found[2], source_least=True))
 
 
 # RECORD
@@ -806,28 +961,31 @@ def devices(sizes):
     ]
 
 
-def record_text(sizes, context, source, reasons):
+def record_text(sizes, context, source, reasons, margins=()):
     """The sizing record, written by the record's own writer with each device's reason above it."""
     record = Record(Path(source), BLOCK, PORTS, context.bias_current * 1e6,
-                    {device.name: device for device in devices(sizes)}, ("m1", "m2"), ("m3", "m4"), "suwen size")
+                    {device.name: device for device in devices(sizes)}, ("m1", "m2"), ("m3", "m4"), "suwen size",
+                    tuple(margins))
     return dump(record, header=f"# Generated by suwen size from {source} (make size). Do not edit.", notes=reasons)
 
 
+def margin_rows(result):
+    """Each binding row's margin asked for, sized to and reached at its worst point, for the record."""
+    spec, asked = result.context.spec, result.context.parameters.margins
+    rows = []
+    for name in ROWS:
+        low = worst(spec, name, result.predictions)
+        rows.append((name, {"unit": margin_unit(spec, name) or "fraction", "asked": float(asked[name]),
+                            "sized_to": float(result.margins[name]),
+                            "reached": reached(spec, name, low.figures[name]), "at": low.where.label}))
+    return rows
+
+
+def record_of(result, source):
+    return record_text(result.sizes, result.context, source, reasons(result), margin_rows(result))
+
+
 # STEP 8: SIZE FAULTS
-
-@dataclass(frozen=True)
-class Fault:
-    name: str
-    description: str
-    rows: tuple  # the rows that sign-off expects it to fail
-    predictions: list  # one a point, or empty where the operating point left the tables
-    note: str = ""
-
-    def failing(self, spec, name):
-        """Labels of the points where the row misses its limit."""
-        return [prediction.where.label for prediction in self.predictions
-                if not met(spec, name, prediction.figures[name])]
-
 
 FAULTS = (
     ("pair_w_quarter", "pair W quartered, finger count kept", ("ugbw", "noise_100k")),
@@ -842,14 +1000,8 @@ def faulted(sizes, name):
 
 
 def predict_faults(context, sizes):
-    found = []
-    for name, description, rows in FAULTS:
-        try:
-            predictions = [predict(context, faulted(sizes, name), where, exact=True) for where in context.points()]
-            found.append(Fault(name, description, rows, predictions))
-        except (TableError, SizingError) as error:
-            found.append(Fault(name, description, rows, [], f"not predicted: {error}"))
-    return found
+    at = lambda name: [predict(context, faulted(sizes, name), where, exact=True) for where in context.points()]
+    return faults_of(FAULTS, at, (TableError, SizingError))
 
 
 # TABLES AND GRID
@@ -886,117 +1038,324 @@ class Result:
     state: State
     log: list
     faults: list
-    tried: list  # (style, Miss) of the styles that failed first
-    stretch_note: str
+    tried: list  # (style, Miss) of the length sets that failed at the margins sized to
+    margins: dict = field(default_factory=dict)  # the margins sized to, in each row's unit
+    lowered: list = field(default_factory=list)  # (margins, Miss) of the sizings that failed before
+    notes: list = field(default_factory=list)  # the stretch steps and what became of them
 
 
-def _miss_text(spec, miss, margin=None):
+def _miss_text(spec, miss, margins=None):
     row, value, where, why = miss.args
     target = getattr(spec, row, None)
     unit = target.unit if target else ("mV" if "headroom" in row else "")
     best = "no settled prediction" if value is None else f"best prediction {value:.4g} {unit}".rstrip()
     at = f" at {where.label}" if where else ""
     bounds = ""
-    if target is not None and margin is not None:
-        bounds = (f" (goal {goal(spec, row, margin):.4g} with the {margin * 100:g} % margin, "
-                  f"limit {limit_of(spec, row):g} {unit})")
+    if target is not None and margins is not None and row in margins:
+        bounds = f" (goal {goal(spec, row, margins[row]):.4g}, limit {limit_of(spec, row):g} {unit})"
     return f"row {row} can't be met: {best}{at}{bounds}; binding constraint: {why}"
 
 
-def size(context):
+def search_lengths(context, margins, gm_ids=None, only=None):
+    """The first length set that settles at the margins, cheapest first: (style, sizes, predictions,
+    state, log, tried). A set whose gain misses at once is not counted against the styles of the
+    parameters, and a set is skipped where its screened gain, less the least excess that the screen
+    has shown over the loop's gain, can't reach the goal. Raises the first settled Miss, or the first."""
     spec, parameters = context.spec, context.parameters
-    check_tables(spec, context.tables)
-    ceiling = goal(spec, "supply_current", parameters.margin) * 1e-6
-    if context.bias_current >= ceiling:
-        raise SizingError(f"{spec.path}: conditions.bias_current of {context.bias_current * 1e6:g} uA leaves nothing "
-                          f"of the supply_current row's goal of {ceiling * 1e6:g} uA for the amplifier")
-    candidates, crowded = styles(context)
-    crowding = (f"; {crowded} more length sets held the gain but put the mirror pole within "
-                f"{parameters.mirror_pole_ratio:g} times the UGBW" if crowded else "")
-    if not candidates and crowded:
-        raise SizingError(f"{spec.path}: row ugbw can't be met: every one of the {crowded} length sets that hold the "
-                          f"gain puts the mirror pole within {parameters.mirror_pole_ratio:g} times the UGBW goal of "
-                          f"{goal(spec, 'ugbw', parameters.margin):.4g} MHz; binding constraint: the mirror's fT at the "
-                          "lengths that the gain needs")
-    if not candidates:
-        raise SizingError(f"{spec.path}: row dc_gain can't be met: no length set reaches "
-                          f"{goal(spec, 'dc_gain', parameters.margin):.1f} dB at every point with the pair and tail "
-                          f"{HEADROOM * 1e3:.0f} mV above VDsat; binding constraint: the longest lengths{crowding}")
-    tried, full, settled_style = [], 0, None
-    for style in candidates:
-        if full == parameters.styles:
+    candidates, crowded = ([only], 0) if only else styles(context, margins, gm_ids)
+    wanted = goal(spec, "dc_gain", margins["dc_gain"])
+    tried, full, excess = [], 0, None
+    for count, style in enumerate(candidates):
+        if full == parameters.styles or count == parameters.tries:
             break
+        if excess is not None and style.gain - excess < wanted:
+            continue
         log = []
         try:
-            sizes, predictions, state = run_style(context, style, log)
-            settled_style = style
-            break
-        except SizingError:
-            raise
+            sizes, predictions, state = run_style(context, style, margins, log)
+            return style, sizes, predictions, state, log, tried
         except (ValueError, ArithmeticError) as error:
+            if isinstance(error, SizingError):
+                raise
             raise SizingError(f"{spec.path}: the prediction failed for the length set of pair {style.pair_l:g}, "
                               f"mirror {style.mirror_l:g} um ({error}); the targets may lie outside what the "
                               "engine can model") from None
         except Miss as miss:
             tried.append((style, miss, log))
-            # A set whose gain falls short at once costs little and is not counted.
-            full += not (miss.args[0] == "dc_gain" and len(log) <= 2)
-    style = settled_style
-    if style is None:
-        settled = [(miss, log) for _, miss, log in tried if miss.args[1] is not None]
-        miss, log = settled[0] if settled else tried[0][1:]
-        bound, short = log[-1][5:] if log and miss.args[0] == "phase_margin" else ("", None)
-        held = ""
-        if short:
-            held = f"; in its last pass, {rz_short_text(short, parameters)}"
-        elif bound == "greatest":
-            held = f"; in its last pass, Rz was held at the greatest rppd length of {parameters.rz_lengths[1]:g} um"
-        raise SizingError(f"{spec.path}: {_miss_text(spec, miss, parameters.margin)} (after {len(tried)} length "
-                          f"sets{crowding}){held}")
+            full += miss.args[0] != "dc_gain"
+            if miss.args[0] == "dc_gain" and miss.args[1] is not None:
+                excess = min(excess if excess is not None else math.inf, style.gain - miss.args[1])
+            if not miss.lengths:
+                break
+    settled = [(miss, log) for _, miss, log in tried if miss.args[1] is not None]
+    raise (settled[0] if settled else tried[0][1:])[0] if tried else Miss(
+        "dc_gain", None, None, "the screen's gain less its excess over the loop's leaves no length set")
 
-    # STRETCH: the integrated noise by pair area, from the settled state
-    note = ""
-    loudest = worst(spec, "noise_integrated", predictions)
-    if not met(spec, "noise_integrated", loudest.figures["noise_integrated"]):
+
+def size(context):
+    """Size at the margins asked for, or at the largest that can be held, or refuse where a limit
+    can't be met by any length set, gm/ID choice or margin."""
+    spec, parameters = context.spec, context.parameters
+    check_tables(spec, context.tables)
+    ceiling = limit_of(spec, "supply_current") * 1e-6
+    if context.bias_current >= ceiling:
+        raise SizingError(f"{spec.path}: conditions.bias_current of {context.bias_current * 1e6:g} uA leaves nothing "
+                          f"of the supply_current row's limit of {ceiling * 1e6:g} uA for the amplifier")
+    asked = {name: float(parameters.margins[name]) for name in ROWS}
+    zero = {name: 0.0 for name in ROWS}
+    failed = []
+
+    def attempt(margins, gm_ids=None, only=None):
+        try:
+            return search_lengths(context, margins, gm_ids, only)
+        except Miss as miss:
+            miss.gm_ids = gm_ids or choice_of(parameters)  # the choice of gm/ID and thermal share
+            failed.append((dict(margins), miss))
+            return None
+
+    # FULL MARGINS
+    margins = dict(asked)
+    found = attempt(margins)
+
+    # THE ROWS THAT MISSED AT THEIR LIMITS, THE OTHERS AT THEIR MARGINS
+    # A miss names the rows whose margins could free it. Those go to their limits, and a miss
+    # there adds the rows it names, until one settles or no new row is named.
+    named = []
+    for _ in range(parameters.margin_tries):
+        if found is not None:
+            break
+        new = [name for name in failed[-1][1].lower if name in asked and name not in named]
+        if not new:
+            break
+        named += new
+        margins = {name: 0.0 if name in named else asked[name] for name in ROWS}
+        found = attempt(margins)
+
+    # THE OTHER CHOICES OF GM/ID AND THERMAL SHARE, THEN EVERY ROW AT ITS LIMIT
+    # The named rows stay at their limits and every other row keeps its margin as long as a choice
+    # settles there, so that one row's miss does not take the others' margins.
+    choices = [choice_of(parameters), *parameters.choices]
+    choice = choices[0]
+    stages = [margins] if named else []
+    stages.append(dict(zero))
+    for stage in stages:
+        if found is not None:
+            break
+        for choice in choices:
+            if any(tried_margins == stage and miss.gm_ids == choice for tried_margins, miss in failed):
+                continue
+            found = attempt(stage, choice)
+            if found is not None:
+                margins = dict(stage)
+                break
+    if found is None:
+        # The miss at the limits with the first choice names the row, a settled one first.
+        limits = [miss for tried_margins, miss in failed if tried_margins == zero and miss.gm_ids == choices[0]]
+        settled = [miss for miss in limits if miss.args[1] is not None]
+        miss = (settled or limits or [failed[-1][1]])[0]
+        # Of the same row's misses at the limits, the best figure over the choices is the one quoted.
+        target = getattr(spec, miss.args[0], None)
+        alike = [other for tried_margins, other in failed if tried_margins == zero and other.args[0] == miss.args[0]
+                 and other.args[1] is not None]
+        if target is not None and alike:
+            miss = max(alike, key=lambda other: reached(spec, other.args[0], other.args[1]))
+        raise SizingError(f"{spec.path}: {_miss_text(spec, miss, zero)} (at the limits with {len(choices)} choices of "
+                          f"gm/ID and thermal share, after {len(failed)} sizings){rz_text(miss, parameters)}")
+    if margins == zero:
+        named = list(ROWS)
+
+    # THE LARGEST SHARE OF THE NAMED ROWS' MARGINS THAT HOLDS, BY BISECTION
+    # Each step tries the length set that settled at the lower margins, not the whole search. Then
+    # each named row on its own gets its whole margin back where that still settles.
+    if failed:
+        low, high = 0.0, 1.0
+        for _ in range(parameters.margin_halvings):
+            share = (low + high) / 2
+            trial = {name: asked[name] * share if name in named else asked[name] for name in ROWS}
+            held = attempt(trial, choice, found[0])
+            if held is None:
+                high = share
+            else:
+                low, found, margins = share, held, trial
+        for name in named:
+            if margins[name] < asked[name]:
+                trial = {**margins, name: asked[name]}
+                held = attempt(trial, choice, found[0])
+                if held is not None:
+                    found, margins = held, trial
+
+    style, sizes, predictions, state, log, tried = found
+    gm_ids = (style.pair_gm_id, style.mirror_gm_id, style.bias_gm_id)
+    notes = []
+
+    kept = [name for name in STRETCH[:-1] if met(spec, name, worst(spec, name, predictions).figures[name])]
+    spent = worst(spec, "supply_current", predictions).figures["supply_current"]
+    budget = spent * (1 + parameters.stretch_current)
+
+    # STRETCH: the integrated noise by pair area, then the slew rate by current, then CMRR by the tail's length
+    for name in STEPS[:2]:
+        loudest = worst(spec, name, predictions)
+        if met(spec, name, loudest.figures[name]):
+            continue
         more = []
         try:
-            wider, stretched, wider_state = run_style(context, style, more, state, stretch=True)
-            if wider != sizes:
+            start = replace(state, cc_held=state.cc * (1 - AIM / 2))
+            wider, stretched, wider_state = run_style(context, style, margins, more, start, stretch=name,
+                                                      ceiling=budget)
+            # A step may trade the rows of the steps after it, never those before it.
+            earlier = ("psrr_1k", *STEPS[:STEPS.index(name)])
+            held = [row for row in earlier if row in kept and not met(spec, row, worst(spec, row, stretched).figures[row])]
+            better = stretched_better(spec, name, predictions, stretched)
+            cost = worst(spec, "supply_current", stretched).figures["supply_current"]
+            if cost > budget:
+                notes.append(f"the stretch pass for {name} was dropped: it raised the supply current from the "
+                             f"{spent:.0f} uA that the binding rows needed before M7 was lowered to {cost:.0f} uA, "
+                             f"more than the {parameters.stretch_current * 100:g} % that the stretch steps may add "
+                             "(stretch_current of the parameters)")
+            elif wider != sizes and better and not held:
                 sizes, predictions, state = wider, stretched, wider_state
                 log += more
-        except SizingError as error:
-            note = f"the pair-area pass for noise_integrated was dropped ({error})"
+                notes.append(f"{name}: raised from {loudest.figures[name]:.4g} to "
+                             f"{worst(spec, name, predictions).figures[name]:.4g} by the stretch pass")
+            else:
+                notes.append(f"the stretch pass for {name} was dropped: it "
+                             + ("lost " + ", ".join(held) if held else "did not move the row's worst point"))
         except (ValueError, ArithmeticError) as error:
-            note = f"the pair-area pass for noise_integrated was dropped: the prediction failed ({error})"
+            notes.append(f"the stretch pass for {name} was dropped: the prediction failed ({error})")
         except Miss as miss:
-            note = f"the pair-area pass for noise_integrated was dropped: {_miss_text(spec, miss, parameters.margin)}"
+            if getattr(miss, "over_budget", False):
+                notes.append(f"the stretch pass for {name} was dropped: it raised the supply current past "
+                             f"{budget:.0f} uA, the {spent:.0f} uA that the binding rows needed before M7 was lowered "
+                             f"and the {parameters.stretch_current * 100:g} % that the stretch steps may add "
+                             f"(stretch_current of the parameters), reaching {miss.args[1]:.0f} uA at "
+                             f"{miss.args[2].label}")
+            else:
+                notes.append(f"the stretch pass for {name} was dropped: {_miss_text(spec, miss, margins)}")
+        kept = [row for row in STRETCH[:-1] if met(spec, row, worst(spec, row, predictions).figures[row])]
+
+    found, note = tail_length(context, style, state, margins, predictions, kept, budget)
+    if found is not None:
+        style, sizes, predictions, state = found
+        log.append((len(log) + 1, style, sizes, {name: worst(spec, name, predictions).figures[name] for name in ROWS},
+                    [], state.rz_bound, None))
+    if note:
+        notes.append(note)
+
+    # LEAST M7 CURRENT, keeping every stretch row that the steps met
+    kept = [name for name in STRETCH[:-1] if met(spec, name, worst(spec, name, predictions).figures[name])]
+    least = least_source(context, style, state, margins, kept)
+    if least is not None:
+        sizes, predictions, state = least
 
     return Result(context, style, sizes, predictions, state, log, predict_faults(context, sizes),
-                  [(style, miss) for style, miss, _ in tried], note)
+                  [(style_, miss) for style_, miss, _ in tried], dict(margins),
+                  [(margins_, miss) for margins_, miss in failed], notes)
+
+
+def stretched_better(spec, name, before, after):
+    return reached(spec, name, worst(spec, name, after).figures[name]) > \
+        reached(spec, name, worst(spec, name, before).figures[name])
+
+
+def tail_length(context, style, state, margins, predictions, kept, budget=math.inf):
+    """CMRR by the tail's length: the bias devices at the first longer length whose settled circuit
+    meets cmrr_1k, or else at the one that raises it most. Each longer length is first predicted
+    from the settled state, and only the best is settled. Returns (style, sizes, predictions, state,
+    note), or None where no longer length raises the row."""
+    spec, parameters = context.spec, context.parameters
+    name = "cmrr_1k"
+    low = worst(spec, name, predictions)
+    if met(spec, name, low.figures[name]):
+        return None, ""
+    best = None
+    for length in [value for value in parameters.bias_lengths if value > style.bias_l]:
+        longer = replace(style, bias_l=length)
+        try:
+            _, trial, _, _, _, _ = check(context, longer, state, margins, state.rz_choice)
+        except (Miss, TableError, ValueError, ArithmeticError):
+            continue
+        figure = worst(spec, name, trial).figures[name]
+        if best is None or figure > best[1]:
+            best = (longer, figure)
+        if met(spec, name, figure):
+            break
+    # A longer tail that neither meets the row nor moves its worst point by CMRR_STEP is not worth a
+    # settled loop.
+    if best is None:
+        return None, "the tail-length step for cmrr_1k was dropped: no longer bias length could be predicted"
+    if best[1] < low.figures[name] + CMRR_STEP and not met(spec, name, best[1]):
+        return None, (f"the tail-length step for cmrr_1k was dropped: the best longer bias length, {best[0].bias_l:g} "
+                      f"um, raises its worst point from {low.figures[name]:.1f} to {best[1]:.1f} dB, less than "
+                      f"{CMRR_STEP:g} dB and short of the row")
+    dropped = f"the tail-length step for cmrr_1k at a bias length of {best[0].bias_l:g} um was dropped: "
+    try:
+        sizes, settled, settled_state = run_style(context, best[0], margins, [], state, stretch=name)
+    except (Miss, TableError, ValueError, ArithmeticError) as error:
+        why = _miss_text(spec, error, margins) if isinstance(error, Miss) else f"the prediction failed ({error})"
+        return None, dropped + why
+    lost = [row for row in kept if not met(spec, row, worst(spec, row, settled).figures[row])]
+    cost = worst(spec, "supply_current", settled).figures["supply_current"]
+    if lost:
+        return None, dropped + f"it lost {', '.join(lost)}"
+    if cost > budget:
+        return None, dropped + (f"it raised the supply current to {cost:.0f} uA, past the "
+                                f"{context.parameters.stretch_current * 100:g} % that the stretch steps may add")
+    if not stretched_better(spec, name, predictions, settled):
+        return None, dropped + "the settled circuit did not raise its worst point"
+    note = (f"cmrr_1k: the bias devices at {best[0].bias_l:g} um in place of {style.bias_l:g} um raise it from "
+            f"{low.figures[name]:.1f} to {worst(spec, name, settled).figures[name]:.1f} dB")
+    return (best[0], sizes, settled, settled_state), note
+
+
+def choice_of(holder):
+    """(pair gm/ID, mirror gm/ID, bias gm/ID, thermal share) of the parameters or of a length set."""
+    return holder.pair_gm_id, holder.mirror_gm_id, holder.bias_gm_id, holder.thermal_share
+
+
+def rz_text(miss, parameters):
+    """Where a phase-margin miss had Rz at the greatest length in its last pass, that bound."""
+    bound, short = getattr(miss, "rz", ("", None))
+    if miss.args[0] != "phase_margin" or "Rz must stay" in miss.args[3]:
+        return ""
+    if short:
+        return f"; in its last pass, {rz_short_text(short, parameters)}"
+    if bound == "greatest":
+        return f"; in its last pass, Rz was held at the greatest rppd length of {parameters.rz_lengths[1]:g} um"
+    return ""
 
 
 def reasons(result):
     """The constraint that set each device, for the record and the report."""
     state, style, spec = result.state, result.style, result.context.spec
     parameters = result.context.parameters
-    gain = f"lengths: the least gate area that holds dc_gain at {goal(spec, 'dc_gain', parameters.margin):.1f} dB"
-    density = densities(result.context, style.pair_l, style.mirror_l, style.bias_l)
+    gain = f"lengths: the least gate area that holds dc_gain at {goal(spec, 'dc_gain', result.margins['dc_gain']):.1f} dB"
+    if style.crowded:
+        gain += ", the mirror pole nearer the UGBW than the screen's ratio"
+    density = style_densities(result.context, style)
     pair_by_area = state.pair_area / style.pair_l > state.pair_current / density.pair
     mirror_by_area = state.mirror_area / style.mirror_l > state.pair_current / density.mirror
-    pair = (f"current: thermal part of noise_100k; width: {state.reasons.get('pair')}" if pair_by_area else
-            f"current: thermal part of noise_100k; width: gm/ID {parameters.pair_gm_id:g} at tt, 27 degC")
+    current = state.reasons.get("current", "thermal part of noise_100k")
+    pair = (f"current: {current}; width: {state.reasons.get('pair')}" if pair_by_area else
+            f"current: {current}; width: gm/ID {style.pair_gm_id:g} at tt, 27 degC")
+    mirror_gm_id = f"gm/ID {style.mirror_gm_id:g} at tt, 27 degC"
+    if style.mirror_gm_id != parameters.mirror_gm_id:
+        mirror_gm_id += ", lowered to keep the mirror pole clear of the UGBW"
     mirror = (f"current: the pair's; width: {state.reasons.get('mirror')}" if mirror_by_area else
-              f"current: the pair's; width: gm/ID {parameters.mirror_gm_id:g} at tt, 27 degC")
+              f"current: the pair's; width: {mirror_gm_id}")
     source = ("raised from twice the pair current until phase_margin held its goal" if state.source_raised
               else "twice the pair current")
+    if state.source_least:
+        source += ", then lowered by bisection to the fewest fingers that hold every binding row's goal"
+    tail = ("the tail's length for cmrr_1k (stretch)" if any(note.startswith("cmrr_1k:") for note in result.notes)
+            else f"{gain} and tail headroom")
     return {
         "m1": f"{pair}; {gain}", "m2": f"{pair}; {gain}",
         "m3": f"{mirror}; {gain}", "m4": f"{mirror}; {gain}",
-        "m5": f"current: twice the pair's, in fingers of m8; {gain} and tail headroom",
+        "m5": f"current: twice the pair's, in fingers of m8; {tail}",
         "m6": "width: m7's current at the mirror's VGS, so that the systematic offset is nil; "
               f"{gain}",
         "m7": f"current: {source}; fingers of m8",
-        "m8": f"ibias at gm/ID {parameters.bias_gm_id:g}",
+        "m8": f"ibias at gm/ID {style.bias_gm_id:g}",
         "cc": "ugbw at its worst point" + ("" if result.sizes.cc_units == 1 else
                                            f"; {result.sizes.cc_units} units, as one cmim holds at most "
                                            f"{MIM_UNIT_MAX_UM2:g} um2 (MIM.g)"),

@@ -1,4 +1,6 @@
 import math
+import os
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -97,8 +99,11 @@ def _probe(job):
 
 def measure(temperatures, workers=3):
     """Resistance and capacitance of the passives at each corner of their spread and temperature."""
+    # Sizings that run at once share the deck, so each replaces it whole and none reads it half written.
     DECK.parent.mkdir(parents=True, exist_ok=True)
-    DECK.write_text(deck())
+    part = DECK.with_name(f"{DECK.name}.{os.getpid()}.{threading.get_ident()}.part")
+    part.write_text(deck())
+    part.replace(DECK)
     jobs = [(corner, float(temperature)) for corner in CORNERS for temperature in temperatures]
     with ThreadPoolExecutor(workers) as pool:
         found = dict(pool.map(_probe, jobs))

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from suwen.sim import ROOT
 from suwen.sizing import bench
+from suwen.sizing import common
 from suwen.sizing import miller_ota as sizing
 
 BENCH = Path("doc/miller_ota/sizing_bench.md")
@@ -30,36 +31,12 @@ def fingerprint(text):
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def _limit_text(target):
-    sign = {"min": "at least", "max": "at most", "magnitude": "within"}[target.bound]
-    return f"{sign} {target.limit.magnitude:g}"
-
-
-def _margin(spec, name, value):
-    """How far a value lies inside its limit, as a fraction of the limit (dB rows as a ratio)."""
-    target = getattr(spec, name)
-    limit = sizing.limit_of(spec, name)
-    if target.unit == "dB":
-        return 10 ** ((value - limit) / 20) - 1
-    if target.bound == "min":
-        return value / limit - 1
-    return 1 - abs(value) / limit
+_limit_text = common.limit_text
+_margin = common.fraction_margin
 
 
 def _points_table(spec, predictions, names):
-    heads = [prediction.where for prediction in predictions]
-    lines = ["| Row | Limit | " + " | ".join(f"{where.corner} {where.temperature:g}" for where in heads)
-             + " | Worst margin |",
-             "|---|---|" + "---|" * len(heads) + "---|"]
-    for name in names:
-        title, unit, form = TITLES[name]
-        target = getattr(spec, name)
-        covered = [prediction for prediction in predictions if sizing.covers(target, prediction.where)]
-        cells = [form.format(prediction.figures[name]) if prediction in covered else "-" for prediction in predictions]
-        low = sizing.worst(spec, name, covered)
-        lines.append(f"| {title} ({unit}) | {_limit_text(target)} | " + " | ".join(cells)
-                     + f" | {_margin(spec, name, low.figures[name]) * 100:+.1f} % |")
-    return lines
+    return common.points_table(spec, predictions, names, TITLES)
 
 
 def _conditions(context):
@@ -115,7 +92,8 @@ def write(result, source, record_text):
         "# Sizing of the Miller OTA",
         "",
         f"The block is sized from `{source}` with the gm/ID tables and the equation engine. Every binding row "
-        f"is held {parameters.margin * 100:g} % inside its limit at its worst corner and temperature. Each corner "
+        f"is sized to a goal inside its limit at its worst corner and temperature ({_margins_text(spec, result)}). "
+        "Each corner "
         f"is predicted at the supply and passives that sign-off gives it ({_conditions(context)}), with the phase "
         "margin and the UGBW taken as the least over the passive spread and the supply current at "
         f"{spec.supply_max.to('V').magnitude:g} V. The lengths are the cheapest set that passed the gain and "
@@ -154,10 +132,21 @@ def write(result, source, record_text):
         f"1/gm6 is {1 / amp.driver.gm:,.0f} ohm at this point. The pair's n-well is tied to "
         f"{'its sources' if sizes.well == 'tail' else 'vdd'}.",
         "",
+        "## Margins",
+        "",
+        "A margin is a preference, in dB for the gain, in degrees for the phase margin and as a fraction of the "
+        "limit for the other rows. Where the margins asked for can't all be held, the rows named by the "
+        "misses go to their limits and then get back the largest share of their margins that still settles. "
+        f"{MARGIN_REASONS}",
+        "",
+        *common.margins_table(spec, result.predictions, dict(parameters.margins), result.margins, TITLES),
+        "",
+        *_short_lines(spec, result),
         "## Binding rows",
         "",
         "Each cell is the prediction at that corner and temperature. The worst margin is the distance of the "
-        "worst cell from the limit, as a fraction of the limit (a gain in dB as a ratio).",
+        "worst cell from the limit, in dB for the gain, in degrees for the phase margin and as a fraction of "
+        "the limit for the other rows.",
         "",
         *_points_table(spec, result.predictions, sizing.ROWS),
         "",
@@ -189,8 +178,10 @@ def write(result, source, record_text):
             lines.append(f"- {name}: {form.format(low.figures[name])} {unit} at {low.where.label}. "
                          f"{STRETCH_REASONS[name]}")
         lines.append("")
-    if result.stretch_note:
-        lines += [result.stretch_note[0].upper() + result.stretch_note[1:] + ".", ""]
+    if result.notes:
+        lines += ["Stretch steps, in the order they ran:", ""]
+        lines += [f"- {note}." for note in result.notes]
+        lines.append("")
 
     lines += ["## Size faults", "",
               "The faulted circuits keep every other size, Rz included, and are predicted at each corner's own "
@@ -231,6 +222,14 @@ def write(result, source, record_text):
 
     lines += ["", "## Prediction against ngspice", "", *_prediction_lines(record_text), "",
               "## Run time", "", *_bench_lines(), ""]
+    if result.lowered:
+        lines += ["## Sizings that did not settle", "",
+                  "Each sizing below searched the length sets at the margins given, and the first miss that "
+                  "settled, or the first miss, is shown.", ""]
+        for margins, miss in result.lowered:
+            held = ", ".join(f"{name} {common.margin_text(spec, name, value)}" for name, value in margins.items())
+            lines.append(f"- At {held}: {sizing._miss_text(spec, miss, margins)}.")
+        lines.append("")
     if result.tried:
         lines += ["## Length sets that did not settle", ""]
         for style, miss in result.tried:
@@ -240,11 +239,39 @@ def write(result, source, record_text):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+MARGIN_REASONS = (
+    "The gain is held 1.6 dB and the phase margin 12 deg above their limits, the 20 % of a gain ratio and of a "
+    "60 deg limit. The sized block lost 0.3 dB of gain and 2.6 deg of phase margin from the prediction on the "
+    "schematic to sign-off on the extracted netlist at ff and 125 degC, so these margins hold several times "
+    "that loss. The other rows are held 20 % inside their limits, which covers the engine's errors against "
+    "ngspice at tt (at most 10 %, doc/miller_ota/prediction.md) twice over.")
+
+
+def _margins_text(spec, result):
+    asked = result.context.parameters.margins
+    short = common.short_of(spec, asked, result.predictions)
+    if not short:
+        return "every margin asked for is held" + ("" if result.margins == asked else
+                                                    ", some rows sized to less and reaching more")
+    return f"{', '.join(short)} below the margins asked for"
+
+
+def _short_lines(spec, result):
+    short = common.short_of(spec, result.context.parameters.margins, result.predictions)
+    if not short:
+        return []
+    return [f"The margins asked for could not all be held. Below them at their worst points: {', '.join(short)}.",
+            ""]
+
+
 STRETCH_REASONS = {
-    "cmrr_1k": "No step of the sizing raises it. The tail's output resistance and the mirror set it.",
+    "cmrr_1k": "The tail's length is its sizing step, taken where a longer tail meets the row or raises its "
+               "worst point by 3 dB or more. The difference between the drain voltages of M1 and M2 sets it when "
+               "hot.",
     "psrr_1k": "No step of the sizing raises it.",
-    "slew_rate": "No step of the sizing sizes for it. The tail current over Cc sets one edge and the second "
-                 "stage's current beyond the tail's, over the load, the other.",
+    "slew_rate": "The tail current with Cc held, and M7's current, are its sizing step, which the stretch steps "
+                 "above name with its cost where it was dropped. The tail current over Cc and the tail node sets "
+                 "the rising edge, and over Cc alone the falling one.",
     "noise_integrated": "The pair area alone can't reach it within four times its own need, and more current "
                         "or mirror area would cost supply current or phase margin.",
 }

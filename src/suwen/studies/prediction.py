@@ -12,6 +12,7 @@ from suwen.engine.mismatch import offset_bound
 from suwen.record import RecordError
 from suwen.sim import ROOT, corners, simulate
 from suwen.sizing import miller_ota as sizing
+from suwen.sizing.common import margin_text
 from suwen.sizing import report
 from suwen.tables.lookup import Tables
 from suwen.tables.store import TableError
@@ -24,6 +25,12 @@ SPECS = (
     "tests/cases/specs/heavy_slow.toml",
     "tests/cases/specs/light_slow_quiet.toml",
     "tests/cases/specs/heavy_fast.toml",
+    "tests/cases/specs/light_fast_load.toml",
+    "tests/cases/specs/tight_phase_quiet.toml",
+    "tests/cases/specs/heavy_slow_low_current.toml",
+    "tests/cases/specs/noise_loose.toml",
+    "tests/cases/specs/load_5pf.toml",
+    "tests/cases/specs/beyond_reach_gain.toml",
 )
 OUT = Path("doc/miller_ota/prediction.md")
 FOLDER = ROOT / "build" / "prediction"
@@ -62,6 +69,8 @@ class Outcome:
     predicted: dict = dataclasses.field(default_factory=dict)
     simulated: dict = dataclasses.field(default_factory=dict)
     rows: dict = dataclasses.field(default_factory=dict)  # row -> (simulated figure, limit text, met)
+    margins: list = dataclasses.field(default_factory=list)  # (row, asked, sized to, reached, at) in the row's unit
+    current: float = 0.0  # predicted supply current at its worst point (uA)
 
     def error_of(self, name):
         """Prediction over simulation, less one; the gain as a ratio in V/V."""
@@ -88,8 +97,12 @@ def check(spec_path, jobs=4, tables=None):
         outcome.error = str(error)
         return outcome
 
-    record_text = sizing.record_text(result.sizes, context, str(spec_path), sizing.reasons(result))
+    record_text = sizing.record_of(result, str(spec_path))
     outcome.fingerprint = report.fingerprint(record_text)
+    outcome.margins = [(row, margin_text(spec, row, values["asked"]), margin_text(spec, row, values["sized_to"]),
+                        margin_text(spec, row, values["reached"]), values["at"], values["reached"] < values["asked"] - 1e-9)
+                       for row, values in sizing.margin_rows(result)]
+    outcome.current = sizing.worst(spec, "supply_current", result.predictions).figures["supply_current"]
     folder = FOLDER / Path(spec_path).stem
     folder.mkdir(parents=True, exist_ok=True)
     record_path = folder / "sizes.toml"
@@ -155,6 +168,12 @@ def section(outcome):
         error = outcome.error_of(key)
         lines.append(f"| {title} | {outcome.predicted[key]:.5g} | {outcome.simulated[key]:.5g} | {error * 100:+.1f} % | "
                      f"{'yes' if outcome.within_factor(key) else 'no'} | {'yes' if abs(error) <= AIM else 'no'} |")
+    lines += ["", "| Margin | Asked | Sized to | Reached | At |", "|---|---|---|---|---|"]
+    lines += [f"| {row} | {asked} | {held} | {reached} | {at} |" for row, asked, held, reached, at, _ in outcome.margins]
+    lowered = [row for row, *_, short in outcome.margins if short]
+    lines += ["", f"Below the margins asked for at their worst points: {', '.join(lowered)}." if lowered else
+              "Every margin asked for is held.", "",
+              f"The predicted supply current is {outcome.current:.1f} uA at its worst point."]
     lines += ["", "| Binding row | ngspice | Limit | Met |", "|---|---|---|---|"]
     for row, (value, limit, met) in outcome.rows.items():
         lines.append(f"| {row} | {value:.4g} | {limit} | {'yes' if met else 'no'} |")
@@ -186,11 +205,32 @@ def main(argv=None):
         "for every figure.",
         "",
     ]
+    outcomes = []
     for spec_path in args.specs:
         outcome = check(spec_path, args.jobs, tables)
-        lines += section(outcome)
+        outcomes.append(outcome)
         print("\n".join(section(outcome)))
+    lines += summary(outcomes)
+    for outcome in outcomes:
+        lines += section(outcome)
     Path(args.out).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def summary(outcomes):
+    """One line a specification: sized or not, the rows sized below their margins, the current and the
+    largest prediction error."""
+    lines = ["| Specification | Sized | Below its margins | Supply current, predicted worst (uA) | "
+             "Supply current, ngspice at tt (uA) | Largest error |", "|---|---|---|---|---|---|"]
+    for outcome in outcomes:
+        if outcome.error:
+            row = outcome.error.split("can't be met")[0].split(": ")[-1].strip() or "refused"
+            lines.append(f"| {outcome.spec} | no ({row}) | | | | |")
+            continue
+        lowered = ", ".join(row for row, *_, short in outcome.margins if short) or "none"
+        key, title = max(COMPARED, key=lambda pair: abs(outcome.error_of(pair[0])))
+        lines.append(f"| {outcome.spec} | yes | {lowered} | {outcome.current:.1f} | "
+                     f"{outcome.simulated['current']:.1f} | {outcome.error_of(key) * 100:+.1f} % ({title}) |")
+    return lines + [""]
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 # suwen
 
-Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, `doc/miller_ota/benches.md` its rejection, slew rate and input common-mode range at every corner, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
+Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, `doc/miller_ota/benches.md` its rejection, slew rate and input common-mode range at every corner, `doc/miller_ota/rejection.md` the sizing's CMRR, PSRR and slew predictions against sign-off at every point, `doc/miller_ota/cases.md` every specification case with the margins it reached and one case carried through sign-off, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
 
 The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it. The generator draws any record that the sizing writes, and `make drawn` holds that on nine records of other sizes in `tests/cases/records/`.
 
-The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`.
+The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`. Each row is sized to a margin inside its limit, 1.6 dB for the gain, 12 deg for the phase margin and 20 % for the others. The margins are preferences: where they can't all be held the sizing lowers the rows that miss towards their limits, and it refuses a specification only where a limit itself can't be met, naming the row, the best prediction and the constraint that binds. The record and the report give every margin asked for, sized to and reached. `suwen limits SPEC OUT` writes the sign-off limits file of a specification, and beside it a configuration that judges a build against it.
 
 ## Setting up a machine
 
@@ -38,7 +38,9 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make examples` | runs the engine on the textbook reference examples | none | 1 s |
 | `make table-point` | compares one table point at ss and 125 degC with a direct operating point of each device | the tt and ss tables, which its test builds | 1 s |
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
-| `make prediction` | sizes the default specification and the four in `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` | the tables, xschem, ngspice | 17 s |
+| `make prediction` | sizes the default specification and eleven cases of `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` with every case's margins, supply current and errors | the tables, xschem, ngspice | 2.8 min on 8 cores, in the working clone |
+| `make rejection` | compares the sizing's CMRR, PSRR and slew rate with the last sign-off run in `build/signoff/miller_ota` at every point and writes `doc/miller_ota/rejection.md` | a sign-off run, the tables | 4 s |
+| `make case NAME=...` | sizes `tests/cases/specs/NAME.toml` into `build/cases/NAME`, writes its limits file and configuration with `suwen limits`, draws it and runs sign-off on it (`CORES=3` by default) | signoff, xschem, KLayout | 11 min on three cores for `load_5pf`, in the working clone |
 | `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |
 | `make mc` | runs the offset bench with 500 mismatch samples at tt and 27 degC, runs the CMRR and PSRR benches with 40 samples at all nine points and checks that each rejection row under mismatch sits where its least sample reads least, runs 200 samples there, runs a 3 % gds mismatch of each pair device on the schematic, and writes `doc/miller_ota/monte_carlo.md` with its histograms (`make mc CORES=3` to use fewer cores) | signoff, ngspice, the layout (built on the way) | 16.7 min on a fresh clone |
 | `make mismatch` | checks the kit's mismatch card against a Monte Carlo of pairs and writes `doc/tables_mismatch.md` | ngspice | 16 s |

@@ -51,7 +51,7 @@ Each equation is held to a second method at one point in `tests/test_engine.py`.
 
 Against ngspice, `make first-cut` runs the engine from each device's operating point beside the ac and noise benches on the schematic netlist, at three corners and three temperatures. The table in `first_cut_probe.md` is that run's. There the gain is within 0.2 dB, the unity-gain frequency within 2 % (the engine high), the phase margin within 0.5 deg (the engine low) and the noise at 100 kHz within 0.1 nV/rtHz. `tests/test_first_cut.py` holds the gain and unity-gain frequency at tt within a factor of 1.5 and the phase margin within 2 deg.
 
-The CMRR and slew rate of the engine are not yet compared with a bench, because the cmrr and slew benches are not written (`suwen:stretch_benches`). The offset equations are compared with the nodal solution only. The kit's mismatch card is checked against a Monte Carlo of transistor pairs (`make mismatch`, `doc/tables.md`), and the check of the offset equations against the offset bench waits for the sizing.
+The closed-form CMRR takes the two halves as matched. The full small-signal solution takes M1 and M3 at their own bias where they are given, because the drain of M1 sits at the mirror's VGS and that of M2 at M6's, and when hot the difference of their output conductances sets the rejection. With ngspice's own small-signal values at tt and -40 degC and at ff and 125 degC it gives the schematic's cmrr bench within 1 dB (`tests/test_engine.py`), where the matched model is more than 10 dB off. The slew rate's rising edge charges the tail node as well as Cc, the cut-off half's gate to its well among it. `make rejection` compares CMRR, PSRR and slew rate with a sign-off run at every point (`doc/miller_ota/rejection.md`). The offset equations are compared with the nodal solution only. The kit's mismatch card is checked against a Monte Carlo of transistor pairs (`make mismatch`, `doc/tables.md`), and the check of the offset equations against the offset bench waits for the sizing.
 
 ### Reference examples
 

@@ -1,13 +1,13 @@
 # Layout of the Miller OTA
 
-The layout is drawn by `layout/miller_ota.py` from the sizing record. The cell measures 114.54 by 57.53 um (6,589.5 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows, and the two bias rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column. The generator draws any record that `suwen size` writes, and `make test` holds that on a list of records of other sizes (below).
+The layout is drawn by `layout/miller_ota.py` from the sizing record. The cell measures 114.34 by 57.53 um (6,578.0 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows, and the two bias rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column. The generator draws any record that `suwen size` writes, and `make test` holds that on a list of records of other sizes (below).
 
 ## Matching
 
 - Every row ends in shorted dummy fingers that share the row's end diffusion, so the gate pitch holds to the row ends. A dummy's gate and its own diffusions are tied to the net of that end diffusion (tail in the pair, vss in the mirror, vss or out in the second stage, vdd or out in the bias rows), so it carries no current and the kit's LVS drops it.
 - The pair keeps ABBA over BAAB in every pair of rows. Each row has an inn strap above it and an inp strap below it, and each input joins its six straps with a Metal3 wire of the same length. inn leaves the array from its top strap and inp from its bottom strap, both on Metal2 to the left edge, so the two inputs see the same wires, turned by 180 degrees.
 - The pair's n-well keeps its own ntap ring on tail. A ptap guard ring on vss surrounds it, and an ntap ring on vdd in an n-well frame of its own surrounds the guard ring. Metal2 jumpers tie the guard ring to the mirror's ring and the frame to the bias rows' ring.
-- The bias rows spread the two-finger units of M8 (2), M5 (8) and M7 (27) evenly along the rows, with M7's odd finger at a row end, so the ratios 4 : 16 : 55 see one gradient. Each of the two rows holds 2 fingers of M8, 8 of M5 and 27 or 28 of M7, and the upper one reads 77777557777775577778877557777777755777 by device.
+- The bias rows spread the two-finger units of M8 (2), M5 (8) and M7 (25) evenly along the rows, with the odd finger of a device of odd count at a row end, so the ratios 4 : 16 : 50 see one gradient. Each of the two rows holds 2 fingers of M8, 8 of M5 and 25 of M7, and the upper one reads 77775577777755778877775577777755777 by device.
 
 ## Checks on the layout
 
@@ -62,37 +62,39 @@ Before commit a0d0ff4 the generator drew only the default sizes cleanly. The rec
 - Rows that share a gate strap held different finger counts, and the shorter row takes the difference as extra dummy fingers. Where that row's end diffusion was on a tracked net (out), its dummies were contacted on a gate pad at the strap's level, right under the last fingers of the longer row's strap. The pad joined out to the strap's net (ibias in the bias rows, x in the rows of M6), and the two contact rows, out of step, merged into the short bars that the kit's deck reads as contact bars. The default record escaped only because its short rows had their extra dummies at a rail end. A block now refuses two rows whose shared strap level would hold a strap and a pad, or pads of two nets, at one finger place, and the folded rows give a short row's extra dummies to the end that is contacted at its rail. A row count that still clashes is dropped by the search over row counts. The default record's GDS did not change: an XOR of every layer between its GDS drawn before and after the repair was empty.
 - Cc was one cmim device of any size, and MIM.g allows at most 5,625 um2 of MIM a device. The record now gives Cc as `units` equal units of `w_um` by `l_um`, and the sizing chooses the fewest units that each fit. The generator draws them as a grid whose Metal5 bottom plates abut in one sheet on out and whose TopMetal1 top plates are bridged to their neighbours, all on nz. It tries every grid whose rows the units fill and keeps the smallest cell, as it does for the row counts. The schematic repeats the capacitor once a unit (CC1 to CCn).
 
+The re-sized block of the margins work gave a third cause. Its bias block of 79 fingers (M5 18, M7 57, M8 4 in an intermediate sizing) folded into no count of rows above one, because the cut nearest an even split fell inside a two-finger unit and left both rows that share the ibias strap ending on a signal net (out over tail at the first finger place). The cell grew to 170.92 by 52.33 um with the block in one row. `fold` now takes, where the nearest cuts clash, the cut within two fingers of them that leaves fewer row ends off the rail, whose dummies are contacted at the rail and put nothing beside the strap. That block then folds into 2 to 16 rows, and the search chose 2 (119.77 by 57.17 um).
+
 Two limits of the old channel were widened on the way. The capacitor is raised until its top plate reaches the island that joins it to Rz, so a small Cc beside a long Rz still connects, and the resistor may reach up to the vdd rail, not just to the foot of the bias rows. The sizing keeps Rz between the kit's least rppd length (0.5 um, `rppd_minL`) and 40 um, which the default block's channel holds upright (record `rz_greatest` below). A longer resistor would need bends, which the generator does not draw.
 
 `make drawn`, which `make test` runs after `make check`, builds each record of the list in `build/drawn/NAME` and judges it with `signoff run signoff/miller_ota.toml --only drc,lvs` and with `make check` (layout check, LU.b and wide-metal rules, and the kit's antenna deck). The records lie in `tests/cases/records/`, made by `make records`. Two are the sizing's own records of the two cases above. The others are derived from the default record: every device's finger count halved and doubled (finger width kept, pair counts held to multiples of four and mirror counts to multiples of two), the pair at four times its fingers, Cc of 0.5 pF as one unit, Cc as three units of 75 by 75 um (each at the MIM.g limit), and Rz at 0.5 um and at 40 um. A test holds the derived records equal to what `make records` makes from the committed default, so a re-size that leaves them stale fails. A record that fails is a listed miss only with a `suwen:drawn_NAME` row in `signoff/pending`, and none has one.
 
-`.ci/run` at commit 55f3932, on two cores with an empty HOME, judged them in 186 s:
+`make drawn` on the working tree of the margins work (commit 9682425 with its changes not yet committed), on eight cores, judged them in 78 s. The default and the two case records were re-sized by that work, and the derived records follow the new default:
 
 | Record | Cell (um) | Area (um2) | DRC | LVS | Layout check, rules, antenna |
 |---|---|---|---|---|---|
-| default | 114.54 x 57.53 | 6,589 | pass | pass | pass |
-| cc_0p5pf | 81.44 x 57.53 | 4,685 | pass | pass | pass |
+| default | 114.34 x 57.53 | 6,578 | pass | pass | pass |
+| cc_0p5pf | 81.24 x 57.53 | 4,674 | pass | pass | pass |
 | cc_three_units | 279.40 x 76.23 | 21,299 | pass | pass | pass |
-| fingers_doubled | 155.74 x 61.45 | 9,570 | pass | pass | pass |
+| fingers_doubled | 158.70 x 57.53 | 9,130 | pass | pass | pass |
 | fingers_halved | 92.93 x 57.53 | 5,346 | pass | pass | pass |
 | heavy_slow | 291.28 x 75.13 | 21,884 | pass | pass | pass |
-| light_slow_quiet | 315.01 x 77.33 | 24,360 | pass | pass | pass |
+| light_slow_quiet | 293.38 x 75.13 | 22,042 | pass | pass | pass |
 | pair_x4 | 172.30 x 67.29 | 11,594 | pass | pass | pass |
-| rz_greatest | 114.54 x 57.53 | 6,589 | pass | pass | pass |
-| rz_least | 114.54 x 57.53 | 6,589 | pass | pass | pass |
+| rz_greatest | 114.34 x 57.53 | 6,578 | pass | pass | pass |
+| rz_least | 114.34 x 57.53 | 6,578 | pass | pass | pass |
 
-The default specification sized for other loads gives these cells (`make load-area`, commit 55f3932). From 0.5 to 4 pF the cell stays between 6,589 and 7,516 um2, and Cc between 51.3 and 55.1 um a side.
+The default specification sized for other loads gives these cells (`make load-area` on the same working tree). From 0.5 to 5 pF the cell stays between 6,465 and 7,082 um2, and Cc between 51.3 and 55.1 um a side.
 
 | Load (pF) | Sized | Cc side x units | Pair fingers | Cell (um) | Area (um2) |
 |---|---|---|---|---|---|
-| 0.5 | yes | 55.1 um x 1 | 60 | 117.50 x 63.97 | 7516 |
+| 0.5 | yes | 55.1 um x 1 | 60 | 117.50 x 56.37 | 6623 |
 | 1 | yes | 51.5 um x 1 | 92 | 114.54 x 59.33 | 6796 |
-| 2 | yes | 51.3 um x 1 | 92 | 114.54 x 57.53 | 6589 |
-| 3 | yes | 51.9 um x 1 | 92 | 134.46 x 53.13 | 7144 |
-| 4 | yes | 53 um x 1 | 56 | 110.72 x 60.21 | 6666 |
-| 5 | no | - | - | - | - |
+| 2 | yes | 51.3 um x 1 | 92 | 114.34 x 57.53 | 6578 |
+| 3 | yes | 53.1 um x 1 | 56 | 115.67 x 55.89 | 6465 |
+| 4 | yes | 52.8 um x 1 | 56 | 110.52 x 59.57 | 6584 |
+| 5 | yes | 53 um x 1 | 56 | 113.19 x 62.57 | 7082 |
 
-At 5 pF the specification is refused: the best phase margin, 70.43 deg at ff and 125 degC, meets the 60 deg limit but not the 72 deg goal within the supply current's goal. This is the margin held as a limit of the review of the sized block (D1), and it is listed as `suwen:load_5pf` with the case kept in `tests/cases/specs/load_5pf.toml`.
+At 5 pF the phase margin can't hold its full 12 deg within the supply current's goal, so the sizing holds it 10.5 deg above its limit and reaches 10.7 deg (review of the sized block, D1). The case is kept in `tests/cases/specs/load_5pf.toml` and carried through sign-off in `doc/miller_ota/cases.md`.
 
 ## Planted fault
 

@@ -4,85 +4,410 @@
 
 Each specification is sized by `suwen size`, its record is drawn as an xschem schematic and netlisted, and the ac, noise, op and start-up benches run on that netlist at tt, 27 degC and the nominal supply, with the specification's load and common mode. The offset is mean +- 3 sigma of 40 mismatch samples (seeds 1 to 40). The prediction is the engine's at the same point. The gain error is taken in V/V, and the predicted offset is the systematic part plus 3 sigma from the kit's mismatch card. The specification bounds the errors of gain, UGBW and noise within 1.5 times, and our aim is 10 % for every figure.
 
+| Specification | Sized | Below its margins | Supply current, predicted worst (uA) | Supply current, ngspice at tt (uA) | Largest error |
+|---|---|---|---|---|---|
+| specs/miller_ota.toml | yes | none | 180.9 | 178.3 | +10.4 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_fast.toml | yes | dc_gain, phase_margin | 232.1 | 226.9 | +6.3 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_slow.toml | yes | none | 303.2 | 298.7 | +21.2 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_slow_quiet.toml | yes | none | 303.2 | 298.7 | +21.2 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_fast.toml | yes | dc_gain, phase_margin | 488.1 | 477.0 | +9.7 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_fast_load.toml | yes | none | 226.5 | 221.4 | +21.8 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/tight_phase_quiet.toml | yes | none | 567.3 | 562.9 | +16.0 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_slow_low_current.toml | yes | none | 95.0 | 93.7 | +9.1 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/noise_loose.toml | yes | none | 163.4 | 160.5 | +7.6 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/load_5pf.toml | yes | phase_margin | 300.1 | 295.7 | +16.6 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/beyond_reach_gain.toml | no (row dc_gain) | | | | |
+
 ## specs/miller_ota.toml
 
-Record 0b5a71f72785f909.
+Record 2699207d10fe349e.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1337.9 | 1319.4 | +1.4 % | yes | yes |
-| UGBW (MHz) | 20.315 | 20.262 | +0.3 % | yes | yes |
-| Phase margin (deg) | 88.263 | 90.06 | -2.0 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.204 | 14.205 | -0.0 % | yes | yes |
-| Supply current (uA) | 191.12 | 191.13 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.474 | 1.3419 | +9.8 % | yes | yes |
+| DC gain (V/V) | 1339.7 | 1321.1 | +1.4 % | yes | yes |
+| UGBW (MHz) | 21.395 | 21.417 | -0.1 % | yes | yes |
+| Phase margin (deg) | 88.8 | 90.817 | -2.2 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.203 | 14.205 | -0.0 % | yes | yes |
+| Supply current (uA) | 178.3 | 178.31 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.4608 | 1.3229 | +10.4 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 180.9 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.41 | at least 55 | yes |
-| ugbw | 20.26 | at least 10 | yes |
-| phase_margin | 90.06 | at least 60 | yes |
-| noise_100k | 14.21 | at most 25 | yes |
-| supply_current | 191.1 | at most 400 | yes |
-| offset_3sigma | 1.342 | within 5 | yes |
+| dc_gain | 62.42 | at least 55 | yes |
+| ugbw | 21.42 | at least 10 | yes |
+| phase_margin | 90.82 | at least 60 | yes |
+| noise_100k | 14.2 | at most 25 | yes |
+| supply_current | 178.3 | at most 400 | yes |
+| offset_3sigma | 1.323 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).
+
+## tests/cases/specs/light_fast.toml
+
+Record c5ef94cd644e9ecb.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 814.8 | 805.32 | +1.2 % | yes | yes |
+| UGBW (MHz) | 39.668 | 37.998 | +4.4 % | yes | yes |
+| Phase margin (deg) | 79.368 | 79.846 | -0.6 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 22.012 | 22.031 | -0.1 % | yes | yes |
+| Supply current (uA) | 226.89 | 226.88 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 2.8678 | 2.6967 | +6.3 % | yes | yes |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 0.60 dB | 0.62 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.1 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 4.50 deg | 5.21 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 32.4 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 42.0 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 30.6 % | ss, -40 degC |
+| startup | 20.0 % | 20.0 % | 99.6 % | ss, 125 degC |
+
+Below the margins asked for at their worst points: dc_gain, phase_margin.
+
+The predicted supply current is 232.1 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 58.12 | at least 55 | yes |
+| ugbw | 38 | at least 20 | yes |
+| phase_margin | 79.85 | at least 60 | yes |
+| noise_100k | 22.03 | at most 40 | yes |
+| supply_current | 226.9 | at most 400 | yes |
+| offset_3sigma | 2.697 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: none.
 
-## tests/cases/specs/light_fast.toml
-
-Not sized: tests/cases/specs/light_fast.toml: row dc_gain can't be met: best prediction 56.51 dB at ff, 125 degC (goal 56.58 with the 20 % margin, limit 55 dB); binding constraint: the lengths give too little gain (after 4 length sets; 79 more length sets held the gain but put the mirror pole within 2 times the UGBW)
-
 ## tests/cases/specs/heavy_slow.toml
 
-Record d0d3fef736dbab50.
+Record 10363f7a98b6eae1.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
 | DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.425 | 9.3183 | +1.1 % | yes | yes |
-| Phase margin (deg) | 93.494 | 94.708 | -1.3 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4574 | 9.4601 | -0.0 % | yes | yes |
-| Supply current (uA) | 314.07 | 314.07 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0743 | 0.88614 | +21.2 % | yes | no |
+| UGBW (MHz) | 9.6622 | 9.5626 | +1.0 % | yes | yes |
+| Phase margin (deg) | 95.076 | 96.425 | -1.4 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4577 | 9.4604 | -0.0 % | yes | yes |
+| Supply current (uA) | 298.69 | 298.69 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0743 | 0.88632 | +21.2 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 3.01 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 20.9 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.16 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 62.1 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.9 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 89.3 % | ff, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 303.2 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
 | dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.318 | at least 5 | yes |
-| phase_margin | 94.71 | at least 60 | yes |
+| ugbw | 9.563 | at least 5 | yes |
+| phase_margin | 96.43 | at least 60 | yes |
 | noise_100k | 9.46 | at most 15 | yes |
-| supply_current | 314.1 | at most 800 | yes |
-| offset_3sigma | 0.8861 | within 5 | yes |
+| supply_current | 298.7 | at most 800 | yes |
+| offset_3sigma | 0.8863 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_slow_quiet.toml
 
-Record 997309bd1fa23aab.
+Record e51fe2f5ef62a2e8.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
 | DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.5981 | 9.4876 | +1.2 % | yes | yes |
-| Phase margin (deg) | 102.81 | 103.89 | -1.0 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4576 | 9.4605 | -0.0 % | yes | yes |
-| Supply current (uA) | 306.38 | 306.38 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0743 | 0.8824 | +21.7 % | yes | no |
+| UGBW (MHz) | 9.7491 | 9.6442 | +1.1 % | yes | yes |
+| Phase margin (deg) | 104 | 105.15 | -1.1 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4577 | 9.4606 | -0.0 % | yes | yes |
+| Supply current (uA) | 298.69 | 298.69 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0743 | 0.88632 | +21.2 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 3.01 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 20.8 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 20.59 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 62.1 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.9 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 96.9 % | ff, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 303.2 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
 | dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.488 | at least 5 | yes |
-| phase_margin | 103.9 | at least 60 | yes |
-| noise_100k | 9.46 | at most 15 | yes |
-| supply_current | 306.4 | at most 800 | yes |
-| offset_3sigma | 0.8824 | within 5 | yes |
+| ugbw | 9.644 | at least 5 | yes |
+| phase_margin | 105.2 | at least 60 | yes |
+| noise_100k | 9.461 | at most 15 | yes |
+| supply_current | 298.7 | at most 800 | yes |
+| offset_3sigma | 0.8863 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/heavy_fast.toml
 
-Not sized: tests/cases/specs/heavy_fast.toml: row dc_gain can't be met: best prediction 56.51 dB at ff, 125 degC (goal 56.58 with the 20 % margin, limit 55 dB); binding constraint: the lengths give too little gain (after 4 length sets; 79 more length sets held the gain but put the mirror pole within 2 times the UGBW)
+Record c273409850f06689.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 874.88 | 859.83 | +1.7 % | yes | yes |
+| UGBW (MHz) | 37.858 | 35.295 | +7.3 % | yes | yes |
+| Phase margin (deg) | 70.837 | 73.311 | -3.4 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 19.543 | 19.562 | -0.1 % | yes | yes |
+| Supply current (uA) | 477 | 476.99 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 2.44 | 2.2236 | +9.7 % | yes | yes |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 0.20 dB | 0.93 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 20.8 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 1.50 deg | 1.79 deg | ff, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 39.3 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 39.0 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 40.8 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.5 % | ss, 125 degC |
+
+Below the margins asked for at their worst points: dc_gain, phase_margin.
+
+The predicted supply current is 488.1 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 58.69 | at least 55 | yes |
+| ugbw | 35.3 | at least 20 | yes |
+| phase_margin | 73.31 | at least 60 | yes |
+| noise_100k | 19.56 | at most 40 | yes |
+| supply_current | 477 | at most 800 | yes |
+| offset_3sigma | 2.224 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: none.
+
+## tests/cases/specs/light_fast_load.toml
+
+Record 4ebc59f461478e91.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1135.6 | 1130.8 | +0.4 % | yes | yes |
+| UGBW (MHz) | 30.758 | 33.015 | -6.8 % | yes | yes |
+| Phase margin (deg) | 88.035 | 85.173 | +3.4 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 15.186 | 15.185 | +0.0 % | yes | yes |
+| Supply current (uA) | 221.4 | 221.39 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.2919 | 1.0605 | +21.8 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 3.42 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 21.4 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 14.33 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 23.7 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 43.4 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 64.8 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.4 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 226.5 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 61.07 | at least 55 | yes |
+| ugbw | 33.01 | at least 15 | yes |
+| phase_margin | 85.17 | at least 60 | yes |
+| noise_100k | 15.19 | at most 25 | yes |
+| supply_current | 221.4 | at most 400 | yes |
+| offset_3sigma | 1.06 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).
+
+## tests/cases/specs/tight_phase_quiet.toml
+
+Record 9eddf4739cf5c778.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1085.8 | 1082 | +0.3 % | yes | yes |
+| UGBW (MHz) | 20.965 | 21.482 | -2.4 % | yes | yes |
+| Phase margin (deg) | 99.1 | 101.92 | -2.8 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 8.8804 | 8.8786 | +0.0 % | yes | yes |
+| Supply current (uA) | 563.14 | 562.91 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0046 | 0.86574 | +16.0 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 3.12 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 21.4 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 13.34 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 26.4 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 29.1 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 33.5 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.1 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 567.3 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 60.68 | at least 55 | yes |
+| ugbw | 21.48 | at least 10 | yes |
+| phase_margin | 101.9 | at least 70 | yes |
+| noise_100k | 8.879 | at most 15 | yes |
+| supply_current | 562.9 | at most 800 | yes |
+| offset_3sigma | 0.8657 | within 2 | yes |
+| startup | 0.3097 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).
+
+## tests/cases/specs/heavy_slow_low_current.toml
+
+Record 2bf70c99e28ec252.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1339.1 | 1321.6 | +1.3 % | yes | yes |
+| UGBW (MHz) | 6.781 | 6.8107 | -0.4 % | yes | yes |
+| Phase margin (deg) | 105.7 | 106.88 | -1.1 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.206 | 14.242 | -0.3 % | yes | yes |
+| Supply current (uA) | 93.711 | 93.717 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.4651 | 1.3428 | +9.1 % | yes | yes |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 4.28 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 24.3 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 24.88 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 36.7 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 63.3 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 87.0 % | ff, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 95.0 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 62.42 | at least 55 | yes |
+| ugbw | 6.811 | at least 2 | yes |
+| phase_margin | 106.9 | at least 60 | yes |
+| noise_100k | 14.24 | at most 25 | yes |
+| supply_current | 93.72 | at most 150 | yes |
+| offset_3sigma | 1.343 | within 5 | yes |
+| startup | 0.1706 | at most 10 | yes |
+
+Misses: none.
+
+## tests/cases/specs/noise_loose.toml
+
+Record 099e12b018f25c79.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 995.15 | 987.96 | +0.7 % | yes | yes |
+| UGBW (MHz) | 20.198 | 20.34 | -0.7 % | yes | yes |
+| Phase margin (deg) | 87.72 | 88.422 | -0.8 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 22.235 | 22.238 | -0.0 % | yes | yes |
+| Supply current (uA) | 160.49 | 160.49 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 2.3426 | 2.1771 | +7.6 % | yes | yes |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 2.47 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.1 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.77 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 53.9 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 59.2 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 41.5 % | ss, -40 degC |
+| startup | 20.0 % | 20.0 % | 99.1 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 163.4 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 59.89 | at least 55 | yes |
+| ugbw | 20.34 | at least 10 | yes |
+| phase_margin | 88.42 | at least 60 | yes |
+| noise_100k | 22.24 | at most 60 | yes |
+| supply_current | 160.5 | at most 400 | yes |
+| offset_3sigma | 2.177 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: none.
+
+## tests/cases/specs/load_5pf.toml
+
+Record 030d4d8c382d8008.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1070.4 | 1064.2 | +0.6 % | yes | yes |
+| UGBW (MHz) | 21.474 | 21.166 | +1.5 % | yes | yes |
+| Phase margin (deg) | 83.309 | 85.663 | -2.7 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 15.503 | 15.498 | +0.0 % | yes | yes |
+| Supply current (uA) | 295.72 | 295.72 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.6361 | 1.4035 | +16.6 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 2.91 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 29.9 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 10.50 deg | 10.74 deg | ff, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 22.7 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 25.0 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 59.4 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.2 % | ss, 125 degC |
+
+Below the margins asked for at their worst points: phase_margin.
+
+The predicted supply current is 300.1 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 60.54 | at least 55 | yes |
+| ugbw | 21.17 | at least 10 | yes |
+| phase_margin | 85.66 | at least 60 | yes |
+| noise_100k | 15.5 | at most 25 | yes |
+| supply_current | 295.7 | at most 400 | yes |
+| offset_3sigma | 1.403 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).
+
+## tests/cases/specs/beyond_reach_gain.toml
+
+Not sized: tests/cases/specs/beyond_reach_gain.toml: row dc_gain can't be met: best prediction 61.35 dB (goal 61.5, limit 61.5 dB); binding constraint: the screen's best length set reaches 61.35 dB at its worst point with the pair and tail 50 mV above VDsat; the longest lengths bind (at the limits with 6 choices of gm/ID and thermal share, after 13 sizings)

@@ -2,7 +2,7 @@
 
 # Sizing of the Miller OTA
 
-The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is held 20 % inside its limit at its worst corner and temperature. Each corner is predicted at the supply and passives that sign-off gives it (tt at 1.2 V with typ passives, ss at 1.08 V with wcs passives, ff at 1.32 V with bcs passives), with the phase margin and the UGBW taken as the least over the passive spread and the supply current at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 1 um, mirror 3 um, second stage 2 um, bias 1 um), after 20 passes of the loop. The supply current is 194 uA at its worst point (ff, -40 degC) and the layout estimate is 5,792 um2.
+The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is sized to a goal inside its limit at its worst corner and temperature (every margin asked for is held). Each corner is predicted at the supply and passives that sign-off gives it (tt at 1.2 V with typ passives, ss at 1.08 V with wcs passives, ff at 1.32 V with bcs passives), with the phase margin and the UGBW taken as the least over the passive spread and the supply current at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 1 um, mirror 3 um, second stage 2 um, bias 1 um), after 20 passes of the loop. The supply current is 181 uA at its worst point (ff, -40 degC) and the layout estimate is 5,754 um2.
 
 ## Devices
 
@@ -15,49 +15,69 @@ Operating points are at tt, 27 degC and 1.2 V in the buffer, from the tables.
 | m3 | mirror load, diode | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
 | m4 | mirror load, output | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
 | m5 | tail current source, 16 fingers to the 4 of m8 | 11.0 | 1 | 35.84 | 16 | 2.24 | 40.13 | current: twice the pair's, in fingers of m8; lengths: the least gate area that holds dc_gain at 56.6 dB and tail headroom |
-| m6 | second stage, common source | 11.5 | 2 | 74 | 37 | 2 | 140.99 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m7 | second-stage current source, 55 fingers to the 4 of m8 | 11.0 | 1 | 123.2 | 55 | 2.24 | 140.99 | current: raised from twice the pair current until phase_margin held its goal; fingers of m8 |
+| m6 | second stage, common source | 11.5 | 2 | 68 | 34 | 2 | 128.17 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m7 | second-stage current source, 50 fingers to the 4 of m8 | 11.0 | 1 | 112 | 50 | 2.24 | 128.17 | current: raised from twice the pair current until phase_margin held its goal, then lowered by bisection to the fewest fingers that hold every binding row's goal; fingers of m8 |
 | m8 | bias diode fed by ibias | 11.0 | 1 | 8.96 | 4 | 2.24 | 10.00 | ibias at gm/ID 11 |
 
 | Passive | Kind | Size (um) | Value at typ, 27 degC | Set by |
 |---|---|---|---|---|
 | cc | cap_cmim | 51.3 by 51.3 | 3.956 pF | ugbw at its worst point |
-| rz | rppd | 1 by 8 | 2,125 ohm | 2 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
+| rz | rppd | 1 by 8.8 | 2,331 ohm | 2 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
 
-1/gm6 is 619 ohm at this point. The pair's n-well is tied to its sources.
+1/gm6 is 678 ohm at this point. The pair's n-well is tied to its sources.
+
+## Margins
+
+A margin is a preference, in dB for the gain, in degrees for the phase margin and as a fraction of the limit for the other rows. Where the margins asked for can't all be held, the rows named by the misses go to their limits and then get back the largest share of their margins that still settles. The gain is held 1.6 dB and the phase margin 12 deg above their limits, the 20 % of a gain ratio and of a 60 deg limit. The sized block lost 0.3 dB of gain and 2.6 deg of phase margin from the prediction on the schematic to sign-off on the extracted netlist at ff and 125 degC, so these margins hold several times that loss. The other rows are held 20 % inside their limits, which covers the engine's errors against ngspice at tt (at most 10 %, doc/miller_ota/prediction.md) twice over.
+
+| Row | Limit | Margin asked | Sized to | Reached | At |
+|---|---|---|---|---|---|
+| DC gain (dB) | at least 55 | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
+| UGBW (MHz) | at least 10 | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
+| Phase margin (deg) | at least 60 | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
+| Supply current (uA) | at most 400 | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
+| Offset, mean + 3.5 sigma (mV) | within 5 | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
+| Start-up settling, upper bound (us) | at most 10 | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
 
 ## Binding rows
 
-Each cell is the prediction at that corner and temperature. The worst margin is the distance of the worst cell from the limit, as a fraction of the limit (a gain in dB as a ratio).
+Each cell is the prediction at that corner and temperature. The worst margin is the distance of the worst cell from the limit, in dB for the gain, in degrees for the phase margin and as a fraction of the limit for the other rows.
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 63.8 | 62.5 | 59.5 | 63.8 | 62.6 | 59.7 | 63.7 | 62.4 | 59.3 | +63.2 % |
-| UGBW (MHz) | at least 10 | 25.39 | 17.59 | 12.35 | 24.28 | 17.06 | 12.09 | 26.52 | 18.10 | 12.58 | +20.9 % |
-| Phase margin (deg) | at least 60 | 82.6 | 81.4 | 74.4 | 84.5 | 81.3 | 74.3 | 80.4 | 81.5 | 74.5 | +23.8 % |
-| Noise at 100 kHz (nV/rtHz) | at most 25 | 11.74 | 14.20 | 17.70 | 11.98 | 14.50 | 18.04 | 11.48 | 13.91 | 17.39 | +27.8 % |
-| Supply current (uA) | at most 400 | 192.7 | 192.2 | 192.2 | 191.7 | 191.4 | 191.3 | 193.9 | 193.3 | 193.1 | +51.5 % |
-| Offset, mean + 3.5 sigma (mV) | within 5 | 1.75 | 1.72 | 1.76 | 1.78 | 1.77 | 1.69 | 1.71 | 1.74 | 1.82 | +63.6 % |
-| Start-up settling, upper bound (us) | at most 10 | 0.059 | 0.071 | 0.089 | 0.064 | 0.076 | 0.093 | 0.054 | 0.067 | 0.084 | +99.1 % |
+| DC gain (dB) | at least 55 | 63.8 | 62.5 | 59.6 | 63.8 | 62.6 | 59.8 | 63.7 | 62.5 | 59.3 | 4.29 dB |
+| UGBW (MHz) | at least 10 | 27.64 | 18.24 | 12.52 | 26.23 | 17.64 | 12.24 | 29.11 | 18.83 | 12.76 | 22.4 % |
+| Phase margin (deg) | at least 60 | 75.5 | 81.9 | 74.7 | 78.6 | 81.9 | 74.6 | 72.3 | 82.0 | 74.9 | 12.31 deg |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 11.74 | 14.20 | 17.69 | 11.98 | 14.49 | 18.04 | 11.48 | 13.91 | 17.39 | 27.8 % |
+| Supply current (uA) | at most 400 | 179.7 | 179.3 | 179.3 | 178.8 | 178.5 | 178.5 | 180.9 | 180.3 | 180.2 | 54.8 % |
+| Offset, mean + 3.5 sigma (mV) | within 5 | 1.74 | 1.70 | 1.78 | 1.77 | 1.75 | 1.70 | 1.70 | 1.75 | 1.84 | 63.2 % |
+| Start-up settling, upper bound (us) | at most 10 | 0.061 | 0.074 | 0.093 | 0.066 | 0.080 | 0.098 | 0.056 | 0.070 | 0.088 | 99.0 % |
 
 ## Stretch rows
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| CMRR at 1 kHz (dB) | at least 80 | 77.5 | 77.2 | 76.0 | 73.2 | 73.2 | 72.8 | 80.0 | 79.6 | 78.0 | -56.5 % |
-| PSRR at 1 kHz (dB) | at least 70 | 83.9 | 84.1 | 84.9 | 77.1 | 77.6 | 78.6 | 88.6 | 89.2 | 89.8 | +126.0 % |
-| Slew rate (V/us) | at least 10 | 10.1 | 10.1 | 10.2 | 8.9 | 9.0 | 9.1 | 11.5 | 11.5 | 11.5 | -10.6 % |
-| Integrated noise (uV) | at most 20 | 12.75 | 15.32 | 18.92 | 13.03 | 15.66 | 19.33 | 12.44 | 14.98 | 18.55 | +3.4 % |
+| CMRR at 1 kHz (dB) | at least 80 | 82.8 | 77.6 | 66.2 | 82.1 | 79.5 | 70.9 | 80.0 | 74.5 | 62.0 | -17.99 dB |
+| PSRR at 1 kHz (dB) | at least 70 | 84.6 | 84.2 | 83.9 | 78.3 | 78.2 | 78.4 | 88.5 | 88.3 | 87.6 | 8.22 dB |
+| Slew rate (V/us) | at least 10 | 8.7 | 8.7 | 8.8 | 7.8 | 7.9 | 7.9 | 9.8 | 9.7 | 9.7 | -21.8 % |
+| Integrated noise (uV) | at most 20 | 12.75 | 15.32 | 18.92 | 13.02 | 15.66 | 19.33 | 12.44 | 14.98 | 18.55 | 3.4 % |
 
-| Area estimate (um2) | at most 10000 | 5,792 | +42.1 % |
+| Area estimate (um2) | at most 10000 | 5,754 | +42.5 % |
 |---|---|---|---|
 
 The area estimate is the drawn gate, Cc and Rz area times the overhead of the first cut's layout (1.7).
 
 Stretch rows missed, with their best prediction:
 
-- cmrr_1k: 72.8 dB at ss, 125 degC. No step of the sizing raises it. The tail's output resistance and the mirror set it.
-- slew_rate: 8.9 V/us at ss, -40 degC. No step of the sizing sizes for it. The tail current over Cc sets one edge and the second stage's current beyond the tail's, over the load, the other.
+- cmrr_1k: 62.0 dB at ff, 125 degC. The tail's length is its sizing step, taken where a longer tail meets the row or raises its worst point by 3 dB or more. The difference between the drain voltages of M1 and M2 sets it when hot.
+- slew_rate: 7.8 V/us at ss, -40 degC. The tail current with Cc held, and M7's current, are its sizing step, which the stretch steps above name with its cost where it was dropped. The tail current over Cc and the tail node sets the rising edge, and over Cc alone the falling one.
+
+Stretch steps, in the order they ran:
+
+- noise_integrated: raised from 21.52 to 19.33 by the stretch pass.
+- the stretch pass for slew_rate was dropped: it raised the supply current past 226 uA, the 188 uA that the binding rows needed before M7 was lowered and the 20 % that the stretch steps may add (stretch_current of the parameters), reaching 233 uA at ff, -40 degC.
+- the tail-length step for cmrr_1k was dropped: the best longer bias length, 3 um, raises its worst point from 62.8 to 64.0 dB, less than 3 dB and short of the row.
 
 ## Size faults
 
@@ -65,9 +85,9 @@ The faulted circuits keep every other size, Rz included, and are predicted at ea
 
 | Fault | Row | Worst prediction | Limit | Points failing | Fails |
 |---|---|---|---|---|---|
-| pair W quartered, finger count kept | ugbw | 8.70 MHz at ss, 125 degC | at least 10 | 2 of 9 | yes |
-| pair W quartered, finger count kept | noise_100k | 28.01 nV/rtHz at ss, 125 degC | at most 25 | 3 of 9 | yes |
-| Cc quartered, both sides halved | phase_margin | 17.9 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
+| pair W quartered, finger count kept | ugbw | 8.83 MHz at ss, 125 degC | at least 10 | 2 of 9 | yes |
+| pair W quartered, finger count kept | noise_100k | 28.00 nV/rtHz at ss, 125 degC | at most 25 | 3 of 9 | yes |
+| Cc quartered, both sides halved | phase_margin | 17.2 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
 
 ## Against the first cut
 
@@ -75,14 +95,14 @@ The first cut's figures are its worst after extraction (doc/miller_ota/first_cut
 
 | Figure | First cut | Margin | Sized | Margin |
 |---|---|---|---|---|
-| DC gain (dB) | 57.0 | +26.5 % | 59.3 | +63.2 % |
-| UGBW (MHz) | 15.80 | +58.0 % | 12.09 | +20.9 % |
-| Phase margin (deg) | 67.6 | +12.7 % | 74.3 | +23.8 % |
+| DC gain (dB) | 57.0 | +26.5 % | 59.3 | +63.8 % |
+| UGBW (MHz) | 15.80 | +58.0 % | 12.24 | +22.4 % |
+| Phase margin (deg) | 67.6 | +12.7 % | 72.3 | +20.5 % |
 | Noise at 100 kHz (nV/rtHz) | 17.54 | +29.8 % | 18.04 | +27.8 % |
-| Supply current (uA) | 257.4 | +35.7 % | 193.9 | +51.5 % |
-| Offset, mean + 3.5 sigma (mV) | 1.91 | +61.8 % | 1.82 | +63.6 % |
+| Supply current (uA) | 257.4 | +35.7 % | 180.9 | +54.8 % |
+| Offset, mean + 3.5 sigma (mV) | 1.91 | +61.8 % | 1.84 | +63.2 % |
 | Integrated noise (uV) | 19.24 | +3.8 % | 19.33 | +3.4 % |
-| Area (um2) | 6,603 (drawn) | +34.0 % | 5,792 (estimate) | +42.1 % |
+| Area (um2) | 6,603 (drawn) | +34.0 % | 5,754 (estimate) | +42.5 % |
 
 ## Prediction against ngspice
 
@@ -90,25 +110,39 @@ From doc/miller_ota/prediction.md, on the schematic netlist at tt and 27 degC:
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1337.9 | 1319.4 | +1.4 % | yes | yes |
-| UGBW (MHz) | 20.315 | 20.262 | +0.3 % | yes | yes |
-| Phase margin (deg) | 88.263 | 90.06 | -2.0 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.204 | 14.205 | -0.0 % | yes | yes |
-| Supply current (uA) | 191.12 | 191.13 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.474 | 1.3419 | +9.8 % | yes | yes |
+| DC gain (V/V) | 1339.7 | 1321.1 | +1.4 % | yes | yes |
+| UGBW (MHz) | 21.395 | 21.417 | -0.1 % | yes | yes |
+| Phase margin (deg) | 88.8 | 90.817 | -2.2 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.203 | 14.205 | -0.0 % | yes | yes |
+| Supply current (uA) | 178.3 | 178.31 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.4608 | 1.3229 | +10.4 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 180.9 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.41 | at least 55 | yes |
-| ugbw | 20.26 | at least 10 | yes |
-| phase_margin | 90.06 | at least 60 | yes |
-| noise_100k | 14.21 | at most 25 | yes |
-| supply_current | 191.1 | at most 400 | yes |
-| offset_3sigma | 1.342 | within 5 | yes |
+| dc_gain | 62.42 | at least 55 | yes |
+| ugbw | 21.42 | at least 10 | yes |
+| phase_margin | 90.82 | at least 60 | yes |
+| noise_100k | 14.2 | at most 25 | yes |
+| supply_current | 178.3 | at most 400 | yes |
+| offset_3sigma | 1.323 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
-Misses: none.
+Misses: Offset, mean + 3 sigma (mV).
 
 ## Run time
 
-The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 7.9 s of wall time over its runs, 8.0 s at the slowest, and 218 MB of peak resident memory, against the budget of 10 s and 500 MB.
+The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 6.3 s of wall time over its runs, 6.7 s at the slowest, and 220 MB of peak resident memory, against the budget of 10 s and 500 MB.
