@@ -698,7 +698,8 @@ def check(context, style, state, margins, previous=None):
 def run_style(context, style, margins, log, start=None, stretch=None, ceiling=math.inf):
     """Settle the loop for a length set at the margins. stretch names the stretch row that a pass
     from a settled start works on: "noise_integrated" by pair area, "slew_rate" by the tail's and
-    M7's currents with Cc held."""
+    M7's currents with Cc held and the supply current at most ceiling (uA), and "cmrr_1k" with the
+    start's pair area, currents and held Cc kept as floors for a longer tail."""
     parameters, spec = context.parameters, context.spec
     noise_goal = (goal(spec, "noise_100k", margins["noise_100k"]) * 1e-9) ** 2
     ugbw_goal = goal(spec, "ugbw", margins["ugbw"]) * 1e6
@@ -715,7 +716,7 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
         sizes, predictions, misses, state.rz_choice, state.rz_bound, short = check(
             context, style, state, margins, state.rz_choice if number > 1 else None)
         pm = worst(spec, "phase_margin", predictions).figures["phase_margin"]
-        last.update(misses=misses, predictions=predictions)
+        last["misses"] = misses
         log.append((number, style, sizes, {name: worst(spec, name, predictions).figures[name] for name in ROWS},
                     misses, state.rz_bound, short))
 

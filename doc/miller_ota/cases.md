@@ -64,4 +64,4 @@ The run on the working tree above took 11 min on three cores (`make case NAME=lo
 | Integrated noise (uV) | at most 20 (stretch) | 21.07 | 21.13 | ss, 125 degC |
 | Area (um2) | at most 10,000 (stretch) | 6,217 (estimate) | 7,082 | bounding box |
 
-The phase margin, lowered to 10.5 deg above its limit by the sizing, held 10.6 deg after extraction. The two range rows below vcm missed as they do for the default (45.4 and 20.8 mV at ff and 125 degC against 50 mV), and they are open as `load_5pf:spec:range_cm_below` and `load_5pf:spec:range_buffer_below`. The first run, before those rows were listed, ended SIGNOFF FAIL on them. The slew rate is met in the prediction and missed by the bench at 4 of 9 points, the engine's rising edge being 56 % above the bench at ss and -40 degC here, where the sizing's slew step raised the tail current. The case keeps no planted faults, because those belong to the committed block.
+The phase margin, lowered to 10.5 deg above its limit by the sizing, held 10.6 deg after extraction. The run ended SIGNOFF FAIL on the two range rows below vcm, which missed as they do for the default (45.4 and 20.8 mV at ff and 125 degC against 50 mV). The locked pending list allows those rows only under the block's own name (`miller_ota:spec:range_*`), so the case can't list them. A second run with `load_5pf:spec:range_cm_below` and `load_5pf:spec:range_buffer_below` in `signoff/pending` failed the lock on those two rows, and they were taken out again. The range rows wait for the operating-ranges work, as `miller_ota:spec:range_cm_below` and `miller_ota:spec:range_buffer_below` do. The slew rate is met in the prediction and missed by the bench at 4 of 9 points, the engine's rising edge being 56 % above the bench at ss and -40 degC here, where the sizing's slew step raised the tail current. The case keeps no planted faults, because those belong to the committed block.
