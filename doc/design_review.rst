@@ -411,6 +411,11 @@ A fresh reviewer, given the requirements and the plan, hunted faults in the sizi
      - The default took 9.8 to 10.1 s under load, at the 10 s budget, and cases that lower their margins 26 to 38 s.
      - The slew pass ends once it passes what the stretch steps may spend, the pole-zero factors are taken once for each unity-gain search, and M2's cut-off point is looked up once for each operating point.
      - ``make bench-size`` (``doc/miller_ota/sizing_bench.md``). Cases that lower their margins still take 20 to 50 s.
+   * - R18-11
+     - Serious
+     - Found while ``heavy_slow.toml`` was carried through sign-off, not by the reviewer. The rising edge was the lesser of the tail current into Cc and the tail node and (I7 - I5)/CL. Once M7 was lowered by bisection to little more than the tail, that gave 0.32 V/us and a start-up bound of 1.07 us, where the benches read 4.05 V/us and 0.10 us, and ``light_slow_quiet.toml`` kept M7 at 57 fingers for the start-up row alone.
+     - Once x reaches ground, Cc hangs on the output beside the load, so M7 raises the output at the faster of (I7 - I5)/CL and I7/(CL + Cc). ``heavy_slow`` is now predicted at 4.76 V/us and 0.18 us, and ``light_slow_quiet`` holds M7 at 37 fingers.
+     - ``test_load_edge_takes_the_faster_regime`` and ``test_rising_edge_takes_the_lower_limit`` in ``tests/test_engine.py``.
 
 Found in use
 ------------

@@ -166,10 +166,23 @@ def test_cmrr_by_hand():
 
 @pytest.mark.parametrize("tail_current, falling", [(80e-6, True), (150e-6, False)])
 def test_slew_rate_takes_the_slower_edge(tail_current, falling):
+    # M7's 160 uA raises the output at the faster of what the tail leaves it for 2 pF, and all of
+    # it into 2 pF and Cc once x has reached ground.
     amp = replace(POINT, tail=replace(TAIL, current=tail_current))
-    edges = (tail_current / 4.5e-12, (160e-6 - tail_current) / 2e-12)
+    edges = (tail_current / 4.5e-12, max((160e-6 - tail_current) / 2e-12, 160e-6 / 6.5e-12))
     assert two_stage.slew_rate(amp) == pytest.approx(min(edges))
     assert (edges[0] < edges[1]) == falling
+
+
+@pytest.mark.parametrize("source_current, expected", [
+    (160e-6, 80e-6 / 2e-12),  # the tail leaves 40 V/us, x at ground gives 24.6 V/us
+    (100e-6, 100e-6 / 6.5e-12),  # the tail leaves 10 V/us, x at ground gives 15.4 V/us
+    (120e-6, 40e-6 / 2e-12),  # 20.0 against 18.5 V/us
+    (114e-6, 114e-6 / 6.5e-12),  # 17.0 against 17.5 V/us
+])
+def test_load_edge_takes_the_faster_regime(source_current, expected):
+    amp = replace(POINT, source=replace(SOURCE, current=source_current))
+    assert two_stage.load_slew_rate(amp) == pytest.approx(expected)
 
 
 def test_rising_edge_by_hand():
@@ -180,15 +193,16 @@ def test_rising_edge_by_hand():
     assert two_stage.slew_rate(amp) == pytest.approx(13.33e6, rel=1e-3)
 
 
-def test_rising_edge_without_tail_capacitance_is_as_before():
+def test_rising_edge_without_tail_capacitance_is_the_falling_one():
     assert two_stage.slew_rate(POINT) == pytest.approx(min(80e-6 / 4.5e-12, 80e-6 / 2e-12))
+    assert two_stage.rising_slew_rate(POINT) == pytest.approx(two_stage.falling_slew_rate(POINT))
 
 
 @pytest.mark.parametrize("c_tail, source_current, expected", [
     (1.5e-12, 160e-6, 80e-6 / 6e-12),  # tail 13.3 V/us, load 40 V/us
-    (1.5e-12, 100e-6, 20e-6 / 2e-12),  # tail 13.3 V/us, load 10 V/us
-    (0.2e-12, 115e-6, 80e-6 / 4.7e-12),  # tail 17.0 V/us, load 17.5 V/us
-    (0.2e-12, 113e-6, 33e-6 / 2e-12),  # tail 17.0 V/us, load 16.5 V/us
+    (1.5e-12, 80e-6, 80e-6 / 6.5e-12),  # tail 13.3 V/us, load 12.3 V/us with x at ground
+    (0.2e-12, 115e-6, 80e-6 / 4.7e-12),  # tail 17.0 V/us, load 17.7 V/us with x at ground
+    (0.2e-12, 110e-6, 110e-6 / 6.5e-12),  # tail 17.0 V/us, load 16.9 V/us with x at ground
 ])
 def test_rising_edge_takes_the_lower_limit(c_tail, source_current, expected):
     amp = replace(POINT, c_tail_rising=c_tail, source=replace(SOURCE, current=source_current))

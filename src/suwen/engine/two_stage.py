@@ -284,10 +284,17 @@ def falling_slew_rate(amp):
     return amp.tail.current / amp.cc
 
 
+def load_slew_rate(amp):
+    """How fast M7 can raise the output. While the mirror still pulls x down, M7 has what the tail
+    leaves for the load. Once x has reached ground, Cc hangs on the output beside the load and M7
+    charges both. The output takes the faster of the two."""
+    return max((amp.source.current - amp.tail.current) / amp.cl, amp.source.current / (amp.cl + amp.cc))
+
+
 def rising_slew_rate(amp):
-    """The tail current into Cc and the tail node, which follows the output, or what M7 has left
-    for the load, whichever is less."""
-    return min(amp.tail.current / (amp.cc + amp.c_tail_rising), (amp.source.current - amp.tail.current) / amp.cl)
+    """The tail current into Cc and the tail node, which follows the output, or what M7 can give
+    the output, whichever is less."""
+    return min(amp.tail.current / (amp.cc + amp.c_tail_rising), load_slew_rate(amp))
 
 
 def slew_rate(amp):

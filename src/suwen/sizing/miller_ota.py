@@ -829,10 +829,10 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
             cc = min(cc, state.cc_held)
             slewing = worst(spec, "slew_rate", predictions)
             amp = slewing.parts["amp"]
-            # The tail current charges Cc, and on the rising edge the tail node too. M7's current beyond
-            # the tail's into the load bounds the rising edge as well.
+            # The tail current charges Cc, and on the rising edge the tail node too. What M7 can give
+            # the output bounds the rising edge as well.
             tail_edge = min(two_stage.falling_slew_rate(amp), amp.tail.current / (amp.cc + amp.c_tail_rising))
-            load_edge = (amp.source.current - amp.tail.current) / amp.cl
+            load_edge = two_stage.load_slew_rate(amp)
             # The currents only grow in this pass, so that the loop does not swing about the row.
             pair_current = max(pair_current, state.pair_current)
             if tail_edge < slew_limit:
@@ -841,7 +841,8 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
             elif "current" in state.reasons:
                 reasons["current"] = state.reasons["current"]
             if load_edge < slew_limit:
-                source_floor = state.source_current + (slew_limit - load_edge) * amp.cl * (1 + AIM)
+                wanted = min(amp.tail.current + slew_limit * amp.cl, slew_limit * (amp.cl + amp.cc))
+                source_floor = state.source_current * wanted / amp.source.current * (1 + AIM)
             stretched = met(spec, "slew_rate", slewing.figures["slew_rate"])
 
         # PHASE MARGIN: M7's current raised until it holds

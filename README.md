@@ -38,7 +38,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make examples` | runs the engine on the textbook reference examples | none | 1 s |
 | `make table-point` | compares one table point at ss and 125 degC with a direct operating point of each device | the tt and ss tables, which its test builds | 1 s |
 | `make first-cut` | runs the engine beside the ac and noise benches at every corner and temperature and writes `doc/miller_ota/first_cut_probe.md` | the netlist (built on the way), ngspice | 3 s |
-| `make prediction` | sizes the default specification and eleven cases of `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` with every case's margins, supply current and errors | the tables, xschem, ngspice | 2.8 min on 8 cores, in the working clone |
+| `make prediction` | sizes the default specification and ten cases of `tests/cases/specs/`, runs the benches on each schematic at tt and 27 degC and writes `doc/miller_ota/prediction.md` with every case's margins, supply current and errors | the tables, xschem, ngspice | 2.8 min on 8 cores, in the working clone |
 | `make rejection` | compares the sizing's CMRR, PSRR and slew rate with the last sign-off run in `build/signoff/miller_ota` at every point and writes `doc/miller_ota/rejection.md` | a sign-off run, the tables | 4 s |
 | `make case NAME=...` | sizes `tests/cases/specs/NAME.toml` into `build/cases/NAME`, writes its limits file and configuration with `suwen limits`, draws it and runs sign-off on it (`CORES=3` by default) | signoff, xschem, KLayout | 11 min on three cores for `load_5pf`, in the working clone |
 | `make bench-size` | times the sizing and writes `doc/miller_ota/sizing_bench.md` | the tables | 11 s |

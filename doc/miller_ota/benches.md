@@ -92,10 +92,10 @@ These runs were made on the schematic of an intermediate sizing (tail 45.1 uA, C
 
 ### Model
 
-On the falling edge M1 is cut off. M2's gate holds still, so the tail does too, and the tail current flows into Cc alone. On the rising edge M2 is cut off and M1's source follows the output, so the tail node rises with it. The tail current then charges Cc and the capacitance on the tail as well, and M7 must supply the load with what is left after the tail's share. The engine takes
+On the falling edge M1 is cut off. M2's gate holds still, so the tail does too, and the tail current flows into Cc alone. On the rising edge M2 is cut off and M1's source follows the output, so the tail node rises with it. The tail current then charges Cc and the capacitance on the tail as well. M7 supplies the load with what is left after the tail's share while the mirror still pulls x down, and once x has reached ground Cc hangs on the output beside the load and M7 charges both. The engine takes
 
 - falling: I5 / Cc,
-- rising: the lesser of I5 / (Cc + Ctail) and (I7 - I5) / CL.
+- rising: the lesser of I5 / (Cc + Ctail) and the greater of (I7 - I5) / CL and I7 / (CL + Cc).
 
 Ctail is M2 cut off (its gate to source and well and its drain junction, from the pmos table at VSG = 0), M1's drain junction and M5's drain. With the well on vdd it is M2's gate to source and both source junctions instead. From the tables Ctail is 0.62 to 0.67 pF over the 9 points. In the model the rising edge is never the faster one, and the sign-off run agrees at every point.
 

@@ -68,7 +68,7 @@ Two limits of the old channel were widened on the way. The capacitor is raised u
 
 `make drawn`, which `make test` runs after `make check`, builds each record of the list in `build/drawn/NAME` and judges it with `signoff run signoff/miller_ota.toml --only drc,lvs` and with `make check` (layout check, LU.b and wide-metal rules, and the kit's antenna deck). The records lie in `tests/cases/records/`, made by `make records`. Two are the sizing's own records of the two cases above. The others are derived from the default record: every device's finger count halved and doubled (finger width kept, pair counts held to multiples of four and mirror counts to multiples of two), the pair at four times its fingers, Cc of 0.5 pF as one unit, Cc as three units of 75 by 75 um (each at the MIM.g limit), and Rz at 0.5 um and at 40 um. A test holds the derived records equal to what `make records` makes from the committed default, so a re-size that leaves them stale fails. A record that fails is a listed miss only with a `suwen:drawn_NAME` row in `signoff/pending`, and none has one.
 
-`make drawn` on the working tree of the margins work (commit 9682425 with its changes not yet committed), on eight cores, judged them in 78 s. The default and the two case records were re-sized by that work, and the derived records follow the new default:
+`make drawn` on the working tree at commit a2f0877 with the rising-edge change not yet committed, on eight cores, judged them in 69 s. The default and the two case records were re-sized by that work, and the derived records follow the new default:
 
 | Record | Cell (um) | Area (um2) | DRC | LVS | Layout check, rules, antenna |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Two limits of the old channel were widened on the way. The capacitor is raised u
 | fingers_doubled | 158.70 x 57.53 | 9,130 | pass | pass | pass |
 | fingers_halved | 92.93 x 57.53 | 5,346 | pass | pass | pass |
 | heavy_slow | 291.28 x 75.13 | 21,884 | pass | pass | pass |
-| light_slow_quiet | 293.38 x 75.13 | 22,042 | pass | pass | pass |
+| light_slow_quiet | 293.08 x 73.43 | 21,521 | pass | pass | pass |
 | pair_x4 | 172.30 x 67.29 | 11,594 | pass | pass | pass |
 | rz_greatest | 114.34 x 57.53 | 6,578 | pass | pass | pass |
 | rz_least | 114.34 x 57.53 | 6,578 | pass | pass | pass |

@@ -9,11 +9,11 @@ Each specification is sized by `suwen size`, its record is drawn as an xschem sc
 | specs/miller_ota.toml | yes | none | 180.9 | 178.3 | +10.4 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/light_fast.toml | yes | dc_gain, phase_margin | 232.1 | 226.9 | +6.3 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/heavy_slow.toml | yes | none | 303.2 | 298.7 | +21.2 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/light_slow_quiet.toml | yes | none | 303.2 | 298.7 | +21.2 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_slow_quiet.toml | yes | none | 251.3 | 247.4 | +23.2 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/heavy_fast.toml | yes | dc_gain, phase_margin | 488.1 | 477.0 | +9.7 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/light_fast_load.toml | yes | none | 226.5 | 221.4 | +21.8 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/tight_phase_quiet.toml | yes | none | 567.3 | 562.9 | +16.0 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/heavy_slow_low_current.toml | yes | none | 95.0 | 93.7 | +9.1 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_slow_low_current.toml | yes | none | 76.8 | 75.8 | +11.9 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/noise_loose.toml | yes | none | 163.4 | 160.5 | +7.6 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/load_5pf.toml | yes | phase_margin | 300.1 | 295.7 | +16.6 % (Offset, mean + 3 sigma (mV)) |
 | tests/cases/specs/beyond_reach_gain.toml | no (row dc_gain) | | | | |
@@ -98,7 +98,7 @@ Misses: none.
 
 ## tests/cases/specs/heavy_slow.toml
 
-Record 10363f7a98b6eae1.
+Record 7db77e878b24963a.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ Record 10363f7a98b6eae1.
 | noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
 | supply_current | 20.0 % | 20.0 % | 62.1 % | ff, -40 degC |
 | offset_3sigma | 20.0 % | 20.0 % | 71.9 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 89.3 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 98.2 % | ss, 125 degC |
 
 Every margin asked for is held.
 
@@ -137,39 +137,39 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_slow_quiet.toml
 
-Record e51fe2f5ef62a2e8.
+Record 2abfdb0a38384cfb.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.7491 | 9.6442 | +1.1 % | yes | yes |
-| Phase margin (deg) | 104 | 105.15 | -1.1 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4577 | 9.4606 | -0.0 % | yes | yes |
-| Supply current (uA) | 298.69 | 298.69 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0743 | 0.88632 | +21.2 % | yes | no |
+| DC gain (V/V) | 1088 | 1079.9 | +0.7 % | yes | yes |
+| UGBW (MHz) | 12.151 | 12.097 | +0.4 % | yes | yes |
+| Phase margin (deg) | 113.04 | 115.17 | -1.9 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4578 | 9.4617 | -0.0 % | yes | yes |
+| Supply current (uA) | 247.42 | 247.42 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0546 | 0.85607 | +23.2 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 3.01 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 20.8 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 20.59 deg | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 3.05 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 20.6 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 14.41 deg | ff, -40 degC |
 | noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 62.1 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 71.9 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 96.9 % | ff, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 68.6 % | ff, 125 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.3 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 97.9 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 303.2 uA at its worst point.
+The predicted supply current is 251.3 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.644 | at least 5 | yes |
-| phase_margin | 105.2 | at least 60 | yes |
-| noise_100k | 9.461 | at most 15 | yes |
-| supply_current | 298.7 | at most 800 | yes |
-| offset_3sigma | 0.8863 | within 5 | yes |
+| dc_gain | 60.67 | at least 55 | yes |
+| ugbw | 12.1 | at least 5 | yes |
+| phase_margin | 115.2 | at least 60 | yes |
+| noise_100k | 9.462 | at most 15 | yes |
+| supply_current | 247.4 | at most 800 | yes |
+| offset_3sigma | 0.8561 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
@@ -293,42 +293,42 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/heavy_slow_low_current.toml
 
-Record 2bf70c99e28ec252.
+Record 86395113ea97a393.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1339.1 | 1321.6 | +1.3 % | yes | yes |
-| UGBW (MHz) | 6.781 | 6.8107 | -0.4 % | yes | yes |
-| Phase margin (deg) | 105.7 | 106.88 | -1.1 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.206 | 14.242 | -0.3 % | yes | yes |
-| Supply current (uA) | 93.711 | 93.717 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.4651 | 1.3428 | +9.1 % | yes | yes |
+| DC gain (V/V) | 1341.2 | 1323.1 | +1.4 % | yes | yes |
+| UGBW (MHz) | 7.9352 | 8.0153 | -1.0 % | yes | yes |
+| Phase margin (deg) | 93.181 | 94.83 | -1.7 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.207 | 14.255 | -0.3 % | yes | yes |
+| Supply current (uA) | 75.767 | 75.773 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.4618 | 1.3065 | +11.9 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 4.28 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 24.3 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 24.88 deg | ff, -40 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 13.76 deg | ff, -40 degC |
 | noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 36.7 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 63.3 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 87.0 % | ff, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 48.8 % | ff, 125 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 62.9 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 93.2 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 95.0 uA at its worst point.
+The predicted supply current is 76.8 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.42 | at least 55 | yes |
-| ugbw | 6.811 | at least 2 | yes |
-| phase_margin | 106.9 | at least 60 | yes |
-| noise_100k | 14.24 | at most 25 | yes |
-| supply_current | 93.72 | at most 150 | yes |
-| offset_3sigma | 1.343 | within 5 | yes |
-| startup | 0.1706 | at most 10 | yes |
+| dc_gain | 62.43 | at least 55 | yes |
+| ugbw | 8.015 | at least 2 | yes |
+| phase_margin | 94.83 | at least 60 | yes |
+| noise_100k | 14.26 | at most 25 | yes |
+| supply_current | 75.77 | at most 150 | yes |
+| offset_3sigma | 1.307 | within 5 | yes |
+| startup | 0.342 | at most 10 | yes |
 
-Misses: none.
+Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/noise_loose.toml
 

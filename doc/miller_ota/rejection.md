@@ -2,7 +2,7 @@
 
 # Rejection and slew rate against sign-off
 
-The engine predicts CMRR and PSRR at 1 kHz and the slew rate of `design/miller_ota/sizes.toml` at every sign-off point of `specs/miller_ota.toml`, each corner at its own supply and passives. The bench figures are the sign-off run's on the extracted netlist, read from `build/signoff/miller_ota/spec/values.csv` and checked against the worst figures of its report. The sign-off run is of commit 9682425 with changes to src not yet committed, and the prediction was made at commit 9682425 with changes to src not yet committed. The difference is the prediction less the bench, in dB for the rejections and as a fraction of the bench's figure for the slew rate.
+The engine predicts CMRR and PSRR at 1 kHz and the slew rate of `design/miller_ota/sizes.toml` at every sign-off point of `specs/miller_ota.toml`, each corner at its own supply and passives. The bench figures are the sign-off run's on the extracted netlist, read from `build/signoff/miller_ota/spec/values.csv` and checked against the worst figures of its report. The sign-off run is of commit a2f0877 with changes to src not yet committed, and the prediction was made at commit a2f0877 with changes to src not yet committed. The difference is the prediction less the bench, in dB for the rejections and as a fraction of the bench's figure for the slew rate.
 
 ## CMRR at 1 kHz (dB)
 
