@@ -263,3 +263,12 @@ def test_a_folder_that_cannot_be_made(tmp_path):
     (tmp_path / "file").write_text("")
     with pytest.raises(SpecError, match="cannot be written"):
         limits.write(SPEC, tmp_path / "file" / "miller_ota.limits.toml")
+
+
+def test_garbled_locked_limits_fail(tmp_path):
+    garbled = tmp_path / "miller_ota.limits.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(limits.LimitsError, match="miller_ota.limits.toml: the locked limits file can't be read"):
+        limits.locked_about(garbled)
+    with pytest.raises(limits.LimitsError, match="can't be read"):
+        limits.locked_about(tmp_path / "none.toml")

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -24,18 +25,13 @@ FREQUENCIES_HZ = {"noise_100k": 100e3, "cmrr_1k": 1e3, "psrr_1k": 1e3}
 BAND_HZ = {"noise_integrated": (1.0, 1e6)}
 BIAS_CURRENT_A = 10e-6
 
-ABOUT = {
-    "dc_gain": "DC open-loop gain, read from the loop gain in unity feedback",
-    "ugbw": "unity-gain frequency of the loop gain with the load cload",
-    "phase_margin": "phase margin of the loop gain in unity feedback",
-    "noise_100k": "input-referred noise density at 100 kHz",
-    "supply_current": "current drawn from vdd, bias branch included",
-    "offset_3sigma": "input offset in unity feedback, mean +- 3 sigma of {samples} fixed-seed mismatch samples",
-    "startup": "from vdd reaching 90 % on a 1 us ramp until the buffered output stays within 1 % of vcm",
-    "psrr_1k": "rejection of vdd ripple, referred to the input",
-    "slew_rate": "the slower of the rising and falling edges of a unity-gain step",
-    "noise_integrated": "input-referred rms noise from 1 Hz to 1 MHz",
-}
+def locked_about(path=specs.LIMITS):
+    """{row: (about, samples)} of the locked limits file, whose descriptions the written rows take."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LimitsError(f"{path}: the locked limits file can't be read ({error})") from None
+    return {row["name"]: (row["about"], row.get("samples")) for row in rows if "about" in row}
 
 
 class LimitsError(specs.SpecError):
@@ -144,8 +140,12 @@ def row(spec, target):
         found["reason"] = f"the specification runs {target.name} at {', '.join(target.corners)} only"
     if target.temperatures:
         found["at"] = {"temp": [float(temperature.to("degC").magnitude) for temperature in target.temperatures]}
-    if target.name in ABOUT:
-        found["about"] = ABOUT[target.name].format(samples=target.samples)
+    about, samples = locked_about().get(target.name, (None, None))
+    if about is not None:
+        # The offset row's description counts its samples.
+        if samples is not None and target.samples is not None:
+            about = re.sub(rf"\b{samples}\b", str(target.samples), about)
+        found["about"] = about
     return found
 
 

@@ -31,7 +31,6 @@ def fingerprint(text):
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-_limit_text = common.limit_text
 _margin = common.fraction_margin
 
 
@@ -154,7 +153,7 @@ def write(result, source, record_text):
         "",
         *_points_table(spec, result.predictions, sizing.STRETCH[:-1]),
         "",
-        f"| Area estimate (um2) | {_limit_text(spec.area)} | {area:,.0f} | "
+        f"| Area estimate (um2) | {common.limit_text(spec.area)} | {area:,.0f} | "
         f"{_margin(spec, 'area', area) * 100:+.1f} % |",
         "|---|---|---|---|",
         "",
@@ -196,7 +195,7 @@ def write(result, source, record_text):
             low = sizing.worst(spec, name, fault.predictions)
             failing = fault.failing(spec, name)
             lines.append(f"| {fault.description} | {name} | {form.format(low.figures[name])} {unit} at "
-                         f"{low.where.label} | {_limit_text(getattr(spec, name))} | {len(failing)} of "
+                         f"{low.where.label} | {common.limit_text(getattr(spec, name))} | {len(failing)} of "
                          f"{len(fault.predictions)} | {'yes' if failing else 'no'} |")
     hidden = [(fault, name) for fault in result.faults for name in fault.rows
               if fault.predictions and not fault.failing(spec, name)]

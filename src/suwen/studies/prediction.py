@@ -12,7 +12,7 @@ from suwen.engine.mismatch import offset_bound
 from suwen.record import RecordError
 from suwen.sim import ROOT, corners, simulate
 from suwen.sizing import miller_ota as sizing
-from suwen.sizing.common import margin_text
+from suwen.sizing.common import limit_text, margin_text
 from suwen.sizing import report
 from suwen.tables.lookup import Tables
 from suwen.tables.store import TableError
@@ -152,7 +152,7 @@ def check(spec_path, jobs=4, tables=None):
                  "noise_100k": density["vn_100k_nv"], "supply_current": op["idd_ua"],
                  "offset_3sigma": offset_figure(offsets), "startup": startup["settle_us"]}
     for row, value in simulated.items():
-        outcome.rows[row] = (value, report._limit_text(getattr(spec, row)), sizing.met(spec, row, value))
+        outcome.rows[row] = (value, limit_text(getattr(spec, row)), sizing.met(spec, row, value))
     return outcome
 
 

@@ -12,7 +12,6 @@ from suwen import spec as specs
 from suwen.record import RecordError
 from suwen.record import load as load_record
 from suwen.sizing import miller_ota as sizing
-from suwen.sizing import passives
 from suwen.tables.lookup import Tables
 from suwen.tables.store import TableError
 
@@ -177,40 +176,10 @@ def worst(rows):
 # PREDICTION
 
 def sizes_of(record):
-    """The sizing's Sizes of a record whose devices are named as the sizing names them."""
-    devices = record.devices
-    where = str(record.path)
-    missing = [name for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "rz", "cc") if name not in devices]
-    if missing:
-        raise StudyError(f"{where}: no device {', '.join(missing)}")
-
-    def same(first, second, fields):
-        for field in fields:
-            if getattr(devices[first], field) != getattr(devices[second], field):
-                raise StudyError(f"{where}: field '{field}' of {first} and {second} differ")
-
-    same("m1", "m2", ("w_um", "l_um", "ng"))
-    same("m3", "m4", ("w_um", "l_um", "ng"))
-    for name in ("m5", "m7"):
-        same("m8", name, ("l_um",))
-        if not math.isclose(devices[name].finger_um, devices["m8"].finger_um, rel_tol=1e-9):
-            raise StudyError(f"{where}: finger width of {name} differs from that of m8")
-    bulk = devices["m1"].pins.get("b")
-    if bulk != devices["m2"].pins.get("b") or bulk not in ("tail", "vdd"):
-        raise StudyError(f"{where}: field 'pins.b' of m1 and m2 must both be 'tail' or 'vdd'")
-    cc, rz = devices["cc"], devices["rz"]
-    if cc.w_um != cc.l_um:
-        raise StudyError(f"{where}: cc must be square, w_um {cc.w_um:g} and l_um {cc.l_um:g}")
-    if not math.isclose(rz.w_um, passives.RZ_WIDTH_UM):
-        raise StudyError(f"{where}: field 'w_um' of rz must be {passives.RZ_WIDTH_UM:g}")
-
-    finger = lambda name: round(devices[name].finger_um, 6)
-    return sizing.Sizes(
-        well=bulk, pair_l=devices["m2"].l_um, pair_ng=devices["m2"].ng, pair_finger=finger("m2"),
-        mirror_l=devices["m4"].l_um, mirror_ng=devices["m4"].ng, mirror_finger=finger("m4"),
-        driver_l=devices["m6"].l_um, driver_ng=devices["m6"].ng, driver_finger=finger("m6"),
-        bias_l=devices["m8"].l_um, bias_finger=finger("m8"), bias_ng=devices["m8"].ng,
-        tail_ng=devices["m5"].ng, source_ng=devices["m7"].ng, cc_side=cc.w_um, cc_units=cc.units, rz_l=rz.l_um)
+    try:
+        return sizing.sizes_of(record)
+    except sizing.SizingError as error:
+        raise StudyError(str(error)) from None
 
 
 def predictions(spec, sizes, tables=None):
