@@ -126,7 +126,7 @@ endif
 
 case: tables
 	$(PYTHON) -m suwen.cli size $(CASE_SPEC) --record $(CASE)/sizes.toml --report $(CASE)/sizing.md
-	$(PYTHON) -m suwen.cli limits $(CASE_SPEC) $(CASE)/miller_ota.limits.toml
+	$(PYTHON) -m suwen.cli limits $(CASE_SPEC) $(CASE)/miller_ota.limits.toml --record $(CASE)/sizes.toml
 	$(MAKE) BUILD=$(CASE) SOURCE_RECORD=$(CASE)/sizes.toml built
 	signoff run $(CASE)/$(NAME).toml -j $(or $(CORES),3) --out $(CASE)/signoff
 

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four, a review of the sized block four more, a review of the layout check and the benches two and a review of the sizing at margins of preference ten. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
+The plan was reviewed before any design work by three reviewers who had only the requirements and the plan, each hunting one kind of failure with a failing case. A second review of the plan added two cases, a review of the signed-off first cut added four, a review of the sized block four more, a review of the layout check and the benches two, a review of the sizing at margins of preference ten and a review of the operating ranges eleven. Those came without severities, so theirs are the project's. This table keeps every finding with its severity, the fix now in the plan or the design, and the test or run that covers it. Where the covering part is not built yet, the row names the part and its open row in ``signoff/pending``.
 
 First review
 ------------
@@ -416,6 +416,123 @@ A fresh reviewer, given the requirements and the plan, hunted faults in the sizi
      - Found while ``heavy_slow.toml`` was carried through sign-off, not by the reviewer. The rising edge was the lesser of the tail current into Cc and the tail node and (I7 - I5)/CL. Once M7 was lowered by bisection to little more than the tail, that gave 0.32 V/us and a start-up bound of 1.07 us, where the benches read 4.05 V/us and 0.10 us, and ``light_slow_quiet.toml`` kept M7 at 57 fingers for the start-up row alone.
      - Once x reaches ground, Cc hangs on the output beside the load, so M7 raises the output at the faster of (I7 - I5)/CL and I7/(CL + Cc). ``heavy_slow`` is now predicted at 4.76 V/us and 0.18 us, and ``light_slow_quiet`` holds M7 at 37 fingers.
      - ``test_load_edge_takes_the_faster_regime`` and ``test_rising_edge_takes_the_lower_limit`` in ``tests/test_engine.py``.
+
+Review of the operating ranges
+------------------------------
+
+A fresh reviewer, given the issue of the operating ranges and the plan for it, hunted faults in the plan with simulations of the block of the time, before the sizing met the ranges (R13-1 to R13-11). Its high and medium findings are Serious here and its low ones Minor. R13-12 to R13-20 were found while the work was done, and their severities are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13-1
+     - Serious
+     - The plan chose the pair's well tie by the lesser of the pair's headroom at the low end of the common-mode range and the tail's at the high end, and held the 50 mV floor at the ends. The body effect acts unequally at the two ends, so the rule picked the tail tie, which simulated 54.8 dB of gain at ff, 125 degC and vcm 0.25 V, against 58.0 dB with the well on vdd. With the floor at the ends the default specification was refused for tail headroom of -4 mV.
+     - Every length set is screened with the well on the tail and on vdd as two sets, each with its gain at the low end of the common-mode range, and the cheaper that settles is kept (the tail first at equal cost). The 50 mV floor holds at the nominal common mode only, and at the ends the range rows judge what is left. The default now ties the well to vdd.
+     - ``test_default_ties_the_pair_well_to_vdd``, ``test_committed_block_holds_every_range_end_by_prediction``, and the range rows of sign-off.
+   * - R13-2
+     - Serious
+     - With the well on vdd the pair's VSB reaches 0.71 V at ff, 125 degC and vcm 0.25 V, past the tables' 0.4 V, so every set tied to vdd left the tables and was dropped unjudged.
+     - The tables' VSB axis is 0, 0.4 and 0.8 V, three points as before, so the tables keep their size and time. Linear interpolation of the body effect between 0 and 0.4 V is off by under 2 mV of threshold at 0.2 V. A point past 0.8 V still stops the set with the point named.
+     - ``tests/test_tables.py`` (the grid and the error past its end), ``tests/test_tables_kit.py`` (the table point at VSB 0.4 V and the off-grid points against operating points).
+   * - R13-3
+     - Serious
+     - The swing bench held the output with 100 kOhm from the output to the virtual ground, which loaded the second stage and cost 1.2 to 2.2 dB of the gain read, where the sizing predicted the unloaded gain.
+     - The swing bench uses 1 MOhm, and the sizing predicts its gain with that load beside M6 and M7, in the screen at the loop's first guess of M7's current.
+     - ``test_swing_gain_matches_dc_slope``, ``test_holding_resistor_is_the_swing_benchs``.
+   * - R13-4
+     - Serious
+     - Margins are one number a row, so a range end that binds either raises the current at every point to hold the whole margin there or lowers the row's margin, which the record then reports for the nominal points too. At 12 uA and ss, -40 degC the block of the time read 63.0 deg of phase margin.
+     - The ends are sized to half of each row's margin (``range_share``), because they already stack the range's extreme on the corner and temperature. The record's ``[margin.*]`` tables are read at the nominal points, and the report gives every end with its goal, worst figure and point.
+     - ``tests/test_sizing_common.py`` (an end judged at half its margin, just past its goal, the worst judged point in either order), and the operating-ranges table of ``doc/miller_ota/sizing.md``.
+   * - R13-5
+     - Serious
+     - The plan took the input capacitance from M2, whose gate is inp. Measured at inn in an inverting gain of -1 it was 0.55 to 0.63 pF with the tail tie and 0.75 to 0.79 pF with the vdd tie, and the whole gate capacitance would set Cf 1.8 times too large. The row at 100 kOhm passes even at half the rule's Cf, so it can't test the rule.
+     - The input capacitance is M1's: half its gate-source part, its gate-drain part raised by the swing of the mirror's diode, its gate-to-well part whole with the well on vdd and half on the tail, and 20 fF of routing, taken where it is largest. The report states the rule with the user's own capacitance at inn added. The row can still not tell a Cf that is half the rule's.
+     - ``test_input_capacitance_against_simulation`` (0.444 pF measured at tt and 27 degC against 0.495 pF from the sizing, held within -5 % and +25 %), ``test_record_holds_the_input_capacitance_at_its_largest``. That the row can't test the rule stays open as ``suwen:feedback_rule``.
+   * - R13-6
+     - Serious
+     - Nine times the points: a specification with a narrower common-mode range took 97 s to size against 5.6 s without ranges, against the 10 s budget.
+     - The loop judges the ends only once a pass settles, and the ends that a settled pass missed join the loop's points. Operating points are kept between checks, the load's ends share their corner's, an end predicts only its own rows, and a check of every point keeps the loop's Rz. The default sizes in 32.7 s (``make bench-size``), which misses the budget.
+     - ``make bench-size`` (``doc/miller_ota/sizing_bench.md``). Open as ``suwen:sizing_time``.
+   * - R13-7
+     - Serious
+     - ``suwen limits`` gave the swing and inverting rows of a case the block's bounds, its Cf, its output end and temperatures, and still refused any bias current other than 10 uA.
+     - Each own row named ``range_<kind>_...`` takes the bound of its kind's target, the specification's temperatures and range ends, and ``out_room``. The inverting row takes cf from the record given with ``--record``, which ``make case`` passes, and fails without one. A row whose range the specification lacks is left out. A bias current other than the decks' default goes to the corners' parameters.
+     - The range tests of ``tests/test_limits.py``.
+   * - R13-8
+     - Serious
+     - Nothing held the block's range rows equal to the specification's ranges, so a changed range would be sized and not judged.
+     - The configuration written for the default specification and record must equal the committed one, range rows included.
+     - ``test_configuration_follows_the_committed_one``.
+   * - R13-9
+     - Minor
+     - The plan checked only the nominal common mode against the output range, but the buffer's output sits at each end of the common-mode range.
+     - Both ends of the common-mode range must lie in the output range at supply_min. The bias range is not tied to the supply-current row, which is judged at the nominal bias only.
+     - ``test_bad_range_names_file_field_and_reason``.
+   * - R13-10
+     - Minor
+     - The older cmr rows judge a 1 dB fall within 50 mV of vcm, beside the new rows at the ends, and the plan had no CMRR at the ends of the common-mode range.
+     - The cmr rows are kept as they were. A stretch row ``range_cmrr_cm`` reads cmrr_1k at both ends of the common-mode range.
+     - Sign-off's ``range_cmrr_cm`` row, open as ``suwen:range_cmrr_cm``.
+   * - R13-11
+     - Minor
+     - With the well on vdd the pair's headroom grows with vdd, and sign-off runs ff only at 1.32 V. The gain at ff, 125 degC and vcm 0.25 V read 0.43 dB less at 1.08 V.
+     - Not mended. The crossings outside CI include ff at 1.08 V at the ends of the common-mode range.
+     - Open as ``suwen:crossings``.
+   * - R13-12
+     - Minor
+     - Found by the new tests: a common-mode range whose high end lay past supply_min crashed the specification reader with a TypeError, because the message of a bound without a low end could not be written.
+     - The message reads "at most" the high end.
+     - ``test_bad_range_names_file_field_and_reason`` (the high end 1 mV past supply_min).
+   * - R13-13
+     - Minor
+     - With the well on vdd, ``beyond_reach_gain.toml`` (61.5 dB) is sized, so the test that it is refused failed.
+     - The case stays, with its comment saying what changed, and a test that it is sized with the well on vdd. ``gain_63.toml`` takes its place just past the screen's new best of 62.69 dB over the choices of gm/ID.
+     - ``test_gain_reached_with_the_well_on_vdd_is_sized``, ``test_infeasible_cases_name_their_row``.
+   * - R13-14
+     - Serious
+     - The block sized for the ranges failed DRC (V1.b, Via1 space) where the pair's well on vdd meets the tail's vias, and the record with Rz at its greatest length did not build, because the lower cell left the resistor's channel short.
+     - With the well on vdd the frame's two jumpers start at the pair's own ring and put Via1 on the ring, the frame and the bias rows' ring, in place of two pairs of jumpers 0.7 um apart. A long Rz lifts the bias rows off the pair's frame until its via stack keeps 0.6 um under the vdd rail.
+     - ``make drawn`` on every record, ``rz_greatest`` and ``well_tail`` among them.
+   * - R13-15
+     - Minor
+     - The screen's refusal of a gain named no point, so a common-mode range that no length set holds read like a gain row out of reach at the nominal point.
+     - The screen names the condition where its best set's gain is least: the nominal common mode, the buffer at the low end of the common-mode range, or the output held at an end.
+     - ``range_cm_low.toml`` in ``test_infeasible_cases_name_their_row``, whose best set misses in the buffer at vcm 0.15 V with one choice of gm/ID and with the output held at 0.15 V with another.
+
+   * - R13-16
+     - Serious
+     - Found by a new off-grid check of the tables: between two VSB lines the tables read each quantity at one VGS and interpolated it linearly, so with the well on vdd the pair's current density read up to 17 % high and its gm/ID up to 10 % high at VSB 0.2 V (L = 1.4 um, gm/ID 17, tt and 27 degC). The sizing then took the pair's gain at the low end of the common-mode range 0.7 dB above what sign-off measured.
+     - Each VSB line is moved along VGS by its threshold's distance from the threshold at the VSB asked for, and read in the logarithm of every positive quantity. The threshold between the lines follows the square root of 0.8 V plus VSB. The same points now read within 1 % of gm/ID and 1 % of the current density.
+     - ``test_current_between_vsb_lines_follows_the_threshold`` in ``tests/test_tables.py``, and two pair points at VSB 0.2 and 0.6 V in ``test_off_grid_lookup_against_operating_point``.
+   * - R13-17
+     - Serious
+     - With the mended tables the first choice of gm/ID held the ranges only with the phase margin lowered to 3 deg and 347 uA, where a pair at gm/ID 21 held every margin at 274 uA and one at gm/ID 24 at 146 uA. The margins were lowered before any other choice was tried.
+     - Every choice of gm/ID and thermal share is tried at the full margins, in the parameters' order, before any margin is lowered. The default now sizes at gm/ID 21 with every margin held, and ``load_5pf`` and ``light_fast`` hold every margin too. The choice is the first in the list that settles, not the one of least current.
+     - ``test_case_held_at_full_margins_by_another_choice``, ``test_default_holds_every_margin_asked_for``. That the search takes the first choice that settles stays open as ``suwen:sizing_search``.
+   * - R13-18
+     - Minor
+     - The slew bench steps the buffer from vcm to vcm + 0.4 V, past the high end of the common-mode range that the specification now states, and at ss and 1.08 V the tail runs out of headroom on the rising edge with the pair's well on vdd. The slew row reads 6 to 8 V/us at ss while the sizing predicts it met.
+     - Not mended here, because the bench's step belongs to the slew row's own definition.
+     - Open as ``suwen:slew_rate`` and ``suwen:rejection_prediction``.
+
+   * - R13-19
+     - Serious
+     - Found by ``make load-area``: the default specification sized for 0.5 pF gave M8, M5 and M7 odd finger counts (9, 53 and 239), and the layout refused to draw it, because a shared row has only two ends for odd fingers.
+     - The fold cuts the bias block where a third odd finger needs a row end, and a block with three odd counts takes three rows or more, because two rows would put two odd ends under the shared strap. No count or size changes.
+     - ``bias_odd`` in ``make drawn`` (M8, M5 and M7 at 5, 21 and 107 fingers), the folding tests of ``tests/test_layout_rows.py``.
+   * - R13-20
+     - Minor
+     - ``make load-area`` set the default's load to 5 pF, outside the specification's load range of 0.5 to 4 pF, and the specification was refused.
+     - The study takes the load range out of each specification it writes, so each load is sized on its own.
+     - ``make load-area`` (``doc/miller_ota/layout.md``).
 
 Found in use
 ------------

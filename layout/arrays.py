@@ -58,13 +58,31 @@ def common_centroid(a, b, ng, rows=2):
 def fold(owners, pins, rows, rail=None):
     """owners cut into rows of nearly equal finger count, each of which keeps a valid source and drain order.
 
-    Given the rail net, a cut that leaves fewer of the row's end diffusions off the rail is taken before a
-    nearer one. The dummy at an end on the rail is contacted there, so it puts nothing beside a strap that the
-    row shares with the next.
+    Where no row can span the fingers on both sides of a place, as between the odd fingers that spread puts at
+    a cut, the fold is cut there first, and each piece takes rows in proportion to its length. Given the rail
+    net, a cut that leaves fewer of the row's end diffusions off the rail is taken before a nearer one. The
+    dummy at an end on the rail is contacted there, so it puts nothing beside a strap that the row shares with
+    the next.
     """
-    if not 0 < rows <= len(owners) // 2:
+    pieces = runs(owners, pins)
+    bounds = [0] + [round(rows * stop / len(owners)) for stop in itertools.accumulate(map(len, pieces))]
+    shares = [stop - start for start, stop in zip(bounds, bounds[1:])]
+    if not all(0 < share <= len(piece) // 2 for piece, share in zip(pieces, shares)):
         raise ValueError(f"{len(owners)} fingers do not fold into {rows} rows")
+    return [chunk for piece, share in zip(pieces, shares) for chunk in cut_rows(piece, pins, share, rail)]
 
+
+def runs(owners, pins):
+    """owners in the longest pieces that each keep a valid source and drain order, taken from the left."""
+    pieces, start = [], 0
+    while start < len(owners):
+        stop = next(at for at in range(len(owners), start, -1) if valid(owners[start:at], pins))
+        pieces.append(owners[start:stop])
+        start = stop
+    return pieces
+
+
+def cut_rows(owners, pins, rows, rail):
     def off_rail(start, cut):
         if rail is None:
             return 0
@@ -106,17 +124,28 @@ def interdigitated(a, b, ng):
     return [a if unit % 2 == 0 else b for unit in range(ng) for _ in range(2)]
 
 
-def spread(counts):
-    """Fingers of devices that share a row, {device: finger count}: the two-finger units of every device spread
-    evenly along it, so that their ratios see one gradient, and the odd finger of a device with an odd count at
-    a row end."""
+def spread(counts, rows=1):
+    """Fingers of devices that share a row or the rows of one fold, {device: finger count}: the two-finger units
+    of every device spread evenly along them, so that their ratios see one gradient. The odd finger of a device
+    with an odd count lies at a row end. The first two take the ends of the fold and any more go in pairs to the
+    cuts between rows, spaced evenly over the rows."""
     odd = [name for name in sorted(counts) if counts[name] % 2]
-    if len(odd) > 2:
-        raise ValueError(f"more than two devices with odd finger counts share a row: {', '.join(odd)}")
+    groups = [odd[index:index + 2] for index in range(2, len(odd), 2)]
+    if len(groups) >= rows:
+        raise ValueError(f"the odd finger counts of {', '.join(odd)} need at least {len(groups) + 1} rows")
+    total = sum(counts.values())
+    cuts = [round(step * rows // (len(groups) + 1) * total / rows) for step in range(1, len(groups) + 1)]
     units = []
     for name in sorted(counts):
         units += [((index + 0.5) / (counts[name] // 2), name) for index in range(counts[name] // 2)]
-    return odd[:1] + [name for _, name in sorted(units) for _ in range(2)] + odd[1:]
+    owners = odd[:1]
+    for _, name in sorted(units):
+        # A group's first finger ends the row above its cut.
+        if cuts and len(owners) + 2 > cuts[0]:
+            owners += groups.pop(0)
+            cuts.pop(0)
+        owners += [name, name]
+    return owners + [name for group in groups for name in group] + odd[1:2]
 
 
 # BLOCKS

@@ -112,11 +112,11 @@ def rail(draw, bar, x1, x2):
     return draw.rect("Metal2", Rect(x1, bar.y1, x2, bar.y2))
 
 
-def jumper(draw, lower, upper, x, width=800):
-    """Metal2 from the Metal1 bar lower up to the Metal1 bar upper at x, with Via1 on both."""
+def jumper(draw, bars, x, width=800):
+    """Metal2 at x from the lowest of the Metal1 bars up to the highest, with Via1 on each."""
     left = snap(x - width // 2)
-    draw.rect("Metal2", Rect(left, lower.y1, left + width, upper.y2))
-    for bar in (lower, upper):
+    draw.rect("Metal2", Rect(left, bars[0].y1, left + width, bars[-1].y2))
+    for bar in bars:
         draw.cuts(CUTS["Metal1"], Rect(left + 60, bar.y1 + 60, left + width - 60, bar.y2 - 60))
 
 
@@ -161,25 +161,25 @@ def build(record_path, out_path):
     if kind_of(devices[ma]) != "nmos":
         raise ValueError(f"the mirror {ma}, {mb} must be NMOS to share its ring with {', '.join(second)}")
     pair_ng, mirror_ng = devices[a]["ng"], devices[ma]["ng"]
-    bias_owners = spread({name: devices[name]["ng"] for name in bias})
-    second_owners = spread({name: devices[name]["ng"] for name in second})
+    bias_counts = {name: devices[name]["ng"] for name in bias}
+    second_counts = {name: devices[name]["ng"] for name in second}
 
     def lower_block(rows):
         # The mirror over the second stage in one ptap ring, joined by the vss rail between them.
         mirror_count, second_count = rows
         upper = mirror_rows(draw, "nmos", *finger(devices[ma]), ma, mb, mirror_ng, pins, vss, mirror_count)
-        lower = folded_rows(draw, "nmos", *shared_finger(devices, second), second_owners, pins,
+        lower = folded_rows(draw, "nmos", *shared_finger(devices, second), spread(second_counts, second_count), pins,
                             strap_side="bottom", rail=vss, rail_side="top", rows=second_count)
         return Block(draw, "ptap1", upper + lower)
 
     groups = [
         options(lower_block, itertools.product(range(1, min(MOST_ROWS, mirror_ng) + 1),
-                                               range(1, min(MOST_ROWS, len(second_owners) // 2) + 1))),
+                                               range(1, min(MOST_ROWS, sum(second_counts.values()) // 2) + 1))),
         options(lambda rows: pair_block(draw, kind_of(devices[a]), *finger(devices[a]), a, b, pair_ng, pins, rows),
                 range(2, min(MOST_ROWS, pair_ng) + 1)),
-        options(lambda rows: row_block(draw, "pmos", *shared_finger(devices, bias), bias_owners, pins,
+        options(lambda rows: row_block(draw, "pmos", *shared_finger(devices, bias), spread(bias_counts, rows), pins,
                                        strap_side="bottom", rail=vdd, rail_side="top", rows=rows),
-                range(1, min(MOST_ROWS, len(bias_owners) // 2) + 1)),
+                range(1, min(MOST_ROWS, sum(bias_counts.values()) // 2) + 1)),
     ]
     rz, cc = devices[res], devices[cap]
     rppd = draw.pcell("rppd", {"w": um(nm(rz["w_um"])), "l": um(nm(rz["l_um"])), "b": str(rz.get("b", 0))})
@@ -193,20 +193,31 @@ def build(record_path, out_path):
     # LEFT COLUMN, on one axis
     column = [lower_blk, pair_blk, bias_blk]
     axis = max(blk.w for blk in column) // 2
-    y = 0
-    for blk, gap in zip(column, gaps + (0,)):
-        blk.build(snap(axis - blk.w // 2), y)
-        y = blk.outer.y2 + gap
+    lower_blk.build(snap(axis - lower_blk.w // 2), 0)
+    pair_blk.build(snap(axis - pair_blk.w // 2), lower_blk.outer.y2 + NWELL_GAP)
+
+    # Rz stands straight up from the mirror's x track, and its nz via stack must keep RAIL_GAP under the vdd
+    # rail, which crosses the channel on the bias rows' top bar. A long Rz therefore lifts the bias rows off the
+    # pair's frame. The extra height goes there and not under the pair, so that x and n1 keep their length.
+    mirror_tracks = [row.track_rects[x_net] for row in lower_blk.rows if x_net in row.track_rects]
+    extent = rppd.bbox()
+    ends = sorted(draw.shapes_of(rppd, "Metal1"), key=lambda r: r.y1)
+    rz_y = snap(mirror_tracks[0].y2 + RES_GAP - extent.bottom)
+    bar_depth = lower_blk.ring.outer.y2 - lower_blk.ring.metal_bar("top").y1   # alike in every ring
+    lifted = snap(rz_y + ends[-1].cy + 400 + RAIL_GAP - bias_blk.h + bar_depth, True)
+    bias_blk.build(snap(axis - bias_blk.w // 2), max(pair_blk.outer.y2 + FENCE_GAP, lifted))
+
     # The pair's guard ring to the mirror's ring, and its n-well frame to the bias rows' ring, each over the ring
-    # between them, near both ends of their overlap. A pair well on vdd joins the bias rows' ring the same way.
-    joins = [(lower_blk.ring.metal_bar("top"), pair_blk.guard_ring.metal_bar("bottom")),
-             (pair_blk.fence.metal_bar("top"), bias_blk.ring.metal_bar("bottom"))]
+    # between them, near both ends of their overlap. A pair well on vdd starts the frame's jumpers at its own
+    # ring. Jumpers of their own would stand a few hundred nm beside the frame's and break V1.b.
+    frame_join = [pair_blk.fence.metal_bar("top"), bias_blk.ring.metal_bar("bottom")]
     if well == vdd:
-        joins.append((pair_blk.ring.metal_bar("top"), bias_blk.ring.metal_bar("bottom")))
-    for lower, upper in joins:
-        x1, x2 = max(lower.x1, upper.x1), min(lower.x2, upper.x2)
+        frame_join.insert(0, pair_blk.ring.metal_bar("top"))
+    joins = [[lower_blk.ring.metal_bar("top"), pair_blk.guard_ring.metal_bar("bottom")], frame_join]
+    for bars in joins:
+        x1, x2 = max(bar.x1 for bar in bars), min(bar.x2 for bar in bars)
         for fraction in (1, 9):
-            jumper(draw, lower, upper, x1 + (x2 - x1) * fraction // 10)
+            jumper(draw, bars, x1 + (x2 - x1) * fraction // 10)
 
     centroids = pair_blk.centroids()
     (ax, ay), (bx, by) = centroids[a], centroids[b]
@@ -226,19 +237,14 @@ def build(record_path, out_path):
 
     # RESISTOR: upright in the x wire's lane above the mirror, the x head at the bottom. Its nz head lies
     # under the right half of the island, so that the via stack keeps clear of the out wire and the plate.
-    vss_bar, vdd_bar = lower_blk.ring.metal_bar("bottom"), bias_blk.ring.metal_bar("top")
-    mirror_tracks = [row.track_rects[x_net] for row in lower_blk.rows if x_net in row.track_rects]
+    vss_bar = lower_blk.ring.metal_bar("bottom")
     x_track = stretch(draw, mirror_tracks[0], x_x + STUB)
-    extent = rppd.bbox()
-    ends = sorted(draw.shapes_of(rppd, "Metal1"), key=lambda r: r.y1)
     island_x2 = right_x - ISLAND_GAP
-    trans = draw.place(rppd, island_x2 - 400 - ends[-1].cx, x_track.y2 + RES_GAP - extent.bottom)
+    trans = draw.place(rppd, island_x2 - 400 - ends[-1].cx, rz_y)
     rz_box = extent.transformed(trans)
     heads = sorted({(r.x1, r.y1): r for r in draw.shapes_of(rppd, "Metal1", trans)}.values(), key=lambda r: r.y1)
     x_head, nz_head = heads[0], heads[-1]
     island = Rect(island_x2 - ISLAND, nz_head.cy - ISLAND // 2, island_x2, nz_head.cy - ISLAND // 2 + ISLAND)
-    if island.cy + 400 + RAIL_GAP > vdd_bar.y1:
-        raise ValueError(f"the resistor of {rz['l_um']:g} um reaches the vdd rail above the channel")
 
     # CAPACITOR, level with the foot of the left column, or raised until its top plate reaches the island
     raise_by = island.y2 - (lower_blk.outer.y1 + cc_array.h - (cc_array.unit_plate.y2 - cc_array.unit_top.y2))

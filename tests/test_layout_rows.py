@@ -79,4 +79,20 @@ def test_bias_units_spread_with_the_odd_finger_at_an_end(rows):
 
 
 def test_three_odd_devices_do_not_share_a_row(rows):
-    assert "odd finger counts" in rows["three_odd"]
+    assert "odd finger counts of m5, m7, m8 need at least 2 rows" in rows["three_odd"]
+
+
+def test_three_odd_devices_fold_with_the_third_at_a_cut(rows):
+    folds = rows["odd_folds"]
+    assert sorted(folds, key=int) == [str(count) for count in range(2, 17)]
+    # Two rows share one strap, so two of their three odd ends always face each other under it.
+    refused = {count: text for count, text in folds.items() if isinstance(text, str)}
+    assert list(refused) == ["2"] and "strap and a dummy pad on out" in refused["2"]
+    for count, built in folds.items():
+        if count in refused:
+            continue
+        lengths = [length for _, _, length in built]
+        assert len(built) == int(count) and sum(lengths) == 133, count
+        assert max(lengths) - min(lengths) <= 4, count
+        assert built[0][0] == "m5" and built[-1][1] == "m7", count
+        assert built[int(count) // 2 - 1][1] == "m8", count

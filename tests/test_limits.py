@@ -15,6 +15,7 @@ SPEC = ROOT / "specs/miller_ota.toml"
 LOCKED = ROOT / "signoff/miller_ota.limits.toml"
 CONFIG = ROOT / "signoff/miller_ota.toml"
 CASES = ROOT / "tests/cases/specs"
+RECORD = ROOT / "design/miller_ota/sizes.toml"  # its input capacitance sets the inverting row's cf
 NEW_CASES = ("light_fast_load", "tight_phase_quiet", "heavy_slow_low_current", "beyond_reach_gain")
 
 
@@ -31,14 +32,14 @@ def variant(tmp_path, *changes, source=SPEC):
 
 def written(tmp_path, spec=SPEC):
     out = tmp_path / "case" / "miller_ota.limits.toml"
-    limits.write(spec, out)
+    limits.write(spec, out, record_path=RECORD)
     return out, out.parent / f"{Path(spec).stem}.toml"
 
 
 def test_case_configuration_takes_the_specifications_name(tmp_path):
     # Sign-off matches the lock and the pending list by the configuration's file name.
     out = tmp_path / "miller_ota.limits.toml"
-    assert limits.write(CASES / "heavy_slow.toml", out) == (out, tmp_path / "heavy_slow.toml")
+    assert limits.write(CASES / "heavy_slow.toml", out, record_path=RECORD) == (out, tmp_path / "heavy_slow.toml")
     assert not (tmp_path / "miller_ota.toml").exists()
 
 
@@ -167,7 +168,7 @@ def test_configuration_follows_the_committed_one(tmp_path):
 def test_configuration_in_the_project_names_paths_from_its_root(tmp_path):
     folder = ROOT / "build" / "cases" / f"test_limits_{tmp_path.name}"
     try:
-        out, config = limits.write(SPEC, folder / "miller_ota.limits.toml")
+        out, config = limits.write(SPEC, folder / "miller_ota.limits.toml", record_path=RECORD)
         data = tomllib.loads(config.read_text())
         assert data["include"] == f"build/cases/{folder.name}/miller_ota.limits.toml"
         assert data["vars"]["build"] == f"build/cases/{folder.name}"
@@ -194,16 +195,15 @@ def command(*args):
     ([('load = "2 pF"', 'load = "2 pV"')], "conditions.load"),
     ([('max = "400 uA"', 'max = 400')], "target.supply_current.max"),
     ([('corners = ["tt", "ss", "ff"]', 'corners = ["tt", "ss", "sf"]')], "conditions.corners"),
-    ([('bias_current = "10 uA"', 'bias_current = "10.001 uA"')], "conditions.bias_current"),
     ([('frequency = "100 kHz"', 'frequency = "100.001 kHz"')], "target.noise_100k.frequency"),
     ([('frequency = "1 kHz"\n\n[stretch.psrr_1k]', 'frequency = "999 Hz"\n\n[stretch.psrr_1k]')],
      "stretch.cmrr_1k.frequency"),
     ([('band = ["1 Hz", "1 MHz"]', 'band = ["1 Hz", "0.999 MHz"]')], "stretch.noise_integrated.band"),
-], ids=["unit", "bare_number", "corner_sf", "bias_current", "noise_frequency", "cmrr_frequency", "band"])
+], ids=["unit", "bare_number", "corner_sf", "noise_frequency", "cmrr_frequency", "band"])
 def test_bad_specification_names_file_and_field_and_writes_nothing(tmp_path, changes, field):
     spec = variant(tmp_path, *changes)
     out = tmp_path / "case" / "miller_ota.limits.toml"
-    done = command(spec, out)
+    done = command(spec, out, "--record", RECORD)
     assert done.returncode != 0
     assert done.stderr.startswith(f"error: {spec}: {field}: "), done.stderr
     assert not out.parent.exists()
@@ -214,7 +214,7 @@ def test_garbled_and_missing_specification(tmp_path):
     out = tmp_path / "case" / "miller_ota.limits.toml"
     for spec, reason in ((garbled, "not valid TOML"), (tmp_path / "none.toml", "no such specification")):
         with pytest.raises(SpecError, match=reason) as error:
-            limits.write(spec, out)
+            limits.write(spec, out, record_path=RECORD)
         assert str(spec) in str(error.value)
     assert not out.parent.exists()
 
@@ -231,7 +231,7 @@ def test_an_error_keeps_the_files_written_before(tmp_path):
 def test_a_file_not_written_by_the_command_is_never_replaced(tmp_path):
     out = tmp_path / "miller_ota.limits.toml"
     shutil.copy(LOCKED, out)
-    done = command(SPEC, out)
+    done = command(SPEC, out, "--record", RECORD)
     assert done.returncode != 0
     assert f"{out}: exists and was not written by suwen limits" in done.stderr
     assert out.read_text() == LOCKED.read_text()
@@ -241,7 +241,7 @@ def test_a_file_not_written_by_the_command_is_never_replaced(tmp_path):
 def test_the_committed_files_are_refused(tmp_path):
     before = LOCKED.read_text(), CONFIG.read_text()
     with pytest.raises(SystemExit) as exit:
-        main(["limits", str(SPEC), str(LOCKED)])
+        main(["limits", str(SPEC), str(LOCKED), "--record", str(RECORD)])
     assert "exists and was not written by suwen limits" in str(exit.value.code)
     assert (LOCKED.read_text(), CONFIG.read_text()) == before
 
@@ -251,18 +251,18 @@ def test_garbled_configuration_source(tmp_path):
     source.write_text(CONFIG.read_text().replace("[spice]", "[spice"))
     out = tmp_path / "case" / "miller_ota.limits.toml"
     with pytest.raises(SpecError, match="not valid TOML") as error:
-        limits.write(SPEC, out, source)
+        limits.write(SPEC, out, source, record_path=RECORD)
     assert str(source) in str(error.value)
     source.write_text(CONFIG.read_text().replace('build = "build"', 'place = "build"'))
     with pytest.raises(SpecError, match="vars.build: missing field"):
-        limits.write(SPEC, out, source)
+        limits.write(SPEC, out, source, record_path=RECORD)
     assert not out.parent.exists()
 
 
 def test_a_folder_that_cannot_be_made(tmp_path):
     (tmp_path / "file").write_text("")
     with pytest.raises(SpecError, match="cannot be written"):
-        limits.write(SPEC, tmp_path / "file" / "miller_ota.limits.toml")
+        limits.write(SPEC, tmp_path / "file" / "miller_ota.limits.toml", record_path=RECORD)
 
 
 def test_garbled_locked_limits_fail(tmp_path):
@@ -272,3 +272,62 @@ def test_garbled_locked_limits_fail(tmp_path):
         limits.locked_about(garbled)
     with pytest.raises(limits.LimitsError, match="can't be read"):
         limits.locked_about(tmp_path / "none.toml")
+
+
+# RANGE ROWS
+def test_range_rows_take_the_specifications_ranges_and_bounds(tmp_path):
+    spec = variant(tmp_path, ('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.28 V", "0.4 V"]'),
+                   ('load = ["0.5 pF", "4 pF"]', 'load = ["1 pF", "3 pF"]'), ('min = "60 deg"', 'min = "55 deg"'),
+                   ('output_from_rails = "0.25 V"', 'output_from_rails = "0.28 V"'),
+                   ('temperatures = ["-40 degC", "27 degC", "125 degC"]', 'temperatures = ["0 degC", "85 degC"]'))
+    _, config = written(tmp_path, spec)
+    own = rows(tomllib.loads(config.read_text()))
+    assert own["range_gain_cm"]["at"] == {"temp": [0, 85], "vcm": [0.28, 0.4]}
+    assert own["range_pm_load"]["at"]["cload"] == [1e-12, 3e-12]
+    assert own["range_pm_load"]["min"] == own["range_pm_inverting"]["min"] == 55
+    assert own["range_gain_output_high"]["at"] == {"temp": [0, 85], "out_end": [1], "out_room": [0.28]}
+    assert own["range_noise_bias"]["max"] == 25 and own["range_noise_bias"]["at"]["ibias"] == [8e-6, 12e-6]
+
+
+def test_range_rows_of_an_absent_range_are_left_out(tmp_path):
+    spec = variant(tmp_path, ('load = ["0.5 pF", "4 pF"]\n', ""), ('output_from_rails = "0.25 V"\n', ""))
+    _, config = written(tmp_path, spec)
+    own = rows(tomllib.loads(config.read_text()))
+    assert "range_pm_load" not in own and "range_gain_output_low" not in own
+    assert "range_pm_cm" in own and "range_pm_inverting" in own
+
+
+def test_inverting_row_takes_cf_from_the_record_rounded_up(tmp_path):
+    record = tmp_path / "sizes.toml"
+    text = RECORD.read_text()
+    start = text.index("[feedback]")
+    record.write_text(text[:start] + '[feedback]\ninput_capacitance_pf = 0.7001\nat = "tt, 27 degC"\n')
+    out = tmp_path / "case" / "miller_ota.limits.toml"
+    _, config = limits.write(SPEC, out, record_path=record)
+    assert rows(tomllib.loads(config.read_text()))["range_pm_inverting"]["at"]["cf"] == [0.71e-12]
+    record.write_text(text[:start] + '[feedback]\ninput_capacitance_pf = 0.7\nat = "tt, 27 degC"\n')
+    _, config = limits.write(SPEC, out, record_path=record)
+    assert rows(tomllib.loads(config.read_text()))["range_pm_inverting"]["at"]["cf"] == [0.7e-12]
+
+
+def test_inverting_row_without_a_record_fails(tmp_path):
+    out = tmp_path / "case" / "miller_ota.limits.toml"
+    with pytest.raises(limits.LimitsError, match=r"range_pm_inverting': at.cf: .*\(suwen limits --record\)"):
+        limits.write(SPEC, out)
+    assert not out.parent.exists()
+
+
+def test_a_range_row_with_an_unknown_parameter_fails(tmp_path):
+    source = tmp_path / "miller_ota.toml"
+    source.write_text(CONFIG.read_text().replace("vcm = [0.25, 0.45]}\nabout = \"ugbw", "vdd = [1.1]}\nabout = \"ugbw"))
+    with pytest.raises(limits.LimitsError, match="range_ugbw_cm': at.vdd: no range of the specification sets it"):
+        limits.write(SPEC, tmp_path / "case" / "miller_ota.limits.toml", source, record_path=RECORD)
+
+
+def test_a_bias_current_other_than_the_decks_goes_to_the_corners(tmp_path):
+    spec = variant(tmp_path, ('bias_current = "10 uA"', 'bias_current = "10.001 uA"'))
+    out, _ = written(tmp_path, spec)
+    corners = tomllib.loads(out.read_text())["corner"]
+    assert [corner["params"]["ibias"] for corner in corners] == [10.001e-6] * 3
+    out, _ = written(tmp_path)
+    assert all("ibias" not in corner["params"] for corner in tomllib.loads(out.read_text())["corner"])

@@ -8,7 +8,10 @@ from suwen.studies import records
 
 ROOT = Path(__file__).parent.parent
 FOLDER = ROOT / records.FOLDER
-DERIVED = ("fingers_halved", "fingers_doubled", "pair_x4", "cc_0p5pf", "cc_three_units", "rz_least", "rz_greatest")
+# The pair's well record is named for the net it moves to, vdd while the default ties the well to tail.
+WELL = f"well_{records.pair_well(load(ROOT / records.DEFAULT))[0]}"
+DERIVED = ("fingers_halved", "fingers_doubled", "pair_x4", "bias_odd", "cc_0p5pf", "cc_three_units", "rz_least",
+           "rz_greatest", WELL)
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +85,23 @@ def test_pair_times_four():
         assert four.devices[name] == default.devices[name]
 
 
+def test_bias_counts_made_odd_keep_their_ratios():
+    default, odd = load(ROOT / records.DEFAULT), load(FOLDER / "bias_odd.toml")
+    names = records.bias_mirror(default)
+    assert names == ["m5", "m7", "m8"]
+    for name in names:
+        device = odd.devices[name]
+        assert device.ng % 2 == 1
+        assert abs(device.ng - records.BIAS_ODD * default.devices[name].ng) <= 1
+        assert device.finger_um == pytest.approx(default.devices[name].finger_um)
+    for name in ("m5", "m7"):
+        assert odd.devices[name].role.endswith(f"{odd.devices[name].ng} fingers to the {odd.devices['m8'].ng} of m8")
+        ratio = odd.devices[name].ng / odd.devices["m8"].ng
+        assert ratio == pytest.approx(default.devices[name].ng / default.devices["m8"].ng, rel=0.02)
+    for name in set(default.devices) - set(names):
+        assert odd.devices[name] == default.devices[name]
+
+
 def test_capacitor_variants(capacitor):
     half = load(FOLDER / "cc_0p5pf.toml").devices["cc"]
     assert half.units == 1 and half.w_um == half.l_um
@@ -94,6 +114,26 @@ def test_resistor_bounds():
     least, greatest = Parameters().rz_lengths
     assert load(FOLDER / "rz_least.toml").devices["rz"].l_um == least
     assert load(FOLDER / "rz_greatest.toml").devices["rz"].l_um == greatest
+
+
+def test_pair_well_moves_to_the_other_net():
+    default, moved = load(ROOT / records.DEFAULT), load(FOLDER / f"{WELL}.toml")
+    net = WELL.removeprefix("well_")
+    tail, vdd = default.devices[default.pair[0]].pins["s"], default.devices["m5"].pins["s"]
+    assert {default.devices[default.pair[0]].pins["b"], net} == {tail, vdd}
+    for name, device in default.devices.items():
+        if name in default.pair:
+            assert moved.devices[name].pins == {**device.pins, "b": net}
+        else:
+            assert moved.devices[name] == device
+
+
+def test_pair_well_moves_back():
+    default = load(ROOT / records.DEFAULT)
+    there, moved = records.pair_well(default)
+    back, returned = records.pair_well(moved)
+    assert back != there
+    assert returned.devices == default.devices
 
 
 def test_missing_default_fails(tmp_path):

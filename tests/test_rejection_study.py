@@ -132,7 +132,7 @@ def test_sizes_of_the_committed_record():
 
     record = load_record(RECORD)
     sizes = rejection.sizes_of(record)
-    assert sizes.well == "tail"
+    assert sizes.well == record.devices["m2"].pins["b"] == "vdd"
     for device in devices(sizes):
         kept = record.devices[device.name]
         assert (device.w_um, device.l_um, device.ng, device.units) == (kept.w_um, kept.l_um, kept.ng, kept.units)

@@ -114,3 +114,50 @@ def test_faults_not_predicted_are_noted():
     found = common.predict_faults((("good", "", ("ugbw",)), ("bad", "", ("ugbw",))), predict_at, (ValueError,))
     assert found[0].failing(SPEC, "ugbw") == ["a, 27 degC"]
     assert found[1].predictions == [] and found[1].note == "not predicted: left the tables"
+
+
+# ENDS OF THE OPERATING RANGES
+MARGINS = {"dc_gain": 1.6, "ugbw": 0.2, "phase_margin": 12.0, "noise_100k": 0.2}
+
+
+def nominal(**figures):
+    return Prediction(Where("tt", 27.0, 1.2), figures, {})
+
+
+def end(rows=("dc_gain", "ugbw", "phase_margin", "noise_100k"), **figures):
+    return Prediction(Where("ff", 125.0, 1.32, rows=rows, end="ibias 8 uA"), figures, {})
+
+
+@pytest.mark.parametrize("name, figure, wanted", [
+    ("dc_gain", 56.0, 56.8),  # half of 1.6 dB added back
+    ("phase_margin", 66.0, 72.0),
+    ("ugbw", 11.0, 12.0),  # 11 MHz is the end's goal, judged as the whole goal of 12 MHz
+    ("noise_100k", 22.5, 20.0),
+])
+def test_an_end_is_judged_at_half_its_margin(name, figure, wanted):
+    assert common.judged(SPEC, name, end(**{name: figure}), MARGINS, 0.5) == pytest.approx(wanted)
+    assert common.judged(SPEC, name, nominal(**{name: figure}), MARGINS, 0.5) == figure
+    assert common.judged(SPEC, name, end(**{name: figure}), MARGINS, 1.0) == figure
+
+
+@pytest.mark.parametrize("figure, missed", [(55.79, True), (55.81, False)])
+def test_just_past_the_goal_at_an_end(figure, missed):
+    found = [nominal(dc_gain=60.0), end(dc_gain=figure)]
+    assert (common.misses_of(SPEC, ["dc_gain"], found, MARGINS, 0.5) == ["dc_gain"]) == missed
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["nominal-first", "end-first"])
+def test_binding_point_is_the_worst_judged_in_either_order(order):
+    # The end's 66.5 deg lies 0.5 deg above its goal, the nominal 72.4 deg 0.4 deg above its own.
+    found = [nominal(phase_margin=72.4), end(phase_margin=66.5)][::order]
+    assert common.binding(SPEC, "phase_margin", found, MARGINS, 0.5).where.rows is None
+    found = [nominal(phase_margin=72.6), end(phase_margin=66.5)][::order]
+    assert common.binding(SPEC, "phase_margin", found, MARGINS, 0.5).where.rows is not None
+
+
+def test_an_end_holds_only_its_own_rows():
+    where = Where("ff", 125.0, 1.32, rows=("dc_gain",), end="output held at 0.25 V")
+    assert common.covers(SPEC.dc_gain, where)
+    assert not common.covers(SPEC.phase_margin, where)
+    found = [nominal(phase_margin=72.4), Prediction(where, {"phase_margin": None, "dc_gain": 58.0}, {})]
+    assert common.binding(SPEC, "phase_margin", found, MARGINS, 0.5).figures["phase_margin"] == 72.4

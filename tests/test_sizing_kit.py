@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from suwen import spec as specs
+from suwen import record as record_module, spec as specs
 from suwen.sizing import miller_ota as sizing
 from suwen.studies import prediction
 from suwen.tables import store
@@ -96,7 +96,8 @@ def test_failed_run_leaves_views_untouched(tmp_path):
     # The mirror pole is traded rather than screened, so the phase margin that 200 MHz can't hold within
     # the supply current is the row named.
     ("ugbw_200m", "row phase_margin"),
-    ("beyond_reach_gain", "row dc_gain"),
+    ("gain_63", "row dc_gain"),
+    ("range_cm_low", "row dc_gain can't be met"),
     ("bias_1m", "conditions.bias_current"),
     ("ugbw_1k", "the prediction failed"),
 ])
@@ -104,6 +105,9 @@ def test_infeasible_cases_name_their_row(tmp_path, case, named):
     done, record, report = size_command(CASES / f"{case}.toml", tmp_path)
     assert done.returncode == 1 and done.stderr.startswith("error: ")
     assert named in done.stderr
+    if case.startswith("range_"):
+        # the screen names the end of a range where the best set's gain is least
+        assert "in the buffer at vcm 0.15 V" in done.stderr or "with the output held at an end of its range" in done.stderr
     assert "Traceback" not in done.stderr
     assert not record.exists() and not report.exists()
 
@@ -131,17 +135,26 @@ def margins_of(record):
 
 
 def test_case_sized_below_its_margins_names_the_row(tmp_path):
-    done, record, report = size_command(CASES / "load_5pf.toml", tmp_path)
+    done, record, report = size_command(CASES / "heavy_fast.toml", tmp_path)
     assert done.returncode == 0, done.stderr
     margins = margins_of(record)
-    assert margins["phase_margin"]["sized_to"] < margins["phase_margin"]["asked"]
+    assert margins["dc_gain"]["sized_to"] < margins["dc_gain"]["asked"]
     assert all(row["reached"] >= 0 for row in margins.values()), margins
     text = report.read_text()
     assert "The margins asked for could not all be held. Below them at their worst points: " in text
-    assert "phase_margin" in text.split("Below them at their worst points: ")[1].split("\n")[0]
+    assert "dc_gain" in text.split("Below them at their worst points: ")[1].split("\n")[0]
 
 
-@pytest.mark.parametrize("case", ["light_fast", "heavy_fast"])
+@pytest.mark.parametrize("case", ["load_5pf", "light_fast"])
+def test_case_held_at_full_margins_by_another_choice(tmp_path, case):
+    # Both lowered margins with the first choice of gm/ID, and another choice holds them all.
+    done, record, report = size_command(CASES / f"{case}.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    margins = margins_of(record)
+    assert all(row["sized_to"] == row["asked"] and row["reached"] >= row["asked"] - 1e-9 for row in margins.values())
+
+
+@pytest.mark.parametrize("case", ["heavy_fast"])
 def test_fast_case_lowers_the_gain_margin_and_meets_every_limit(case):
     outcome = checked(case)
     assert not outcome.error, outcome.error
@@ -218,11 +231,14 @@ def sized():
 
 
 def test_every_binding_row_holds_its_margin(sized):
+    # The ends of the ranges are held to the share of the margins that the parameters give them.
     context, result = sized
+    share = context.parameters.range_share
     assert result.margins == context.parameters.margins
     for name in sizing.ROWS:
-        low = sizing.worst(context.spec, name, result.predictions)
-        assert sizing.met(context.spec, name, low.figures[name], result.margins[name]), (name, low.where)
+        low = sizing.binding(context.spec, name, result.predictions, result.margins, share)
+        judged = sizing.judged(context.spec, name, low, result.margins, share)
+        assert sizing.met(context.spec, name, judged, result.margins[name]), (name, low.where)
 
 
 def test_m7_holds_the_least_current(sized):
@@ -291,7 +307,7 @@ def test_heavy_load_sizes_cc_in_units_within_mim_g(heavy, tmp_path):
 
 def test_rz_floor_past_the_greatest_length_fails():
     context = sizing.context_for(specs.load(CASES / "heavy_slow.toml"), Tables(),
-                                 sizing.Parameters(rz_lengths=(0.5, 2.0)))
+                                 sizing.Parameters(rz_lengths=(0.5, 2.0), choices=()))
     with pytest.raises(sizing.SizingError, match=r"row phase_margin can't be met: .*binding constraint: Rz must stay "
                                                  r"above 1\.1/gm6, [\d,]+ ohm with rppd at bcs .* more than the "
                                                  r"greatest rppd length of 2 um"):
@@ -300,7 +316,8 @@ def test_rz_floor_past_the_greatest_length_fails():
 
 def test_rz_held_at_the_greatest_length_lowers_the_phase_margin_and_names_it():
     # With Rz held at 3 um the phase margin can't reach its goal, but its limit can be met.
-    context = sizing.context_for(specs.load(SPEC), Tables(), sizing.Parameters(rz_lengths=(0.5, 3.0)))
+    # Only the first choice of gm/ID is tried, because another can hold the margins with a shorter Rz.
+    context = sizing.context_for(specs.load(SPEC), Tables(), sizing.Parameters(rz_lengths=(0.5, 3.0), choices=()))
     result = sizing.size(context)
     assert result.sizes.rz_l == 3.0 and result.state.rz_bound == "greatest"
     assert result.margins["phase_margin"] < context.parameters.margins["phase_margin"]
@@ -337,11 +354,21 @@ def test_quiet_block_on_little_current_is_sized(tmp_path):
     assert all(row["reached"] >= 0 for row in margins_of(record).values())
 
 
+def test_gain_reached_with_the_well_on_vdd_is_sized(tmp_path):
+    done, record, _ = size_command(CASES / "beyond_reach_gain.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert margins_of(record)["dc_gain"]["reached"] >= 0
+    assert 'b = "vdd"' in record.read_text().split("[device.m2]")[1].split("[device.")[0]
+
+
 def test_gain_reached_by_another_pair_gm_id_is_sized(tmp_path):
     done, record, report = size_command(CASES / "gain_61.toml", tmp_path)
     assert done.returncode == 0, done.stderr
     assert margins_of(record)["dc_gain"]["reached"] >= 0
-    assert "width: gm/ID 24 at tt, 27 degC" in report.read_text()
+    # another choice of the pair's gm/ID than the first, 17
+    text = report.read_text()
+    assert "width: gm/ID 17 at tt" not in text
+    assert "width: gm/ID 21 at tt, 27 degC" in text or "width: gm/ID 24 at tt, 27 degC" in text
 
 
 def test_rows_that_hold_their_margins_keep_them(tmp_path):
@@ -361,12 +388,19 @@ def test_tail_headroom_that_no_length_keeps_is_named(tmp_path):
     assert not record.exists() and not report.exists()
 
 
-def test_longer_tail_that_meets_cmrr_is_taken_and_keeps_the_slew_rate(tmp_path):
-    done, record, report = size_command(CASES / "cmrr_63_quiet.toml", tmp_path)
+def test_longer_tail_that_meets_cmrr_is_taken(tmp_path):
+    done, record, report = size_command(CASES / "cmrr_71_3_quiet.toml", tmp_path)
     assert done.returncode == 0, done.stderr
     text = report.read_text()
     assert "cmrr_1k: the bias devices at" in text
-    assert "Stretch rows missed" not in text
+    missed = text.split("Stretch rows missed, with their best prediction:")[-1].split("Stretch steps")[0]
+    assert "- cmrr_1k:" not in missed
+
+
+def test_cmrr_met_without_the_longer_tail_takes_no_step(tmp_path):
+    done, record, report = size_command(CASES / "cmrr_63_quiet.toml", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "cmrr_1k: the bias devices at" not in report.read_text()
 
 
 def test_m7_is_least_where_the_phase_margin_covers_one_corner():
@@ -378,3 +412,36 @@ def test_m7_is_least_where_the_phase_margin_covers_one_corner():
     state = replace(result.state, source_current=(result.sizes.source_ng - 1) * unit)
     *_, missed, _, _, _ = sizing.check(context, result.style, state, result.margins, result.state.rz_choice)
     assert missed
+
+
+# OPERATING RANGES
+def test_every_end_of_every_range_is_a_point():
+    context = sizing.context_for(specs.load(), Tables())
+    points = context.points()
+    ends = [where for where in points if not where.nominal]
+    assert len(context.points(ranges=False)) == 9 and len(points) == 9 * 9
+    assert {where.end for where in ends} == {"vcm 0.25 V", "vcm 0.45 V", "output held at 0.25 V",
+                                             "output held 0.25 V below vdd", "load 0.5 pF", "load 4 pF",
+                                             "ibias 8 uA", "ibias 12 uA"}
+    held = [where for where in ends if where.output is not None and where.corner == "ss"]
+    assert sorted(where.output for where in held) == pytest.approx([0.25] * 3 + [0.83] * 3)
+    assert all(where.rows == sizing.RANGE_ROWS["bias_current"] for where in ends if where.bias_current)
+
+
+def test_committed_block_holds_every_range_end_by_prediction():
+    spec = specs.load()
+    context = sizing.context_for(spec, Tables())
+    sizes = sizing.sizes_of(record_module.load(ROOT / "design/miller_ota/sizes.toml"))
+    missed = []
+    for bias in sizing.evaluate(context, sizes):
+        if bias.where.nominal:
+            continue
+        prediction = sizing.predict(context, sizes, bias.where, bias)
+        missed += [(name, bias.where.label, prediction.figures[name]) for name in bias.where.rows
+                   if not sizing.met(spec, name, prediction.figures[name])]
+    assert missed == []
+
+
+def test_default_ties_the_pair_well_to_vdd():
+    record = record_module.load(ROOT / "design/miller_ota/sizes.toml")
+    assert record.devices["m1"].pins["b"] == record.devices["m2"].pins["b"] == "vdd"

@@ -15,6 +15,7 @@ LIMITS = ROOT / "signoff/miller_ota.limits.toml"
 TEXT = SPEC.read_text()
 CONDITIONS_TABLE = TEXT[TEXT.index("[conditions]"):TEXT.index("# BINDING TARGETS")]
 STRETCH_TABLES = TEXT[TEXT.index("# STRETCH TARGETS"):]
+RANGES_TABLE = TEXT[TEXT.index("[ranges]"):TEXT.index("# BINDING TARGETS")]
 LIMITS_TEXT = LIMITS.read_text()
 STARTUP_ROW = LIMITS_TEXT[LIMITS_TEXT.index('[[spec]]\nname = "startup"'):LIMITS_TEXT.index("# STRETCH ROWS")]
 
@@ -258,7 +259,8 @@ GOOD = [
 
 @pytest.mark.parametrize("changes", GOOD, ids=[changes[0][1] for changes in GOOD])
 def test_just_inside_a_limit_loads(tmp_path, changes):
-    load(variant(tmp_path, *changes))
+    # The ranges must hold the conditions, so they are left out where a condition moves.
+    load(variant(tmp_path, (RANGES_TABLE, ""), *changes))
 
 
 # MAP TO THE LIMITS FILE
@@ -386,9 +388,90 @@ def test_benches_draw_the_specified_bias_current():
     # the limits file holds no bias current, so each bench's reference sink is read instead
     amperes = load(SPEC).bias_current.to("A").magnitude
     for deck in sorted((ROOT / "benches/miller_ota").glob("*.sp")):
-        found = re.findall(r"^(?:ibias ibias 0|bref ibias 0 i =)\s*([0-9.]+)u\b", deck.read_text(), re.MULTILINE)
+        found = re.findall(r"^\.param ibias=([0-9.]+)u\b", deck.read_text(), re.MULTILINE)
         assert len(found) == 1, deck
         assert float(found[0]) * 1e-6 == pytest.approx(amperes), deck
+
+
+# OPERATING RANGES
+
+
+def test_committed_ranges():
+    ranges = load(SPEC).ranges
+    assert [end.to("V").magnitude for end in ranges.common_mode] == pytest.approx([0.25, 0.45])
+    assert ranges.output_from_rails.to("V").magnitude == pytest.approx(0.25)
+    assert ranges.output(1.08) == pytest.approx((0.25, 0.83))
+    assert [end.to("pF").magnitude for end in ranges.load] == pytest.approx([0.5, 4])
+    assert [end.to("uA").magnitude for end in ranges.bias_current] == pytest.approx([8, 12])
+
+
+def test_ranges_are_optional(tmp_path):
+    ranges = load(variant(tmp_path, (RANGES_TABLE, ""))).ranges
+    assert (ranges.common_mode, ranges.output_from_rails, ranges.load, ranges.bias_current) == (None,) * 4
+    assert ranges.output(1.2) is None
+    assert load(variant(tmp_path, ('load = ["0.5 pF", "4 pF"]\n', ""))).ranges.load is None
+
+
+RANGE_BAD = [
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.3 V", "0.3 V"]')], "ranges.common_mode",
+     "does not lie below the high end"),
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.45 V", "0.25 V"]')], "ranges.common_mode",
+     "does not lie below the high end"),
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.25 V"]')], "ranges.common_mode",
+     "is not a list of a low and a high end"),
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = "0.25 V"')], "ranges.common_mode",
+     "is not a list of a low and a high end"),
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.25 V", "0.45 A"]')], "ranges.common_mode",
+     "cannot be expressed in V"),
+    # the nominal condition just outside its range, at either end
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.301 V", "0.45 V"]')], "ranges.common_mode",
+     "does not hold conditions.common_mode"),
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.25 V", "0.299 V"]')], "ranges.common_mode",
+     "does not hold conditions.common_mode"),
+    ([('load = ["0.5 pF", "4 pF"]', 'load = ["2.01 pF", "4 pF"]')], "ranges.load", "does not hold conditions.load"),
+    ([('load = ["0.5 pF", "4 pF"]', 'load = ["0.5 pF", "1.99 pF"]')], "ranges.load", "does not hold conditions.load"),
+    ([('load = ["0.5 pF", "4 pF"]', 'load = ["0 pF", "4 pF"]')], "ranges.load", "outside above 0 F"),
+    ([('bias_current = ["8 uA", "12 uA"]', 'bias_current = ["10.01 uA", "12 uA"]')], "ranges.bias_current",
+     "does not hold conditions.bias_current"),
+    ([('bias_current = ["8 uA", "12 uA"]', 'bias_current = ["8 uA", "9.99 uA"]')], "ranges.bias_current",
+     "does not hold conditions.bias_current"),
+    ([('bias_current = ["8 uA", "12 uA"]', 'bias_current = ["-1 uA", "12 uA"]')], "ranges.bias_current",
+     "outside above 0 A"),
+    # the common mode's high end just above supply_min, and the output's room at half of it
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.25 V", "1.081 V"]'),
+      ('output_from_rails = "0.25 V"\n', "")], "ranges.common_mode", "outside at most 1.08 V, up to supply_min"),
+    ([('output_from_rails = "0.25 V"', 'output_from_rails = "0.54 V"')], "ranges.output_from_rails",
+     "below half of supply_min"),
+    ([('output_from_rails = "0.25 V"', 'output_from_rails = "-0.1 V"')], "ranges.output_from_rails", "outside"),
+    ([('output_from_rails = "0.25 V"', 'output_from_rails = 0.25')], "ranges.output_from_rails", "has no unit"),
+    # the buffer's output at either end of the common-mode range must lie in the output range
+    ([('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.249 V", "0.45 V"]')], "ranges.output_from_rails",
+     "does not hold the input common mode"),
+    ([('output_from_rails = "0.25 V"', 'output_from_rails = "0.251 V"')], "ranges.output_from_rails",
+     "does not hold the input common mode"),
+    ([('output_from_rails = "0.25 V"', 'output_from_rails = "0.5 V"'),
+      ('common_mode = ["0.25 V", "0.45 V"]\n', "")], "ranges.output_from_rails", "does not hold the input common mode"),
+    ([('bias_current = ["8 uA", "12 uA"]', 'bias_current = ["8 uA", "12 uA"]\nsupply = ["1.1 V", "1.3 V"]')],
+     "ranges.supply", "unknown field"),
+    ([(RANGES_TABLE, ""), ('block = "miller_ota"\n', 'block = "miller_ota"\nranges = "wide"\n')], "ranges",
+     "is not a table"),
+]
+
+
+@pytest.mark.parametrize("changes, field, reason", RANGE_BAD, ids=[f"{field}:{reason}" for _, field, reason in RANGE_BAD])
+def test_bad_range_names_file_field_and_reason(tmp_path, changes, field, reason):
+    test_bad_field_names_file_field_and_reason(tmp_path, changes, field, reason)
+
+
+@pytest.mark.parametrize("changes", [
+    [('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.3 V", "0.45 V"]')],
+    [('common_mode = ["0.25 V", "0.45 V"]', 'common_mode = ["0.25 V", "0.3 V"]')],
+    [('load = ["0.5 pF", "4 pF"]', 'load = ["2 pF", "4 pF"]')],
+    [('bias_current = ["8 uA", "12 uA"]', 'bias_current = ["10 uA", "12 uA"]')],
+    [('output_from_rails = "0.25 V"', 'output_from_rails = "0 V"')],
+], ids=["vcm-at-low-end", "vcm-at-high-end", "load-at-low-end", "ibias-at-low-end", "output-to-the-rails"])
+def test_range_just_inside_a_limit_loads(tmp_path, changes):
+    load(variant(tmp_path, *changes))
 
 
 # COMMAND

@@ -62,7 +62,7 @@ def test_plan_grid():
     assert len(GRID.vgs_values) == 67 and GRID.vgs_values[-1] == pytest.approx(1.32)
     assert list(GRID.vds_values[:12]) == pytest.approx([0.025 * step for step in range(1, 13)])
     assert list(GRID.vds_values[12:]) == pytest.approx([0.4 + 0.1 * step for step in range(10)])
-    assert GRID.vsb == (0.0, 0.2, 0.4) and GRID.temperatures == (-40.0, 27.0, 125.0)
+    assert GRID.vsb == (0.0, 0.4, 0.8) and GRID.temperatures == (-40.0, 27.0, 125.0)
 
 
 def test_overlapping_vds_segments_fail():
@@ -329,3 +329,27 @@ def test_along_is_scipy_pchip(shape):
         assert np.allclose(along(axis, values, value), curve(value), rtol=1e-12, atol=1e-14)
     flat = np.sin(7 * axis)
     assert along(axis, flat, 0.52) == pytest.approx(float(PchipInterpolator(axis, flat)(0.52)), rel=1e-12)
+
+
+# BETWEEN TWO VSB LINES
+# The synthetic device's curves are copies of one another moved by the body effect, 80 mV over the
+# 0.4 V step of VSB, so a line aligned by threshold reads the device at the threshold taken. The
+# threshold between the lines follows the square root of 0.8 V plus VSB, 52.6 % of the step at 0.2 V.
+def synthetic_current(vgs, vth, length=1.0, vds=0.3, early=10.0, temperature=27.0):
+    thermal = 0.0259 * (temperature + 273.15) / 300.15
+    drive = math.log1p(math.exp((vgs - vth) / (2 * 1.3 * thermal))) ** 2
+    return 1e-6 / length * drive * (1 + vds / early) + 1e-14
+
+
+@pytest.mark.parametrize("vgs", [0.3, 0.44, 0.6, 0.9])
+def test_current_between_vsb_lines_follows_the_threshold(folder, vgs):
+    table = Tables(folder).device("nmos", "tt", 27.0)
+    point = table.at(vgs, 1.0, 0.3, 0.2)
+    assert point.vth == pytest.approx(0.4 + 0.08 * (1.0 - math.sqrt(0.8)) / (math.sqrt(1.2) - math.sqrt(0.8)))
+    assert point.id_w == pytest.approx(synthetic_current(vgs, point.vth), rel=0.01)
+
+
+def test_current_on_a_vsb_line_is_the_stored_one(folder):
+    table = Tables(folder).device("nmos", "tt", 27.0)
+    for vsb in (0.0, 0.4):
+        assert table.at(0.5, 1.0, 0.3, vsb).id_w == pytest.approx(synthetic_current(0.5, 0.4 + 0.2 * vsb), rel=1e-9)

@@ -12,7 +12,7 @@ from suwen.tables.grid import Grid, Sweep
 from suwen.tables.lookup import Tables
 from suwen.tables.store import TableError
 
-POINT = dict(vgs=0.6, vds=0.2, vsb=0.2, length_um=0.5)  # a grid point at ss, 125 degC
+POINT = dict(vgs=0.6, vds=0.2, vsb=0.4, length_um=0.5)  # a grid point at ss, 125 degC
 TINY = Grid(lengths_um=(0.5,), vgs=Sweep(0.3, 0.9, 0.1), vds=(Sweep(0.2, 0.3, 0.1),), vsb=(0.0,), temperatures=(27.0,))
 
 
@@ -78,6 +78,9 @@ OFF_GRID = [
     ("nmos", 8.0, 1.2, 0.15, 0.3),
     ("pmos", 18.0, 4.0, 0.25, 0.0),
     ("nmos", 15.0, 0.15, 0.7, 0.0),
+    # the pair with its well on vdd, between the VSB lines
+    ("pmos", 17.0, 1.4, 0.3, 0.2),
+    ("pmos", 24.0, 1.4, 0.3, 0.6),
 ]
 
 

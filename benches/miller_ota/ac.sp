@@ -1,8 +1,9 @@
 * miller_ota loop gain in unity feedback, Tian's two injections at the output
+.param ibias=10u
 .param sw=0
 vdd vdd 0 {vdd}
 vin inp 0 {vcm}
-ibias ibias 0 10u
+ibias ibias 0 {ibias}
 cload out 0 {cload}
 xdut vdd 0 inp inn out ibias miller_ota
 

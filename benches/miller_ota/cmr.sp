@@ -1,7 +1,8 @@
 * miller_ota input common-mode range: how far vcm can fall and rise before the loop gain at 1 Hz drops by 1 dB
+.param ibias=10u
 vdd vdd 0 {vdd}
 vin inp 0 {vcm}
-ibias ibias 0 10u
+ibias ibias 0 {ibias}
 cload out 0 {cload}
 xdut vdd 0 inp inn out ibias miller_ota
 

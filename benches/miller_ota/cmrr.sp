@@ -1,7 +1,8 @@
 * miller_ota common-mode rejection at 1 kHz, a common-mode source in series with both inputs of the buffer
+.param ibias=10u
 vdd vdd 0 {vdd}
 vin inp 0 dc {vcm} ac 1
-ibias ibias 0 10u
+ibias ibias 0 {ibias}
 cload out 0 {cload}
 xdut vdd 0 inp inn out ibias miller_ota
 

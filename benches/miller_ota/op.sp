@@ -1,7 +1,8 @@
 * miller_ota operating point of the unity-gain buffer
+.param ibias=10u
 vdd vdd 0 {vdd}
 vin inp 0 {vcm}
-ibias ibias 0 10u
+ibias ibias 0 {ibias}
 cload out 0 {cload}
 xdut vdd 0 inp out out ibias miller_ota
 

@@ -1,7 +1,8 @@
 * miller_ota slew rate of the buffer, the mean rate from 25 to 75 % of a step from vcm to vcm + 0.4 V and back
+.param ibias=10u
 vdd vdd 0 {vdd}
 vin inp 0 pulse({vcm} {vcm + 0.4} 0.2u 10n 10n 0.5u 1u)
-ibias ibias 0 10u
+ibias ibias 0 {ibias}
 cload out 0 {cload}
 xdut vdd 0 inp out out ibias miller_ota
 

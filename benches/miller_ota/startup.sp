@@ -1,4 +1,5 @@
 * miller_ota start-up of the unity-gain buffer on a 1 us supply ramp
+.param ibias=10u
 vdd vdd 0 pwl(0 0 1u {vdd})
 vin inp 0 {vcm}
 cload out 0 {cload}
@@ -7,7 +8,7 @@ xdut vdd 0 inp out out ibias miller_ota
 * REFERENCE SINK
 * The sink follows the supply and loses its current below 0.1 V, as a real one would,
 * so that it cannot drag the ibias pin below ground while vdd is still low.
-bref ibias 0 i = 10u * min(max(v(vdd), 0)/{vdd}, 1) * tanh(max(v(ibias), 0)/0.05)
+bref ibias 0 i = {ibias} * min(max(v(vdd), 0)/{vdd}, 1) * tanh(max(v(ibias), 0)/0.05)
 
 .control
 tran 5n 20u

@@ -38,6 +38,18 @@ def _temperatures(values):
     return ", ".join(f"{value.to('degC').magnitude:g}" for value in values) + " degC"
 
 
+def _range_lines(ranges):
+    lines = []
+    for field, unit in (("common_mode", "V"), ("load", "F"), ("bias_current", "A")):
+        ends = getattr(ranges, field)
+        if ends:
+            lines.append(f"  {field:<13} {_engineering(ends[0], unit)} to {_engineering(ends[1], unit)}")
+    if ranges.output_from_rails is not None:
+        room = _engineering(ranges.output_from_rails, "V")
+        lines.append(f"  output        {room} above vss to {room} below vdd")
+    return lines or ["  none: every condition is held at its nominal value"]
+
+
 def format_spec(spec):
     lines = [
         f"{spec.path}: block {spec.block}",
@@ -50,6 +62,9 @@ def format_spec(spec):
         f"  load          {_engineering(spec.load, 'F')}",
         f"  common_mode   {_engineering(spec.common_mode, 'V')}",
         f"  bias_current  {_engineering(spec.bias_current, 'A')}",
+        "",
+        "ranges",
+        *_range_lines(spec.ranges),
         "",
     ]
     rows = [("target", "bound", "kind", "frequency", "statistic", "corners", "temperatures")]
@@ -155,7 +170,7 @@ def _limits(args):
     from suwen import limits
 
     try:
-        written = limits.write(args.path, args.out)
+        written = limits.write(args.path, args.out, record_path=args.record)
     except specs.SpecError as error:
         sys.exit(f"error: {error}")
     for path in written:
@@ -203,6 +218,7 @@ def main(argv=None):
     command.add_argument("path", help="specification file")
     command.add_argument("out", help="limits file to write; the configuration, named as the specification, is "
                                      "written in its folder, whose views it judges")
+    command.add_argument("--record", help="sizing record whose input capacitance sets the inverting row's cf")
     command.set_defaults(run=_limits)
 
     args = parser.parse_args(argv)

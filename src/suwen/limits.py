@@ -23,7 +23,14 @@ SUPPLIES = {"tt": "supply", "ss": "supply_min", "ff": "supply_max"}
 # specification asking for another point is refused rather than judged at the wrong one.
 FREQUENCIES_HZ = {"noise_100k": 100e3, "cmrr_1k": 1e3, "psrr_1k": 1e3}
 BAND_HZ = {"noise_integrated": (1.0, 1e6)}
-BIAS_CURRENT_A = 10e-6
+BIAS_CURRENT_A = 10e-6  # the decks' own default of ibias
+
+# RANGE ROWS
+# An own row named range_<kind>_... judges the figure of a target at the ends of one of the
+# specification's ranges, named by the parameter that its at table sets.
+RANGE_TARGETS = {"gain": "dc_gain", "ugbw": "ugbw", "pm": "phase_margin", "noise": "noise_100k", "cmrr": "cmrr_1k"}
+RANGE_PARAMETERS = {"vcm": ("common_mode", "V"), "cload": ("load", "F"), "ibias": ("bias_current", "A")}
+CF_STEP_F = 10e-15  # the inverting row's cf, the record's input capacitance rounded up
 
 def locked_about(path=specs.LIMITS):
     """{row: (about, samples)} of the locked limits file, whose descriptions the written rows take."""
@@ -94,10 +101,6 @@ def _check_bench_points(spec):
             band = [edge.to("Hz").magnitude for edge in target.band]
             if not all(math.isclose(a, b, rel_tol=specs.RELATIVE) for a, b in zip(band, (low, high))):
                 raise _refuse(spec, f"{where}.band", f"the bench integrates {target.figure} from {low:g} to {high:g} Hz only")
-    amperes = spec.bias_current.to("A").magnitude
-    if not math.isclose(amperes, BIAS_CURRENT_A, rel_tol=specs.RELATIVE):
-        raise _refuse(spec, "conditions.bias_current",
-                      f"the benches draw {BIAS_CURRENT_A * 1e6:g} uA, and the limits file has no parameter for it")
 
 
 def corners(spec):
@@ -105,6 +108,9 @@ def corners(spec):
     typical = min(temperatures, key=lambda temperature: abs(temperature - 27.0))
     temperature = {"tt": typical, "ss": temperatures[-1], "ff": temperatures[0]}
     params = {"vcm": float(spec.common_mode.to("V").magnitude), "cload": float(spec.load.to("F").magnitude)}
+    amperes = float(spec.bias_current.to("A").magnitude)
+    if not math.isclose(amperes, BIAS_CURRENT_A, rel_tol=specs.RELATIVE):
+        params["ibias"] = amperes
     found = []
     for name in spec.corners:
         if name not in PASSIVES:
@@ -166,8 +172,70 @@ def limits_text(spec, out):
 
 # SIGN-OFF CONFIGURATION
 
-def configuration_text(spec, limits_path, config_path, source=CONFIG):
-    """The configuration of the block in source, judging the limits file from the folder of config_path."""
+def feedback_cf(record):
+    """The cf (F) of the inverting row: the record's input capacitance at inn, rounded up."""
+    if record is None or not record.feedback:
+        return None
+    farads = record.feedback["input_capacitance_pf"] * 1e-12
+    return round(math.ceil(farads / CF_STEP_F - 1e-6) * CF_STEP_F, 15)
+
+
+def range_row(spec, own, source, cf=None):
+    """An own range row with the specification's bound, temperatures and range ends, or None where the
+    specification gives no such range."""
+    name = own.get("name", "")
+    kind = name.split("_")[1] if name.count("_") >= 2 else ""
+    if kind not in RANGE_TARGETS:
+        raise LimitsError(f"{source}: spec '{name}': a range row is named range_<kind>_..., kind one of "
+                          f"{', '.join(RANGE_TARGETS)}")
+    target = getattr(spec, RANGE_TARGETS[kind])
+    if own.get("unit") != target.unit:
+        raise LimitsError(f"{source}: spec '{name}': unit: {own.get('unit')!r} is not {target.unit}, the unit of the "
+                          f"specification's {target.name}")
+    at = own.get("at", {})
+    if not isinstance(at, dict):
+        raise LimitsError(f"{source}: spec '{name}': at: not a table")
+    written = {"temp": [float(temperature.to("degC").magnitude) for temperature in spec.temperatures]}
+    ranges = spec.ranges
+    for key, value in at.items():
+        if key == "temp":
+            continue
+        if key in RANGE_PARAMETERS:
+            field, unit = RANGE_PARAMETERS[key]
+            ends = getattr(ranges, field)
+            if ends is None:
+                return None
+            written[key] = [float(end.to(unit).magnitude) for end in ends]
+        elif key == "out_end":
+            if ranges.output_from_rails is None:
+                return None
+            written[key] = value
+            written["out_room"] = [float(ranges.output_from_rails.to("V").magnitude)]
+        elif key == "out_room":
+            continue
+        elif key == "cf":
+            if cf is None:
+                raise LimitsError(f"{source}: spec '{name}': at.cf: the input capacitance comes from a sizing "
+                                  "record, and none with a [feedback] table was given (suwen limits --record)")
+            written[key] = [cf]
+        else:
+            raise LimitsError(f"{source}: spec '{name}': at.{key}: no range of the specification sets it")
+    bounds = {key: value for key, value in row(spec, target).items() if key in ("min", "max")}
+    found = {}
+    for key, value in own.items():
+        if key in ("min", "max"):
+            continue
+        if key == "unit":
+            found.update(bounds)
+        found[key] = written if key == "at" else value
+    if "at" not in found:
+        found["at"] = written
+    return found
+
+
+def configuration_text(spec, limits_path, config_path, source=CONFIG, record=None):
+    """The configuration of the block in source, judging the limits file from the folder of config_path. The
+    inverting range row takes its cf from the sizing record."""
     try:
         data = tomllib.loads(Path(source).read_text())
     except FileNotFoundError:
@@ -187,7 +255,13 @@ def configuration_text(spec, limits_path, config_path, source=CONFIG):
     # An own row that judges a figure of the specification takes the specification's bound.
     targets = {target.figure: target for target in spec.targets()}
     rows = []
+    cf = feedback_cf(record)
     for own in data.get("spec", []):
+        if own.get("name", "").startswith("range_") and own.get("figure", "").split(".")[0] != "cmr":
+            written = range_row(spec, own, source, cf)
+            if written is not None:
+                rows.append(written)
+            continue
         target = targets.get(own.get("figure"))
         if target is not None:
             if own.get("unit") != target.unit:
@@ -235,7 +309,7 @@ def _replaceable(path):
     return first.startswith(GENERATED)
 
 
-def write(spec_path, out, source=CONFIG):
+def write(spec_path, out, source=CONFIG, record_path=None):
     """Writes the limits file out and, in its folder, the configuration that judges it. Returns both paths."""
     # Sign-off matches the pending list and the lock by the configuration's file name, so a case's
     # configuration takes its specification's name and is judged as a design of its own.
@@ -244,7 +318,14 @@ def write(spec_path, out, source=CONFIG):
     if out.resolve() == config.resolve():
         raise LimitsError(f"{out}: the limits file can't take the configuration's name {config.name}")
     spec = specs.load(spec_path)
-    texts = [(out, limits_text(spec, out)), (config, configuration_text(spec, out, config, source))]
+    record = None
+    if record_path is not None:
+        from suwen.record import RecordError, load as load_record
+        try:
+            record = load_record(record_path)
+        except RecordError as error:
+            raise LimitsError(str(error)) from None
+    texts = [(out, limits_text(spec, out)), (config, configuration_text(spec, out, config, source, record))]
     for path, _ in texts:
         if not _replaceable(path):
             raise LimitsError(f"{path}: exists and was not written by suwen limits; it is left as it is")

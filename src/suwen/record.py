@@ -18,6 +18,7 @@ MIRROR_STEP = 2
 BLOCK_KEYS = {"name", "ports", "ibias_ua", "pair", "mirror", "sized_by"}
 DEVICE_KEYS = {"model", "role", "pins", "w_um", "l_um", "ng", "b"}
 MARGIN_KEYS = {"unit": str, "asked": float, "sized_to": float, "reached": float, "at": str}
+FEEDBACK_KEYS = {"input_capacitance_pf": float, "at": str}
 
 
 class RecordError(ValueError):
@@ -52,6 +53,7 @@ class Record:
     mirror: tuple = ()
     sized_by: str = ""
     margins: tuple = ()  # (row, {field: value}) of the sizing's margins, in the rows' order
+    feedback: dict | None = None  # the input capacitance at inn that resistive feedback must balance
 
     def finger_step(self, name):
         """The step of a device's finger count: fours in the pair's array, pairs in the mirror's."""
@@ -183,7 +185,24 @@ def load(path):
             values[key] = value
         found.append((row, values))
 
-    record = Record(path, name, ports, ibias_ua, devices, pair, mirror, sized_by, tuple(found))
+    # FEEDBACK
+    feedback = data.get("feedback")
+    if feedback is not None:
+        where = f"{path} [feedback]"
+        if not isinstance(feedback, dict):
+            raise RecordError(f"{where}: not a table")
+        unknown = sorted(set(feedback) - set(FEEDBACK_KEYS))
+        if unknown:
+            raise RecordError(f"{where}: unknown field '{unknown[0]}'")
+        for key, kind in FEEDBACK_KEYS.items():
+            if key not in feedback:
+                raise RecordError(f"{where}: missing field '{key}'")
+            value = feedback[key]
+            if not isinstance(value, kind) or (kind is float and not (math.isfinite(value) and value > 0)):
+                raise RecordError(f"{where}: field '{key}' must be {'a positive float' if kind is float else kind.__name__}"
+                                  f", got {value!r}")
+
+    record = Record(path, name, ports, ibias_ua, devices, pair, mirror, sized_by, tuple(found), feedback)
     unused = set(ports) - {net for d in devices.values() for net in d.pins.values()}
     if unused:
         raise RecordError(f"{path} [block]: ports {', '.join(sorted(unused))} reach no device")
@@ -231,6 +250,8 @@ def dump(record, header=None, notes=None):
 
     for row, values in record.margins:
         lines += ["", f"[margin.{row}]", *(f"{key} = {_value(values[key])}" for key in MARGIN_KEYS)]
+    if record.feedback:
+        lines += ["", "[feedback]", *(f"{key} = {_value(record.feedback[key])}" for key in FEEDBACK_KEYS)]
 
     # NOTES
     notes = notes or {}

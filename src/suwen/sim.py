@@ -116,25 +116,40 @@ def number(value):
     return value if isinstance(value, str) else f"{value:.12g}"
 
 
-def header(corner, temp=None, params=None, options=(), includes=(), title=""):
+def header(corner, temp=None, options=(), includes=(), title=""):
     temp = corner.temp if temp is None else temp
-    values = {"vdd": corner.vdd, **corner.params, **(params or {})}
     lines = [
         f"* {title or 'run'} at {corner.name}, {corner.vdd:g} V, {temp:g} C",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".lib cornerRES.lib res_{corner.res}",
         f".lib cornerCAP.lib cap_{corner.cap}",
         f".temp {temp:g}",
-        ".param " + " ".join(f"{name}={number(value)}" for name, value in values.items()),
         ".option " + " ".join([spice_settings()[0], *options]).strip(),
     ]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join(lines) + "\n"
 
 
+def parameters(corner, params=None):
+    values = {"vdd": corner.vdd, **corner.params, **(params or {})}
+    return ".param " + " ".join(f"{name}={number(value)}" for name, value in values.items())
+
+
 def body(deck):
     text = Path(deck).read_text()
     return text.split("\n", 1)[1] if "\n" in text else ""
+
+
+def with_parameters(text, parameter_line):
+    """Places the parameter line before the deck's .end, or last where it has none.
+
+    ngspice keeps the last value given to a parameter, so ours must follow the deck's own
+    defaults (.param ibias=10u) to override them.
+    """
+    lines = text.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    at = ends[0] if ends else len(lines)
+    return "\n".join(lines[:at] + [parameter_line] + lines[at:]) + "\n"
 
 
 def figures_in(text):
@@ -172,7 +187,8 @@ def simulate(deck, netlists, corner=None, temp=None, params=None, options=(), na
 
     # DECK
     prepare(folder, kit)
-    text = header(corner, temp, params, options, netlists, title=name) + body(deck)
+    text = with_parameters(header(corner, temp, options, netlists, title=name) + body(deck),
+                           parameters(corner, params))
     run_deck = folder / "run.sp"
     run_deck.write_text(text)
 

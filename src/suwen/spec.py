@@ -69,7 +69,25 @@ TARGETS = (
 )
 ENTRIES = {entry.name: entry for entry in TARGETS}
 CONDITION_KEYS = ("supply", "supply_min", "supply_max", "temperatures", "corners", "load", "common_mode", "bias_current")
-TOP_KEYS = ("block", "conditions", "target", "stretch")
+TOP_KEYS = ("block", "conditions", "ranges", "target", "stretch")
+RANGE_KEYS = ("common_mode", "output_from_rails", "load", "bias_current")
+
+
+@dataclass(frozen=True)
+class Ranges:
+    """Operating ranges, each a (low, high) pair of quantities, None where the specification holds the
+    condition at its nominal value. The output runs from output_from_rails above vss to as far below vdd."""
+    common_mode: tuple | None = None
+    output_from_rails: object = None
+    load: tuple | None = None
+    bias_current: tuple | None = None
+
+    def output(self, supply):
+        """(low, high) of the output range in V at a supply in V, or None."""
+        if self.output_from_rails is None:
+            return None
+        room = self.output_from_rails.to("V").magnitude
+        return room, supply - room
 
 
 @dataclass(frozen=True)
@@ -84,6 +102,7 @@ class Specification:
     load: object
     common_mode: object
     bias_current: object
+    ranges: Ranges
     dc_gain: Target
     ugbw: Target
     phase_margin: Target
@@ -157,6 +176,8 @@ def _quantity(path, field, value, unit):
 
 
 def _interval(low, high, open_low, open_high, unit):
+    if low is None:
+        return f"below {high:g} {unit}" if open_high else f"at most {high:g} {unit}"
     if high is None:
         return f"above {low:g} {unit}" if open_low else f"at least {low:g} {unit}"
     return f"{'(' if open_low else '['}{low:g}, {high:g}{')' if open_high else ']'} {unit}"
@@ -253,6 +274,55 @@ def _conditions(path, table):
     return found
 
 
+def _pair(path, field, value, unit):
+    if not isinstance(value, list) or len(value) != 2:
+        raise _error(path, field, f"{value!r} is not a list of a low and a high end")
+    low, high = (_quantity(path, field, text, unit) for text in value)
+    if low.to(unit).magnitude >= high.to(unit).magnitude:
+        raise _error(path, field, f"the low end '{value[0]}' does not lie below the high end '{value[1]}'")
+    return low, high
+
+
+def _ranges(path, data, conditions):
+    if "ranges" not in data:
+        return Ranges()
+    table = data["ranges"]
+    if not isinstance(table, dict):
+        raise _error(path, "ranges", f"{table!r} is not a table")
+    _unknown(path, table, RANGE_KEYS, "ranges.")
+    found = {}
+    for key, unit, positive in (("common_mode", "V", False), ("load", "F", True), ("bias_current", "A", True)):
+        if key not in table:
+            continue
+        field = f"ranges.{key}"
+        low, high = _pair(path, field, table[key], unit)
+        if positive:
+            _within(path, field, table[key][0], low, unit, 0.0, open_low=True)
+        else:
+            _within(path, field, table[key][0], low, unit, 0.0)
+        nominal = conditions[key].to(unit).magnitude
+        if not low.to(unit).magnitude <= nominal <= high.to(unit).magnitude:
+            raise _error(path, field, f"the range does not hold conditions.{key}, {conditions[key]:~g}")
+        found[key] = (low, high)
+    lowest = conditions["supply_min"].to("V").magnitude
+    if "common_mode" in found:
+        _within(path, "ranges.common_mode", table["common_mode"][1], found["common_mode"][1], "V", None, lowest,
+                note=", up to supply_min")
+    if "output_from_rails" in table:
+        field = "ranges.output_from_rails"
+        text = table["output_from_rails"]
+        room = _quantity(path, field, text, "V")
+        _within(path, field, text, room, "V", 0.0, lowest / 2, open_high=True, note=", below half of supply_min")
+        # In the buffer the output sits at the input common mode, so the output range must hold it.
+        vcm = conditions["common_mode"].to("V").magnitude
+        ends = [vcm] + [value.to("V").magnitude for value in found.get("common_mode", ())]
+        if not all(room.to("V").magnitude <= value <= lowest - room.to("V").magnitude for value in ends):
+            raise _error(path, field, f"the output range at supply_min, {room.to('V').magnitude:g} V to "
+                         f"{lowest - room.to('V').magnitude:g} V, does not hold the input common mode")
+        found["output_from_rails"] = room
+    return Ranges(**found)
+
+
 def _frequency(path, field, text):
     frequency = _quantity(path, field, text, "Hz")
     _within(path, field, text, frequency, "Hz", 0.0, open_low=True)
@@ -333,6 +403,7 @@ def load(path=DEFAULT):
     if block != BLOCK:
         raise _error(path, "block", f"{block!r} is not '{BLOCK}', the block whose targets this specification holds")
     conditions = _conditions(path, _table(path, data, "conditions", "conditions"))
+    ranges = _ranges(path, data, conditions)
 
     tables = {table: _table(path, data, table, table) for table in ("target", "stretch")}
     for table, bodies in tables.items():
@@ -351,7 +422,7 @@ def load(path=DEFAULT):
         if body is None:
             raise _error(path, f"{entry.table}.{entry.name}", "missing table")
         targets[entry.name] = _target(path, entry, body, conditions)
-    return Specification(path=path, block=block, **conditions, **targets)
+    return Specification(path=path, block=block, **conditions, ranges=ranges, **targets)
 
 
 # LIMITS FILE

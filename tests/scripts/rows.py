@@ -84,6 +84,18 @@ try:
 except ValueError as error:
     found["three_odd"] = str(error)
 
+# THREE ODD COUNTS
+# m5 and m7 end the fold, and m8 ends the row above the middle cut.
+odd = {"m5": 21, "m7": 107, "m8": 5}
+found["odd_folds"] = {}
+for count in range(2, 17):
+    try:
+        rows = folded_rows(draw, "pmos", 1000, 2240, spread(odd, count), bias, "bottom", "vdd", "top", count)
+        Block(draw, "ntap1", rows)
+        found["odd_folds"][count] = [[row.owners[0], row.owners[-1], len(row.owners)] for row in rows]
+    except ValueError as error:
+        found["odd_folds"][count] = str(error)
+
 # CAPACITOR GRID
 grid = CapArray(draw, 20000, 20000, 4, 2).build(0, 100000)
 found["grid"] = {"w": grid.w, "h": grid.h, "columns": grid.columns,

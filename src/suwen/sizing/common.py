@@ -73,8 +73,12 @@ def met(spec, name, value, margin=0.0):
 # WORST POINT
 
 def covers(target, where):
+    """Whether a row holds at a point: its corner and temperature, and at the end of an operating
+    range only where the range names the row."""
     temperatures = [float(value.to("degC").magnitude) for value in target.temperatures]
-    return where.corner in target.corners and where.temperature in temperatures
+    rows = getattr(where, "rows", None)
+    return (where.corner in target.corners and where.temperature in temperatures
+            and (rows is None or target.name in rows))
 
 
 def worst(spec, name, predictions):
@@ -89,9 +93,39 @@ def worst(spec, name, predictions):
     return max(predictions, key=lambda prediction: prediction.figures[name])
 
 
-def misses_of(spec, rows, predictions, margins):
-    """The rows whose worst figure misses its goal at the margins."""
-    return [name for name in rows if not met(spec, name, worst(spec, name, predictions).figures[name], margins[name])]
+# RANGE ENDS
+# At the end of an operating range a row is sized to a share of its margin. A figure there is judged
+# as the figure that would stand as far from the row's whole goal as it stands from its own.
+
+def judged(spec, name, prediction, margins, share=1.0):
+    """The figure of a prediction as the loop judges it against the row's goal at margins[name]."""
+    value = prediction.figures[name]
+    if getattr(prediction.where, "rows", None) is None or share == 1.0:
+        return value
+    margin = margins[name]
+    target = getattr(spec, name)
+    if margin_unit(spec, name):
+        shift = margin * (1 - share)
+        return value + shift if target.bound == "min" else value - shift
+    if target.bound == "min":
+        return value * (1 + margin) / (1 + margin * share)
+    return value * (1 - margin) / (1 - margin * share)
+
+
+def binding(spec, name, predictions, margins, share=1.0):
+    """The prediction whose judged figure is worst for the row among the points it covers, the first of
+    equal ones."""
+    target = getattr(spec, name)
+    predictions = [prediction for prediction in predictions if covers(target, prediction.where)] or predictions
+    pick = min if target.bound == "min" else max
+    key = (lambda value: abs(value)) if target.bound == "magnitude" else (lambda value: value)
+    return pick(predictions, key=lambda prediction: key(judged(spec, name, prediction, margins, share)))
+
+
+def misses_of(spec, rows, predictions, margins, share=1.0):
+    """The rows whose worst judged figure misses its goal at the margins."""
+    return [name for name in rows if not met(
+        spec, name, judged(spec, name, binding(spec, name, predictions, margins, share), margins, share), margins[name])]
 
 
 # THE PASS LOOP

@@ -1,3 +1,4 @@
+import itertools
 import math
 from dataclasses import dataclass, field, replace
 from functools import cached_property
@@ -6,7 +7,8 @@ from pathlib import Path
 from suwen.engine import mismatch, noise, two_stage
 from suwen.engine.two_stage import TwoStage
 from suwen.record import MIM_UNIT_MAX_UM2, Device, Record, dump
-from suwen.sizing.common import (Fault, Miss, SizingError, covers, goal, limit_of, margin_unit, met, misses_of,
+from suwen.sizing.common import (Fault, Miss, SizingError, binding, covers, goal, judged, limit_of, margin_unit, met,
+                                 misses_of,
                                  predict_faults as faults_of, reached, settle, worst)
 from suwen.sim import corners as sim_corners
 from suwen.sizing import passives as passive_probe
@@ -23,6 +25,9 @@ CAP_STEP_UM = 0.1
 RZ_STEP_UM = 0.1
 HEADROOM = 0.05  # VSD above VDsat of the pair and the tail (V)
 AIM = 0.01  # the loop aims this far inside a goal, so that rounding to fingers keeps it met
+WIRING_F = 20e-15  # routing at inn beside M1's gate
+HOLDING_OHMS = 1e6  # the feedback resistor of the swing bench, from the output to inn
+SOLVED_MOST = 20000  # operating points kept between checks
 CMRR_STEP = 3.0  # dB, the least rise of the worst cmrr_1k that a longer tail must give, as the prediction is held to 3 dB
 SPREAD = (("bcs", "bcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("wcs", "wcs"), ("typ", "typ"))
 
@@ -63,7 +68,11 @@ class Parameters:
                       (17.0, 8.0, 8.0, 0.5), (17.0, 11.0, 11.0, 0.75))
     mirror_gm_ids: tuple = (8.0, 6.0)  # lower mirror gm/ID that a set crowding its mirror pole may trade for
     passes: int = 20
-    well: str = "tail"  # the pair's n-well on its sources
+    # The ends of the operating ranges are sized to half of each row's margin, because they already
+    # stack the range's extreme on the corner and temperature, and a whole margin there costs the
+    # block its current at every point.
+    range_share: float = 0.5
+    wells: tuple = ("tail", "vdd")  # nets that the pair's n-well may take, the first where both leave equal headroom
     rz_choices: tuple = (1.0, 1.25, 1.6, 2.0, 2.5, 3.2, 4.0, 5.0)  # multiples of the Rz that cancels the second pole
     layout_overhead: float = 1.7  # layout area over drawn device area, from the first cut (6,603 / 3,915 um2)
     tail_fingers: int = 8  # at least, so that one finger of m8 moves the tail current by no more than 1/8
@@ -129,6 +138,11 @@ def fingers_of(width, finger_um, multiple):
 
 # CONDITIONS
 
+# The rows that hold at each end of an operating range, as sign-off's range rows judge them
+RANGE_ROWS = {"common_mode": ("dc_gain", "ugbw", "phase_margin"), "output": ("dc_gain",),
+              "load": ("ugbw", "phase_margin"), "bias_current": ("dc_gain", "ugbw", "phase_margin", "noise_100k")}
+
+
 @dataclass(frozen=True)
 class Where:
     corner: str
@@ -136,10 +150,20 @@ class Where:
     supply: float
     res: str = "typ"
     cap: str = "typ"
+    common_mode: float | None = None  # V; None is the specification's
+    output: float | None = None  # V, held by feedback; None is the buffer's, at the common mode
+    load: float | None = None  # F
+    bias_current: float | None = None  # A
+    rows: tuple | None = None  # the rows judged at an end of a range; None is every row
+    end: str = ""  # which end, for the label
 
     @property
     def label(self):
-        return f"{self.corner}, {self.temperature:g} degC"
+        return f"{self.corner}, {self.temperature:g} degC" + (f", {self.end}" if self.end else "")
+
+    @property
+    def nominal(self):
+        return self.rows is None
 
 
 @dataclass(frozen=True)
@@ -150,6 +174,10 @@ class Context:
     cards: dict
     parameters: Parameters
     conditions: dict = field(default_factory=dict)  # corner -> (supply, res, cap) of the sign-off corner
+    # Ends of the ranges that the loop judges on every pass: those that a settled pass has missed. The
+    # others are judged only once a pass settles, because they multiply the loop's points by nine.
+    ends: set = field(default_factory=set)
+    solved: dict = field(default_factory=dict)  # operating points of the sizes that Cc and Rz leave alone
 
     @cached_property
     def common_mode(self):
@@ -163,16 +191,55 @@ class Context:
     def load(self):
         return self.spec.load.to("F").magnitude
 
-    def points(self):
+    def vcm(self, where):
+        return self.common_mode if where.common_mode is None else where.common_mode
+
+    def vout(self, where):
+        return self.vcm(where) if where.output is None else where.output
+
+    def cl(self, where):
+        return self.load if where.load is None else where.load
+
+    def reference(self, where):
+        return self.bias_current if where.bias_current is None else where.bias_current
+
+    def points(self, ranges=True):
         """Every corner and temperature, each corner at the supply and passives that sign-off gives
-        it, or at the lowest supply with typical passives where sign-off has no such corner."""
+        it, or at the lowest supply with typical passives where sign-off has no such corner. With
+        ranges, each corner and temperature is followed by the ends of the specification's operating
+        ranges, where only the rows of RANGE_ROWS are judged."""
         lowest = self.spec.supply_min.to("V").magnitude
         found = []
         for corner in self.spec.corners:
             supply, res, cap = self.conditions.get(corner, (lowest, "typ", "typ"))
             found += [Where(corner, float(temperature.to("degC").magnitude), supply, res, cap)
                       for temperature in self.spec.temperatures]
-        return found
+        if not ranges:
+            return found
+        return [end for where in found for end in (where, *self.range_ends(where))]
+
+    def loop_points(self):
+        return [where for where in self.points() if where.nominal or where in self.ends]
+
+    def range_ends(self, where):
+        ranges = self.spec.ranges
+        ends = []
+        if ranges.common_mode:
+            ends += [replace(where, common_mode=value.to("V").magnitude, rows=RANGE_ROWS["common_mode"],
+                             end=f"vcm {value.to('V').magnitude:g} V") for value in ranges.common_mode]
+        output = ranges.output(where.supply)
+        if output:
+            room = ranges.output_from_rails.to("V").magnitude
+            ends += [replace(where, output=value, rows=RANGE_ROWS["output"], end=label)
+                     for value, label in zip(output, (f"output held at {room:g} V",
+                                                      f"output held {room:g} V below vdd"))]
+        if ranges.load:
+            ends += [replace(where, load=value.to("F").magnitude, rows=RANGE_ROWS["load"],
+                             end=f"load {value.to('pF').magnitude:g} pF") for value in ranges.load]
+        if ranges.bias_current:
+            ends += [replace(where, bias_current=value.to("A").magnitude, rows=RANGE_ROWS["bias_current"],
+                             end=f"ibias {value.to('uA').magnitude:g} uA") for value in ranges.bias_current]
+        return ends
 
 
 # OPERATING POINT
@@ -196,20 +263,22 @@ def _bias_width(sizes, name):
 
 
 def operating_point(context, sizes, where):
-    """DC solution of the buffer (output on inn) from the tables, the output at the common mode."""
+    """DC solution from the tables of the buffer (output on inn, at the common mode), or of the
+    inverting amplifier whose feedback holds the output at the point's output."""
     tables = context.tables
     pmos = tables.device("pmos", where.corner, where.temperature)
     nmos = tables.device("nmos", where.corner, where.temperature)
-    vcm, vdd = context.common_mode, where.supply
+    vcm, vout, vdd = context.vcm(where), context.vout(where), where.supply
+    reference = context.reference(where)
     widths = {"m1": sizes.pair_w, "m2": sizes.pair_w, "m3": sizes.mirror_w, "m4": sizes.mirror_w,
               "m5": _bias_width(sizes, "m5"), "m6": sizes.driver_w, "m7": _bias_width(sizes, "m7"),
               "m8": _bias_width(sizes, "m8")}
 
-    m8 = pmos.at_current(context.bias_current / widths["m8"], sizes.bias_l, 0.6, diode=True)
+    m8 = pmos.at_current(reference / widths["m8"], sizes.bias_l, 0.6, diode=True)
     vsg = m8.vgs
-    m7 = pmos.at(vsg, sizes.bias_l, vdd - vcm, 0.0)
+    m7 = pmos.at(vsg, sizes.bias_l, vdd - vout, 0.0)
     source = m7.id * widths["m7"]
-    m6 = nmos.at_current(source / widths["m6"], sizes.driver_l, vcm)
+    m6 = nmos.at_current(source / widths["m6"], sizes.driver_l, vout)
     vx = m6.vgs
 
     vtail = vcm + 0.5
@@ -232,12 +301,12 @@ def operating_point(context, sizes, where):
 
     # The supply current at the highest supply moves only with the VSD of M5 and M7.
     high = context.spec.supply_max.to("V").magnitude
-    highest = (context.bias_current + pmos.at(vsg, sizes.bias_l, high - vtail, 0.0).id * widths["m5"]
-               + pmos.at(vsg, sizes.bias_l, high - vcm, 0.0).id * widths["m7"])
+    highest = (reference + pmos.at(vsg, sizes.bias_l, high - vtail, 0.0).id * widths["m5"]
+               + pmos.at(vsg, sizes.bias_l, high - vout, 0.0).id * widths["m7"])
 
     devices = {"m1": m1, "m2": m2, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8}
     currents = {name: point.id * widths[name] for name, point in devices.items()}
-    nodes = {"tail": vtail, "x": vx, "n1": n1, "bias": vdd - vsg, "out": vcm}
+    nodes = {"tail": vtail, "x": vx, "n1": n1, "bias": vdd - vsg, "out": vout}
     off = pmos.at(0.0, sizes.pair_l, m2.vds, m2.vsb)
     return Bias(where, devices, widths, currents, nodes, highest, off)
 
@@ -253,7 +322,7 @@ def amplifier(context, sizes, bias, res="typ", cap="typ"):
     rz = passives.resistors[res, bias.where.temperature].ohms(sizes.rz_l)
     cc = capacitance(passives.capacitors[cap, bias.where.temperature], sizes)
     amp = TwoStage(pair=bias.device("m2"), mirror=bias.device("m4"), tail=bias.device("m5"),
-                   driver=bias.device("m6"), source=bias.device("m7"), cc=cc, cl=context.load, rz=rz,
+                   driver=bias.device("m6"), source=bias.device("m7"), cc=cc, cl=context.cl(bias.where), rz=rz,
                    pair_bulk_at_tail=sizes.well == "tail", pair_diode_side=bias.device("m1"),
                    mirror_diode=bias.device("m3"))
     # On the rising edge M2 is cut off and its gate-to-well capacitance rides on the tail.
@@ -286,17 +355,17 @@ class Prediction:
 
 def predict(context, sizes, where, bias=None, exact=False):
     """Every row at a point, with the point's own passives. The phase margin and UGBW are the
-    least over the passive spread, or at the point's own passives where exact is set."""
+    least over the passive spread, or at the point's own passives where exact is set. At the end
+    of a range only the rows judged there are predicted, and the others are None."""
     spec = context.spec
     bias = bias or operating_point(context, sizes, where)
     amp = amplifier(context, sizes, bias, where.res, where.cap)
     frequency = spec.noise_100k.frequency.to("Hz").magnitude
     white, flicker = noise.input_noise_parts(amp)
+    if not where.nominal:
+        return _range_prediction(context, sizes, where, bias, amp, white, flicker, frequency, exact)
     low, high = (value.to("Hz").magnitude for value in spec.noise_integrated.band)
-    spread = []
-    for res, cap in ((where.res, where.cap),) if exact else SPREAD:
-        moved = amplifier(context, sizes, bias, res, cap)
-        spread.append((two_stage.phase_margin(moved), two_stage.unity_gain_frequency(moved)))
+    spread = _spread(context, sizes, bias, exact)
     systematic, sigma = offset_parts(context, sizes, bias, amp)
     ugbw = min(value for _, value in spread)
     slew = two_stage.slew_rate(amp)
@@ -316,16 +385,64 @@ def predict(context, sizes, where, bias=None, exact=False):
         "slew_rate": slew / 1e6,
         "noise_integrated": noise.integrated(white, flicker, low, high) * 1e6,
     }
+    return Prediction(where, figures, _parts(bias, amp, white, flicker, frequency, systematic, sigma))
+
+
+def _spread(context, sizes, bias, exact):
+    """(phase margin, UGBW in rad/s) over the passive spread, or at the point's own passives."""
+    where = bias.where
+    found = []
+    for res, cap in ((where.res, where.cap),) if exact else SPREAD:
+        moved = amplifier(context, sizes, bias, res, cap)
+        found.append((two_stage.phase_margin(moved), two_stage.unity_gain_frequency(moved)))
+    return found
+
+
+def _parts(bias, amp, white, flicker, frequency, systematic=None, sigma=None):
     vdsat = lambda name: bias.devices[name].vdsat
-    parts = {
+    return {
         "bias": bias, "amp": amp, "white": white, "flicker": flicker, "frequency": frequency,
         "systematic": systematic, "sigma": sigma,
         "pair_flicker": 2 * amp.pair.sfl / amp.pair.gm ** 2,
         "mirror_flicker": 2 * amp.mirror.sfl / amp.pair.gm ** 2,
         "pair_headroom": bias.nodes["tail"] - bias.nodes["x"] - vdsat("m2"),
-        "tail_headroom": where.supply - bias.nodes["tail"] - vdsat("m5"),
+        "tail_headroom": bias.where.supply - bias.nodes["tail"] - vdsat("m5"),
     }
-    return Prediction(where, figures, parts)
+
+
+def _range_prediction(context, sizes, where, bias, amp, white, flicker, frequency, exact):
+    figures = dict.fromkeys(ROWS + STRETCH)
+    if "dc_gain" in where.rows:
+        gain = two_stage.dc_gain(amp)
+        if where.output is not None:
+            # The feedback resistor that holds the output loads it beside M6 and M7.
+            conductance = amp.driver.gds + amp.source.gds
+            gain *= conductance / (conductance + 1 / HOLDING_OHMS)
+        figures["dc_gain"] = two_stage.decibels(gain)
+    if "noise_100k" in where.rows:
+        figures["noise_100k"] = math.sqrt(noise.density(white, flicker, frequency)) * 1e9
+    if "ugbw" in where.rows or "phase_margin" in where.rows:
+        spread = _spread(context, sizes, bias, exact)
+        figures["phase_margin"] = min(value for value, _ in spread)
+        figures["ugbw"] = min(value for _, value in spread) / (2 * math.pi) / 1e6
+    return Prediction(where, figures, _parts(bias, amp, white, flicker, frequency))
+
+
+def input_capacitance(context, sizes, bias):
+    """Capacitance at inn (F) in an inverting amplifier, inp at AC ground. The tail follows inn by half,
+    so M1's gate-source part counts half, its gate-drain part is raised by the swing of the mirror's
+    diode, and its gate-bulk part counts whole with the well on vdd and half with the well on the tail."""
+    m1, m3 = bias.device("m1"), bias.device("m3")
+    bulk = m1.cgg - m1.cgs - m1.cgd
+    return (m1.cgs / 2 + m1.cgd * (1 + m1.gm / (2 * m3.gm)) + bulk * (0.5 if sizes.well == "tail" else 1.0)
+            + WIRING_F)
+
+
+def feedback(context, sizes, biases):
+    """(input capacitance in F, where) at the nominal point where it is largest. A resistive feedback
+    network needs a capacitor across its feedback resistor of at least Cin * Rin / Rf."""
+    return max(((input_capacitance(context, sizes, bias), bias.where) for bias in biases if bias.where.nominal),
+               key=lambda found: found[0])
 
 
 def area(context, sizes):
@@ -357,6 +474,7 @@ class Style:
     thermal_share: float = 0.5
     gain: float = math.inf  # the screen's least gain over the points (dB)
     crowded: bool = False  # the mirror pole lies within the ratio of the parameters to the UGBW goal
+    well: str = "tail"  # the net of the pair's n-well
 
 
 def nominal(context):
@@ -405,9 +523,22 @@ def styles(context, margins, gm_ids=None):
     parameters, spec = context.parameters, context.spec
     pair_gm_id, mirror_gm_id, bias_gm_id, thermal_share = gm_ids or choice_of(parameters)
     wanted = 10 ** (goal(spec, "dc_gain", margins["dc_gain"]) / 20)
+    wanted_end = 10 ** (goal(spec, "dc_gain", margins["dc_gain"] * parameters.range_share) / 20)
     ugbw = goal(spec, "ugbw", margins["ugbw"]) * 1e6
     vcm = context.common_mode
-    points = context.points()
+    ranges = spec.ranges
+    lowest = ranges.common_mode[0].to("V").magnitude if ranges.common_mode else vcm
+    # The gain is screened at the nominal common mode, in the buffer at the low end of the common-mode
+    # range, whose output sits there too, and with the output held at each end of its range.
+    ends = [(vcm, vcm, wanted, "at the nominal common mode")]
+    if lowest != vcm:
+        ends.append((lowest, lowest, wanted_end, f"in the buffer at vcm {lowest:g} V"))
+    # The feedback resistor that holds the output loads the second stage, as a conductance per ampere of
+    # M6's current at the first guess of the loop, which the phase margin later raises.
+    guess = first_state(context, margins, Style(0.0, 0.0, 0.0, 0.0, 0.0, pair_gm_id, mirror_gm_id, bias_gm_id,
+                                                thermal_share))
+    holding = 1 / (HOLDING_OHMS * guess.source_current)
+    points = context.points(ranges=False)
     mirror_choices = (mirror_gm_id, *[value for value in parameters.mirror_gm_ids if value < mirror_gm_id])
     density = {}
     for length in set(parameters.pair_lengths + parameters.mirror_lengths + parameters.bias_lengths):
@@ -419,51 +550,88 @@ def styles(context, margins, gm_ids=None):
                       for length in parameters.mirror_lengths for choice in mirror_choices}
     bias_density = {length: density[length, mirror_gm_id].bias for length in parameters.bias_lengths}
 
+    def source_vsg(pmos, value, pair_l, well, vdd, common_mode):
+        """The pair's VSG at the common mode, with the body effect where its well is on vdd."""
+        point = pmos.at_current(value, pair_l, 0.3)
+        if well == "vdd":
+            for _ in range(3):
+                point = pmos.at_current(value, pair_l, 0.3, min(max(vdd - common_mode - point.vgs, 0.0), pmos.vsb[-1]))
+        return point
+
+    # Every set is screened with each well tie of the parameters, the pair's gain at the low end of the
+    # common-mode range. The headroom floor holds at the nominal common mode, and at the ends of the
+    # range the range rows judge what is left.
     first, seconds, pair_room, tail_room, pole_room, slowest = {}, {}, {}, {}, {}, {}
     for where in points:
         pmos = context.tables.device("pmos", where.corner, where.temperature)
         nmos = context.tables.device("nmos", where.corner, where.temperature)
         mirrors = {key: nmos.at_current(value, key[0], 0.5, diode=True) for key, value in mirror_density.items()}
-        sources = {length: pmos.at_current(value, length, where.supply - vcm) for length, value in bias_density.items()}
+        held = ranges.output(where.supply) or ()
+        outputs = {vcm, lowest, *held}
+        sources = {(length, out): pmos.at_current(value, length, where.supply - out)
+                   for length, value in bias_density.items() for out in outputs}
         for pair_l, value in pair_density.items():
-            guess = pmos.at_current(value, pair_l, 0.3)
-            for key, mirror in mirrors.items():
-                vds = min(max(vcm + guess.vgs - mirror.vgs, 0.025), 1.3)
-                pair = pmos.at_current(value, pair_l, vds)
-                index = (pair_l, *key)
-                a1 = pair.gm_id / (pair.gm_id / pair.gm_gds + mirror.gm_id / mirror.gm_gds)
-                first[index] = min(first.get(index, math.inf), a1)
-                # At a fixed pair current and Cc the UGBW follows the pair's gm/ID over the points.
-                pole_room[index] = min(pole_room.get(index, math.inf), mirror.ft / 3 / pair.gm_id)
-                slowest[pair_l, key[1]] = min(slowest.get((pair_l, key[1]), math.inf), pair.gm_id)
-                pair_room[index] = min(pair_room.get(index, math.inf), vds - pair.vdsat)
-            for bias_l, value_b in bias_density.items():
-                room = where.supply - vcm - guess.vgs
-                tail = pmos.at_current(value_b, bias_l, max(room, 0.025))
-                tail_room[pair_l, bias_l] = min(tail_room.get((pair_l, bias_l), math.inf), room - tail.vdsat)
+            for well in parameters.wells:
+                guesses = {common_mode: source_vsg(pmos, value, pair_l, well, where.supply, common_mode)
+                           for common_mode in {vcm, lowest}}
+                for key, mirror in mirrors.items():
+                    index = (pair_l, *key, well)
+                    for common_mode, guess in guesses.items():
+                        vds = min(max(common_mode + guess.vgs - mirror.vgs, 0.025), 1.3)
+                        pair = pmos.at_current(value, pair_l, vds, guess.vsb)
+                        if common_mode == vcm:
+                            pair_room[index] = min(pair_room.get(index, math.inf), vds - pair.vdsat)
+                            # At a fixed pair current and Cc the UGBW follows the pair's gm/ID over the points.
+                            pole_room[index] = min(pole_room.get(index, math.inf), mirror.ft / 3 / pair.gm_id)
+                            slowest[pair_l, key[1]] = min(slowest.get((pair_l, key[1]), math.inf), pair.gm_id)
+                        a1 = pair.gm_id / (pair.gm_id / pair.gm_gds + mirror.gm_id / mirror.gm_gds)
+                        first[*index, common_mode] = min(first.get((*index, common_mode), math.inf), a1)
+                for bias_l, value_b in bias_density.items():
+                    index = (pair_l, bias_l, well)
+                    room = where.supply - vcm - guesses[vcm].vgs
+                    tail = pmos.at_current(value_b, bias_l, max(room, 0.025))
+                    tail_room[index] = min(tail_room.get(index, math.inf), room - tail.vdsat)
+        # The second stage at the buffer's output and held at each end of the output range
         for key, mirror in mirrors.items():
             for driver_l in parameters.driver_lengths:
-                driver = nmos.at(mirror.vgs, driver_l, vcm, 0.0)
-                for bias_l, source in sources.items():
-                    a2 = driver.gm_id / (driver.gm_id / driver.gm_gds + source.gm_id / source.gm_gds)
-                    index = (*key, driver_l, bias_l)
-                    seconds[index] = min(seconds.get(index, math.inf), a2)
+                for out in outputs:
+                    driver = nmos.at(mirror.vgs, driver_l, out, 0.0)
+                    for bias_l in parameters.bias_lengths:
+                        source = sources[bias_l, out]
+                        conductance = driver.gm_id / driver.gm_gds + source.gm_id / source.gm_gds
+                        a2 = driver.gm_id / conductance
+                        if out in held:
+                            seconds[*key, driver_l, bias_l, "held"] = min(
+                                seconds.get((*key, driver_l, bias_l, "held"), math.inf),
+                                driver.gm_id / (conductance + holding))
+                        if out in (vcm, lowest):
+                            index = (*key, driver_l, bias_l, out)
+                            seconds[index] = min(seconds.get(index, math.inf), a2)
 
     where = nominal(context)
     nmos = context.tables.device("nmos", where.corner, where.temperature)
     clear, crowded = [], []
     best_gain, best_room = -math.inf, None  # over the sets with headroom; the roomiest set where none has it
+    best_end = ""
     for pair_l in parameters.pair_lengths:
         for mirror_l in parameters.mirror_lengths:
             for driver_l in parameters.driver_lengths:
-                for bias_l in parameters.bias_lengths:
+                for bias_l, well in itertools.product(parameters.bias_lengths, parameters.wells):
                     found = None
                     for choice in mirror_choices:
                         key = (mirror_l, choice)
-                        gain = first[pair_l, *key] * seconds[*key, driver_l, bias_l]
-                        rooms = (pair_room[pair_l, *key], tail_room[pair_l, bias_l])
+                        # the least gain over the screened conditions as a share of its goal there
+                        shares = [(first[pair_l, *key, well, common_mode] * seconds[*key, driver_l, bias_l, out]
+                                   / goal_of, label) for common_mode, out, goal_of, label in ends]
+                        if (*key, driver_l, bias_l, "held") in seconds:
+                            shares.append((first[pair_l, *key, well, vcm] * seconds[*key, driver_l, bias_l, "held"]
+                                           / wanted_end, "with the output held at an end of its range"))
+                        share, label = min(shares)
+                        gain = share * wanted
+                        rooms = (pair_room[pair_l, *key, well], tail_room[pair_l, bias_l, well])
                         if min(rooms) >= HEADROOM:
-                            best_gain = max(best_gain, 20 * math.log10(gain))
+                            if 20 * math.log10(gain) > best_gain:
+                                best_gain, best_end = 20 * math.log10(gain), label
                         elif best_room is None or min(rooms) > min(best_room[1]):
                             best_room = ((pair_l, mirror_l, driver_l, bias_l), rooms)
                         if gain < wanted or min(rooms) < HEADROOM:
@@ -473,9 +641,10 @@ def styles(context, margins, gm_ids=None):
                         # pair and mirror at one unit each side, the second stage at three, the bias at six
                         cost = (2 * pair_l / pair_density[pair_l] + 2 * mirror_l / mirror_density[key]
                                 + 3 * driver_l / driver + 6 * bias_l / bias_density[bias_l])
-                        near = pole_room[pair_l, *key] * slowest[pair_l, choice] < parameters.mirror_pole_ratio * ugbw
+                        near = (pole_room[pair_l, *key, well] * slowest[pair_l, choice]
+                                < parameters.mirror_pole_ratio * ugbw)
                         style = Style(pair_l, mirror_l, driver_l, bias_l, cost, pair_gm_id, choice, bias_gm_id,
-                                      thermal_share, 20 * math.log10(gain), near)
+                                      thermal_share, 20 * math.log10(gain), near, well)
                         if not near:
                             found = style
                             break
@@ -488,8 +657,8 @@ def styles(context, margins, gm_ids=None):
         return found, len(crowded)
     if best_gain > -math.inf:
         raise Miss("dc_gain", best_gain, None, f"the screen's best length set reaches {best_gain:.2f} dB at its "
-                   f"worst point with the pair and tail {HEADROOM * 1e3:.0f} mV above VDsat; the longest lengths bind",
-                   lengths=False)
+                   f"worst point, {best_end}, with the pair and tail {HEADROOM * 1e3:.0f} mV above VDsat at the nominal "
+                   "common mode; the longest lengths bind", lengths=False)
     lengths, rooms = best_room
     part = "pair" if rooms[0] < rooms[1] else "tail"
     raise Miss(f"{part} headroom", min(rooms) * 1e3, None,
@@ -546,7 +715,7 @@ def build(context, style, state):
     driver_ng, driver_finger = fingers_of(driver_w, parameters.finger_um, 1)
 
     cc_units, cc_side = capacitor_units(context.passives.capacitors["typ", where.temperature], state.cc)
-    return Sizes(well=parameters.well, pair_l=style.pair_l, pair_ng=pair_ng, pair_finger=pair_finger,
+    return Sizes(well=style.well, pair_l=style.pair_l, pair_ng=pair_ng, pair_finger=pair_finger,
                  mirror_l=style.mirror_l, mirror_ng=mirror_ng, mirror_finger=mirror_finger,
                  driver_l=style.driver_l, driver_ng=driver_ng, driver_finger=driver_finger,
                  bias_l=style.bias_l, bias_finger=bias_finger, bias_ng=bias_ng, tail_ng=tail_ng,
@@ -664,13 +833,22 @@ def least_margin(context, sizes, bias):
     return min(two_stage.phase_margin(amplifier(context, sizes, bias, res, cap)) for res, cap in SPREAD)
 
 
-def evaluate(context, sizes):
-    biases = []
-    for where in context.points():
-        try:
-            biases.append(operating_point(context, sizes, where))
-        except TableError as error:
-            raise Miss("headroom", None, where, f"the operating point leaves the tables ({error})", lower=()) from None
+def evaluate(context, sizes, full=True):
+    """The operating point at every point, or at the loop's points. The ends of the load range share
+    the bias of their corner and temperature, because the load does not move it."""
+    biases, solved = [], context.solved
+    if len(solved) > SOLVED_MOST:
+        solved.clear()
+    devices = replace(sizes, cc_side=0.0, cc_units=0, rz_l=0.0)
+    for where in context.points() if full else context.loop_points():
+        key = (devices, replace(where, load=None, rows=None, end=""))
+        if key not in solved:
+            try:
+                solved[key] = operating_point(context, sizes, key[1])
+            except TableError as error:
+                raise Miss("headroom", None, where, f"the operating point leaves the tables ({error})",
+                           lower=()) from None
+        biases.append(replace(solved[key], where=where))
     return biases
 
 
@@ -686,13 +864,19 @@ def first_state(context, margins, style=None):
                  source_current=2 * pair_current)
 
 
-def check(context, style, state, margins, previous=None):
-    """(sizes, predictions, missed rows, Rz bound, Rz short) of a state."""
+def check(context, style, state, margins, previous=None, full=True):
+    """(sizes, predictions, missed rows, Rz choice, Rz bound, Rz short) of a state, at every point or at the
+    loop's points."""
     sizes = build(context, style, state)
-    biases = evaluate(context, sizes)
-    sizes, _, choice, bound, short = with_rz(context, sizes, biases, context.parameters.rz_choices, previous)
+    biases = evaluate(context, sizes, full)
+    # A check of every point keeps the loop's Rz, which the loop chose over its own points.
+    choices = context.parameters.rz_choices
+    if full and previous in choices:
+        choices = (previous,)
+    sizes, _, choice, bound, short = with_rz(context, sizes, biases, choices, previous)
     predictions = [predict(context, sizes, bias.where, bias) for bias in biases]
-    return sizes, predictions, misses_of(context.spec, ROWS, predictions, margins), choice, bound, short
+    share = context.parameters.range_share
+    return sizes, predictions, misses_of(context.spec, ROWS, predictions, margins, share), choice, bound, short
 
 
 def run_style(context, style, margins, log, start=None, stretch=None, ceiling=math.inf):
@@ -714,8 +898,9 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
 
     def step(number, state):
         sizes, predictions, misses, state.rz_choice, state.rz_bound, short = check(
-            context, style, state, margins, state.rz_choice if number > 1 else None)
-        pm = worst(spec, "phase_margin", predictions).figures["phase_margin"]
+            context, style, state, margins, state.rz_choice if number > 1 else None, full=False)
+        share = parameters.range_share
+        pm = judged(spec, "phase_margin", binding(spec, "phase_margin", predictions, margins, share), margins, share)
         last["misses"] = misses
         log.append((number, style, sizes, {name: worst(spec, name, predictions).figures[name] for name in ROWS},
                     misses, state.rz_bound, short))
@@ -725,7 +910,8 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
                 low = worst(spec, name, predictions)
                 raise Miss(name, low.figures[name], low.where, "the lengths give too little gain")
             if part:
-                low = min(predictions, key=lambda prediction: prediction.parts[name])
+                low = min((prediction for prediction in predictions if prediction.where.nominal),
+                          key=lambda prediction: prediction.parts[name])
                 if low.parts[name] < HEADROOM:
                     raise Miss(f"{part} headroom", low.parts[name] * 1e3, low.where,
                                f"VSD of the {part} is {low.parts[name] * 1e3:.0f} mV above VDsat", lower=())
@@ -763,16 +949,20 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
                        f"{high_current.where.label}", lower=(row, "supply_current"))
 
         # THERMAL NOISE AND CURRENT
-        white = max(prediction.parts["white"] for prediction in predictions)
+        # The white noise at an end of a range is weighed as its noise row is judged there.
+        quiet_points = [prediction for prediction in predictions if covers(spec.noise_100k, prediction.where)]
+        weight = lambda prediction: (judged(spec, "noise_100k", prediction, margins, share)
+                                     / prediction.figures["noise_100k"]) ** 2
+        white = max(prediction.parts["white"] * weight(prediction) for prediction in quiet_points)
         pair_current = state.pair_current * white / (thermal_goal * (1 - AIM))
 
         # FLICKER NOISE AND OFFSET: least total area for the flicker share
-        noisiest = max(predictions, key=lambda prediction: prediction.parts["flicker"])
+        noisiest = max(quiet_points, key=lambda prediction: prediction.parts["flicker"] * weight(prediction))
         frequency = noisiest.parts["frequency"]
         flicker_goal = (1 - style.thermal_share) * noise_goal * frequency
         pair_area, mirror_area = sizes.pair_w * sizes.pair_l, sizes.mirror_w * sizes.mirror_l
-        a = noisiest.parts["pair_flicker"] * pair_area
-        b = noisiest.parts["mirror_flicker"] * mirror_area
+        a = noisiest.parts["pair_flicker"] * pair_area * weight(noisiest)
+        b = noisiest.parts["mirror_flicker"] * mirror_area * weight(noisiest)
         root = math.sqrt(a) + math.sqrt(b)
         pair_need, mirror_need = math.sqrt(a) * root / flicker_goal, math.sqrt(b) * root / flicker_goal
         reasons = {"pair": "flicker noise at the noise_100k frequency", "mirror": "flicker noise at the noise_100k frequency"}
@@ -790,7 +980,7 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
             stretched = met(spec, "noise_integrated", loudest.figures["noise_integrated"]) or wanted > 4 * pair_need
             pair_need, reasons["pair"] = max(min(wanted, 4 * pair_need), pair_need, state.pair_area), \
                 "noise_integrated (stretch)"
-        offsets = max(predictions, key=lambda prediction: prediction.figures["offset_3sigma"])
+        offsets = worst(spec, "offset_3sigma", predictions)
         room = offset_goal - abs(offsets.parts["systematic"])
         if room <= 0:
             raise Miss("offset_3sigma", offsets.figures["offset_3sigma"], offsets.where,
@@ -815,9 +1005,9 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
                     reasons["current"] = floors.reasons["current"]
 
         # UNITY-GAIN FREQUENCY
-        slow = worst(spec, "ugbw", predictions)
-        cc = state.cc * slow.figures["ugbw"] * 1e6 / (ugbw_goal * (1 + AIM))
-        tight = slow.figures["ugbw"] * 1e6 <= ugbw_goal * (1 + 2 * AIM)
+        slow = judged(spec, "ugbw", binding(spec, "ugbw", predictions, margins, share), margins, share)
+        cc = state.cc * slow * 1e6 / (ugbw_goal * (1 + AIM))
+        tight = slow * 1e6 <= ugbw_goal * (1 + 2 * AIM)
         if stretch == "cmrr_1k" and floors.cc_held and cc > floors.cc_held:
             cc, tight = floors.cc_held, True
 
@@ -875,7 +1065,15 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
                 low = worst(spec, "phase_margin", predictions)
                 raise Miss("phase_margin", low.figures["phase_margin"], low.where, rz_short_text(short, parameters),
                            lower=())
-            return (sizes, predictions, state), state
+            # Settled at the loop's points: every end of the ranges is judged once, and the ends
+            # missed join the loop's points for the passes that follow.
+            whole = check(context, style, state, margins, state.rz_choice)
+            missed = missed_ends(spec, whole[1], margins, share)
+            if not missed and not whole[2]:
+                state.rz_choice, state.rz_bound = whole[3:5]
+                return (whole[0], whole[1], state), state
+            context.ends.update(missed)
+            return None, state
         return None, replace(proposal, source_current=source, source_raised=raised)
 
     def unsettled(state):
@@ -890,6 +1088,13 @@ def run_style(context, style, margins, log, start=None, stretch=None, ceiling=ma
     except Miss as miss:
         miss.rz = log[-1][5:7] if log else ("", None)
         raise
+
+
+def missed_ends(spec, predictions, margins, share):
+    """The ends of the ranges where a row judged there misses its goal at the margins."""
+    return {prediction.where for prediction in predictions if not prediction.where.nominal
+            and any(not met(spec, name, judged(spec, name, prediction, margins, share), margins[name])
+                    for name in prediction.where.rows)}
 
 
 def least_source(context, style, state, margins, keep=()):
@@ -1000,11 +1205,11 @@ def sizes_of(record):
         tail_ng=devices["m5"].ng, source_ng=devices["m7"].ng, cc_side=cc.w_um, cc_units=cc.units, rz_l=rz.l_um)
 
 
-def record_text(sizes, context, source, reasons, margins=()):
+def record_text(sizes, context, source, reasons, margins=(), feedback=None):
     """The sizing record, written by the record's own writer with each device's reason above it."""
     record = Record(Path(source), BLOCK, PORTS, context.bias_current * 1e6,
                     {device.name: device for device in devices(sizes)}, ("m1", "m2"), ("m3", "m4"), "suwen size",
-                    tuple(margins))
+                    tuple(margins), feedback)
     return dump(record, header=f"# Generated by suwen size from {source} (make size). Do not edit.", notes=reasons)
 
 
@@ -1012,8 +1217,9 @@ def margin_rows(result):
     """Each binding row's margin asked for, sized to and reached at its worst point, for the record."""
     spec, asked = result.context.spec, result.context.parameters.margins
     rows = []
+    nominal = [prediction for prediction in result.predictions if prediction.where.nominal]
     for name in ROWS:
-        low = worst(spec, name, result.predictions)
+        low = worst(spec, name, nominal)
         rows.append((name, {"unit": margin_unit(spec, name) or "fraction", "asked": float(asked[name]),
                             "sized_to": float(result.margins[name]),
                             "reached": reached(spec, name, low.figures[name]), "at": low.where.label}))
@@ -1021,7 +1227,9 @@ def margin_rows(result):
 
 
 def record_of(result, source):
-    return record_text(result.sizes, result.context, source, reasons(result), margin_rows(result))
+    farads, where = feedback(result.context, result.sizes, [prediction.parts["bias"] for prediction in result.predictions])
+    found = {"input_capacitance_pf": round(farads * 1e12, 4), "at": where.label}
+    return record_text(result.sizes, result.context, source, reasons(result), margin_rows(result), found)
 
 
 # STEP 8: SIZE FAULTS
@@ -1039,7 +1247,8 @@ def faulted(sizes, name):
 
 
 def predict_faults(context, sizes):
-    at = lambda name: [predict(context, faulted(sizes, name), where, exact=True) for where in context.points()]
+    at = lambda name: [predict(context, faulted(sizes, name), where, exact=True)
+                       for where in context.points(ranges=False)]
     return faults_of(FAULTS, at, (TableError, SizingError))
 
 
@@ -1152,9 +1361,19 @@ def size(context):
             failed.append((dict(margins), miss))
             return None
 
-    # FULL MARGINS
+    # FULL MARGINS, WITH EACH CHOICE OF GM/ID AND THERMAL SHARE
+    # A margin is lowered only where no choice holds them all, because another choice that holds
+    # them often draws less current than the first one does at lowered margins.
+    choices = [choice_of(parameters), *parameters.choices]
+    choice = choices[0]
     margins = dict(asked)
-    found = attempt(margins)
+    for choice in choices:
+        found = attempt(margins, choice if choice != choices[0] else None)
+        if found is not None:
+            break
+    if found is None:
+        choice = choices[0]
+        last = failed[0][1]  # the first choice's miss names the rows to lower
 
     # THE ROWS THAT MISSED AT THEIR LIMITS, THE OTHERS AT THEIR MARGINS
     # A miss names the rows whose margins could free it. Those go to their limits, and a miss
@@ -1163,18 +1382,17 @@ def size(context):
     for _ in range(parameters.margin_tries):
         if found is not None:
             break
-        new = [name for name in failed[-1][1].lower if name in asked and name not in named]
+        new = [name for name in last.lower if name in asked and name not in named]
         if not new:
             break
         named += new
         margins = {name: 0.0 if name in named else asked[name] for name in ROWS}
         found = attempt(margins)
+        last = failed[-1][1]
 
     # THE OTHER CHOICES OF GM/ID AND THERMAL SHARE, THEN EVERY ROW AT ITS LIMIT
     # The named rows stay at their limits and every other row keeps its margin as long as a choice
     # settles there, so that one row's miss does not take the others' margins.
-    choices = [choice_of(parameters), *parameters.choices]
-    choice = choices[0]
     stages = [margins] if named else []
     stages.append(dict(zero))
     for stage in stages:
@@ -1206,7 +1424,7 @@ def size(context):
     # THE LARGEST SHARE OF THE NAMED ROWS' MARGINS THAT HOLDS, BY BISECTION
     # Each step tries the length set that settled at the lower margins, not the whole search. Then
     # each named row on its own gets its whole margin back where that still settles.
-    if failed:
+    if failed and named:
         low, high = 0.0, 1.0
         for _ in range(parameters.margin_halvings):
             share = (low + high) / 2

@@ -81,7 +81,8 @@ def write(result, source, record_text):
     where = sizing.nominal(context)
     bias = sizing.operating_point(context, sizes, where)
     amp = sizing.amplifier(context, sizes, bias)
-    highest = sizing.worst(spec, "supply_current", result.predictions)
+    nominal = [prediction for prediction in result.predictions if prediction.where.nominal]
+    highest = sizing.worst(spec, "supply_current", nominal)
     area = sizing.area(context, sizes)
     style = result.style
 
@@ -131,6 +132,8 @@ def write(result, source, record_text):
         f"1/gm6 is {1 / amp.driver.gm:,.0f} ohm at this point. The pair's n-well is tied to "
         f"{'its sources' if sizes.well == 'tail' else 'vdd'}.",
         "",
+        *_feedback_lines(result),
+        "",
         "## Margins",
         "",
         "A margin is a preference, in dB for the gain, in degrees for the phase margin and as a fraction of the "
@@ -138,7 +141,7 @@ def write(result, source, record_text):
         "misses go to their limits and then get back the largest share of their margins that still settles. "
         f"{MARGIN_REASONS}",
         "",
-        *common.margins_table(spec, result.predictions, dict(parameters.margins), result.margins, TITLES),
+        *common.margins_table(spec, nominal, dict(parameters.margins), result.margins, TITLES),
         "",
         *_short_lines(spec, result),
         "## Binding rows",
@@ -147,11 +150,12 @@ def write(result, source, record_text):
         "worst cell from the limit, in dB for the gain, in degrees for the phase margin and as a fraction of "
         "the limit for the other rows.",
         "",
-        *_points_table(spec, result.predictions, sizing.ROWS),
+        *_points_table(spec, nominal, sizing.ROWS),
         "",
+        *_range_lines(result),
         "## Stretch rows",
         "",
-        *_points_table(spec, result.predictions, sizing.STRETCH[:-1]),
+        *_points_table(spec, nominal, sizing.STRETCH[:-1]),
         "",
         f"| Area estimate (um2) | {common.limit_text(spec.area)} | {area:,.0f} | "
         f"{_margin(spec, 'area', area) * 100:+.1f} % |",
@@ -162,7 +166,7 @@ def write(result, source, record_text):
         "",
     ]
     missed = [name for name in sizing.STRETCH[:-1]
-              if not sizing.met(spec, name, sizing.worst(spec, name, result.predictions).figures[name])]
+              if not sizing.met(spec, name, sizing.worst(spec, name, nominal).figures[name])]
     if area > sizing.limit_of(spec, "area"):
         missed.append("area")
     if missed:
@@ -172,7 +176,7 @@ def write(result, source, record_text):
             if name == "area":
                 lines.append(f"- area: {area:,.0f} um2 estimated.")
                 continue
-            low = sizing.worst(spec, name, result.predictions)
+            low = sizing.worst(spec, name, nominal)
             title, unit, form = TITLES[name]
             lines.append(f"- {name}: {form.format(low.figures[name])} {unit} at {low.where.label}. "
                          f"{STRETCH_REASONS[name]}")
@@ -215,7 +219,7 @@ def write(result, source, record_text):
                          f"{area:,.0f} (estimate) | {_margin(spec, name, area) * 100:+.1f} % |")
             continue
         title, unit, form = TITLES[name]
-        sized = sizing.worst(spec, name, result.predictions).figures[name]
+        sized = sizing.worst(spec, name, nominal).figures[name]
         lines.append(f"| {title} ({unit}) | {form.format(value)} | {_margin(spec, name, value) * 100:+.1f} % | "
                      f"{form.format(sized)} | {_margin(spec, name, sized) * 100:+.1f} % |")
 
@@ -246,9 +250,51 @@ MARGIN_REASONS = (
     "ngspice at tt (at most 10 %, doc/miller_ota/prediction.md) twice over.")
 
 
+def _nominal(result):
+    return [prediction for prediction in result.predictions if prediction.where.nominal]
+
+
+def _feedback_lines(result):
+    farads, where = sizing.feedback(result.context, result.sizes,
+                                    [prediction.parts["bias"] for prediction in result.predictions])
+    return [f"The capacitance at inn in an inverting amplifier is {farads * 1e12:.3f} pF at its largest ({where.label}), "
+            "M1's gate with the tail following inn by half, the mirror's diode swinging against its drain and "
+            f"{sizing.WIRING_F * 1e15:.0f} fF of routing. With resistive feedback, a capacitor of at least this "
+            "capacitance times Rin / Rf must sit across the feedback resistor, plus the same share of the "
+            "capacitance that the user's wiring, pads and protection add at inn. For a gain of -1 it is "
+            f"{farads * 1e12:.3f} pF."]
+
+
+def _range_lines(result):
+    """The rows judged at the ends of the operating ranges, each end's worst point over the corners and temperatures."""
+    context = result.context
+    spec, share = context.spec, context.parameters.range_share
+    ends = [prediction for prediction in result.predictions if not prediction.where.nominal]
+    if not ends:
+        return []
+    lines = ["## Operating ranges", "",
+             f"At each end of each range the rows that sign-off's range rows judge there are sized to "
+             f"{share * 100:g} % of their margins. Each cell is the worst prediction over the corners and "
+             "temperatures at that end.", "",
+             "| Range end | Row | Limit | Goal | Worst | At | Margin |", "|---|---|---|---|---|---|---|"]
+    kinds = {}
+    for prediction in ends:
+        kinds.setdefault(prediction.where.end, []).append(prediction)
+    for end, group in kinds.items():
+        for name in group[0].where.rows:
+            title, unit, form = TITLES[name]
+            low = sizing.worst(spec, name, group)
+            target = getattr(spec, name)
+            goal = common.goal(spec, name, result.margins[name] * share)
+            lines.append(f"| {end} | {title} ({unit}) | {common.limit_text(target)} | {form.format(goal)} | "
+                         f"{form.format(low.figures[name])} | {low.where.corner}, {low.where.temperature:g} degC | "
+                         f"{common.margin_text(spec, name, common.reached(spec, name, low.figures[name]))} |")
+    return [*lines, ""]
+
+
 def _margins_text(spec, result):
     asked = result.context.parameters.margins
-    short = common.short_of(spec, asked, result.predictions)
+    short = common.short_of(spec, asked, _nominal(result))
     if not short:
         return "every margin asked for is held" + ("" if result.margins == asked else
                                                     ", some rows sized to less and reaching more")
@@ -256,7 +302,7 @@ def _margins_text(spec, result):
 
 
 def _short_lines(spec, result):
-    short = common.short_of(spec, result.context.parameters.margins, result.predictions)
+    short = common.short_of(spec, result.context.parameters.margins, _nominal(result))
     if not short:
         return []
     return [f"The margins asked for could not all be held. Below them at their worst points: {', '.join(short)}.",

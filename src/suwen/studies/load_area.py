@@ -17,6 +17,8 @@ FOLDER = Path("build/load_area")
 LOADS_PF = (0.5, 1, 2, 3, 4, 5)
 CONDITIONS = re.compile(r"^\[conditions\]\n(?:(?!\[).*\n)*", re.MULTILINE)
 LOAD = re.compile(r'^load = ".*"$', re.MULTILINE)
+RANGES = re.compile(r"^\[ranges\]\n(?:(?!\[).*\n)*", re.MULTILINE)
+LOAD_RANGE = re.compile(r"^load = \[.*\]\n", re.MULTILINE)
 
 
 class StudyError(RuntimeError):
@@ -40,14 +42,21 @@ def label(load_pf):
 # SPECIFICATIONS
 
 def with_load(text, load_pf, source=SPEC):
-    """The specification's text with the load under [conditions] set to load_pf."""
+    """The specification's text with the load under [conditions] set to load_pf. The range of loads is
+    taken out, so that each load is sized on its own."""
+    ranges = RANGES.search(text)
+    if ranges:
+        text = text[:ranges.start()] + LOAD_RANGE.sub("", ranges[0]) + text[ranges.end():]
     section = CONDITIONS.search(text)
     if not section or len(LOAD.findall(section[0])) != 1:
         raise StudyError(f"{source}: [conditions] does not hold one line 'load = \"...\"'")
     changed = LOAD.sub(f'load = "{load_pf:g} pF"', section[0])
     text = text[:section.start()] + changed + text[section.end():]
-    if tomllib.loads(text)["conditions"]["load"] != f"{load_pf:g} pF":
+    data = tomllib.loads(text)
+    if data["conditions"]["load"] != f"{load_pf:g} pF":
         raise StudyError(f"{source}: field 'conditions.load' was not set to {load_pf:g} pF")
+    if "load" in data.get("ranges", {}):
+        raise StudyError(f"{source}: field 'ranges.load' was not taken out")
     return text
 
 

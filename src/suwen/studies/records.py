@@ -21,6 +21,7 @@ CC_FARADS = 0.5e-12  # at typ and 27 degC
 CC_STEP_UM = 0.1
 CC_UNITS = 3
 CC_UNIT_UM = 75.0  # 5625 um2, the most that MIM.g allows one device
+BIAS_ODD = 1.25  # the default's bias counts 4, 17 and 85 become 5, 21 and 107
 ROLE_COUNTS = re.compile(r"\b(\d+) fingers to the (\d+) of (\w+)")
 
 
@@ -55,6 +56,20 @@ def scaled(record, factor, names=None):
                                  for name in names})
 
 
+def bias_mirror(record):
+    """The devices whose roles quote their count against another's, and the devices quoted, by name."""
+    names = set()
+    for name, device in record.devices.items():
+        for match in ROLE_COUNTS.finditer(device.role):
+            names |= {name, match[3]}
+    return sorted(names)
+
+
+def odd_scaled(record, factor, names):
+    """The record with the counts of names times factor, each to the nearest odd count, halves up."""
+    return with_fingers(record, {name: 2 * math.floor(record.devices[name].ng * factor / 2) + 1 for name in names})
+
+
 # PASSIVES
 
 def model_of(record, model):
@@ -78,6 +93,24 @@ def capacitor_at_typ():
         raise RecordsError(str(error)) from None
 
 
+# PAIR WELL
+
+def pair_well(record):
+    """(net, record) of the pair's n-well moved to the other net it may take: vdd from tail, tail from vdd."""
+    first = record.devices[record.pair[0]]
+    tail = first.pins["s"]
+    vdd = {device.pins["b"] for name, device in record.devices.items()
+           if device.model == first.model and name not in record.pair}
+    if len(vdd) != 1:
+        raise RecordsError(f"{record.path}: the PMOS outside the pair sit in {len(vdd)} wells where one was expected")
+    vdd = vdd.pop()
+    net = vdd if first.pins["b"] == tail else tail
+    devices = dict(record.devices)
+    for name in record.pair:
+        devices[name] = dataclasses.replace(devices[name], pins={**devices[name].pins, "b": net})
+    return net, dataclasses.replace(record, devices=devices)
+
+
 # DERIVED RECORDS
 
 def derived(record, capacitor, rz_lengths):
@@ -85,15 +118,18 @@ def derived(record, capacitor, rz_lengths):
     cc, rz = model_of(record, "cap_cmim"), model_of(record, "rppd")
     side = round(CC_STEP_UM * round(capacitor.side_um(CC_FARADS) / CC_STEP_UM), 6)
     least, greatest = rz_lengths
+    well, moved = pair_well(record)
     return {
         "fingers_halved": scaled(record, 0.5),
         "fingers_doubled": scaled(record, 2),
         "pair_x4": scaled(record, 4, record.pair),
+        "bias_odd": odd_scaled(record, BIAS_ODD, bias_mirror(record)),
         "cc_0p5pf": with_device(record, cc, w_um=side, l_um=side, units=1),
         "cc_three_units": with_device(record, cc, w_um=CC_UNIT_UM, l_um=CC_UNIT_UM, units=CC_UNITS,
                                       role=f"Miller capacitor, {CC_UNITS} equal units in parallel, top plates on nz"),
         "rz_least": with_device(record, rz, l_um=float(least)),
         "rz_greatest": with_device(record, rz, l_um=float(greatest)),
+        f"well_{well}": moved,
     }
 
 

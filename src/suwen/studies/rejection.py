@@ -187,7 +187,7 @@ def predictions(spec, sizes, tables=None):
     try:
         context = sizing.context_for(spec, tables or Tables())
         found = {name: {} for name, *_ in FIGURES}
-        for where in context.points():
+        for where in context.points(ranges=False):
             figures = sizing.predict(context, sizes, where).figures
             for name in found:
                 found[name][label(where.corner, where.temperature)] = figures[name]

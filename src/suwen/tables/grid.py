@@ -59,7 +59,7 @@ class Grid:
     vgs: Sweep = Sweep(0.0, 1.32, 0.02)
     # fine steps where the input pair runs, coarse above
     vds: tuple = (Sweep(0.025, 0.3, 0.025), Sweep(0.4, 1.3, 0.1))
-    vsb: tuple = (0.0, 0.2, 0.4)
+    vsb: tuple = (0.0, 0.4, 0.8)  # up to the pair's VSB with its well on vdd, at 1.32 V and the lowest common mode
     temperatures: tuple = (-40.0, 27.0, 125.0)
 
     @property

@@ -12,6 +12,7 @@ from suwen.tables.store import TableError
 
 LINE = tuple(PSP_SUMS)  # quantities along one VGS line
 DIODE_PASSES = 50
+SURFACE_V = 0.8  # twice the Fermi potential, for the shape of the body effect between two VSB lines
 
 
 @dataclass(frozen=True)
@@ -253,15 +254,41 @@ class DeviceTable:
         return int(matches[0])
 
     def _line(self, index, vds, vsb):
-        """Quantities along VGS at one VDS and VSB, linear in both."""
+        """Quantities along VGS at one VDS and VSB, linear in VDS. Between two VSB lines each line is first
+        moved along VGS by its threshold's distance from the threshold at VSB, because the body effect
+        shifts the curves, and a current interpolated at one VGS across a 0.4 V step of VSB reads up to
+        17 % high in moderate inversion."""
         (i, wi), (j, wj) = bracket(self.vsb, vsb), bracket(self.vds, vds)
 
-        def bilinear(block):
-            lower = (1 - wj) * block[i, j] + wj * block[i, j + 1]
-            upper = (1 - wj) * block[i + 1, j] + wj * block[i + 1, j + 1]
-            return (1 - wi) * lower + wi * upper
+        def across(block, k):
+            return (1 - wj) * block[k, j] + wj * block[k, j + 1]
 
-        return bilinear(self.line[index]), float(bilinear(self.vth[index]))
+        lower, upper = across(self.line[index], i), across(self.line[index], i + 1)
+        if len(self.vsb) == 1:
+            return lower, float(across(self.vth[index], i))
+        low_vth, high_vth = float(across(self.vth[index], i)), float(across(self.vth[index], i + 1))
+        if wi <= 0.0:
+            return lower, low_vth
+        if wi >= 1.0:
+            return upper, high_vth
+        # the threshold as the square root of the surface potential plus VSB
+        roots = [math.sqrt(SURFACE_V + value) for value in (self.vsb[i], vsb, self.vsb[i + 1])]
+        wi = (roots[1] - roots[0]) / (roots[2] - roots[0])
+        vth = (1 - wi) * low_vth + wi * high_vth
+        return ((1 - wi) * self._moved(lower, vth - low_vth) + wi * self._moved(upper, vth - high_vth)), vth
+
+    def _moved(self, line, shift):
+        """A line read at VGS - shift, linear between the grid's VGS points and in the logarithm of
+        every quantity that is positive along the whole line. Past either end of the grid the end
+        value holds."""
+        step = self.vgs[1] - self.vgs[0]
+        position = np.clip((self.vgs - shift - self.vgs[0]) / step, 0.0, len(self.vgs) - 1.0)
+        below = np.minimum(position.astype(int), len(self.vgs) - 2)
+        weight = (position - below)[:, None]
+        positive = np.all(line > 0, axis=0)
+        logged = np.where(positive, np.log(np.where(positive, line, 1.0)), line)
+        found = (1 - weight) * logged[below] + weight * logged[below + 1]
+        return np.where(positive, np.exp(found), found)
 
     def _at_gm_id(self, index, gm_id, vds, vsb):
         line, vth = self._line(index, vds, vsb)

@@ -1,4 +1,4 @@
-# The default specification with a gain that the sizing must refuse, naming the dc_gain row.
+# The default specification with 61.5 dB of gain, out of reach while the pair's well was held on the tail.
 block = "miller_ota"
 
 # CONDITIONS
@@ -14,8 +14,9 @@ common_mode = "0.3 V"
 bias_current = "10 uA"
 
 # BINDING TARGETS
-# The best length set and choice of gm/ID reach 61.35 dB at their worst point in the sizing's screen, with
-# the pair and tail 50 mV above VDsat, and 61 dB is sized (gain_61.toml), so 61.5 dB lies just out of reach.
+# With the pair's well on the tail the best length set and choice of gm/ID reached 61.35 dB at their worst
+# point in the sizing's screen. The well on vdd gives the pair more VSD, and the sizing now holds 61.5 dB
+# with the gain's margin lowered.
 [target.dc_gain]
 min = "61.5 dB"
 

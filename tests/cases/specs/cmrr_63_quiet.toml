@@ -1,4 +1,5 @@
-# A 63 dB CMRR stretch row that a longer tail meets, with 25 uV of integrated noise (review R18-7).
+# A 63 dB CMRR stretch row that a longer tail met while the pair's well was on the tail, with 25 uV of
+# integrated noise (review R18-7). With the well on vdd the row is met without the longer tail.
 block = "miller_ota"
 
 # CONDITIONS

@@ -12,6 +12,13 @@ load = "2 pF"
 common_mode = "0.3 V"
 bias_current = "10 uA"
 
+# OPERATING RANGES
+[ranges]
+common_mode = ["0.25 V", "0.45 V"]
+output_from_rails = "0.25 V"
+load = ["0.5 pF", "4 pF"]
+bias_current = ["8 uA", "12 uA"]
+
 # BINDING TARGETS
 [target.dc_gain]
 min = "55 dB"

@@ -1,0 +1,70 @@
+# The default specification with its common-mode range widened to 0.15 V, which no length set's gain holds in the buffer.
+block = "miller_ota"
+
+# CONDITIONS
+# Every target runs at these corners and temperatures unless it names fewer corners.
+[conditions]
+supply = "1.2 V"
+supply_min = "1.08 V"
+supply_max = "1.32 V"
+temperatures = ["-40 degC", "27 degC", "125 degC"]
+corners = ["tt", "ss", "ff"]
+load = "2 pF"
+common_mode = "0.3 V"
+bias_current = "10 uA"
+
+# OPERATING RANGES
+# The gain, UGBW and phase margin hold at each end of each range at every corner and temperature,
+# and the noise at each end of the bias current's. The output runs from output_from_rails above vss
+# to as far below vdd.
+[ranges]
+common_mode = ["0.15 V", "0.45 V"]
+output_from_rails = "0.15 V"
+load = ["0.5 pF", "4 pF"]
+bias_current = ["8 uA", "12 uA"]
+
+# BINDING TARGETS
+[target.dc_gain]
+min = "55 dB"
+
+[target.ugbw]
+min = "10 MHz"
+
+[target.phase_margin]
+min = "60 deg"
+
+[target.noise_100k]
+max = "25 nV/rtHz"
+frequency = "100 kHz"
+
+[target.supply_current]
+max = "400 uA"
+
+# The offset stays within -5 mV and +5 mV.
+[target.offset_3sigma]
+max = "5 mV"
+statistic = "3sigma"
+samples = 40
+
+[target.startup]
+max = "10 us"
+
+# STRETCH TARGETS
+[stretch.cmrr_1k]
+min = "80 dB"
+frequency = "1 kHz"
+
+[stretch.psrr_1k]
+min = "70 dB"
+frequency = "1 kHz"
+
+[stretch.slew_rate]
+min = "10 V/us"
+
+[stretch.noise_integrated]
+max = "20 uV"
+band = ["1 Hz", "1 MHz"]
+
+# Area has no temperature.
+[stretch.area]
+max = "10000 um2"

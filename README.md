@@ -1,10 +1,10 @@
 # suwen
 
-Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, `doc/miller_ota/benches.md` its rejection, slew rate and input common-mode range at every corner, `doc/miller_ota/rejection.md` the sizing's CMRR, PSRR and slew predictions against sign-off at every point, `doc/miller_ota/cases.md` every specification case with the margins it reached and one case carried through sign-off, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
+Suwen sizes low-noise CMOS operational amplifiers on the IHP SG13G2 open PDK with the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and writes the views that a chip needs: the xschem schematic and its netlist, the ngspice testbenches and the KLayout layout. The first block is a two-stage Miller OTA for sensor front ends. Its sizes (`design/miller_ota/sizes.toml`) are made by `suwen size` from the specification, and `doc/miller_ota/sizing.md` gives the constraint that set each size and the prediction of every row. `doc/miller_ota/sized_block.md` gives what the sized block reached at sign-off, at its nominal points and at the ends of its operating ranges, `doc/miller_ota/benches.md` its rejection, slew rate, input common-mode range, output swing and inverting gain at every corner, `doc/miller_ota/rejection.md` the sizing's CMRR, PSRR and slew predictions against sign-off at every point, `doc/miller_ota/cases.md` every specification case with the margins it reached and one case carried through sign-off, and `doc/miller_ota/monte_carlo.md` its offset and rejection under mismatch. The hand-sized first cut that came before it is described in `doc/miller_ota/first_cut.md`.
 
-The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it. The generator draws any record that the sizing writes, and `make drawn` holds that on nine records of other sizes in `tests/cases/records/`.
+The layout (`doc/miller_ota/layout.md`) is drawn from the record by KLayout scripts, and `make check` holds the pair's matching, its tap rings, LU.b, the wide-metal spacings and the antenna rules on it. The generator draws any record that the sizing writes, and `make drawn` holds that on eleven records of other sizes in `tests/cases/records/`, one of them with the pair's well on the other net and one with three bias devices of odd finger count.
 
-The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`. Each row is sized to a margin inside its limit, 1.6 dB for the gain, 12 deg for the phase margin and 20 % for the others. The margins are preferences: where they can't all be held the sizing lowers the rows that miss towards their limits, and it refuses a specification only where a limit itself can't be met, naming the row, the best prediction and the constraint that binds. The record and the report give every margin asked for, sized to and reached. `suwen limits SPEC OUT` writes the sign-off limits file of a specification, and beside it a configuration that judges a build against it.
+The typed specification of the block is `specs/miller_ota.toml`, and `suwen spec specs/miller_ota.toml --limits signoff/miller_ota.limits.toml` prints it and compares it with the locked sign-off limits. The equation engine in `src/suwen/engine` holds the hand equations of the two-stage and folded-cascode amplifiers, their noise and their offset, in square-law and table mode (`doc/engine.md`). Its table mode reads the gm/ID tables that suwen sweeps from the kit with ngspice for both devices at every corner and temperature (`doc/tables.md`), and `suwen lookup` prints a device's bias and figures at a gm/ID. `suwen size specs/miller_ota.toml` (or `make size`) sizes the block from the specification with the engine and the tables, and writes the sizing record and its report under `build/`. Each row is sized to a margin inside its limit, 1.6 dB for the gain, 12 deg for the phase margin and 20 % for the others. The margins are preferences: where they can't all be held the sizing lowers the rows that miss towards their limits, and it refuses a specification only where a limit itself can't be met, naming the row, the best prediction and the constraint that binds. The record and the report give every margin asked for, sized to and reached. The specification's operating ranges (input common mode 0.25 to 0.45 V, output 0.25 V from either rail, load 0.5 to 4 pF and bias current 8 to 12 uA) are sized too: the gain, UGBW and phase margin hold at each end of each range, and the noise at each end of the bias current's, at every corner and temperature, and sign-off's `range_*` rows judge them on the extracted netlist. The report also gives the capacitance at the inverting input and the rule for the capacitor that resistive feedback needs across its feedback resistor. `suwen limits SPEC OUT --record RECORD` writes the sign-off limits file of a specification, and beside it a configuration that judges a build against it, with the range rows taken from the specification's ranges and the inverting row's capacitor from the record.
 
 ## Setting up a machine
 
@@ -12,7 +12,7 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the rows `range_cm_below` and `range_buffer_below` listed in `signoff/pending` | 14.2 min on a fresh clone |
+| `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the row `range_buffer_below` and the quartered pair's UGBW stays inside its row, both listed in `signoff/pending` | 14.2 min on a fresh clone |
 | `make test` | builds the tables and views, runs the unit tests, `make check` and `make drawn`, and then runs `make` | 20.5 min on a fresh clone as `.ci/run` runs it at 9b0983e on eight cores shared with a sign-off run (the tests 13.3 min, `make drawn` 68 s); 25.3 min on two cores at 55f3932, before the margins work (the tests 4.7 min) |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
@@ -24,14 +24,14 @@ Each target makes the Python environment and the tables that it reads when they 
 | Command | What it does | Needs | Time on 2 cores |
 |---|---|---|---|
 | `make tables` | builds the missing or stale gm/ID tables of the five corners under `build/tables/` | ngspice | 21 s from nothing, about 1 s while current |
-| `make size` | sizes the block from `specs/miller_ota.toml` and writes `build/design/miller_ota/sizes.toml` and `build/doc/miller_ota/sizing.md` | the tables | 5 s |
+| `make size` | sizes the block from `specs/miller_ota.toml` and writes `build/design/miller_ota/sizes.toml` and `build/doc/miller_ota/sizing.md` | the tables | 33 s (`make bench-size` on eight shared cores) |
 | `make built` | builds the schematic, symbol, netlist and layout under `build/` from the committed record (or one view with `make schematic`, `make netlist` or `make gds`) | xschem, KLayout | 3 s |
-| `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem, KLayout | 7 s |
+| `make views` | sizes the block and copies the record, the report, the schematic, the symbol and the netlist to their committed paths | the tables, xschem, KLayout | 39 s on eight shared cores |
 | `make signoff` | the same as `make` | as `make` | as `make` |
 | `make check` | runs the three checks of our own on the layout below, which `make test` runs too | signoff, KLayout | 10 s |
-| `make drawn` | draws the default record and the nine in `tests/cases/records/`, each under `build/drawn/NAME`, and judges each with `signoff run ... --only drc,lvs` and `make check`; `make test` runs it (`make drawn CORES=1` to use fewer cores) | signoff, xschem, KLayout | 186 s (3.1 min) in `.ci/run` |
-| `make records` | makes the records of `tests/cases/records/` again, two sized from specifications in `tests/cases/specs/` and seven derived from the default record | the tables | 8 s |
-| `make load-area` | sizes the default specification for loads of 0.5 to 5 pF, draws each and writes `build/load_area/table.md` | the tables, KLayout | 44 s on 8 cores |
+| `make drawn` | draws the default record and the eleven in `tests/cases/records/`, each under `build/drawn/NAME`, and judges each with `signoff run ... --only drc,lvs` and `make check`; `make test` runs it (`make drawn CORES=1` to use fewer cores) | signoff, xschem, KLayout | 213 s on two cores in the working clone |
+| `make records` | makes the records of `tests/cases/records/` again, two sized from specifications in `tests/cases/specs/` and nine derived from the default record | the tables | 13 s on eight shared cores |
+| `make load-area` | sizes the default specification for loads of 0.5 to 5 pF, one load at a time, draws each and writes `build/load_area/table.md` | the tables, KLayout | 199 s on four cores |
 | `make layout-check` | extracts the layout with `signoff extract` and checks the pair's centroids, the end dummies, the tap rings and the wiring capacitance of both inputs (`doc/miller_ota/layout.md`) | signoff | 4 s |
 | `make rules` | measures LU.b and the wide-metal spacings on the layout (`rules/`) | KLayout | 5 s |
 | `make antenna` | runs the kit's antenna deck on the layout and fails on any violation | KLayout | 3 s |

@@ -17,7 +17,7 @@ Every corner is one ngspice run. The deck loads `.lib cornerMOSlv.lib mos_<corne
 | finger | one finger of 2 um, stored per um of width |
 | VGS | 0 to 1.32 V in 20 mV |
 | VDS | 0.025 to 0.3 V in 25 mV, then 0.4 to 1.3 V in 0.1 V |
-| VSB | 0, 0.2, 0.4 V |
+| VSB | 0, 0.4, 0.8 V |
 | corner | tt, ss, ff, sf, fs |
 | temperature | -40, 27, 125 degC |
 

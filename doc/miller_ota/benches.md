@@ -17,24 +17,24 @@ The common-mode search moves vcm in 50 mV steps, halves the last step five times
 
 ## Figures at sign-off
 
-`make signoff` on a copy of the working tree at commit 9682425 with this work's changes not yet committed (the re-sized block, with M7 at 50 fingers) ran `signoff run signoff/miller_ota.toml` (signoff 1.6c). It ended SIGNOFF OPEN on `range_cm_below` and `range_buffer_below`, both listed in `signoff/pending`, and 11 of 11 faults were caught. Figures are on the extracted netlist.
+`signoff run signoff/miller_ota.toml` (signoff 1.6c) on a copy of the working tree before the commit of the operating ranges (the block sized for the ranges, with the pair's well on vdd) gave these figures on the extracted netlist. Of the rows below only `range_buffer_below` failed, as it is listed in `signoff/pending`.
 
 | Figure | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C | ff -40 C | ff 27 C | ff 125 C | Row |
 |---|---|---|---|---|---|---|---|---|---|---|
-| CMRR at 1 kHz (dB) | 93.0 | 80.4 | 67.8 | 107.3 | 84.5 | 75.3 | 82.3 | 75.5 | 62.2 | at least 80, stretch |
-| PSRR at 1 kHz (dB) | 83.9 | 84.3 | 85.0 | 77.6 | 78.0 | 79.0 | 88.7 | 89.1 | 89.4 | at least 70, stretch |
-| Slew rate, rising (V/us) | 8.07 | 8.17 | 7.96 | 6.08 | 6.64 | 6.94 | 9.24 | 9.30 | 8.82 |  |
-| Slew rate, falling (V/us) | 9.31 | 8.86 | 8.14 | 8.45 | 8.28 | 7.62 | 10.40 | 9.85 | 9.05 |  |
-| Slew rate, slower edge (V/us) | 8.07 | 8.17 | 7.96 | 6.08 | 6.64 | 6.94 | 9.24 | 9.30 | 8.82 | at least 10, stretch |
-| Margin below vcm, output held (mV) | 76.0 | 69.1 | 32.9 | 75.2 | 68.9 | 33.7 | 75.2 | 67.2 | 30.5 | at least 50 |
-| Margin above vcm, output held (mV) | 673 | 625 | 710 | 508 | 452 | 535 | 833 | 803 | 888 | at least 50 |
-| Margin below vcm, buffer (mV) | 45.1 | 40.1 | 18.2 | 45.7 | 40.5 | 18.4 | 44.3 | 39.3 | 17.7 | at least 50 |
-| Margin above vcm, buffer (mV) | 649 | 629 | 649 | 511 | 473 | 507 | 787 | 779 | 786 | at least 50 |
+| CMRR at 1 kHz (dB) | 82.5 | 77.9 | 72.3 | 80.8 | 76.8 | 72.4 | 80.6 | 76.8 | 71.4 | at least 80, stretch |
+| PSRR at 1 kHz (dB) | 82.4 | 83.4 | 86.1 | 75.6 | 76.1 | 77.6 | 87.9 | 89.4 | 94.7 | at least 70, stretch |
+| Slew rate, rising (V/us) | 9.52 | 9.60 | 9.46 | 6.91 | 7.59 | 8.09 | 10.86 | 10.90 | 10.54 |  |
+| Slew rate, falling (V/us) | 12.06 | 11.62 | 10.97 | 11.15 | 10.86 | 10.17 | 13.44 | 12.92 | 12.19 |  |
+| Slew rate, slower edge (V/us) | 9.52 | 9.60 | 9.46 | 6.91 | 7.59 | 8.09 | 10.86 | 10.90 | 10.54 | at least 10, stretch |
+| Margin below vcm, output held (mV) | 103.1 | 105.9 | 86.5 | 94.3 | 95.7 | 73.6 | 110.0 | 114.0 | 98.1 | at least 50 |
+| Margin above vcm, output held (mV) | 636 | 614 | 682 | 480 | 445 | 513 | 803 | 787 | 859 | at least 50 |
+| Margin below vcm, buffer (mV) | 52.4 | 47.6 | 24.9 | 51.2 | 46.4 | 23.9 | 53.2 | 48.5 | 26.0 | at least 50 |
+| Margin above vcm, buffer (mV) | 639 | 622 | 637 | 504 | 468 | 497 | 778 | 771 | 773 | at least 50 |
 
-- CMRR misses 80 dB at 4 of 9 points, worst 62.2 dB at ff and 125 degC. It falls by 25 to 32 dB from -40 to 125 degC at every corner. At 125 degC the pair is close to the edge of saturation, and the drain voltages of M1 and M2 part by a few millivolts (`doc/miller_ota/rejection.md`).
-- PSRR meets 70 dB everywhere, worst 77.6 dB at ss and -40 degC.
-- The slew rate misses 10 V/us at every point, worst 6.08 V/us at ss and -40 degC. The rising edge is the slower one everywhere.
-- With the output held, the margin below vcm misses 50 mV at the three 125 degC points, worst 30.5 mV at ff. In the buffer it misses at every point, worst 17.7 mV at ff and 125 degC. The margins above are at least 452 mV.
+- CMRR misses 80 dB at the six points at 27 and 125 degC, worst 71.4 dB at ff and 125 degC (`doc/miller_ota/rejection.md`).
+- PSRR meets 70 dB everywhere, worst 75.6 dB at ss and -40 degC.
+- The slew rate misses 10 V/us at the tt and ss points, worst 6.91 V/us at ss and -40 degC, and the rising edge is the slower one everywhere. The step takes the input to vcm + 0.4 V, past the high end of the common-mode range, where the tail runs out of headroom at 1.08 V with the pair's well on vdd.
+- With the output held, the margin below vcm now meets 50 mV everywhere, because the well on vdd gives the pair more VSD. In the buffer it misses at 27 and 125 degC, worst 23.9 mV at ss and 125 degC, while the range rows hold the gain above 55 dB at vcm 0.25 V.
 
 The rows `cmrr_1k_mismatch` and `psrr_1k_mismatch` run the two rejection benches under mismatch with 40 samples and are judged on every sample, so on the least. Each runs where its least sample reads least (ff and 125 degC for CMRR, ss and -40 degC for PSRR), and `make mc` checks that at all nine points and gives their tails (`doc/miller_ota/monte_carlo.md`). Where the matched CMRR is high, mismatch takes much more from it, and the spread in dB is skewed. At ff and -40 degC, 84.4 dB matched, 40 samples read mean - 3 sigma of 60.3 dB, while in `make mc` at 708691b, when the row sat there, no sample of 200 read below 76.4 dB. Mean - 3 sigma there says more about the skew than about the parts. `signoff sim signoff/miller_ota.toml cmrr --corner tt --at temp=-40,27 --samples 40`, run with the bench and layout of 6cecfed, read 81.3 to 115.3 dB at -40 degC and 77.9 to 102.8 dB at 27 degC, against 104.1 and 82.6 dB matched.
 
@@ -99,7 +99,7 @@ On the falling edge M1 is cut off. M2's gate holds still, so the tail does too, 
 
 Ctail is M2 cut off (its gate to source and well and its drain junction, from the pmos table at VSG = 0), M1's drain junction and M5's drain. With the well on vdd it is M2's gate to source and both source junctions instead. From the tables Ctail is 0.62 to 0.67 pF over the 9 points. In the model the rising edge is never the faster one, and the sign-off run agrees at every point.
 
-The rising edge is predicted within 20 % at 8 of 9 points after extraction, worst +28.5 % at ss and -40 degC (`doc/miller_ota/rejection.md`). Most of what is left is the tail current's sag. While the output rises the tail climbs to 0.77 to 0.96 V, so M5 keeps only 0.12 to 0.55 V of VSD, and a run on the schematic read I5 6 to 15 % under its value at vcm. M5 looked up in the table at that tail voltage loses only 1 to 12 %, and M7 dropped from 146 to 137 uA at the same time, so the gate that M5 and M7 share probably moves with the edge as well. The slew_rate row stays open in `signoff/pending`.
+For the block sized before the operating ranges, with the well on the tail, the rising edge was predicted within 20 % at 8 of 9 points after extraction, worst +28.5 % at ss and -40 degC. For the block sized for the ranges, with the well on vdd, it is predicted 20.5 to 48.8 % above the bench at every point (`doc/miller_ota/rejection.md`), because the step takes the input past the common-mode range and the tail runs out of headroom, which the model leaves out. Most of what is left is the tail current's sag. While the output rises the tail climbs to 0.77 to 0.96 V, so M5 keeps only 0.12 to 0.55 V of VSD, and a run on the schematic read I5 6 to 15 % under its value at vcm. M5 looked up in the table at that tail voltage loses only 1 to 12 %, and M7 dropped from 146 to 137 uA at the same time, so the gate that M5 and M7 share probably moves with the edge as well. The slew_rate row stays open in `signoff/pending`.
 
 ## Common-mode margins against VSD minus VDsat
 
@@ -114,11 +114,45 @@ The first-cut probe (`python -m suwen.studies.first_cut`, run on the record comm
 
 The margins are from the cmr bench on the same schematic. The pair loses 1 dB of loop gain while it still has 70 to 100 mV above VDsat, because its output resistance falls well before the edge of saturation. So holding VSD 50 mV above VDsat, as the sizing does, leaves the margin below vcm short when hot. In the buffer the second stage's headroom takes a further 13 to 29 mV.
 
-Above vcm the tail leaves saturation long before the loop gain at 1 Hz drops 1 dB. That gain is gm times the output resistance in each stage, which barely changes with the current, so it holds while the tail starves. A run made during the review of the benches (the cmr search on the schematic with a 0 V source in M5's drain, not kept in the repository) read the tail at 3.16 uA of its 40.14 uA at the upper edge at tt and 27 degC, with the unity-gain frequency at 1.85 MHz against 19.1 MHz at vcm. The margins above therefore overstate the range in which the block keeps its bandwidth and its CMRR, and they are open as `suwen:cmr_tail` until rows of UGBW and phase margin at the ends of the operating range hold them.
+Above vcm the tail leaves saturation long before the loop gain at 1 Hz drops 1 dB. That gain is gm times the output resistance in each stage, which barely changes with the current, so it holds while the tail starves. A run made during the review of the benches (the cmr search on the schematic with a 0 V source in M5's drain, not kept in the repository) read the tail at 3.16 uA of its 40.14 uA at the upper edge at tt and 27 degC, with the unity-gain frequency at 1.85 MHz against 19.1 MHz at vcm. The margins above therefore overstate the range in which the block keeps its bandwidth and its CMRR. The range rows now hold the UGBW and the phase margin at both ends of the specification's common-mode range (`range_ugbw_cm`, `range_pm_cm`), and `range_cmrr_cm` reads the CMRR there.
+
+## Output swing and inverting gain
+
+Two more benches hold the block in ordinary use, with the output away from vcm and with a resistive network on `inn`. Both place `inp` at vcm and load `out` with `cload`. The inverting bench uses 100 kOhm for the input and the feedback resistor, as the specification's rule for resistive feedback does. The swing bench uses 1 MOhm, because 100 kOhm from the output to the virtual ground loaded the second stage and cost 1.2 to 2.2 dB of the gain it reads (review of the operating ranges, R13-3). The sizing predicts the swing gain with the 1 MOhm load beside M6 and M7 (`HOLDING_OHMS`), and the gate current of the pair, about 0.17 nA at ff and 125 degC, moves the output by 0.17 mV across it, which the bench's centring removes.
+
+| Bench | Circuit | Figure |
+|---|---|---|
+| `swing.sp` | inverting gain of -1 about vcm with 1 MOhm resistors, the source on the input resistor set so that the output sits 0.25 V (`out_room`) above vss (`out_end=0`) or below vdd (`out_end=1`) | `vout`, the output's DC level, and `gain_db`, 20 log of \|v(out) / (v(inp) - v(inn))\| at 1 Hz |
+| `inverting.sp` | inverting gain of -1 with `cf` (default 1 pF) across the feedback resistor, the source at vcm, and Tian's two injections at the output as in `ac.sp` | `gain_db`, `ugbw_mhz` and `pm_deg` of the loop gain |
+
+The swing bench starts the source at 2 vcm minus the output's end and then moves it three times by the output's remaining distance from the end, which the closed-loop gain of -1 removes. It always prints `vout`. If the output is still more than 5 mV from its end, the bench echoes an error and prints no gain, so a clamped or undriven output can't pass the gain rows. The range rows set `out_end` and `out_room` from the specification's output range, and the inverting row sets `cf` to the sizing record's input capacitance rounded up to 10 fF (0.53 pF for the committed block). Before the operating ranges, without a feedback capacitor (`cf=0`), the inverting bench read 45.5 deg of phase margin at tt and 27 degC on the schematic of the earlier block, against 95.9 deg with 1 pF.
+
+### Bias current
+
+Every bench declares `.param ibias=10u` and sinks `{ibias}` from the `ibias` pin (the start-up bench scales its reference sink with it). The default must equal `bias_current` of the specification, which `tests/test_range_benches.py` checks for every deck in `benches/miller_ota`. signoff places the `at` parameters after the deck's own, and `suwen.sim.simulate` places its parameters just before the deck's `.end` for the same reason, because ngspice keeps the last value given to a parameter.
+
+### Second methods
+
+The comparisons below were made by the jobs of `tests/test_range_benches.py` and `tests/test_feedback.py` at tt and 27 degC on the schematic of the block sized for the operating ranges, run from the working tree before the issue's commit.
+
+| Bench | Second method | Bench | Second method | Bound |
+|---|---|---|---|---|
+| swing, output at 0.25 V | slope between two operating points with the source 2 mV either side of where a DC sweep puts the output at its end, with reltol 1e-8 and vntol 1e-12 | 61.820 dB | 61.819 dB | 1 dB |
+| swing, output at 0.95 V | the same | 62.277 dB | 62.276 dB | 1 dB |
+| inverting, phase margin | Middlebrook's voltage injection alone, -v(out)/v(feedback) | 93.89 deg | 95.16 deg | 2 deg |
+| inverting, UGBW | the same | 15.25 MHz | 15.04 MHz | 5 % |
+| op, supply current per unit of `ibias` | 1 + (W5 + W7)/W8 from the netlist (M5, M7 and M8 at L = 1 um) | 26.75 (216.67 uA at 8 uA, 323.68 uA at 12 uA) | 26.50 | 3 % |
+| capacitance at inn (`tests/cases/inverting_cin.sp`) | the sizing's input capacitance at the same point | 0.444 pF | 0.495 pF | -5 % to +25 % |
+
+The voltage injection reads high wherever the block's output impedance is not small against the network behind the probe. At 1 Hz it reads the loop gain 0.43 dB above Tian's 56.10 dB. Near the crossover Cc lowers the output impedance, but `cf` lowers the network's impedance as well, and on the earlier block the two margins differed by 0.28 deg at `cf=0`, 1.12 deg at 0.6 pF and 1.75 deg at 1 pF. The comparison is made at the bench's default of 1 pF, and the gain at 1 Hz is not compared.
+
+The capacitance at inn is read from the admittance that the two 100 kOhm resistors feed into the block at 100 kHz, and reads the same within 0.01 % with 1 MOhm resistors. The sizing's figure is M1's gate-source capacitance at half, because the tail follows inn by half, its gate-drain capacitance raised by the swing of the mirror's diode, its gate-to-well capacitance whole with the well on vdd, and 20 fF of routing. It is meant to lie above the circuit's, because a feedback capacitor too large adds phase lead while one too small adds lag.
+
+The stand-ins put each figure on either side of its limit by 0.1 in the row's unit. The swing stand-in has one gain below mid-supply and another above it, 54.9 and 55.1 dB at 1 Hz in both orders, so each end must read its own gain. The inverting stand-in has three poles and 0.6 pF on `inn`, with one time constant solved so that its gain, UGBW or phase margin lands on 54.9 or 55.1 dB, 9.9 or 10.1 MHz, or 59.9 or 60.1 deg, and the bench agrees with the model within 0.001 dB, 0.04 % and 0.01 deg. A stand-in clamped 50 mV short of either end must fail the swing bench, and an undriven output or a stand-in with a syntax error must fail both benches.
 
 ## Open points
 
-- `miller_ota:spec:range_cm_below` and `miller_ota:spec:range_buffer_below`: 30.5 and 17.7 mV at ff and 125 degC against 50 mV. The sizing must hold the pair's and M6's headroom at the low end of the range.
-- `suwen:cmr_tail`: the margins above are read on a gain that holds while the tail starves.
-- `suwen:cmrr_1k`, `suwen:cmrr_1k_mismatch` and `suwen:slew_rate`: the stretch rows missed above.
-- `suwen:rejection_prediction`: the engine's CMRR and slew predictions against the benches.
+- `miller_ota:spec:range_buffer_below`: 23.9 mV at ss and 125 degC against 50 mV, in the buffer, where the second stage's headroom takes part of the pair's margin.
+- `suwen:cmrr_1k`, `suwen:cmrr_1k_mismatch`, `suwen:range_cmrr_cm` and `suwen:slew_rate`: the stretch rows missed above.
+- `suwen:rejection_prediction`: the engine's CMRR, PSRR and slew predictions against the benches.
+- `suwen:feedback_rule`: the inverting row can't tell a feedback capacitor of half the rule's.

@@ -1,13 +1,13 @@
 # Layout of the Miller OTA
 
-The layout is drawn by `layout/miller_ota.py` from the sizing record. The cell measures 114.34 by 57.53 um (6,578.0 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows, and the two bias rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column. The generator draws any record that `suwen size` writes, and `make test` holds that on a list of records of other sizes (below).
+The layout is drawn by `layout/miller_ota.py` from the sizing record. The cell measures 108.08 by 59.33 um (6,412.4 um2). The left column holds, from the bottom, three rows of M6 under the mirror's two rows in a shared ptap ring, the pair's common-centroid array of four rows, and the three bias rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column. The generator draws any record that `suwen size` writes, and `make test` holds that on a list of records of other sizes (below).
 
 ## Matching
 
 - Every row ends in shorted dummy fingers that share the row's end diffusion, so the gate pitch holds to the row ends. A dummy's gate and its own diffusions are tied to the net of that end diffusion (tail in the pair, vss in the mirror, vss or out in the second stage, vdd or out in the bias rows), so it carries no current and the kit's LVS drops it.
 - The pair keeps ABBA over BAAB in every pair of rows. Each row has an inn strap above it and an inp strap below it, and each input joins its six straps with a Metal3 wire of the same length. inn leaves the array from its top strap and inp from its bottom strap, both on Metal2 to the left edge, so the two inputs see the same wires, turned by 180 degrees.
-- The pair's n-well keeps its own ntap ring on tail. A ptap guard ring on vss surrounds it, and an ntap ring on vdd in an n-well frame of its own surrounds the guard ring. Metal2 jumpers tie the guard ring to the mirror's ring and the frame to the bias rows' ring.
-- The bias rows spread the two-finger units of M8 (2), M5 (8) and M7 (25) evenly along the rows, with the odd finger of a device of odd count at a row end, so the ratios 4 : 16 : 50 see one gradient. Each of the two rows holds 2 fingers of M8, 8 of M5 and 25 of M7, and the upper one reads 77775577777755778877775577777755777 by device.
+- The pair's n-well keeps its own ntap ring, tied to the pair's bodies as the record gives them. A ptap guard ring on vss surrounds it, and an ntap ring on vdd in an n-well frame of its own surrounds the guard ring. Metal2 jumpers tie the guard ring to the mirror's ring and the frame to the bias rows' ring. A well on tail is joined by a via stack from the ring's top bar to the tail wire. A well on vdd shares the frame's two jumpers, which then start at the ring's top bar and take Via1 on all three bars, because jumpers of its own stood 0.115 um from the frame's vias and broke V1.b.
+- The bias rows spread the two-finger units of M8, M5 and M7 evenly along the rows, with the odd finger of a device of odd count at a row end, so the ratios see one gradient. The default's M8 (4), M5 (17) and M7 (85) fill three rows. A block with a third device of odd count, as in the sizing for 0.5 pF (M8 9, M5 53, M7 239), puts that odd finger at the end of the row above the middle cut, and the fold cuts there before it shares out the rest. Two rows can't take three odd ends, because two of them would meet under the shared strap, so such a block is drawn in three rows or more.
 
 ## Checks on the layout
 
@@ -64,37 +64,39 @@ Before commit a0d0ff4 the generator drew only the default sizes cleanly. The rec
 
 The re-sized block of the margins work gave a third cause. Its bias block of 79 fingers (M5 18, M7 57, M8 4 in an intermediate sizing) folded into no count of rows above one, because the cut nearest an even split fell inside a two-finger unit and left both rows that share the ibias strap ending on a signal net (out over tail at the first finger place). The cell grew to 170.92 by 52.33 um with the block in one row. `fold` now takes, where the nearest cuts clash, the cut within two fingers of them that leaves fewer row ends off the rail, whose dummies are contacted at the rail and put nothing beside the strap. That block then folds into 2 to 16 rows, and the search chose 2 (119.77 by 57.17 um).
 
-Two limits of the old channel were widened on the way. The capacitor is raised until its top plate reaches the island that joins it to Rz, so a small Cc beside a long Rz still connects, and the resistor may reach up to the vdd rail, not just to the foot of the bias rows. The sizing keeps Rz between the kit's least rppd length (0.5 um, `rppd_minL`) and 40 um, which the default block's channel holds upright (record `rz_greatest` below). A longer resistor would need bends, which the generator does not draw.
+Two limits of the old channel were widened on the way. The capacitor is raised until its top plate reaches the island that joins it to Rz, so a small Cc beside a long Rz still connects, and the resistor may reach up to the vdd rail, not just to the foot of the bias rows. The sizing keeps Rz between the kit's least rppd length (0.5 um, `rppd_minL`) and 40 um. Where the channel is too short for Rz upright, the bias rows are lifted off the pair's frame until the nz via stack keeps RAIL_GAP (0.6 um) from the vdd rail, so only a long Rz makes the cell taller (record `rz_greatest` below). A longer resistor would need bends, which the generator does not draw.
 
-`make drawn`, which `make test` runs after `make check`, builds each record of the list in `build/drawn/NAME` and judges it with `signoff run signoff/miller_ota.toml --only drc,lvs` and with `make check` (layout check, LU.b and wide-metal rules, and the kit's antenna deck). The records lie in `tests/cases/records/`, made by `make records`. Two are the sizing's own records of the two cases above. The others are derived from the default record: every device's finger count halved and doubled (finger width kept, pair counts held to multiples of four and mirror counts to multiples of two), the pair at four times its fingers, Cc of 0.5 pF as one unit, Cc as three units of 75 by 75 um (each at the MIM.g limit), and Rz at 0.5 um and at 40 um. A test holds the derived records equal to what `make records` makes from the committed default, so a re-size that leaves them stale fails. A record that fails is a listed miss only with a `suwen:drawn_NAME` row in `signoff/pending`, and none has one.
+`make drawn`, which `make test` runs after `make check`, builds each record of the list in `build/drawn/NAME` and judges it with `signoff run signoff/miller_ota.toml --only drc,lvs` and with `make check` (layout check, LU.b and wide-metal rules, and the kit's antenna deck). The records lie in `tests/cases/records/`, made by `make records`. Two are the sizing's own records of the two cases above. The others are derived from the default record: every device's finger count halved and doubled (finger width kept, pair counts held to multiples of four and mirror counts to multiples of two), the pair at four times its fingers, M8, M5 and M7 at 1.25 times theirs to the nearest odd count (`bias_odd`), Cc of 0.5 pF as one unit, Cc as three units of 75 by 75 um (each at the MIM.g limit), Rz at 0.5 um and at 40 um, and the pair's n-well on the other net, now on the tail since the default ties it to vdd (`well_tail`). A test holds the derived records equal to what `make records` makes from the committed default, so a re-size that leaves them stale fails. A record that fails is a listed miss only with a `suwen:drawn_NAME` row in `signoff/pending`, and none has one.
 
-`make drawn` on the working tree at commit a2f0877 with the rising-edge change not yet committed, on eight cores, judged them in 69 s. The default and the two case records were re-sized by that work, and the derived records follow the new default:
+`make drawn` on the working tree before the commit of the operating ranges judged them in 213 s on two cores, `bias_odd` included. The default and the two case records were re-sized by that work, and the derived records follow the new default:
 
 | Record | Cell (um) | Area (um2) | DRC | LVS | Layout check, rules, antenna |
 |---|---|---|---|---|---|
-| default | 114.34 x 57.53 | 6,578 | pass | pass | pass |
-| cc_0p5pf | 81.24 x 57.53 | 4,674 | pass | pass | pass |
-| cc_three_units | 279.40 x 76.23 | 21,299 | pass | pass | pass |
-| fingers_doubled | 158.70 x 57.53 | 9,130 | pass | pass | pass |
-| fingers_halved | 92.93 x 57.53 | 5,346 | pass | pass | pass |
-| heavy_slow | 291.28 x 75.13 | 21,884 | pass | pass | pass |
-| light_slow_quiet | 293.08 x 73.43 | 21,521 | pass | pass | pass |
-| pair_x4 | 172.30 x 67.29 | 11,594 | pass | pass | pass |
-| rz_greatest | 114.34 x 57.53 | 6,578 | pass | pass | pass |
-| rz_least | 114.34 x 57.53 | 6,578 | pass | pass | pass |
+| default | 108.08 x 59.33 | 6,412 | pass | pass | pass |
+| bias_odd | 106.92 x 62.17 | 6,647 | pass | pass | pass |
+| cc_0p5pf | 78.68 x 59.33 | 4,668 | pass | pass | pass |
+| cc_three_units | 276.84 x 76.23 | 21,104 | pass | pass | pass |
+| fingers_doubled | 150.63 x 62.17 | 9,365 | pass | pass | pass |
+| fingers_halved | 95.89 x 49.29 | 4,726 | pass | pass | pass |
+| heavy_slow | 363.76 x 69.43 | 25,256 | pass | pass | pass |
+| light_slow_quiet | 299.92 x 69.83 | 20,943 | pass | pass | pass |
+| pair_x4 | 147.96 x 64.33 | 9,518 | pass | pass | pass |
+| rz_greatest | 108.08 x 59.60 | 6,442 | pass | pass | pass |
+| rz_least | 108.08 x 59.33 | 6,412 | pass | pass | pass |
+| well_tail | 108.08 x 59.33 | 6,412 | pass | pass | pass |
 
-The default specification sized for other loads gives these cells (`make load-area` on the same working tree). From 0.5 to 5 pF the cell stays between 6,465 and 7,082 um2, and Cc between 51.3 and 55.1 um a side.
+The default specification sized for one load at a time, its load range taken out, gives these cells (`make load-area` on the same working tree, on four cores). From 0.5 to 5 pF the cell stays between 5,279 and 7,451 um2, and Cc between 44.4 and 48.9 um a side. The 2 pF row differs from the default block, which is sized for the whole load range.
 
 | Load (pF) | Sized | Cc side x units | Pair fingers | Cell (um) | Area (um2) |
 |---|---|---|---|---|---|
-| 0.5 | yes | 55.1 um x 1 | 60 | 117.50 x 56.37 | 6623 |
-| 1 | yes | 51.5 um x 1 | 92 | 114.54 x 59.33 | 6796 |
-| 2 | yes | 51.3 um x 1 | 92 | 114.34 x 57.53 | 6578 |
-| 3 | yes | 53.1 um x 1 | 56 | 115.67 x 55.89 | 6465 |
-| 4 | yes | 52.8 um x 1 | 56 | 110.52 x 59.57 | 6584 |
-| 5 | yes | 53 um x 1 | 56 | 113.19 x 62.57 | 7082 |
+| 0.5 | yes | 46.5 um x 1 | 72 | 103.66 x 50.93 | 5279 |
+| 1 | yes | 44.4 um x 1 | 72 | 116.79 x 54.65 | 6383 |
+| 2 | yes | 44.4 um x 1 | 72 | 120.08 x 62.05 | 7451 |
+| 3 | yes | 45.6 um x 1 | 112 | 126.62 x 50.21 | 6358 |
+| 4 | yes | 47.3 um x 1 | 76 | 106.62 x 63.97 | 6820 |
+| 5 | yes | 48.9 um x 1 | 68 | 114.70 x 50.13 | 5750 |
 
-At 5 pF the phase margin can't hold its full 12 deg within the supply current's goal, so the sizing holds it 10.5 deg above its limit and reaches 10.7 deg (review of the sized block, D1). The case is kept in `tests/cases/specs/load_5pf.toml` and carried through sign-off in `doc/miller_ota/cases.md`.
+Every load now holds every margin asked for, 5 pF included, because every choice of gm/ID is tried at the full margins before a margin is lowered.
 
 ## Planted fault
 

@@ -6,52 +6,52 @@ Each specification is sized by `suwen size`, its record is drawn as an xschem sc
 
 | Specification | Sized | Below its margins | Supply current, predicted worst (uA) | Supply current, ngspice at tt (uA) | Largest error |
 |---|---|---|---|---|---|
-| specs/miller_ota.toml | yes | none | 180.9 | 178.3 | +10.4 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/light_fast.toml | yes | dc_gain, phase_margin | 232.1 | 226.9 | +6.3 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/heavy_slow.toml | yes | none | 303.2 | 298.7 | +21.2 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/light_slow_quiet.toml | yes | none | 251.3 | 247.4 | +23.2 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/heavy_fast.toml | yes | dc_gain, phase_margin | 488.1 | 477.0 | +9.7 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/light_fast_load.toml | yes | none | 226.5 | 221.4 | +21.8 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/tight_phase_quiet.toml | yes | none | 567.3 | 562.9 | +16.0 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/heavy_slow_low_current.toml | yes | none | 76.8 | 75.8 | +11.9 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/noise_loose.toml | yes | none | 163.4 | 160.5 | +7.6 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/load_5pf.toml | yes | phase_margin | 300.1 | 295.7 | +16.6 % (Offset, mean + 3 sigma (mV)) |
-| tests/cases/specs/beyond_reach_gain.toml | no (row dc_gain) | | | | |
+| specs/miller_ota.toml | yes | none | 274.1 | 270.2 | +20.7 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_fast.toml | yes | none | 163.2 | 160.4 | +12.2 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_slow.toml | yes | none | 283.9 | 281.9 | +30.4 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_slow_quiet.toml | yes | none | 212.2 | 210.3 | +29.1 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_fast.toml | yes | dc_gain | 381.0 | 372.4 | +14.4 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/light_fast_load.toml | yes | none | 184.5 | 182.8 | +12.1 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/tight_phase_quiet.toml | yes | none | 527.4 | 523.5 | +36.3 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/heavy_slow_low_current.toml | yes | none | 71.6 | 71.1 | +17.5 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/noise_loose.toml | yes | none | 114.0 | 112.1 | +15.5 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/load_5pf.toml | yes | none | 184.0 | 180.0 | +21.8 % (Offset, mean + 3 sigma (mV)) |
+| tests/cases/specs/beyond_reach_gain.toml | yes | dc_gain | 231.1 | 228.5 | +19.7 % (Offset, mean + 3 sigma (mV)) |
 
 ## specs/miller_ota.toml
 
-Record 2699207d10fe349e.
+Record 0f52989f52c9ba61.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1339.7 | 1321.1 | +1.4 % | yes | yes |
-| UGBW (MHz) | 21.395 | 21.417 | -0.1 % | yes | yes |
-| Phase margin (deg) | 88.8 | 90.817 | -2.2 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.203 | 14.205 | -0.0 % | yes | yes |
-| Supply current (uA) | 178.3 | 178.31 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.4608 | 1.3229 | +10.4 % | yes | no |
+| DC gain (V/V) | 1342.6 | 1341.1 | +0.1 % | yes | yes |
+| UGBW (MHz) | 24.558 | 24.44 | +0.5 % | yes | yes |
+| Phase margin (deg) | 88.207 | 89.403 | -1.3 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 15.22 | 15.175 | +0.3 % | yes | yes |
+| Supply current (uA) | 270.23 | 270.24 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.5973 | 1.3234 | +20.7 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 5.15 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 51.0 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 15.25 deg | ff, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 23.8 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 31.5 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 60.8 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.2 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 180.9 uA at its worst point.
+The predicted supply current is 274.1 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.42 | at least 55 | yes |
-| ugbw | 21.42 | at least 10 | yes |
-| phase_margin | 90.82 | at least 60 | yes |
-| noise_100k | 14.2 | at most 25 | yes |
-| supply_current | 178.3 | at most 400 | yes |
+| dc_gain | 62.55 | at least 55 | yes |
+| ugbw | 24.44 | at least 10 | yes |
+| phase_margin | 89.4 | at least 60 | yes |
+| noise_100k | 15.18 | at most 25 | yes |
+| supply_current | 270.2 | at most 400 | yes |
 | offset_3sigma | 1.323 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
@@ -59,355 +59,390 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_fast.toml
 
-Record c5ef94cd644e9ecb.
+Record ebade90c36b384ba.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 814.8 | 805.32 | +1.2 % | yes | yes |
-| UGBW (MHz) | 39.668 | 37.998 | +4.4 % | yes | yes |
-| Phase margin (deg) | 79.368 | 79.846 | -0.6 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 22.012 | 22.031 | -0.1 % | yes | yes |
-| Supply current (uA) | 226.89 | 226.88 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 2.8678 | 2.6967 | +6.3 % | yes | yes |
+| DC gain (V/V) | 943.86 | 936.98 | +0.7 % | yes | yes |
+| UGBW (MHz) | 40.746 | 40.555 | +0.5 % | yes | yes |
+| Phase margin (deg) | 88.031 | 88.76 | -0.8 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 23.385 | 23.333 | +0.2 % | yes | yes |
+| Supply current (uA) | 160.35 | 160.35 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 2.851 | 2.5404 | +12.2 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 0.60 dB | 0.62 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 22.1 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 4.50 deg | 5.21 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 32.4 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 42.0 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 30.6 % | ss, -40 degC |
-| startup | 20.0 % | 20.0 % | 99.6 % | ss, 125 degC |
-
-Below the margins asked for at their worst points: dc_gain, phase_margin.
-
-The predicted supply current is 232.1 uA at its worst point.
-
-| Binding row | ngspice | Limit | Met |
-|---|---|---|---|
-| dc_gain | 58.12 | at least 55 | yes |
-| ugbw | 38 | at least 20 | yes |
-| phase_margin | 79.85 | at least 60 | yes |
-| noise_100k | 22.03 | at most 40 | yes |
-| supply_current | 226.9 | at most 400 | yes |
-| offset_3sigma | 2.697 | within 5 | yes |
-| startup | 0 | at most 10 | yes |
-
-Misses: none.
-
-## tests/cases/specs/heavy_slow.toml
-
-Record 7db77e878b24963a.
-
-| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
-|---|---|---|---|---|---|
-| DC gain (V/V) | 1086.3 | 1078.2 | +0.8 % | yes | yes |
-| UGBW (MHz) | 9.6622 | 9.5626 | +1.0 % | yes | yes |
-| Phase margin (deg) | 95.076 | 96.425 | -1.4 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4577 | 9.4604 | -0.0 % | yes | yes |
-| Supply current (uA) | 298.69 | 298.69 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0743 | 0.88632 | +21.2 % | yes | no |
-
-| Margin | Asked | Sized to | Reached | At |
-|---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 3.01 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 20.9 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 12.16 deg | ss, 125 degC |
-| noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 62.1 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 71.9 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 98.2 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 2.26 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.0 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.63 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 27.7 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 59.2 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 31.4 % | ss, -40 degC |
+| startup | 20.0 % | 20.0 % | 99.5 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 303.2 uA at its worst point.
+The predicted supply current is 163.2 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 60.65 | at least 55 | yes |
-| ugbw | 9.563 | at least 5 | yes |
-| phase_margin | 96.43 | at least 60 | yes |
-| noise_100k | 9.46 | at most 15 | yes |
-| supply_current | 298.7 | at most 800 | yes |
-| offset_3sigma | 0.8863 | within 5 | yes |
+| dc_gain | 59.43 | at least 55 | yes |
+| ugbw | 40.55 | at least 20 | yes |
+| phase_margin | 88.76 | at least 60 | yes |
+| noise_100k | 23.33 | at most 40 | yes |
+| supply_current | 160.4 | at most 400 | yes |
+| offset_3sigma | 2.54 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).
+
+## tests/cases/specs/heavy_slow.toml
+
+Record 23ae7f4c413f02d3.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1472.7 | 1469 | +0.3 % | yes | yes |
+| UGBW (MHz) | 9.2291 | 9.2432 | -0.2 % | yes | yes |
+| Phase margin (deg) | 90.664 | 91.737 | -1.2 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4155 | 9.389 | +0.3 % | yes | yes |
+| Supply current (uA) | 281.94 | 281.89 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0499 | 0.80518 | +30.4 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 1.60 dB | 5.84 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 21.1 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.20 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 21.2 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 64.5 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.7 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 98.1 % | ss, 125 degC |
+
+Every margin asked for is held.
+
+The predicted supply current is 283.9 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 63.34 | at least 55 | yes |
+| ugbw | 9.243 | at least 5 | yes |
+| phase_margin | 91.74 | at least 60 | yes |
+| noise_100k | 9.389 | at most 15 | yes |
+| supply_current | 281.9 | at most 800 | yes |
+| offset_3sigma | 0.8052 | within 5 | yes |
+| startup | 0.1557 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_slow_quiet.toml
 
-Record 2abfdb0a38384cfb.
+Record 9ed5dbbb7f10bc5d.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1088 | 1079.9 | +0.7 % | yes | yes |
-| UGBW (MHz) | 12.151 | 12.097 | +0.4 % | yes | yes |
-| Phase margin (deg) | 113.04 | 115.17 | -1.9 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 9.4578 | 9.4617 | -0.0 % | yes | yes |
-| Supply current (uA) | 247.42 | 247.42 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0546 | 0.85607 | +23.2 % | yes | no |
+| DC gain (V/V) | 1445.1 | 1440.2 | +0.3 % | yes | yes |
+| UGBW (MHz) | 13.062 | 13.161 | -0.8 % | yes | yes |
+| Phase margin (deg) | 115.35 | 116.59 | -1.1 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.4178 | 9.392 | +0.3 % | yes | yes |
+| Supply current (uA) | 210.26 | 210.26 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0527 | 0.8156 | +29.1 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 3.05 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 20.6 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 14.41 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 21.3 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 68.6 % | ff, 125 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 71.3 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 97.9 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 5.69 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.9 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.36 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 21.2 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 73.5 % | ff, 125 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.7 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 98.1 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 251.3 uA at its worst point.
+The predicted supply current is 212.2 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 60.67 | at least 55 | yes |
-| ugbw | 12.1 | at least 5 | yes |
-| phase_margin | 115.2 | at least 60 | yes |
-| noise_100k | 9.462 | at most 15 | yes |
-| supply_current | 247.4 | at most 800 | yes |
-| offset_3sigma | 0.8561 | within 5 | yes |
+| dc_gain | 63.17 | at least 55 | yes |
+| ugbw | 13.16 | at least 5 | yes |
+| phase_margin | 116.6 | at least 60 | yes |
+| noise_100k | 9.392 | at most 15 | yes |
+| supply_current | 210.3 | at most 800 | yes |
+| offset_3sigma | 0.8156 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/heavy_fast.toml
 
-Record c273409850f06689.
+Record bd556686e240303f.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 874.88 | 859.83 | +1.7 % | yes | yes |
-| UGBW (MHz) | 37.858 | 35.295 | +7.3 % | yes | yes |
-| Phase margin (deg) | 70.837 | 73.311 | -3.4 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 19.543 | 19.562 | -0.1 % | yes | yes |
-| Supply current (uA) | 477 | 476.99 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 2.44 | 2.2236 | +9.7 % | yes | yes |
+| DC gain (V/V) | 844.68 | 836.19 | +1.0 % | yes | yes |
+| UGBW (MHz) | 39.989 | 38.585 | +3.6 % | yes | yes |
+| Phase margin (deg) | 83.689 | 85.329 | -1.9 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 21.117 | 21.079 | +0.2 % | yes | yes |
+| Supply current (uA) | 372.44 | 372.43 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 2.5533 | 2.2328 | +14.4 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 0.20 dB | 0.93 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 20.8 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 1.50 deg | 1.79 deg | ff, 125 degC |
-| noise_100k | 20.0 % | 20.0 % | 39.3 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 39.0 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 40.8 % | ff, 125 degC |
+| dc_gain | 1.60 dB | 0.80 dB | 1.28 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.66 deg | ff, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 34.7 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 52.4 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 36.0 % | ff, 125 degC |
 | startup | 20.0 % | 20.0 % | 99.5 % | ss, 125 degC |
 
-Below the margins asked for at their worst points: dc_gain, phase_margin.
+Below the margins asked for at their worst points: dc_gain.
 
-The predicted supply current is 488.1 uA at its worst point.
+The predicted supply current is 381.0 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 58.69 | at least 55 | yes |
-| ugbw | 35.3 | at least 20 | yes |
-| phase_margin | 73.31 | at least 60 | yes |
-| noise_100k | 19.56 | at most 40 | yes |
-| supply_current | 477 | at most 800 | yes |
-| offset_3sigma | 2.224 | within 5 | yes |
+| dc_gain | 58.45 | at least 55 | yes |
+| ugbw | 38.59 | at least 20 | yes |
+| phase_margin | 85.33 | at least 60 | yes |
+| noise_100k | 21.08 | at most 40 | yes |
+| supply_current | 372.4 | at most 800 | yes |
+| offset_3sigma | 2.233 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
-Misses: none.
+Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/light_fast_load.toml
 
-Record 4ebc59f461478e91.
+Record 013c0e99e300e0b3.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1135.6 | 1130.8 | +0.4 % | yes | yes |
-| UGBW (MHz) | 30.758 | 33.015 | -6.8 % | yes | yes |
-| Phase margin (deg) | 88.035 | 85.173 | +3.4 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 15.186 | 15.185 | +0.0 % | yes | yes |
-| Supply current (uA) | 221.4 | 221.39 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.2919 | 1.0605 | +21.8 % | yes | no |
+| DC gain (V/V) | 910 | 898.99 | +1.2 % | yes | yes |
+| UGBW (MHz) | 30.012 | 30.73 | -2.3 % | yes | yes |
+| Phase margin (deg) | 88.045 | 89.974 | -2.1 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 16.168 | 16.153 | +0.1 % | yes | yes |
+| Supply current (uA) | 182.83 | 182.82 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.9717 | 1.7595 | +12.1 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 3.42 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 21.4 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 14.33 deg | ss, 125 degC |
-| noise_100k | 20.0 % | 20.0 % | 23.7 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 43.4 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 64.8 % | ff, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 1.62 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 21.2 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 13.56 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 20.1 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 53.9 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 52.5 % | ss, -40 degC |
 | startup | 20.0 % | 20.0 % | 99.4 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 226.5 uA at its worst point.
+The predicted supply current is 184.5 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 61.07 | at least 55 | yes |
-| ugbw | 33.01 | at least 15 | yes |
-| phase_margin | 85.17 | at least 60 | yes |
-| noise_100k | 15.19 | at most 25 | yes |
-| supply_current | 221.4 | at most 400 | yes |
-| offset_3sigma | 1.06 | within 5 | yes |
+| dc_gain | 59.08 | at least 55 | yes |
+| ugbw | 30.73 | at least 15 | yes |
+| phase_margin | 89.97 | at least 60 | yes |
+| noise_100k | 16.15 | at most 25 | yes |
+| supply_current | 182.8 | at most 400 | yes |
+| offset_3sigma | 1.759 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/tight_phase_quiet.toml
 
-Record 9eddf4739cf5c778.
+Record efd940769601f37f.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1085.8 | 1082 | +0.3 % | yes | yes |
-| UGBW (MHz) | 20.965 | 21.482 | -2.4 % | yes | yes |
-| Phase margin (deg) | 99.1 | 101.92 | -2.8 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 8.8804 | 8.8786 | +0.0 % | yes | yes |
-| Supply current (uA) | 563.14 | 562.91 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.0046 | 0.86574 | +16.0 % | yes | no |
+| DC gain (V/V) | 1624.8 | 1618.9 | +0.4 % | yes | yes |
+| UGBW (MHz) | 22.005 | 22.728 | -3.2 % | yes | yes |
+| Phase margin (deg) | 103.46 | 105.35 | -1.8 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 9.3979 | 9.3661 | +0.3 % | yes | yes |
+| Supply current (uA) | 523.66 | 523.46 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0964 | 0.80411 | +36.3 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 3.12 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 21.4 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 13.34 deg | ss, 125 degC |
-| noise_100k | 20.0 % | 20.0 % | 26.4 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 29.1 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 33.5 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 99.1 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 6.41 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.5 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 14.51 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 20.9 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 34.1 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 24.3 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 567.3 uA at its worst point.
+The predicted supply current is 527.4 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 60.68 | at least 55 | yes |
-| ugbw | 21.48 | at least 10 | yes |
-| phase_margin | 101.9 | at least 70 | yes |
-| noise_100k | 8.879 | at most 15 | yes |
-| supply_current | 562.9 | at most 800 | yes |
-| offset_3sigma | 0.8657 | within 2 | yes |
-| startup | 0.3097 | at most 10 | yes |
+| dc_gain | 64.18 | at least 55 | yes |
+| ugbw | 22.73 | at least 10 | yes |
+| phase_margin | 105.3 | at least 70 | yes |
+| noise_100k | 9.366 | at most 15 | yes |
+| supply_current | 523.5 | at most 800 | yes |
+| offset_3sigma | 0.8041 | within 2 | yes |
+| startup | 0.3163 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/heavy_slow_low_current.toml
 
-Record 86395113ea97a393.
+Record 1d89d42ef847fb08.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1341.2 | 1323.1 | +1.4 % | yes | yes |
-| UGBW (MHz) | 7.9352 | 8.0153 | -1.0 % | yes | yes |
-| Phase margin (deg) | 93.181 | 94.83 | -1.7 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.207 | 14.255 | -0.3 % | yes | yes |
-| Supply current (uA) | 75.767 | 75.773 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.4618 | 1.3065 | +11.9 % | yes | no |
+| DC gain (V/V) | 1675 | 1670.9 | +0.2 % | yes | yes |
+| UGBW (MHz) | 8.0016 | 8.0222 | -0.3 % | yes | yes |
+| Phase margin (deg) | 93.569 | 95.204 | -1.7 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.173 | 14.141 | +0.2 % | yes | yes |
+| Supply current (uA) | 71.088 | 71.086 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.45 | 1.2339 | +17.5 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 13.76 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 48.8 % | ff, 125 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 62.9 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 93.2 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 6.73 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 32.1 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.49 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 28.1 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 52.3 % | ff, 125 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 93.7 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 76.8 uA at its worst point.
+The predicted supply current is 71.6 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.43 | at least 55 | yes |
-| ugbw | 8.015 | at least 2 | yes |
-| phase_margin | 94.83 | at least 60 | yes |
-| noise_100k | 14.26 | at most 25 | yes |
-| supply_current | 75.77 | at most 150 | yes |
-| offset_3sigma | 1.307 | within 5 | yes |
-| startup | 0.342 | at most 10 | yes |
+| dc_gain | 64.46 | at least 55 | yes |
+| ugbw | 8.022 | at least 2 | yes |
+| phase_margin | 95.2 | at least 60 | yes |
+| noise_100k | 14.14 | at most 25 | yes |
+| supply_current | 71.09 | at most 150 | yes |
+| offset_3sigma | 1.234 | within 5 | yes |
+| startup | 0.3332 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/noise_loose.toml
 
-Record 099e12b018f25c79.
+Record a5f4209feddff20a.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 995.15 | 987.96 | +0.7 % | yes | yes |
-| UGBW (MHz) | 20.198 | 20.34 | -0.7 % | yes | yes |
-| Phase margin (deg) | 87.72 | 88.422 | -0.8 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 22.235 | 22.238 | -0.0 % | yes | yes |
-| Supply current (uA) | 160.49 | 160.49 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 2.3426 | 2.1771 | +7.6 % | yes | yes |
+| DC gain (V/V) | 929.6 | 920.21 | +1.0 % | yes | yes |
+| UGBW (MHz) | 21.05 | 21.425 | -1.8 % | yes | yes |
+| Phase margin (deg) | 90.628 | 91.579 | -1.0 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 29.808 | 29.802 | +0.0 % | yes | yes |
+| Supply current (uA) | 112.06 | 112.06 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 3.0172 | 2.6131 | +15.5 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 2.47 dB | ff, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 2.27 dB | ss, 125 degC |
 | ugbw | 20.0 % | 20.0 % | 22.1 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 12.77 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 53.9 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 59.2 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 41.5 % | ss, -40 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 13.85 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 39.0 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 71.5 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 26.7 % | ss, -40 degC |
 | startup | 20.0 % | 20.0 % | 99.1 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 163.4 uA at its worst point.
+The predicted supply current is 114.0 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 59.89 | at least 55 | yes |
-| ugbw | 20.34 | at least 10 | yes |
-| phase_margin | 88.42 | at least 60 | yes |
-| noise_100k | 22.24 | at most 60 | yes |
-| supply_current | 160.5 | at most 400 | yes |
-| offset_3sigma | 2.177 | within 5 | yes |
+| dc_gain | 59.28 | at least 55 | yes |
+| ugbw | 21.42 | at least 10 | yes |
+| phase_margin | 91.58 | at least 60 | yes |
+| noise_100k | 29.8 | at most 60 | yes |
+| supply_current | 112.1 | at most 400 | yes |
+| offset_3sigma | 2.613 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
-Misses: none.
+Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/load_5pf.toml
 
-Record 030d4d8c382d8008.
+Record fb0b1284a642ec93.
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1070.4 | 1064.2 | +0.6 % | yes | yes |
-| UGBW (MHz) | 21.474 | 21.166 | +1.5 % | yes | yes |
-| Phase margin (deg) | 83.309 | 85.663 | -2.7 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 15.503 | 15.498 | +0.0 % | yes | yes |
-| Supply current (uA) | 295.72 | 295.72 | +0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.6361 | 1.4035 | +16.6 % | yes | no |
+| DC gain (V/V) | 1254.2 | 1246.2 | +0.6 % | yes | yes |
+| UGBW (MHz) | 21.366 | 21.671 | -1.4 % | yes | yes |
+| Phase margin (deg) | 86.653 | 87.476 | -0.9 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 14.802 | 14.769 | +0.2 % | yes | yes |
+| Supply current (uA) | 179.99 | 179.99 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.5699 | 1.289 | +21.8 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 2.91 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 29.9 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 10.50 deg | 10.74 deg | ff, 125 degC |
-| noise_100k | 20.0 % | 20.0 % | 22.7 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 25.0 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 59.4 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 99.2 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 4.35 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 21.6 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.21 deg | ss, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 25.4 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 54.0 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 57.8 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
 
-Below the margins asked for at their worst points: phase_margin.
+Every margin asked for is held.
 
-The predicted supply current is 300.1 uA at its worst point.
+The predicted supply current is 184.0 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 60.54 | at least 55 | yes |
-| ugbw | 21.17 | at least 10 | yes |
-| phase_margin | 85.66 | at least 60 | yes |
-| noise_100k | 15.5 | at most 25 | yes |
-| supply_current | 295.7 | at most 400 | yes |
-| offset_3sigma | 1.403 | within 5 | yes |
+| dc_gain | 61.91 | at least 55 | yes |
+| ugbw | 21.67 | at least 10 | yes |
+| phase_margin | 87.48 | at least 60 | yes |
+| noise_100k | 14.77 | at most 25 | yes |
+| supply_current | 180 | at most 400 | yes |
+| offset_3sigma | 1.289 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
 Misses: Offset, mean + 3 sigma (mV).
 
 ## tests/cases/specs/beyond_reach_gain.toml
 
-Not sized: tests/cases/specs/beyond_reach_gain.toml: row dc_gain can't be met: best prediction 61.35 dB (goal 61.5, limit 61.5 dB); binding constraint: the screen's best length set reaches 61.35 dB at its worst point with the pair and tail 50 mV above VDsat; the longest lengths bind (at the limits with 6 choices of gm/ID and thermal share, after 13 sizings)
+Record 5bdffef3241b7327.
+
+| Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
+|---|---|---|---|---|---|
+| DC gain (V/V) | 1697 | 1691.9 | +0.3 % | yes | yes |
+| UGBW (MHz) | 20.798 | 22.047 | -5.7 % | yes | yes |
+| Phase margin (deg) | 86.462 | 85.884 | +0.7 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 13.438 | 13.404 | +0.2 % | yes | yes |
+| Supply current (uA) | 228.51 | 228.51 | +0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.0697 | 0.89338 | +19.7 % | yes | no |
+
+| Margin | Asked | Sized to | Reached | At |
+|---|---|---|---|---|
+| dc_gain | 1.60 dB | 0.20 dB | 0.39 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 22.9 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 12.88 deg | ff, -40 degC |
+| noise_100k | 20.0 % | 20.0 % | 31.6 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 42.2 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 71.2 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.1 % | ss, 125 degC |
+
+Below the margins asked for at their worst points: dc_gain.
+
+The predicted supply current is 231.1 uA at its worst point.
+
+| Binding row | ngspice | Limit | Met |
+|---|---|---|---|
+| dc_gain | 64.57 | at least 61.5 | yes |
+| ugbw | 22.05 | at least 10 | yes |
+| phase_margin | 85.88 | at least 60 | yes |
+| noise_100k | 13.4 | at most 25 | yes |
+| supply_current | 228.5 | at most 400 | yes |
+| offset_3sigma | 0.8934 | within 5 | yes |
+| startup | 0 | at most 10 | yes |
+
+Misses: Offset, mean + 3 sigma (mV).

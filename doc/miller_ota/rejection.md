@@ -2,52 +2,52 @@
 
 # Rejection and slew rate against sign-off
 
-The engine predicts CMRR and PSRR at 1 kHz and the slew rate of `design/miller_ota/sizes.toml` at every sign-off point of `specs/miller_ota.toml`, each corner at its own supply and passives. The bench figures are the sign-off run's on the extracted netlist, read from `build/signoff/miller_ota/spec/values.csv` and checked against the worst figures of its report. The sign-off run is of commit a2f0877 with changes to src not yet committed, and the prediction was made at commit a2f0877 with changes to src not yet committed. The difference is the prediction less the bench, in dB for the rejections and as a fraction of the bench's figure for the slew rate.
+The engine predicts CMRR and PSRR at 1 kHz and the slew rate of `design/miller_ota/sizes.toml` at every sign-off point of `specs/miller_ota.toml`, each corner at its own supply and passives. The bench figures are the sign-off run's on the extracted netlist, read from `build/signoff/miller_ota/spec/values.csv` and checked against the worst figures of its report. The sign-off run is of commit ad6b917 with changes to src not yet committed, and the prediction was made at commit ad6b917 with changes to src not yet committed. The difference is the prediction less the bench, in dB for the rejections and as a fraction of the bench's figure for the slew rate.
 
 ## CMRR at 1 kHz (dB)
 
 | Point | Predicted | Bench | Difference | Within 3 dB |
 |---|---|---|---|---|
-| tt temp=-40 | 82.80 | 93.03 | -10.23 dB | no |
-| tt temp=27 | 77.64 | 80.39 | -2.75 dB | yes |
-| tt temp=125 | 66.24 | 67.81 | -1.57 dB | yes |
-| ss temp=-40 | 82.09 | 107.30 | -25.21 dB | no |
-| ss temp=27 | 79.52 | 84.46 | -4.94 dB | no |
-| ss temp=125 | 70.93 | 75.31 | -4.38 dB | no |
-| ff temp=-40 | 79.95 | 82.30 | -2.35 dB | yes |
-| ff temp=27 | 74.47 | 75.48 | -1.01 dB | yes |
-| ff temp=125 | 62.01 | 62.22 | -0.21 dB | yes |
+| tt temp=-40 | 85.95 | 82.50 | +3.45 dB | no |
+| tt temp=27 | 78.71 | 77.86 | +0.86 dB | yes |
+| tt temp=125 | 73.09 | 72.32 | +0.77 dB | yes |
+| ss temp=-40 | 85.56 | 80.78 | +4.79 dB | no |
+| ss temp=27 | 77.90 | 76.80 | +1.10 dB | yes |
+| ss temp=125 | 72.80 | 72.43 | +0.37 dB | yes |
+| ff temp=-40 | 81.77 | 80.61 | +1.16 dB | yes |
+| ff temp=27 | 76.92 | 76.80 | +0.12 dB | yes |
+| ff temp=125 | 71.86 | 71.39 | +0.47 dB | yes |
 
-5 of 9 points are within 3 dB. The largest difference is -25.21 dB at ss temp=-40.
+7 of 9 points are within 3 dB. The largest difference is +4.79 dB at ss temp=-40.
 
 ## PSRR at 1 kHz (dB)
 
 | Point | Predicted | Bench | Difference | Within 3 dB |
 |---|---|---|---|---|
-| tt temp=-40 | 84.60 | 83.91 | +0.69 dB | yes |
-| tt temp=27 | 84.16 | 84.29 | -0.13 dB | yes |
-| tt temp=125 | 83.91 | 85.00 | -1.10 dB | yes |
-| ss temp=-40 | 78.32 | 77.59 | +0.74 dB | yes |
-| ss temp=27 | 78.22 | 78.02 | +0.21 dB | yes |
-| ss temp=125 | 78.43 | 79.00 | -0.57 dB | yes |
-| ff temp=-40 | 88.54 | 88.67 | -0.12 dB | yes |
-| ff temp=27 | 88.31 | 89.08 | -0.77 dB | yes |
-| ff temp=125 | 87.58 | 89.44 | -1.86 dB | yes |
+| tt temp=-40 | 83.10 | 82.44 | +0.66 dB | yes |
+| tt temp=27 | 83.12 | 83.35 | -0.24 dB | yes |
+| tt temp=125 | 84.77 | 86.14 | -1.36 dB | yes |
+| ss temp=-40 | 77.05 | 75.61 | +1.44 dB | yes |
+| ss temp=27 | 76.53 | 76.13 | +0.40 dB | yes |
+| ss temp=125 | 76.95 | 77.64 | -0.69 dB | yes |
+| ff temp=-40 | 87.94 | 87.91 | +0.03 dB | yes |
+| ff temp=27 | 88.68 | 89.39 | -0.71 dB | yes |
+| ff temp=125 | 91.66 | 94.70 | -3.04 dB | no |
 
-9 of 9 points are within 3 dB. The largest difference is -1.86 dB at ff temp=125.
+8 of 9 points are within 3 dB. The largest difference is -3.04 dB at ff temp=125.
 
 ## Slew rate (V/us)
 
 | Point | Predicted | Bench | Difference | Within 20% |
 |---|---|---|---|---|
-| tt temp=-40 | 8.73 | 8.07 | +8.2 % | yes |
-| tt temp=27 | 8.74 | 8.17 | +7.1 % | yes |
-| tt temp=125 | 8.75 | 7.96 | +9.9 % | yes |
-| ss temp=-40 | 7.82 | 6.08 | +28.5 % | no |
-| ss temp=27 | 7.87 | 6.64 | +18.5 % | yes |
-| ss temp=125 | 7.93 | 6.94 | +14.3 % | yes |
-| ff temp=-40 | 9.76 | 9.24 | +5.6 % | yes |
-| ff temp=27 | 9.74 | 9.30 | +4.8 % | yes |
-| ff temp=125 | 9.70 | 8.82 | +10.0 % | yes |
+| tt temp=-40 | 11.59 | 9.52 | +21.7 % | no |
+| tt temp=27 | 11.66 | 9.60 | +21.4 % | no |
+| tt temp=125 | 11.76 | 9.46 | +24.3 % | no |
+| ss temp=-40 | 10.28 | 6.91 | +48.8 % | no |
+| ss temp=27 | 10.39 | 7.59 | +37.0 % | no |
+| ss temp=125 | 10.53 | 8.09 | +30.2 % | no |
+| ff temp=-40 | 13.10 | 10.86 | +20.6 % | no |
+| ff temp=27 | 13.13 | 10.90 | +20.5 % | no |
+| ff temp=125 | 13.20 | 10.54 | +25.3 % | no |
 
-8 of 9 points are within 20%. The largest difference is +28.5 % at ss temp=-40.
+0 of 9 points are within 20%. The largest difference is +48.8 % at ss temp=-40.

@@ -1,58 +1,93 @@
 # The sized Miller OTA
 
-The block in `design/miller_ota/` is now the one that `suwen size` makes from `specs/miller_ota.toml`. Its sizes, the constraint that set each of them and the prediction of every row at every corner are in `doc/miller_ota/sizing.md`, which `make size` writes and sign-off holds equal to a fresh run. This note gives what the sized block reached at sign-off and sets it beside the hand-sized first cut (`doc/miller_ota/first_cut.md`).
+The block in `design/miller_ota/` is the one that `suwen size` makes from `specs/miller_ota.toml`, operating ranges included. Its sizes, the constraint that set each of them and the prediction of every row at every corner and at every end of every range are in `doc/miller_ota/sizing.md`, which `make size` writes and sign-off holds equal to a fresh run. This note gives what the sized block reached at sign-off and what the ranges changed.
 
 ## Design
 
-The pair runs at 20 uA a side with 92 fingers of 2 um at L = 1 um (gm/ID 23 at tt and 27 degC), which the integrated-noise stretch row asked for beyond the 56 fingers of the noise row at 100 kHz. The mirror is 6 fingers of 2.32 um at L = 3 um, the second stage 34 fingers of 2 um at L = 2 um with 128 uA from 50 fingers of M7, and Cc is 3.96 pF (51.3 um square) with Rz of 2.3 kohm. Every finger is between 2 and 2.32 um wide, near the 2 um finger of the gm/ID tables, so the 7 % loss of current per um of a wide finger (`doc/tables.md`) does not apply. The pair's n-well is tied to the tail.
+The pair runs at 21 uA a side with 76 fingers of 1.96 um at L = 0.7 um (gm/ID 23.7 at tt and 27 degC), and its n-well is tied to vdd. The mirror is 8 fingers of 1.84 um at L = 3 um, the second stage 57 fingers of 2 um at L = 2 um with 218 uA from 85 fingers of M7, and the bias devices are at L = 1 um. Cc is 3.41 pF (47.6 um square) with Rz of 1.8 kohm. The supply current is 274 uA at its worst point (ff, -40 degC), against 181 uA for the block sized before the ranges.
 
-The default specification is sized at every margin asked for (1.6 dB of gain, 12 deg of phase margin and 20 % on the other rows). The loop raised M7 until the phase margin held its goal, and M7 was then lowered by bisection on its fingers to the fewest that hold every binding row's goal, which took it from 55 to 50 fingers and the supply current from 194 to 181 uA. The slew-rate step would have raised the tail current with Cc held, but at 292 uA against the 188 uA that the binding rows needed, past the 20 % that the stretch steps may add, so it was dropped and the slew row stays open.
+The ranges set most of this:
+
+- The well on vdd raises the pair's VSG by the body effect, which gives the pair the VSD that it lacks at vcm 0.25 V when hot. With the well on the tail the block of the time read 54.8 dB of gain there at ff and 125 degC, against 58.0 dB with the well on vdd. The sizing screens every length set with both ties and keeps the cheaper that settles.
+- The first choice of gm/ID (17 for the pair) held the ranges only with the phase margin lowered to 3 deg and 347 uA. The sizing now tries every choice at the full margins before lowering any, and a pair at gm/ID 21 holds them all.
+- The 4 pF end of the load range and the 12 uA end of the bias range set M7's current for the phase margin, and the 8 uA end sets Cc for the UGBW.
+- The slew-rate step then raised the tail's current from 192 to 274 uA of supply current, within the 20 % that the stretch steps may add, for a slew rate that the bench does not reach (see below).
+
+Each end of a range is sized to half of each row's margin (0.8 dB of gain, 6 deg of phase margin and 10 % on the others), because it already stacks the range's extreme on the corner and temperature. The nominal points keep the whole margins, and every margin asked for is held.
 
 ## Sign-off
 
-`signoff run signoff/miller_ota.toml` (signoff 1.6c) on commit 9682425 with this work's changes not yet committed ended SIGNOFF OPEN, with DRC, LVS, Magic's RC extraction, the rebuilt views and all eleven planted faults passing, and the binding rows met at 3 corners and 3 temperatures. Only the two range rows `range_cm_below` and `range_buffer_below` failed, as before, and both are open in `signoff/pending`. The table gives the worst figure after extraction beside the worst prediction of the sizing and the first cut's extracted figure.
+`signoff run signoff/miller_ota.toml` (signoff 1.6c) on the working tree before this landing's commit, in a copy of the project on four cores, passed DRC, LVS, Magic's RC extraction and the rebuilt views. The binding rows and every range row were met at 3 corners and 3 temperatures, and `range_buffer_below` failed as it is listed in `signoff/pending`. Three planted faults failed in that run. Two layout patches no longer applied to the changed generator and were made again, and the quartered pair's UGBW stays inside its row (below). The CI run of this landing gives the verdict with those mended.
 
-| Row | Limit | Sized, predicted | Sized, extracted | Where (extracted) | First cut, extracted |
+| Row | Limit | Predicted, worst | Extracted, worst | Where (extracted) |
+|---|---|---|---|---|
+| DC gain (dB) | at least 55 | 60.15 | 60.04 | ff, 125 degC |
+| UGBW (MHz) | at least 10 | 15.10 | 15.23 | ss, 125 degC |
+| Phase margin (deg) | at least 60 | 75.25 | 72.91 | ff, 125 degC |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 19.05 | 19.07 | ss, 125 degC |
+| Supply current (uA) | at most 400 | 274.0 | 274.0 | ff, -40 degC |
+| Offset (mV) | within 5 | 1.96 (mean + 3.5 sigma) | 1.56 (mean +- 3 sigma of 40) | ss, -40 degC |
+| Start-up settling (us) | at most 10 | 0.077 (upper bound) | 0 | every point |
+
+### Operating ranges
+
+Each range row holds at both ends of its range at every corner and temperature, on the extracted netlist. The prediction is the sizing's worst over the same points.
+
+| Row | Ends | Limit | Predicted, worst | Extracted, worst | Where (extracted) |
 |---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 59.3 | 59.06 | ff, 125 degC | 57.04 |
-| UGBW (MHz) | at least 10 | 12.24 | 12.76 | ss, 125 degC | 15.80 |
-| Phase margin (deg) | at least 60 | 72.3 | 72.06 | ff, 125 degC | 67.59 |
-| Noise at 100 kHz (nV/rtHz) | at most 25 | 18.04 | 18.07 | ss, 125 degC | 17.54 |
-| Supply current (uA) | at most 400 | 180.9 | 180.8 | ff, -40 degC | 257.4 |
-| Offset (mV) | within 5 | 1.84 (mean + 3.5 sigma) | 1.73 (mean +- 3 sigma of 40) | ss, -40 degC | 1.91 |
-| Start-up settling (us) | at most 10 | 0.098 (upper bound) | 0 | every point | 0 |
-| CMRR at 1 kHz (dB) | at least 80 (stretch) | 62.0 | 62.22 | ff, 125 degC | |
-| PSRR at 1 kHz (dB) | at least 70 (stretch) | 78.2 | 77.59 | ss, -40 degC | |
-| Slew rate (V/us) | at least 10 (stretch) | 7.8 | 6.08 | ss, -40 degC | |
-| Integrated noise (uV) | at most 20 (stretch) | 19.33 | 19.40 | ss, 125 degC | 19.24 |
-| Area (um2) | at most 10,000 (stretch) | 5,754 (estimate) | 6,578 | bounding box | 6,603 |
+| range_gain_cm | vcm 0.25 and 0.45 V | at least 55 dB | 57.4 | 57.24 | ss, 125 degC, vcm 0.25 V |
+| range_ugbw_cm | vcm 0.25 and 0.45 V | at least 10 MHz | 14.71 | 14.77 | ss, 125 degC, vcm 0.25 V |
+| range_pm_cm | vcm 0.25 and 0.45 V | at least 60 deg | 75.1 | 72.76 | ff, 125 degC, vcm 0.45 V |
+| range_gain_output_low | output held at 0.25 V | at least 55 dB | 57.9 | 57.76 | ff, 125 degC |
+| range_gain_output_high | output held 0.25 V below vdd | at least 55 dB | 58.4 | 57.92 | ff, 125 degC |
+| range_ugbw_load | 0.5 and 4 pF | at least 10 MHz | 14.77 | 14.85 | ss, 125 degC, 4 pF |
+| range_pm_load | 0.5 and 4 pF | at least 60 deg | 66.1 | 64.71 | ff, 125 degC, 4 pF |
+| range_gain_bias | 8 and 12 uA | at least 55 dB | 59.5 | 59.57 | ss, 125 degC, 12 uA |
+| range_ugbw_bias | 8 and 12 uA | at least 10 MHz | 12.40 | 12.27 | ss, 125 degC, 8 uA |
+| range_pm_bias | 8 and 12 uA | at least 60 deg | 67.5 | 71.34 | ff, 125 degC, 8 uA |
+| range_noise_bias | 8 and 12 uA | at most 25 nV/rtHz | 19.97 | 19.97 | ss, 125 degC, 8 uA |
+| range_pm_inverting | gain of -1, 100 kOhm, cf 0.53 pF | at least 60 deg | | 81.06 | ff, 125 degC |
 
-The sized block draws 30 % less current than the first cut. The predicted phase margin sits 0.3 deg above its 72 deg goal, and the extracted one 0.3 deg below the prediction. The slew rate is read by the bench as the mean rate from 25 to 75 % of a 0.4 V step (`doc/miller_ota/benches.md`), and the engine's CMRR, PSRR and slew predictions at every point are in `doc/miller_ota/rejection.md`.
+The gain with the output held is read with 1 MOhm resistors (`doc/miller_ota/benches.md`). The phase margin at the load's 4 pF end is the tightest range row, 4.7 deg above its limit after extraction and 1.4 deg below the prediction. The sizing predicts the 12 uA end as the worst for the phase margin (67.5 deg at ff and -40 degC), where sign-off reads 71.3 deg at its worst point of the bias range.
+
+### Stretch rows
+
+| Row | Limit | Extracted, worst | Where | Points missed |
+|---|---|---|---|---|
+| CMRR at 1 kHz (dB) | at least 80 | 71.39 | ff, 125 degC | 6 of 9 |
+| CMRR at 1 kHz at the ends of the common mode (dB) | at least 80 | 63.92 | ss, 27 degC, vcm 0.45 V | 13 of 18 |
+| PSRR at 1 kHz (dB) | at least 70 | 75.61 | ss, -40 degC | none |
+| Slew rate (V/us) | at least 10 | 6.91 | ss, -40 degC | 6 of 9 |
+| Integrated noise (uV) | at most 20 | 20.88 | ss, 125 degC | 2 of 9 |
+| Area (um2) | at most 10,000 | 6,412 | bounding box | none |
+
+The slew bench steps the buffer's input from vcm to vcm + 0.4 V, past the high end of the common-mode range. There the tail, with the well on vdd, runs out of headroom at ss and 1.08 V, so the rising edge reads 6.9 to 8.1 V/us at ss and 9.5 to 9.6 V/us at tt, while the sizing predicts 10.3 V/us and more at every point (`doc/miller_ota/rejection.md`). At the high end of the common mode the tail leaves saturation at ss, which takes the CMRR there to 64 dB.
 
 ## Planted faults
 
 | Fault | Row | Predicted by the sizing | Sign-off run |
 |---|---|---|---|
-| pair W quartered, finger count kept | ugbw | 2 of 9 points fail | 8.99 MHz at ss, 125 degC, 2 of 9 fail |
-| pair W quartered, finger count kept | noise_100k | 3 of 9 points fail | 27.88 nV/rtHz at ss, 125 degC, 3 of 9 fail |
-| Cc quartered | phase_margin | 9 of 9 points fail | 15.5 deg at ff, -40 degC, 9 of 9 fail |
+| pair W quartered, finger count kept | ugbw | 0 of 9 points fail (10.77 MHz at ss, 125 degC) | 10.72 MHz at ss, 125 degC, none fail |
+| pair W quartered, finger count kept | range_ugbw_bias | | 9.30 MHz at ss, 125 degC and 8 uA on the schematic |
+| pair W quartered, finger count kept | noise_100k | 6 of 9 points fail | 32.06 nV/rtHz at ss, 125 degC |
+| Cc quartered | phase_margin | 9 of 9 points fail | 20.0 deg at ff, -40 degC |
 
-The other eight faults (opened compensation net for LVS and phase margin, Metal5 spacing, symbol pin order, the guard ring, the two engine examples and the PMOS table sources) were caught as before.
+The block sized for the bias range holds its UGBW 52 % above the limit at the nominal points, so the quartered pair no longer fails the ugbw row, which stays open as `miller_ota:faults:pair_w_quarter_ugbw`. The same fault fails the UGBW at the 8 uA end, and the fault `pair_w_quarter_ugbw_bias` holds that row. The other faults (opened compensation net for LVS and phase margin, symbol pin order, the two engine examples and the PMOS table sources) were caught. The Metal5 spacing and guard-ring patches were made again against the changed layout generator, and each was checked by hand in a copy: DRC fails M5.b and the layout check finds no closed ptap ring round the mirror.
 
 ## Prediction against ngspice
 
-At tt and 27 degC on the schematic netlist (`make prediction`, `doc/miller_ota/prediction.md`) the sizing's prediction of the default specification is within 1.4 % of ngspice for gain, UGBW, noise and supply current, 2.2 % for the phase margin, and 10.4 % for the offset, which is taken from the kit's mismatch card against 40 Monte Carlo samples. The same note gives every other case with the margins it reached, its supply current and its errors.
+At tt and 27 degC on the schematic netlist (`make prediction`, `doc/miller_ota/prediction.md`) the sizing's prediction of the default specification is within 2 % of ngspice for gain, UGBW, phase margin, noise and supply current. The offset, taken from the kit's mismatch card, is predicted 21 % above 40 Monte Carlo samples.
 
 ## Layout
 
-The cell measures 114.34 by 57.53 um (6,578 um2). The left column holds, from the bottom, two rows of M6 under the mirror's one row in a shared ptap ring, the pair's common-centroid array of six rows in its n-well with its guard ring, and two rows of M8, M5 and M7. Rz stands upright in the channel above the mirror's x track, and Cc fills the right column. The pair keeps its ABBA over BAAB pattern in every pair of rows, and the gate centroids of M1 and M2 coincide at (29.25, 30.01) um, as printed by `make gds`. The bias block of 79 fingers folds into two rows only with cut points that end the rows on vdd, which `doc/miller_ota/layout.md` describes.
+The cell measures 108.08 by 59.33 um (6,412 um2). The pair's n-well on vdd is joined to the bias rows' ring by jumpers that start at the pair's own ring, and a long Rz lifts the bias rows off the pair's frame (`doc/miller_ota/layout.md`).
 
 ## Open points
 
-- CMRR misses 80 dB at 4 of 9 points, worst 62.2 dB at ff and 125 degC, where the drain voltages of M1 and M2 part and their output conductances no longer cancel. No bias length raises the prediction there by the 3 dB that the tail-length step asks for.
-- The slew rate misses 10 V/us at every point, and the sizing's slew step costs more current than the stretch steps may add.
-- The engine's CMRR is up to 25 dB below the bench at the cold and ss points, and its slew rate up to 28.5 % above the bench at ss and -40 degC.
-- The pair's well is tied to the tail. The layout work of a later issue plans an ntap ring on vdd around the pair's well, which must then keep the well's own tie.
-- The bias row of M8, M5 and M7 is folded in its given order and is not common-centroid, and the mirror's centroid is neither checked nor printed.
+- `range_buffer_below`, the older row of a 1 dB fall within 50 mV of vcm in the buffer, misses at 27 and 125 degC (23.9 mV at its worst), while the range rows hold 57.2 dB at vcm 0.25 V.
+- The quartered pair's UGBW stays inside the ugbw row.
+- CMRR misses 80 dB at 6 of 9 points and at 13 of 18 ends of the common mode, the slew rate misses at tt and ss, and the integrated noise at tt and ss at 125 degC.
+- The engine's slew rate is 20 to 49 % above the bench at every point.
+- The sizing takes 32.7 s against its 10 s budget.
 
 Each point is a row of `signoff/pending`.

@@ -2,7 +2,7 @@
 
 # Sizing of the Miller OTA
 
-The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is sized to a goal inside its limit at its worst corner and temperature (every margin asked for is held). Each corner is predicted at the supply and passives that sign-off gives it (tt at 1.2 V with typ passives, ss at 1.08 V with wcs passives, ff at 1.32 V with bcs passives), with the phase margin and the UGBW taken as the least over the passive spread and the supply current at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 1 um, mirror 3 um, second stage 2 um, bias 1 um), after 20 passes of the loop. The supply current is 181 uA at its worst point (ff, -40 degC) and the layout estimate is 5,754 um2.
+The block is sized from `specs/miller_ota.toml` with the gm/ID tables and the equation engine. Every binding row is sized to a goal inside its limit at its worst corner and temperature (every margin asked for is held). Each corner is predicted at the supply and passives that sign-off gives it (tt at 1.2 V with typ passives, ss at 1.08 V with wcs passives, ff at 1.32 V with bcs passives), with the phase margin and the UGBW taken as the least over the passive spread and the supply current at 1.32 V. The lengths are the cheapest set that passed the gain and headroom screen and settled (pair 0.7 um, mirror 3 um, second stage 2 um, bias 1 um), after 20 passes of the loop. The supply current is 274 uA at its worst point (ff, -40 degC) and the layout estimate is 5,159 um2.
 
 ## Devices
 
@@ -10,21 +10,23 @@ Operating points are at tt, 27 degC and 1.2 V in the buffer, from the tables.
 
 | Device | Role | gm/ID (1/V) | L (um) | W (um) | Fingers | Finger (um) | ID (uA) | Set by |
 |---|---|---|---|---|---|---|---|---|
-| m1 | input pair, diode side | 23.2 | 1 | 184 | 92 | 2 | 20.07 | current: thermal part of noise_100k; width: noise_integrated (stretch); lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m2 | input pair, output side | 23.2 | 1 | 184 | 92 | 2 | 20.07 | current: thermal part of noise_100k; width: noise_integrated (stretch); lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m3 | mirror load, diode | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m4 | mirror load, output | 11.0 | 3 | 13.92 | 6 | 2.32 | 20.07 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m5 | tail current source, 16 fingers to the 4 of m8 | 11.0 | 1 | 35.84 | 16 | 2.24 | 40.13 | current: twice the pair's, in fingers of m8; lengths: the least gate area that holds dc_gain at 56.6 dB and tail headroom |
-| m6 | second stage, common source | 11.5 | 2 | 68 | 34 | 2 | 128.17 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
-| m7 | second-stage current source, 50 fingers to the 4 of m8 | 11.0 | 1 | 112 | 50 | 2.24 | 128.17 | current: raised from twice the pair current until phase_margin held its goal, then lowered by bisection to the fewest fingers that hold every binding row's goal; fingers of m8 |
+| m1 | input pair, diode side | 23.7 | 0.7 | 148.96 | 76 | 1.96 | 21.18 | current: slew_rate (stretch); width: flicker noise at the noise_100k frequency; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m2 | input pair, output side | 23.7 | 0.7 | 148.96 | 76 | 1.96 | 21.17 | current: slew_rate (stretch); width: flicker noise at the noise_100k frequency; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m3 | mirror load, diode | 11.0 | 3 | 14.72 | 8 | 1.84 | 21.17 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m4 | mirror load, output | 11.0 | 3 | 14.72 | 8 | 1.84 | 21.18 | current: the pair's; width: gm/ID 11 at tt, 27 degC; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m5 | tail current source, 17 fingers to the 4 of m8 | 11.0 | 1 | 38.08 | 17 | 2.24 | 42.34 | current: twice the pair's, in fingers of m8; lengths: the least gate area that holds dc_gain at 56.6 dB and tail headroom |
+| m6 | second stage, common source | 11.4 | 2 | 114 | 57 | 2 | 217.89 | width: m7's current at the mirror's VGS, so that the systematic offset is nil; lengths: the least gate area that holds dc_gain at 56.6 dB |
+| m7 | second-stage current source, 85 fingers to the 4 of m8 | 11.0 | 1 | 190.4 | 85 | 2.24 | 217.89 | current: raised from twice the pair current until phase_margin held its goal, then lowered by bisection to the fewest fingers that hold every binding row's goal; fingers of m8 |
 | m8 | bias diode fed by ibias | 11.0 | 1 | 8.96 | 4 | 2.24 | 10.00 | ibias at gm/ID 11 |
 
 | Passive | Kind | Size (um) | Value at typ, 27 degC | Set by |
 |---|---|---|---|---|
-| cc | cap_cmim | 51.3 by 51.3 | 3.956 pF | ugbw at its worst point |
-| rz | rppd | 1 by 8.8 | 2,331 ohm | 2 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
+| cc | cap_cmim | 47.6 by 47.6 | 3.406 pF | ugbw at its worst point |
+| rz | rppd | 1 by 6.7 | 1,791 ohm | 2.5 times the Rz that cancels the second pole, for the greatest least phase margin over the passive spread, and above 1.1/gm6 with rppd at bcs |
 
-1/gm6 is 678 ohm at this point. The pair's n-well is tied to its sources.
+1/gm6 is 401 ohm at this point. The pair's n-well is tied to vdd.
+
+The capacitance at inn in an inverting amplifier is 0.521 pF at its largest (ff, -40 degC), M1's gate with the tail following inn by half, the mirror's diode swinging against its drain and 20 fF of routing. With resistive feedback, a capacitor of at least this capacitance times Rin / Rf must sit across the feedback resistor, plus the same share of the capacitance that the user's wiring, pads and protection add at inn. For a gain of -1 it is 0.521 pF.
 
 ## Margins
 
@@ -32,13 +34,13 @@ A margin is a preference, in dB for the gain, in degrees for the phase margin an
 
 | Row | Limit | Margin asked | Sized to | Reached | At |
 |---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
-| UGBW (MHz) | at least 10 | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
-| Phase margin (deg) | at least 60 | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
-| Noise at 100 kHz (nV/rtHz) | at most 25 | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| Supply current (uA) | at most 400 | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
-| Offset, mean + 3.5 sigma (mV) | within 5 | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
-| Start-up settling, upper bound (us) | at most 10 | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
+| DC gain (dB) | at least 55 | 1.60 dB | 1.60 dB | 5.15 dB | ff, 125 degC |
+| UGBW (MHz) | at least 10 | 20.0 % | 20.0 % | 51.0 % | ss, 125 degC |
+| Phase margin (deg) | at least 60 | 12.00 deg | 12.00 deg | 15.25 deg | ff, 125 degC |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 20.0 % | 20.0 % | 23.8 % | ss, 125 degC |
+| Supply current (uA) | at most 400 | 20.0 % | 20.0 % | 31.5 % | ff, -40 degC |
+| Offset, mean + 3.5 sigma (mV) | within 5 | 20.0 % | 20.0 % | 60.8 % | ff, 125 degC |
+| Start-up settling, upper bound (us) | at most 10 | 20.0 % | 20.0 % | 99.2 % | ss, 125 degC |
 
 ## Binding rows
 
@@ -46,38 +48,65 @@ Each cell is the prediction at that corner and temperature. The worst margin is 
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | at least 55 | 63.8 | 62.5 | 59.6 | 63.8 | 62.6 | 59.8 | 63.7 | 62.5 | 59.3 | 4.29 dB |
-| UGBW (MHz) | at least 10 | 27.64 | 18.24 | 12.52 | 26.23 | 17.64 | 12.24 | 29.11 | 18.83 | 12.76 | 22.4 % |
-| Phase margin (deg) | at least 60 | 75.5 | 81.9 | 74.7 | 78.6 | 81.9 | 74.6 | 72.3 | 82.0 | 74.9 | 12.31 deg |
-| Noise at 100 kHz (nV/rtHz) | at most 25 | 11.74 | 14.20 | 17.69 | 11.98 | 14.49 | 18.04 | 11.48 | 13.91 | 17.39 | 27.8 % |
-| Supply current (uA) | at most 400 | 179.7 | 179.3 | 179.3 | 178.8 | 178.5 | 178.5 | 180.9 | 180.3 | 180.2 | 54.8 % |
-| Offset, mean + 3.5 sigma (mV) | within 5 | 1.74 | 1.70 | 1.78 | 1.77 | 1.75 | 1.70 | 1.70 | 1.75 | 1.84 | 63.2 % |
-| Start-up settling, upper bound (us) | at most 10 | 0.061 | 0.074 | 0.093 | 0.066 | 0.080 | 0.098 | 0.056 | 0.070 | 0.088 | 99.0 % |
+| DC gain (dB) | at least 55 | 63.8 | 62.6 | 60.2 | 63.7 | 62.5 | 60.2 | 63.8 | 62.6 | 60.2 | 5.15 dB |
+| UGBW (MHz) | at least 10 | 30.89 | 21.50 | 15.47 | 29.45 | 20.85 | 15.10 | 31.95 | 22.07 | 15.80 | 51.0 % |
+| Phase margin (deg) | at least 60 | 84.1 | 81.7 | 75.3 | 85.4 | 81.7 | 75.3 | 82.7 | 81.7 | 75.3 | 15.25 deg |
+| Noise at 100 kHz (nV/rtHz) | at most 25 | 12.48 | 15.22 | 18.60 | 12.87 | 15.60 | 19.06 | 12.19 | 14.85 | 18.16 | 23.8 % |
+| Supply current (uA) | at most 400 | 272.5 | 271.8 | 271.7 | 271.3 | 270.7 | 270.5 | 274.1 | 273.3 | 273.0 | 31.5 % |
+| Offset, mean + 3.5 sigma (mV) | within 5 | 1.86 | 1.86 | 1.90 | 1.89 | 1.91 | 1.86 | 1.82 | 1.87 | 1.96 | 60.8 % |
+| Start-up settling, upper bound (us) | at most 10 | 0.050 | 0.060 | 0.073 | 0.054 | 0.064 | 0.077 | 0.046 | 0.056 | 0.069 | 99.2 % |
+
+## Operating ranges
+
+At each end of each range the rows that sign-off's range rows judge there are sized to 50 % of their margins. Each cell is the worst prediction over the corners and temperatures at that end.
+
+| Range end | Row | Limit | Goal | Worst | At | Margin |
+|---|---|---|---|---|---|---|
+| vcm 0.25 V | DC gain (dB) | at least 55 | 55.8 | 57.4 | ss, 125 degC | 2.44 dB |
+| vcm 0.25 V | UGBW (MHz) | at least 10 | 11.00 | 14.71 | ss, 125 degC | 47.1 % |
+| vcm 0.25 V | Phase margin (deg) | at least 60 | 66.0 | 75.3 | ff, 125 degC | 15.33 deg |
+| vcm 0.45 V | DC gain (dB) | at least 55 | 55.8 | 62.5 | ff, 125 degC | 7.53 dB |
+| vcm 0.45 V | UGBW (MHz) | at least 10 | 11.00 | 15.05 | ss, 125 degC | 50.5 % |
+| vcm 0.45 V | Phase margin (deg) | at least 60 | 66.0 | 75.1 | tt, 125 degC | 15.10 deg |
+| output held at 0.25 V | DC gain (dB) | at least 55 | 55.8 | 57.9 | ff, 125 degC | 2.92 dB |
+| output held 0.25 V below vdd | DC gain (dB) | at least 55 | 55.8 | 58.4 | ff, 125 degC | 3.42 dB |
+| load 0.5 pF | UGBW (MHz) | at least 10 | 11.00 | 15.16 | ss, 125 degC | 51.6 % |
+| load 0.5 pF | Phase margin (deg) | at least 60 | 66.0 | 82.8 | ss, 125 degC | 22.83 deg |
+| load 4 pF | UGBW (MHz) | at least 10 | 11.00 | 14.77 | ss, 125 degC | 47.7 % |
+| load 4 pF | Phase margin (deg) | at least 60 | 66.0 | 66.1 | ff, 125 degC | 6.14 deg |
+| ibias 8 uA | DC gain (dB) | at least 55 | 55.8 | 60.3 | ff, 125 degC | 5.33 dB |
+| ibias 8 uA | UGBW (MHz) | at least 10 | 11.00 | 12.40 | ss, 125 degC | 24.0 % |
+| ibias 8 uA | Phase margin (deg) | at least 60 | 66.0 | 73.6 | tt, 125 degC | 13.59 deg |
+| ibias 8 uA | Noise at 100 kHz (nV/rtHz) | at most 25 | 22.50 | 19.97 | ss, 125 degC | 20.1 % |
+| ibias 12 uA | DC gain (dB) | at least 55 | 55.8 | 59.5 | ff, 125 degC | 4.54 dB |
+| ibias 12 uA | UGBW (MHz) | at least 10 | 11.00 | 17.81 | ss, 125 degC | 78.1 % |
+| ibias 12 uA | Phase margin (deg) | at least 60 | 66.0 | 67.5 | ff, -40 degC | 7.51 deg |
+| ibias 12 uA | Noise at 100 kHz (nV/rtHz) | at most 25 | 22.50 | 18.44 | ss, 125 degC | 26.2 % |
 
 ## Stretch rows
 
 | Row | Limit | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| CMRR at 1 kHz (dB) | at least 80 | 82.8 | 77.6 | 66.2 | 82.1 | 79.5 | 70.9 | 80.0 | 74.5 | 62.0 | -17.99 dB |
-| PSRR at 1 kHz (dB) | at least 70 | 84.6 | 84.2 | 83.9 | 78.3 | 78.2 | 78.4 | 88.5 | 88.3 | 87.6 | 8.22 dB |
-| Slew rate (V/us) | at least 10 | 8.7 | 8.7 | 8.8 | 7.8 | 7.9 | 7.9 | 9.8 | 9.7 | 9.7 | -21.8 % |
-| Integrated noise (uV) | at most 20 | 12.75 | 15.32 | 18.92 | 13.02 | 15.66 | 19.33 | 12.44 | 14.98 | 18.55 | 3.4 % |
+| CMRR at 1 kHz (dB) | at least 80 | 85.9 | 78.7 | 73.1 | 85.6 | 77.9 | 72.8 | 81.8 | 76.9 | 71.9 | -8.14 dB |
+| PSRR at 1 kHz (dB) | at least 70 | 83.1 | 83.1 | 84.8 | 77.0 | 76.5 | 76.9 | 87.9 | 88.7 | 91.7 | 6.53 dB |
+| Slew rate (V/us) | at least 10 | 11.6 | 11.7 | 11.8 | 10.3 | 10.4 | 10.5 | 13.1 | 13.1 | 13.2 | 2.8 % |
+| Integrated noise (uV) | at most 20 | 13.81 | 16.74 | 20.30 | 14.26 | 17.19 | 20.84 | 13.46 | 16.31 | 19.78 | -4.2 % |
 
-| Area estimate (um2) | at most 10000 | 5,754 | +42.5 % |
+| Area estimate (um2) | at most 10000 | 5,159 | +48.4 % |
 |---|---|---|---|
 
 The area estimate is the drawn gate, Cc and Rz area times the overhead of the first cut's layout (1.7).
 
 Stretch rows missed, with their best prediction:
 
-- cmrr_1k: 62.0 dB at ff, 125 degC. The tail's length is its sizing step, taken where a longer tail meets the row or raises its worst point by 3 dB or more. The difference between the drain voltages of M1 and M2 sets it when hot.
-- slew_rate: 7.8 V/us at ss, -40 degC. The tail current with Cc held, and M7's current, are its sizing step, which the stretch steps above name with its cost where it was dropped. The tail current over Cc and the tail node sets the rising edge, and over Cc alone the falling one.
+- cmrr_1k: 71.9 dB at ff, 125 degC. The tail's length is its sizing step, taken where a longer tail meets the row or raises its worst point by 3 dB or more. The difference between the drain voltages of M1 and M2 sets it when hot.
+- noise_integrated: 20.84 uV at ss, 125 degC. The pair area alone can't reach it within four times its own need, and more current or mirror area would cost supply current or phase margin.
 
 Stretch steps, in the order they ran:
 
-- noise_integrated: raised from 21.52 to 19.33 by the stretch pass.
-- the stretch pass for slew_rate was dropped: it raised the supply current past 226 uA, the 188 uA that the binding rows needed before M7 was lowered and the 20 % that the stretch steps may add (stretch_current of the parameters), reaching 233 uA at ff, -40 degC.
-- the tail-length step for cmrr_1k was dropped: the best longer bias length, 3 um, raises its worst point from 62.8 to 64.0 dB, less than 3 dB and short of the row.
+- the stretch pass for noise_integrated was dropped: row supply_current can't be met: best prediction 334.3 uA at ff, -40 degC (goal 320, limit 400 uA); binding constraint: the current that the other rows hold at their goals.
+- slew_rate: raised from 9.058 to 10.28 by the stretch pass.
+- the tail-length step for cmrr_1k was dropped: the best longer bias length, 3 um, raises its worst point from 71.5 to 73.9 dB, less than 3 dB and short of the row.
 
 ## Size faults
 
@@ -85,9 +114,11 @@ The faulted circuits keep every other size, Rz included, and are predicted at ea
 
 | Fault | Row | Worst prediction | Limit | Points failing | Fails |
 |---|---|---|---|---|---|
-| pair W quartered, finger count kept | ugbw | 8.83 MHz at ss, 125 degC | at least 10 | 2 of 9 | yes |
-| pair W quartered, finger count kept | noise_100k | 28.00 nV/rtHz at ss, 125 degC | at most 25 | 3 of 9 | yes |
-| Cc quartered, both sides halved | phase_margin | 17.2 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
+| pair W quartered, finger count kept | ugbw | 10.77 MHz at ss, 125 degC | at least 10 | 0 of 9 | no |
+| pair W quartered, finger count kept | noise_100k | 31.98 nV/rtHz at ss, 125 degC | at most 25 | 6 of 9 | yes |
+| Cc quartered, both sides halved | phase_margin | 20.1 deg at ff, 125 degC | at least 60 | 9 of 9 | yes |
+
+The margins do not expose the fault 'pair W quartered, finger count kept' on ugbw. The design is kept as sized.
 
 ## Against the first cut
 
@@ -95,14 +126,14 @@ The first cut's figures are its worst after extraction (doc/miller_ota/first_cut
 
 | Figure | First cut | Margin | Sized | Margin |
 |---|---|---|---|---|
-| DC gain (dB) | 57.0 | +26.5 % | 59.3 | +63.8 % |
-| UGBW (MHz) | 15.80 | +58.0 % | 12.24 | +22.4 % |
-| Phase margin (deg) | 67.6 | +12.7 % | 72.3 | +20.5 % |
-| Noise at 100 kHz (nV/rtHz) | 17.54 | +29.8 % | 18.04 | +27.8 % |
-| Supply current (uA) | 257.4 | +35.7 % | 180.9 | +54.8 % |
-| Offset, mean + 3.5 sigma (mV) | 1.91 | +61.8 % | 1.84 | +63.2 % |
-| Integrated noise (uV) | 19.24 | +3.8 % | 19.33 | +3.4 % |
-| Area (um2) | 6,603 (drawn) | +34.0 % | 5,754 (estimate) | +42.5 % |
+| DC gain (dB) | 57.0 | +26.5 % | 60.2 | +81.0 % |
+| UGBW (MHz) | 15.80 | +58.0 % | 15.10 | +51.0 % |
+| Phase margin (deg) | 67.6 | +12.7 % | 75.3 | +25.4 % |
+| Noise at 100 kHz (nV/rtHz) | 17.54 | +29.8 % | 19.06 | +23.8 % |
+| Supply current (uA) | 257.4 | +35.7 % | 274.1 | +31.5 % |
+| Offset, mean + 3.5 sigma (mV) | 1.91 | +61.8 % | 1.96 | +60.8 % |
+| Integrated noise (uV) | 19.24 | +3.8 % | 20.84 | -4.2 % |
+| Area (um2) | 6,603 (drawn) | +34.0 % | 5,159 (estimate) | +48.4 % |
 
 ## Prediction against ngspice
 
@@ -110,34 +141,34 @@ From doc/miller_ota/prediction.md, on the schematic netlist at tt and 27 degC:
 
 | Figure | Predicted | ngspice | Error | Within 1.5 times | Within 10 % |
 |---|---|---|---|---|---|
-| DC gain (V/V) | 1339.7 | 1321.1 | +1.4 % | yes | yes |
-| UGBW (MHz) | 21.395 | 21.417 | -0.1 % | yes | yes |
-| Phase margin (deg) | 88.8 | 90.817 | -2.2 % | yes | yes |
-| Noise at 100 kHz (nV/rtHz) | 14.203 | 14.205 | -0.0 % | yes | yes |
-| Supply current (uA) | 178.3 | 178.31 | -0.0 % | yes | yes |
-| Offset, mean + 3 sigma (mV) | 1.4608 | 1.3229 | +10.4 % | yes | no |
+| DC gain (V/V) | 1342.6 | 1341.1 | +0.1 % | yes | yes |
+| UGBW (MHz) | 24.558 | 24.44 | +0.5 % | yes | yes |
+| Phase margin (deg) | 88.207 | 89.403 | -1.3 % | yes | yes |
+| Noise at 100 kHz (nV/rtHz) | 15.22 | 15.175 | +0.3 % | yes | yes |
+| Supply current (uA) | 270.23 | 270.24 | -0.0 % | yes | yes |
+| Offset, mean + 3 sigma (mV) | 1.5973 | 1.3234 | +20.7 % | yes | no |
 
 | Margin | Asked | Sized to | Reached | At |
 |---|---|---|---|---|
-| dc_gain | 1.60 dB | 1.60 dB | 4.29 dB | ff, 125 degC |
-| ugbw | 20.0 % | 20.0 % | 22.4 % | ss, 125 degC |
-| phase_margin | 12.00 deg | 12.00 deg | 12.31 deg | ff, -40 degC |
-| noise_100k | 20.0 % | 20.0 % | 27.8 % | ss, 125 degC |
-| supply_current | 20.0 % | 20.0 % | 54.8 % | ff, -40 degC |
-| offset_3sigma | 20.0 % | 20.0 % | 63.2 % | ff, 125 degC |
-| startup | 20.0 % | 20.0 % | 99.0 % | ss, 125 degC |
+| dc_gain | 1.60 dB | 1.60 dB | 5.15 dB | ff, 125 degC |
+| ugbw | 20.0 % | 20.0 % | 51.0 % | ss, 125 degC |
+| phase_margin | 12.00 deg | 12.00 deg | 15.25 deg | ff, 125 degC |
+| noise_100k | 20.0 % | 20.0 % | 23.8 % | ss, 125 degC |
+| supply_current | 20.0 % | 20.0 % | 31.5 % | ff, -40 degC |
+| offset_3sigma | 20.0 % | 20.0 % | 60.8 % | ff, 125 degC |
+| startup | 20.0 % | 20.0 % | 99.2 % | ss, 125 degC |
 
 Every margin asked for is held.
 
-The predicted supply current is 180.9 uA at its worst point.
+The predicted supply current is 274.1 uA at its worst point.
 
 | Binding row | ngspice | Limit | Met |
 |---|---|---|---|
-| dc_gain | 62.42 | at least 55 | yes |
-| ugbw | 21.42 | at least 10 | yes |
-| phase_margin | 90.82 | at least 60 | yes |
-| noise_100k | 14.2 | at most 25 | yes |
-| supply_current | 178.3 | at most 400 | yes |
+| dc_gain | 62.55 | at least 55 | yes |
+| ugbw | 24.44 | at least 10 | yes |
+| phase_margin | 89.4 | at least 60 | yes |
+| noise_100k | 15.18 | at most 25 | yes |
+| supply_current | 270.2 | at most 400 | yes |
 | offset_3sigma | 1.323 | within 5 | yes |
 | startup | 0 | at most 10 | yes |
 
@@ -145,4 +176,10 @@ Misses: Offset, mean + 3 sigma (mV).
 
 ## Run time
 
-The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 6.3 s of wall time over its runs, 6.7 s at the slowest, and 220 MB of peak resident memory, against the budget of 10 s and 500 MB.
+The benchmark of doc/miller_ota/sizing_bench.md (make bench-size) measured a median of 32.7 s of wall time over its runs, 33.6 s at the slowest, and 244 MB of peak resident memory, against the budget of 10 s and 500 MB.
+
+## Sizings that did not settle
+
+Each sizing below searched the length sets at the margins given, and the first miss that settled, or the first miss, is shown.
+
+- At dc_gain 1.60 dB, ugbw 20.0 %, phase_margin 12.00 deg, noise_100k 20.0 %, supply_current 20.0 %, offset_3sigma 20.0 %, startup 20.0 %: row phase_margin can't be met: best prediction 62.12 deg at ff, 125 degC, load 4 pF (goal 72, limit 60 deg); binding constraint: supply_current: 403 uA against a goal of 320 uA at ff, -40 degC.
