@@ -178,3 +178,44 @@ def test_schematic_draws_each_unit_on_the_same_nets(tmp_path, units, names):
     for index in places:
         assert "w=55u l=55u m=1 model=cap_cmim" in lines[index]
         assert [line.split("lab=")[1].rstrip("}") for line in lines[index + 1:index + 3]] == ["nz", "out"]
+
+
+# MARGINS AND FEEDBACK
+CIN = "input_capacitance_pf = " + COMMITTED.read_text().split("[feedback]\ninput_capacitance_pf = ")[1].split("\n")[0]
+
+
+def committed_variant(tmp_path, old, new):
+    text = COMMITTED.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('input_capacitance_pf = ', 'input_capacitance = ', r"\[feedback\]: unknown field 'input_capacitance'"),
+    (CIN + '\nat = ', CIN + '\nplace = ', r"\[feedback\]: unknown field 'place'"),
+    (CIN + '\nat = ', CIN + '\n# at = ', r"\[feedback\]: missing field 'at'"),
+    (CIN, 'input_capacitance_pf = 0.0', r"\[feedback\]: field 'input_capacitance_pf' must be positive"),
+    (CIN, 'input_capacitance_pf = -0.5', r"\[feedback\]: field 'input_capacitance_pf' must be positive"),
+    (CIN, 'input_capacitance_pf = "0.5 pF"', r"\[feedback\]: field 'input_capacitance_pf' must be float"),
+    (CIN, 'input_capacitance_pf = nan', r"\[feedback\]: field 'input_capacitance_pf' must be float"),
+    ('[margin.ugbw]\nunit = "fraction"\n', '[margin.ugbw]\n', r"\[margin\.ugbw\]: missing field 'unit'"),
+    ('[margin.ugbw]\n', '[margin.ugbw]\nweight = 1.0\n', r"\[margin\.ugbw\]: unknown field 'weight'"),
+])
+def test_bad_margin_or_feedback_names_file_and_table(tmp_path, old, new, message):
+    path = committed_variant(tmp_path, old, new)
+    with pytest.raises(RecordError, match=message) as error:
+        load(path)
+    assert str(path) in str(error.value)
+
+
+def test_feedback_just_positive_loads(tmp_path):
+    path = committed_variant(tmp_path, CIN, 'input_capacitance_pf = 1e-06')
+    assert load(path).feedback["input_capacitance_pf"] == 1e-06
+
+
+def test_record_without_feedback_reads_as_none(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(COMMITTED.read_text().split("\n[feedback]")[0] + "\n")
+    assert load(path).feedback is None

@@ -165,48 +165,41 @@ def load(path):
     margins = data.get("margin", {})
     if not isinstance(margins, dict):
         raise RecordError(f"{path}: [margin] must hold one table a row")
-    found = []
-    for row, table in margins.items():
-        where = f"{path} [margin.{row}]"
-        if not isinstance(table, dict):
-            raise RecordError(f"{where}: not a table")
-        unknown = sorted(set(table) - set(MARGIN_KEYS))
-        if unknown:
-            raise RecordError(f"{where}: unknown field '{unknown[0]}'")
-        values = {}
-        for key, kind in MARGIN_KEYS.items():
-            if key not in table:
-                raise RecordError(f"{where}: missing field '{key}'")
-            value = table[key]
-            if kind is float and isinstance(value, int) and not isinstance(value, bool):
-                value = float(value)
-            if not isinstance(value, kind) or isinstance(value, bool) or (kind is float and not math.isfinite(value)):
-                raise RecordError(f"{where}: field '{key}' must be {kind.__name__}, got {value!r}")
-            values[key] = value
-        found.append((row, values))
+    found = [(row, _fields(f"{path} [margin.{row}]", table, MARGIN_KEYS)) for row, table in margins.items()]
 
     # FEEDBACK
     feedback = data.get("feedback")
     if feedback is not None:
-        where = f"{path} [feedback]"
-        if not isinstance(feedback, dict):
-            raise RecordError(f"{where}: not a table")
-        unknown = sorted(set(feedback) - set(FEEDBACK_KEYS))
-        if unknown:
-            raise RecordError(f"{where}: unknown field '{unknown[0]}'")
-        for key, kind in FEEDBACK_KEYS.items():
-            if key not in feedback:
-                raise RecordError(f"{where}: missing field '{key}'")
-            value = feedback[key]
-            if not isinstance(value, kind) or (kind is float and not (math.isfinite(value) and value > 0)):
-                raise RecordError(f"{where}: field '{key}' must be {'a positive float' if kind is float else kind.__name__}"
-                                  f", got {value!r}")
+        feedback = _fields(f"{path} [feedback]", feedback, FEEDBACK_KEYS)
+        if feedback["input_capacitance_pf"] <= 0:
+            raise RecordError(f"{path} [feedback]: field 'input_capacitance_pf' must be positive, "
+                              f"got {feedback['input_capacitance_pf']!r}")
 
     record = Record(path, name, ports, ibias_ua, devices, pair, mirror, sized_by, tuple(found), feedback)
     unused = set(ports) - {net for d in devices.values() for net in d.pins.values()}
     if unused:
         raise RecordError(f"{path} [block]: ports {', '.join(sorted(unused))} reach no device")
     return record
+
+
+def _fields(where, table, keys):
+    """The values of a table that must hold exactly the fields of keys, each of its kind, a float finite."""
+    if not isinstance(table, dict):
+        raise RecordError(f"{where}: not a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise RecordError(f"{where}: unknown field '{unknown[0]}'")
+    values = {}
+    for key, kind in keys.items():
+        if key not in table:
+            raise RecordError(f"{where}: missing field '{key}'")
+        value = table[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool) or (kind is float and not math.isfinite(value)):
+            raise RecordError(f"{where}: field '{key}' must be {kind.__name__}, got {value!r}")
+        values[key] = value
+    return values
 
 
 def _value(value):
