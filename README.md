@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work. They work on a fresh clone
 | Command | What it does | Time on 2 cores |
 |---|---|---|
 | `make` | builds the tables, sizes the block, builds the schematic, netlist and layout, and runs the whole sign-off, `signoff run signoff/miller_ota.toml`, which ends `SIGNOFF OPEN` while the block misses the row `range_buffer_below` and the quartered pair's UGBW stays inside its row, both listed in `signoff/pending` | 14.2 min on a fresh clone |
-| `make test` | builds the tables and views, runs the unit tests, `make check` and `make drawn`, and then runs `make` | 20.5 min on a fresh clone as `.ci/run` runs it at 9b0983e on eight cores shared with a sign-off run (the tests 13.3 min, `make drawn` 68 s); 25.3 min on two cores at 55f3932, before the margins work (the tests 4.7 min) |
+| `make test` | builds the tables and views, runs the unit tests, `make check` and `make drawn`, and then runs `make` | 31.8 min on a fresh clone as `.ci/run` runs it at c93b76c on eight cores (the tests 22.2 min, `make drawn` 75 s); 20.5 min at 9b0983e, before the operating ranges; 25.3 min on two cores at 55f3932, before the margins work (the tests 4.7 min) |
 
 Both need the tools listed below. A second run of either sizes the block again and repeats sign-off, and skips the environment and the tables while they are current.
 
@@ -47,7 +47,7 @@ Each target makes the Python environment and the tables that it reads when they 
 | `make bench-tables` | times the full table set and writes `doc/tables_bench.md` | ngspice | 2.1 min |
 | `make clean` | removes `build/` | none | under 1 s |
 
-The time of `.ci/run` (`make test` on a fresh clone) was measured at commit 9b0983e in a fresh clone with an empty HOME on eight cores, which a `make case` run shared, and at commit 55f3932 held to two cores by `taskset`, with `make drawn` within each. The sizing cases that lower their margins take 20 to 80 s each in the tests, which is most of the growth. `make records` was timed at 55f3932 in the same way after `make venv tables`, and `make load-area` in the working clone on eight cores. The other times of `make`, `make test` and `make mc` were measured at commit c7ffd7a on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with two other such clones on four more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`. Another ran `make` and then `make test`, and the third ran `make mc`, whose time includes the environment and the layout. The four check targets were timed at commit 4729136 in the same way, after `.ci/run`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
+The time of `.ci/run` (`make test` on a fresh clone) was measured at commit c93b76c in a fresh clone with an empty HOME on eight cores, at commit 9b0983e in the same way with a `make case` run sharing the cores, and at commit 55f3932 held to two cores by `taskset`, with `make drawn` within each. The tests run in one process, so more cores do not shorten them. Since the operating ranges the default specification sizes in about 33 s, every choice of gm/ID is tried at the full margins, and the cases that lower their margins or are refused take 16 to 154 s each, which is most of the growth. `make records` was timed at 55f3932 in the same way after `make venv tables`, and `make load-area` in the working clone on eight cores. The other times of `make`, `make test` and `make mc` were measured at commit c7ffd7a on 25 December 2026, each in a fresh clone with an empty HOME held to two of the machine's eight cores by `taskset`, with two other such clones on four more. One clone ran `.ci/run`, which installs its Debian packages and runs `make test`. Another ran `make` and then `make test`, and the third ran `make mc`, whose time includes the environment and the layout. The four check targets were timed at commit 4729136 in the same way, after `.ci/run`. The other targets were timed at commit cf7be22 in the same way, one after another in two clones after `make venv` (20 s) and `make tables`, so their times leave out the environment and the tables. The check of current tables (0.7 to 1.2 s in three runs) was added to `make prediction` and `make bench-size` after that run.
 
 `.ci/run` is what CI runs on a clean clone. It installs the Debian packages that it uses, runs `make test` and prints the open list. Because `make test` ends by running plain `make`, a break in either command fails CI, and sign-off runs once. Neither command runs `make views`, so a committed view that is out of date fails sign-off.
 
