@@ -17,7 +17,7 @@ Each end of a range is sized to half of each row's margin (0.8 dB of gain, 6 deg
 
 ## Sign-off
 
-`signoff run signoff/miller_ota.toml` (signoff 1.6c) on the working tree before this landing's commit, in a copy of the project on four cores, passed DRC, LVS, Magic's RC extraction and the rebuilt views. The binding rows and every range row were met at 3 corners and 3 temperatures, and `range_buffer_below` failed as it is listed in `signoff/pending`. Three planted faults failed in that run. Two layout patches no longer applied to the changed generator and were made again, and the quartered pair's UGBW stays inside its row (below). The CI run of this landing gives the verdict with those mended.
+`signoff run signoff/miller_ota.toml` (signoff 1.6c) on the working tree before this landing's commit, in a copy of the project on four cores, passed DRC, LVS, Magic's RC extraction and the rebuilt views. The binding rows and every range row were met at 3 corners and 3 temperatures, and `range_buffer_below` failed as it is listed in `signoff/pending`. Three planted faults failed in that run. Two layout patches no longer applied to the changed generator and were made again, and the quartered pair's UGBW stays inside its row (below). `.ci/run` on a clean clone of commit c93b76c then ended `SIGNOFF OPEN` with the same figures: the spec check open on `range_buffer_below`, and 11 of 12 planted faults caught, the quartered pair's UGBW open as listed.
 
 | Row | Limit | Predicted, worst | Extracted, worst | Where (extracted) |
 |---|---|---|---|---|
