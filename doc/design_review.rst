@@ -420,7 +420,7 @@ A fresh reviewer, given the requirements and the plan, hunted faults in the sizi
 Review of the operating ranges
 ------------------------------
 
-A fresh reviewer, given the issue of the operating ranges and the plan for it, hunted faults in the plan with simulations of the block of the time, before the sizing met the ranges (R13-1 to R13-11). Its high and medium findings are Serious here and its low ones Minor. R13-12 to R13-20 were found while the work was done, and their severities are the project's.
+A fresh reviewer, given the issue of the operating ranges and the plan for it, hunted faults in the plan with simulations of the block of the time, before the sizing met the ranges (R13-1 to R13-11). Its high and medium findings are Serious here and its low ones Minor. R13-12 to R13-21 were found while the work was done, and their severities are the project's.
 
 .. list-table::
    :header-rows: 1
@@ -514,8 +514,8 @@ A fresh reviewer, given the issue of the operating ranges and the plan for it, h
      - ``test_current_between_vsb_lines_follows_the_threshold`` in ``tests/test_tables.py``, and two pair points at VSB 0.2 and 0.6 V in ``test_off_grid_lookup_against_operating_point``.
    * - R13-17
      - Serious
-     - With the mended tables the first choice of gm/ID held the ranges only with the phase margin lowered to 3 deg and 347 uA, where a pair at gm/ID 21 held every margin at 274 uA and one at gm/ID 24 at 146 uA. The margins were lowered before any other choice was tried.
-     - Every choice of gm/ID and thermal share is tried at the full margins, in the parameters' order, before any margin is lowered. The default now sizes at gm/ID 21 with every margin held, and ``load_5pf`` and ``light_fast`` hold every margin too. The choice is the first in the list that settles, not the one of least current.
+     - With the mended tables the first choice of gm/ID held the ranges only with the phase margin lowered to 3 deg and 347 uA, where a pair at gm/ID 21, sized as the first choice, held every margin at 192 uA and one at gm/ID 24 at 146 uA. The margins were lowered before any other choice was tried.
+     - Every choice of gm/ID and thermal share is tried at the full margins, in the parameters' order, before any margin is lowered. The default now sizes at gm/ID 21 with every margin held, at 274 uA (R13-21), and ``load_5pf`` and ``light_fast`` hold every margin too. The choice is the first in the list that settles, not the one of least current.
      - ``test_case_held_at_full_margins_by_another_choice``, ``test_default_holds_every_margin_asked_for``. That the search takes the first choice that settles stays open as ``suwen:sizing_search``.
    * - R13-18
      - Minor
@@ -533,6 +533,12 @@ A fresh reviewer, given the issue of the operating ranges and the plan for it, h
      - ``make load-area`` set the default's load to 5 pF, outside the specification's load range of 0.5 to 4 pF, and the specification was refused.
      - The study takes the load range out of each specification it writes, so each load is sized on its own.
      - ``make load-area`` (``doc/miller_ota/layout.md``).
+
+   * - R13-21
+     - Serious
+     - Found while the figures of the landing were checked: the default sized through the search draws 274 uA (243 uA before the slew step), while the same specification with gm/ID 21 as its first choice settles at 192 uA. The ends of the ranges that the first choice's passes found stay among the loop's points for every set and choice after it, and the gain with the output held, which rests on M7's current, can then miss in a set's first pass and fail the set as too short.
+     - Not mended in this landing. The ends could be cleared for each set, or the gain's miss at an end taken as a miss of lengths only once M7 has settled.
+     - ``test_search_draws_no_more_than_its_choice_sized_first``, a listed miss (xfail). Open as ``suwen:sizing_path``.
 
 Found in use
 ------------

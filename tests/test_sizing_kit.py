@@ -241,6 +241,21 @@ def test_every_binding_row_holds_its_margin(sized):
         assert sizing.met(context.spec, name, judged, result.margins[name]), (name, low.where)
 
 
+# A listed miss (suwen:sizing_path): the ends of the ranges that one length set's settled passes found stay
+# among the loop's points for the sets and choices tried after it, and an end whose gain rests on M7's current
+# can then fail a set in its first pass. Sized with its own choice first, the default draws far less.
+@pytest.mark.xfail(reason="suwen:sizing_path: the search reaches the default's choice of gm/ID through other "
+                          "choices and draws more current than that choice sized first", strict=False)
+def test_search_draws_no_more_than_its_choice_sized_first(sized):
+    context, result = sized
+    style = result.style
+    first = sizing.Parameters(pair_gm_id=style.pair_gm_id, mirror_gm_id=style.mirror_gm_id,
+                              bias_gm_id=style.bias_gm_id, thermal_share=style.thermal_share)
+    alone = sizing.size(sizing.context_for(context.spec, Tables(), first))
+    current = lambda found: sizing.worst(context.spec, "supply_current", found.predictions).figures["supply_current"]
+    assert current(result) <= current(alone) * 1.05, (current(result), current(alone))
+
+
 def test_m7_holds_the_least_current(sized):
     # Five per cent less M7 current, with every other size kept, misses the phase margin's goal.
     from dataclasses import replace

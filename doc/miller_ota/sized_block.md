@@ -11,7 +11,8 @@ The ranges set most of this:
 - The well on vdd raises the pair's VSG by the body effect, which gives the pair the VSD that it lacks at vcm 0.25 V when hot. With the well on the tail the block of the time read 54.8 dB of gain there at ff and 125 degC, against 58.0 dB with the well on vdd. The sizing screens every length set with both ties and keeps the cheaper that settles.
 - The first choice of gm/ID (17 for the pair) held the ranges only with the phase margin lowered to 3 deg and 347 uA. The sizing now tries every choice at the full margins before lowering any, and a pair at gm/ID 21 holds them all.
 - The 4 pF end of the load range and the 12 uA end of the bias range set M7's current for the phase margin, and the 8 uA end sets Cc for the UGBW.
-- The slew-rate step then raised the tail's current from 192 to 274 uA of supply current, within the 20 % that the stretch steps may add, for a slew rate that the bench does not reach (see below).
+- The slew-rate step then raised the supply current from 243 to 274 uA by the tail's current, within the 20 % that the stretch steps may add, for a slew rate that the bench does not reach (see below).
+- Sized with gm/ID 21 as its first choice, the same specification settles at 192 uA with other lengths. The search reached gm/ID 21 after the first choice had failed, and the ends of the ranges that its passes had found stayed among the loop's points, where an end whose gain rests on M7's current can fail a length set in its first pass. The difference is open as `suwen:sizing_path`.
 
 Each end of a range is sized to half of each row's margin (0.8 dB of gain, 6 deg of phase margin and 10 % on the others), because it already stacks the range's extreme on the corner and temperature. The nominal points keep the whole margins, and every margin asked for is held.
 
