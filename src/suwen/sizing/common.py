@@ -84,13 +84,7 @@ def covers(target, where):
 def worst(spec, name, predictions):
     """The prediction whose figure is worst for the row among the points it covers, the first of
     equal ones."""
-    target = getattr(spec, name)
-    predictions = [prediction for prediction in predictions if covers(target, prediction.where)] or predictions
-    if target.bound == "min":
-        return min(predictions, key=lambda prediction: prediction.figures[name])
-    if target.bound == "magnitude":
-        return max(predictions, key=lambda prediction: abs(prediction.figures[name]))
-    return max(predictions, key=lambda prediction: prediction.figures[name])
+    return binding(spec, name, predictions, {})
 
 
 # RANGE ENDS
