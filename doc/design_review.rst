@@ -543,7 +543,7 @@ A fresh reviewer, given the issue of the operating ranges and the plan for it, h
 Found in use
 ------------
 
-A session that ran the README's commands on a fresh clone, as a new user would, found U1. Its severity is the project's.
+A session that ran the README's commands on a fresh clone, as a new user would, found U1, and one that drove the buffer's input through a series resistance found U2. Their severities are the project's.
 
 .. list-table::
    :header-rows: 1
@@ -559,3 +559,8 @@ A session that ran the README's commands on a fresh clone, as a new user would, 
      - On a fresh clone with an empty HOME, plain ``make`` built the views from the committed record but neither the tables nor the sizing, so sign-off's ``[[rebuilt]]`` found no ``build/design/miller_ota/sizes.toml`` and the run ended ``SIGNOFF FAIL``. CI ran only ``make test``, which sized first, so it stayed green.
      - ``make`` builds the tables and sizes the block before sign-off. ``make test`` runs the tests and then plain ``make``, and ``.ci/run`` runs ``make test`` alone, so CI's one sign-off run is the one that ``make`` gives a new user.
      - ``tests/test_make.py`` (the order of tables, sizing and sign-off in a dry run of each command, one sign-off run in ``make test``, and ``make test`` as the only make command of ``.ci/run``), ``.ci/run``, and the runs of both commands in either order on fresh clones with an empty HOME whose times the README gives.
+   * - U2
+     - Minor
+     - No document said that the loop figures are read with inp driven directly, and a resistance in series with inp lowers them.
+     - ``doc/miller_ota/sized_block.md`` names the source that they assume.
+     - No bench, the documents only.

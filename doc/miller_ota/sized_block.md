@@ -20,6 +20,8 @@ Each end of a range is sized to half of each row's margin (0.8 dB of gain, 6 deg
 
 `signoff run signoff/miller_ota.toml` (signoff 1.6c) on the working tree before this landing's commit, in a copy of the project on four cores, passed DRC, LVS, Magic's RC extraction and the rebuilt views. The binding rows and every range row were met at 3 corners and 3 temperatures, and `range_buffer_below` failed as it is listed in `signoff/pending`. Three planted faults failed in that run. Two layout patches no longer applied to the changed generator and were made again, and the quartered pair's UGBW stays inside its row (below). `.ci/run` on a clean clone of commit c93b76c then ended `SIGNOFF OPEN` with the same figures: the spec check open on `range_buffer_below`, and 11 of 12 planted faults caught, the quartered pair's UGBW open as listed.
 
+Every figure here is read with inp driven directly by a source, as every bench drives it. In the buffer a resistance in series with inp reaches the loop through the pair's gate capacitance, where tens of kOhm can take the phase margin at the 4 pF end under 60 deg and a larger resistance the UGBW under 10 MHz at ss and 125 degC, so the figures hold for a low-impedance source.
+
 | Row | Limit | Predicted, worst | Extracted, worst | Where (extracted) |
 |---|---|---|---|---|
 | DC gain (dB) | at least 55 | 60.15 | 60.04 | ff, 125 degC |
